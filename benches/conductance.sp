@@ -1,0 +1,62 @@
+* conductance.sp   Wake-up and reading of 800 kOhm in series with 200 fF
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../circuits/umbel.spice
+
+*-------------------------------------------------------------------------------
+* timeline
+*-------------------------------------------------------------------------------
+* The electrode drive runs from the start and is muted at t_mute for the zero
+* reading at the end. The settled reading is taken from t_final to t_mute.
+.param vdd=1.8 cin=5p freq=1meg lo_phase=0
+.param t_release=2u t_final=170u t_mute=200u t_zero=270u t_avg=10u rseries=800k
+.param vlo=0.9 alo=0.15 vxdc=0.9 axc=0.2
+
+*-------------------------------------------------------------------------------
+* sources
+*-------------------------------------------------------------------------------
+vdd   vdd  0  {vdd}
+
+vpd   pd_s 0  pwl(0 {vdd} {t_release+lo_phase/360/freq} {vdd} {t_release+lo_phase/360/freq+1n} 0)
+rpd   pd_s pd 50
+
+* LO: lo_i in phase with vx, lo_q lagging by 90 degrees
+vlip  lip_s 0 sin({vlo} {alo} {freq} 0 0 90)
+vlin  lin_s 0 sin({vlo} {alo} {freq} 0 0 270)
+vlqp  lqp_s 0 sin({vlo} {alo} {freq} 0 0 0)
+vlqn  lqn_s 0 sin({vlo} {alo} {freq} 0 0 180)
+rlip  lip_s lo_i_p 50
+rlin  lin_s lo_i_n 50
+rlqp  lqp_s lo_q_p 50
+rlqn  lqn_s lo_q_n 50
+
+* excitation on throughout, electrode drive muted at t_mute, reference switch off
+vx    vx_s 0  sin({vxdc} {axc} {freq} 0 0 90)
+rvx   vx_s vx 50
+vgd   gd   0  pwl(0 1 {t_mute} 1 {t_mute+1n} 0)
+bvd   vd_s 0  v = {vxdc} + {axc}*cos(2*pi*{freq}*time)*v(gd)
+rvd   vd_s vdut 50
+vref  ref_s 0 0
+rref  ref_s ref_en 50
+
+*-------------------------------------------------------------------------------
+* device under test
+*-------------------------------------------------------------------------------
+xdut  vdd 0 in vx lo_i_p lo_i_n lo_q_p lo_q_n ref_en pd vi_p vi_n vr_p vr_n umbel
+cin   in   0  {cin}
+rser  vdut vmid {rseries}
+xcx1  vmid in sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcx2  vmid in sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+
+*-------------------------------------------------------------------------------
+* analysis
+*-------------------------------------------------------------------------------
+.save v(vi_p) v(vi_n) v(vr_p) v(vr_n)
+.control
+set num_threads=1
+tran 10n 280u 0 10n
+set wr_singlescale
+set wr_vecnames
+linearize
+wrdata conductance.dat vi_p vi_n vr_p vr_n
+.endc
+.end

@@ -1,0 +1,67 @@
+* overrange.sp   Full-scale swing and clipping beyond it
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../circuits/umbel.spice
+
+*-------------------------------------------------------------------------------
+* timeline
+*-------------------------------------------------------------------------------
+* Each reading is averaged over t_avg after at least seven loop time
+* constants (8 us at 5 pF) from the event before it.
+.param vdd=1.8 cin=5p freq=1meg
+.param t_release=1u t_zero=80u t_full=160u t_double=240u t_avg=10u
+.param vlo=0.9 alo=0.15 vxdc=0.9 axc=0.2
+
+*-------------------------------------------------------------------------------
+* sources
+*-------------------------------------------------------------------------------
+vdd   vdd  0  {vdd}
+
+vpd   pd_s 0  pwl(0 {vdd} {t_release} {vdd} {t_release+1n} 0)
+rpd   pd_s pd 50
+
+* LO: lo_i in phase with vx, lo_q lagging by 90 degrees
+vlip  lip_s 0 sin({vlo} {alo} {freq} 0 0 90)
+vlin  lin_s 0 sin({vlo} {alo} {freq} 0 0 270)
+vlqp  lqp_s 0 sin({vlo} {alo} {freq} 0 0 0)
+vlqn  lqn_s 0 sin({vlo} {alo} {freq} 0 0 180)
+rlip  lip_s lo_i_p 50
+rlin  lin_s lo_i_n 50
+rlqp  lqp_s lo_q_p 50
+rlqn  lqn_s lo_q_n 50
+
+* reference excitation on throughout, reference switch off
+vx    vx_s 0  sin({vxdc} {axc} {freq} 0 0 90)
+rvx   vx_s vx 50
+vref  ref_s 0 0
+rref  ref_s ref_en 50
+
+* first 250 fF driven from the full-scale reading, the second from twice full scale
+vga   ga   0  pwl(0 0 {t_zero+t_avg} 0 {t_zero+t_avg+1n} 1)
+bva   va_s 0  v = {vxdc} + {axc}*cos(2*pi*{freq}*time)*v(ga)
+rva   va_s vdut_a 50
+vgb   gb   0  pwl(0 0 {t_full+t_avg} 0 {t_full+t_avg+1n} 1)
+bvb   vb_s 0  v = {vxdc} + {axc}*cos(2*pi*{freq}*time)*v(gb)
+rvb   vb_s vdut_b 50
+
+*-------------------------------------------------------------------------------
+* device under test
+*-------------------------------------------------------------------------------
+xdut  vdd 0 in vx lo_i_p lo_i_n lo_q_p lo_q_n ref_en pd vi_p vi_n vr_p vr_n umbel
+cin   in   0  {cin}
+xca   vdut_a in sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcb   vdut_b in sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+
+*-------------------------------------------------------------------------------
+* analysis
+*-------------------------------------------------------------------------------
+.save v(vi_p) v(vi_n) v(vr_p) v(vr_n) v(xdut.fbp)
+.control
+set num_threads=1
+tran 10n 250u 0 10n
+set wr_singlescale
+set wr_vecnames
+linearize
+let fbp = v(xdut.fbp)
+wrdata overrange.dat vi_p vi_n vr_p vr_n fbp
+.endc
+.end

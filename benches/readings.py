@@ -1,0 +1,313 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# readings.py   Lock-in readings and settling from bench waveforms
+# ------------------------------------------------------------------------------
+"""Figures of the whole-loop benches, from the waveforms that each deck writes.
+
+Usage: python3 benches/readings.py BENCH [FOLDER]
+
+The deck benches/BENCH.sp writes BENCH.dat (wrdata with wr_singlescale and
+wr_vecnames) into its run folder, which is FOLDER or $SIGNOFF_DIR. Window times
+and the excitation frequency are read from the deck's .param lines, so the deck
+is the one place where the timeline is set. Under signoff the run folder also
+holds run.sp, whose later .param lines (corner, row conditions) take effect.
+"""
+
+import cmath
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+class BadInput(Exception):
+    """A waveform file or deck that can't give a figure."""
+
+
+# ------------------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------------------
+
+def number(text):
+    """A SPICE number such as 2.5u or 1meg."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not match:
+        raise BadInput(f"not a number: {text!r}")
+    return float(match[1]) * SUFFIXES.get(match[2] or "", 1.0)
+
+
+def deck_params(path):
+    """The plain numeric .param values of a deck, by lower-case name."""
+    path = Path(path)
+    if not path.is_file():
+        raise BadInput(f"no deck {path}")
+    found = {}
+    for line in path.read_text().splitlines():
+        if not line.lower().startswith(".param"):
+            continue
+        for name, value in re.findall(r"(\w+)\s*=\s*([^\s{}']+)(?=\s|$)", line[6:]):
+            try:
+                found[name.lower()] = number(value)
+            except BadInput:
+                pass
+    return found
+
+
+def need(params, *names):
+    missing = [name for name in names if name not in params]
+    if missing:
+        raise BadInput(f"the deck sets no .param {', '.join(missing)}")
+    return [params[name] for name in names]
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise BadInput(f"no waveform file {path}")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    if len(names) < 2:
+        raise BadInput(f"{path}: no header of vector names")
+    rows = []
+    for number_, line in enumerate(lines[1:], 2):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != len(names):
+            raise BadInput(f"{path}:{number_}: {len(words)} columns, header has {len(names)}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise BadInput(f"{path}:{number_}: unreadable line") from None
+    if len(rows) < 2:
+        raise BadInput(f"{path}: fewer than two samples")
+    data = np.array(rows)
+    if not np.all(np.diff(data[:, 0]) > 0):
+        raise BadInput(f"{path}: time does not rise")
+    if not np.all(np.isfinite(data)):
+        raise BadInput(f"{path}: a sample is not finite")
+    return {name.lower(): data[:, column] for column, name in enumerate(names)}
+
+
+def column(table, name):
+    if name not in table:
+        raise BadInput(f"no vector {name}; the file has {', '.join(sorted(table))}")
+    return table[name]
+
+
+# ------------------------------------------------------------------------------
+# Lock-in measures
+# ------------------------------------------------------------------------------
+
+def whole_periods(time, frequency, start, stop):
+    """The longest window of whole periods that starts at start and ends by stop."""
+    count = math.floor((stop - start) * frequency + 1e-6)
+    if count < 1:
+        raise BadInput(f"the window {start:g} to {stop:g} s holds no whole period")
+    end = start + count / frequency
+    if start < time[0] or end > time[-1] * (1 + 1e-9):
+        raise BadInput(f"the window {start:g} to {end:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    return start, end
+
+
+def _window(time, values, start, end):
+    """Samples of the window, with its ends interpolated."""
+    inside = (time > start) & (time < end)
+    ends = np.interp([start, end], time, values)
+    return np.concatenate(([start], time[inside], [end])), np.concatenate(([ends[0]], values[inside], [ends[1]]))
+
+
+def period_mean(time, values, frequency, start, stop):
+    """Mean over the whole periods of the window."""
+    start, end = whole_periods(time, frequency, start, stop)
+    t, y = _window(time, values, start, end)
+    return np.trapezoid(y, t) / (end - start)
+
+
+def fundamental(time, values, frequency, start, stop):
+    """Peak phasor of the component at frequency, against cos(2 pi f t)."""
+    start, end = whole_periods(time, frequency, start, stop)
+    t, y = _window(time, values, start, end)
+    phase = 2 * math.pi * frequency * t
+    real = np.trapezoid(y * np.cos(phase), t)
+    imaginary = -np.trapezoid(y * np.sin(phase), t)
+    return 2 * complex(real, imaginary) / (end - start)
+
+
+def calibrate(zero, reference, sample):
+    """X = (R_x - R_0) / (R_ref - R_0), each reading R = V_R + j V_I."""
+    if abs(reference - zero) == 0:
+        raise BadInput("the reference reading equals the zero reading")
+    return (sample - zero) / (reference - zero)
+
+
+def period_series(time, values, frequency, start):
+    """Means over consecutive whole periods from start, stamped at each period's end."""
+    count = math.floor((time[-1] - start) * frequency + 1e-6)
+    if count < 2:
+        raise BadInput("fewer than two whole periods after the release")
+    edges = start + np.arange(count + 1) / frequency
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)))
+    at_edges = np.interp(edges, time, integral)
+    return edges[1:], np.diff(at_edges) * frequency
+
+
+def settling(stamps, means, release, final, band=0.01):
+    """Time from release to the end of the last period outside band of final, and the overshoot in percent.
+
+    Overshoot is the largest excursion beyond final, away from where the series
+    started, in percent of final; 0 when the series never passes final.
+    """
+    if final == 0:
+        raise BadInput("the final value is zero, so a relative band means nothing")
+    outside = np.abs(means - final) > band * abs(final)
+    if outside[-1]:
+        raise BadInput("the series is still outside the band at the end of the run")
+    last = np.nonzero(outside)[0]
+    settled = stamps[last[-1]] if len(last) else release
+    sign = 1.0 if final > 0 else -1.0
+    beyond = np.max(sign * (means - final)) / abs(final)
+    return settled - release, max(0.0, 100.0 * beyond)
+
+
+# ------------------------------------------------------------------------------
+# Bench figures
+# ------------------------------------------------------------------------------
+
+def reading(table, frequency, start, stop):
+    """R = V_R + j V_I, differential outputs averaged over whole LO periods."""
+    time = column(table, "time")
+    vr = column(table, "vr_p") - column(table, "vr_n")
+    vi = column(table, "vi_p") - column(table, "vi_n")
+    return complex(period_mean(time, vr, frequency, start, stop), period_mean(time, vi, frequency, start, stop))
+
+
+def recovery(table, params):
+    """Calibrated recovery of two reference units through the zero, reference and test readings."""
+    frequency, zero, reference, sample, average, vdd = need(params, "freq", "t_zero", "t_ref", "t_test", "t_avg", "vdd")
+    time = column(table, "time")
+    readings = [reading(table, frequency, start, start + average) for start in (zero, reference, sample)]
+    x = calibrate(*readings)
+    shift = readings[2] - readings[0]
+    if shift.imag == 0:
+        raise BadInput("the test reading has no imaginary part over the zero reading")
+    feedback = fundamental(time, column(table, "fbp"), frequency, sample, sample + average)
+    current = period_mean(time, column(table, "isupply"), frequency, sample, sample + average)
+    return {
+        "cap_error_pct": 100 * (x.real - 2) / 2,
+        "real_ratio_pct": 100 * shift.real / shift.imag,
+        "vfb_mv": 1e3 * abs(feedback),
+        "power_mw": 1e3 * vdd * abs(current),
+        "vi_zero_mv": 1e3 * readings[0].imag,
+        "vi_ref_mv": 1e3 * readings[1].imag,
+        "vi_test_mv": 1e3 * readings[2].imag,
+        "vr_test_mv": 1e3 * readings[2].real,
+    }
+
+
+def overrange(table, params):
+    """Feedback swing at full scale, and the reading at twice full scale over the one at full scale."""
+    frequency, zero, full, double, average = need(params, "freq", "t_zero", "t_full", "t_double", "t_avg")
+    time = column(table, "time")
+    zero_reading, full_reading, double_reading = (reading(table, frequency, start, start + average) for start in (zero, full, double))
+    full_shift = full_reading - zero_reading
+    if full_shift.imag == 0:
+        raise BadInput("the full-scale reading has no imaginary part over the zero reading")
+    feedback = fundamental(time, column(table, "fbp"), frequency, full, full + average)
+    return {
+        "fs_vfb_mv": 1e3 * abs(feedback),
+        "clip_ratio": (double_reading - zero_reading).imag / full_shift.imag,
+        "vi_full_mv": 1e3 * full_shift.imag,
+        "vi_double_mv": 1e3 * (double_reading - zero_reading).imag,
+    }
+
+
+def _settled(time, values, frequency, release, final_from, end):
+    """Final value over [final_from, end], and the settling time and overshoot of the period means."""
+    final = period_mean(time, values, frequency, final_from, end)
+    keep = time <= end * (1 + 1e-12)
+    stamps, means = period_series(time[keep], values[keep], frequency, release)
+    return (final, *settling(stamps, means, release, final))
+
+
+def wakeup(table, params):
+    """Release of pd to the period-averaged V_I within 1% of final, its overshoot, and the same for V_R."""
+    frequency, release, final_from = need(params, "freq", "t_release", "t_final")
+    release += params.get("lo_phase", 0.0) / 360 / frequency
+    time = column(table, "time")
+    end = params.get("t_mute", time[-1])
+    vi = column(table, "vi_p") - column(table, "vi_n")
+    vr = column(table, "vr_p") - column(table, "vr_n")
+    final_i, wake_i, overshoot_i = _settled(time, vi, frequency, release, final_from, end)
+    figures = {"wake_us": 1e6 * wake_i, "overshoot_pct": overshoot_i, "vi_final_mv": 1e3 * final_i,
+               "vr_final_mv": 1e3 * period_mean(time, vr, frequency, final_from, end)}
+    return figures
+
+
+def conductance(table, params):
+    """Wake-up of both outputs with a lossy sample, and V_R over V_I after zero subtraction."""
+    frequency, zero, average = need(params, "freq", "t_zero", "t_avg")
+    time = column(table, "time")
+    release = need(params, "t_release")[0] + params.get("lo_phase", 0.0) / 360 / frequency
+    final_from, end = need(params, "t_final", "t_mute")
+    vr = column(table, "vr_p") - column(table, "vr_n")
+    figures = wakeup(table, params)
+    final_r, wake_r, _ = _settled(time, vr, frequency, release, final_from, end)
+    zero_reading = reading(table, frequency, zero, zero + average)
+    shift = complex(final_r, figures["vi_final_mv"] / 1e3) - zero_reading
+    if shift.imag == 0:
+        raise BadInput("the settled reading has no imaginary part over the zero reading")
+    figures.update({"wake_r_us": 1e6 * wake_r, "g_ratio": shift.real / shift.imag,
+                    "vi_mv": 1e3 * shift.imag, "vr_mv": 1e3 * shift.real})
+    return figures
+
+
+def refsample(table, params):
+    """The reference added to 200 fF, over 200 fF alone, and the 200 fF reading after the reference is released."""
+    frequency, zero, sample, both, again, average = need(params, "freq", "t_zero", "t_sample", "t_sum", "t_again", "t_avg")
+    zero_reading, sample_reading, sum_reading, again_reading = (
+        reading(table, frequency, start, start + average) for start in (zero, sample, both, again))
+    shift = sample_reading - zero_reading
+    if shift.imag == 0:
+        raise BadInput("the sample reading has no imaginary part over the zero reading")
+    return {"sum_ratio": (sum_reading - zero_reading).imag / shift.imag,
+            "release_shift_pct": 100 * (again_reading - sample_reading).imag / shift.imag}
+
+
+BENCHES = {"recovery": recovery, "overrange": overrange, "wakeup": wakeup, "conductance": conductance, "refsample": refsample}
+
+
+def figures(bench, folder):
+    if bench not in BENCHES:
+        raise BadInput(f"no measure for bench {bench!r}; known: {', '.join(BENCHES)}")
+    params = deck_params(HERE / f"{bench}.sp")
+    # The deck that signoff ran carries the corner's and the row's .param lines last.
+    if (Path(folder) / "run.sp").is_file():
+        params |= deck_params(Path(folder) / "run.sp")
+    return BENCHES[bench](read_table(Path(folder) / f"{bench}.dat"), params)
+
+
+def main(argv):
+    if len(argv) not in (2, 3):
+        print(__doc__.split("\n\n")[1], file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        found = figures(argv[1], folder)
+    except BadInput as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

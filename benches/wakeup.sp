@@ -1,0 +1,59 @@
+* wakeup.sp   Power-down release to settled outputs, 200 fF at 1 MHz
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../circuits/umbel.spice
+
+*-------------------------------------------------------------------------------
+* timeline
+*-------------------------------------------------------------------------------
+* pd is released lo_phase degrees after an lo_i peak. The final value is the
+* mean from t_final to the end of the run.
+.param vdd=1.8 cin=5p freq=1meg lo_phase=0
+.param t_release=2u t_final=170u
+.param vlo=0.9 alo=0.15 vxdc=0.9 axc=0.2
+
+*-------------------------------------------------------------------------------
+* sources
+*-------------------------------------------------------------------------------
+vdd   vdd  0  {vdd}
+
+vpd   pd_s 0  pwl(0 {vdd} {t_release+lo_phase/360/freq} {vdd} {t_release+lo_phase/360/freq+1n} 0)
+rpd   pd_s pd 50
+
+* LO: lo_i in phase with vx, lo_q lagging by 90 degrees
+vlip  lip_s 0 sin({vlo} {alo} {freq} 0 0 90)
+vlin  lin_s 0 sin({vlo} {alo} {freq} 0 0 270)
+vlqp  lqp_s 0 sin({vlo} {alo} {freq} 0 0 0)
+vlqn  lqn_s 0 sin({vlo} {alo} {freq} 0 0 180)
+rlip  lip_s lo_i_p 50
+rlin  lin_s lo_i_n 50
+rlqp  lqp_s lo_q_p 50
+rlqn  lqn_s lo_q_n 50
+
+* excitation and electrode drive on throughout, reference switch off
+vx    vx_s 0  sin({vxdc} {axc} {freq} 0 0 90)
+rvx   vx_s vx 50
+rvd   vx_s vdut 50
+vref  ref_s 0 0
+rref  ref_s ref_en 50
+
+*-------------------------------------------------------------------------------
+* device under test
+*-------------------------------------------------------------------------------
+xdut  vdd 0 in vx lo_i_p lo_i_n lo_q_p lo_q_n ref_en pd vi_p vi_n vr_p vr_n umbel
+cin   in   0  {cin}
+xcx1  vdut in sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcx2  vdut in sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+
+*-------------------------------------------------------------------------------
+* analysis
+*-------------------------------------------------------------------------------
+.save v(vi_p) v(vi_n) v(vr_p) v(vr_n)
+.control
+set num_threads=1
+tran 10n 200u 0 10n
+set wr_singlescale
+set wr_vecnames
+linearize
+wrdata wakeup.dat vi_p vi_n vr_p vr_n
+.endc
+.end

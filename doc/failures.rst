@@ -1,0 +1,125 @@
+=================
+Design failures
+=================
+
+Each entry gives what was seen, its cause and the fix. Block entries come
+from block benches and probes at the named corner, loop entries from the
+whole-loop benches.
+
+1. Bias
+=======
+
+1.1 Bias current followed the supply
+   The first core (l = 1 devices, ratio 4) moved its current by about 45% per
+   volt, and ramp_start_us was 9.3 at tt. The drain sensitivity of the
+   mirrors was multiplied by the constant-gm loop. Longer channels (lvt pfet
+   l = 4, nfet l = 8), ratio 8 and low-voltage lvt cascodes on the NMOS
+   mirror brought it to about 5% per volt and 7.3 us.
+
+1.2 Levels spread with the core current
+   vcm_in came out at 468, 563 and 729 mV over the corners while the string
+   ran on the constant-gm current, which moves with temperature and process.
+   The string now runs on V_GS/R of an lvt device plus a tenth from a core
+   copy, and vcm_in stays within 500 to 503 mV. A standard-threshold V_GS
+   first put its follower in triode at ss 1.62 V.
+
+1.3 No zero-current state at ff 85 C
+   With the start-up disconnected, about 100 nA of lvt leakage started the
+   core after 50 us, so the start-up could not be shown to be needed. Small
+   NMOS hold-off devices, switched by the start-up's kick node, now absorb
+   that leakage while the core is off. The V_GS/R stage self-biased on
+   leakage in the same way and got the same hold-off.
+
+1.4 Ready delay spread
+   ready rose 34, 21 and 13 us after pd fell at ss, tt and ff, from a narrow
+   charging device on the core current. The charging current now comes from
+   the V_GS/R reference through a w = 2, l = 10 copy, giving 28.1, 25.9 and
+   23.0 us.
+
+1.5 Weak start-up at ss
+   ramp_start_us was 9.5 at ss, because a standard pfet pull-up needs more
+   than 1.1 V at 0 C. The pull-up is now lvt behind a standard head switch,
+   with a stronger start device. Moving the start device's source to ngate
+   stopped the ss ramp start entirely and was taken back.
+
+1.6 ready floated early in a ramp
+   ready sat near half the supply early in a supply ramp, while the logic
+   was below threshold and the gate loads coupled it to vdd. The devices that
+   are on in pd are now lvt, and ready stays low from 0.45 V of supply.
+
+1.7 Power-down current of one device
+   0.36 uA of the 0.55 uA in power-down at ff came from the short pull-up of
+   the ready logic. With l = 0.5 on it and on the pd input stage, the bias
+   block takes 0.15 uA.
+
+2. Integrator
+=============
+
+2.1 Common-mode loop broken at the wrong place
+   The common-mode loop gain, broken at the CMFB input, showed a phase of
+   +260 degrees. The input pair's common-mode path through C_int and the
+   tail's output conductance close a second loop that such a break leaves
+   intact. Both loops are now broken at the op-amp outputs, which needs the
+   op-amp and its network as separate subcircuits.
+
+2.2 Open-loop gain read high
+   A0 read 76 dB instead of 69 dB when taken as output over input while the
+   output was driven through its own output resistance. A separate probe at
+   the op-amp inputs gives A0 now.
+
+2.3 Bench copy railed under mismatch
+   The loop copy of the bench railed under mismatch (A0 of 19 to 37 dB),
+   because an integrator has no DC feedback. The bench holds it with a servo
+   of 1e6 s.
+
+2.4 Slow common mode after power-down
+   Wake-up of the integrator took 6.2 us at ss. The virtual ground followed
+   the output common mode through C_int to 0.9 to 1.6 V, the PMOS pair cut
+   off, and R_int restored it with 5 us. Four of the five R_int units are now
+   bypassed in reset.
+
+2.5 Differential error at release
+   The pair's offset drove the output stage against the output short in
+   reset and left a differential charge on C_int (sigma about 4 mV). The
+   first-stage outputs are shorted too, the output short is stronger and the
+   loads weaker, giving sigma of about 1.5 mV.
+
+2.6 Integrator noise
+   Input noise from 0.1 to 50 Hz was 14 uV rms, mostly 1/f of the first-stage
+   loads. Long, weak fixed loads with a small CMFB-controlled part and a
+   160 um^2 pair bring it to 3.8 uV rms, at the cost of common-mode phase
+   margin (72 to 64 degrees) and wake-up time.
+
+2.7 Matched devices sharing a draw
+   Devices written with m= share one mismatch draw, which made the mismatch
+   runs look wrong. Matched devices are single instances with nf.
+
+3. Up-converter and feedback
+============================
+
+3.1 Reset tie that never turned on
+   The quad gates sat 0.23 V below their level and starved the tail sinks.
+   The reset ties were nfet_01v8 devices, which barely turn on with a gate at
+   vdd and a source near 1 V after body effect. The ties are now
+   pfet_01v8_lvt, on while ready is low.
+
+3.2 Feedback load shunted by the quad
+   The feedback swing was half the expected value. The l = 0.15 quad loaded
+   fbp with about 1.2 kOhm of output resistance, against the 3.6 kOhm load.
+   NMOS cascodes now sit between the quad and fbp.
+
+3.3 Cascoded DC sources out of headroom
+   Cascoding the PMOS DC sources left the cascode in triode, because fbp
+   with its swing sits within 0.45 V of vdd at tt. The sources are now single
+   l = 0.5 devices whose output resistance is part of the load.
+
+3.4 V-to-I tails in triode at full swing
+   With G_up = 0.5 the integrator swings 0.29 V a side at 300 fF, which
+   leaves the V-to-I tail sink below saturation. The degeneration was cut to
+   8.6 kOhm for G_up near 1, which halves the swing.
+
+3.5 Margins at the slow and fast corners
+   The up-converter bench gives 44 mV of saturation margin at tt but misses
+   at ss (-66 mV) and ff (-1 mV) with +-300 fF of input. fbp follows vdd
+   through its load, so the slow corner squeezes the NMOS cascodes and the
+   fast corner the PMOS sources. This stays open.

@@ -1,0 +1,247 @@
+# ------------------------------------------------------------------------------
+# test_readings.py   Known answers for the bench measures
+# ------------------------------------------------------------------------------
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import readings  # noqa: E402
+
+FREQ = 1e6
+STEP = 5e-9
+
+
+def timeline(stop):
+    return np.arange(0, stop + STEP / 2, STEP)
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.10e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def steps(time, levels):
+    """A waveform holding each (start, value) level from its start on."""
+    values = np.zeros_like(time)
+    for start, level in levels:
+        values[time >= start] = level
+    return values
+
+
+# ------------------------------------------------------------------------------
+# numbers and decks
+# ------------------------------------------------------------------------------
+
+def test_spice_numbers():
+    assert readings.number("2.5u") == pytest.approx(2.5e-6)
+    assert readings.number("1meg") == pytest.approx(1e6)
+    assert readings.number("5p") == pytest.approx(5e-12)
+    assert readings.number("-3.3") == pytest.approx(-3.3)
+    with pytest.raises(readings.BadInput):
+        readings.number("fast")
+
+
+def test_deck_params(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\n.param freq=1meg t_zero=80u\n.param cin=5p tag={cin*2}\n")
+    params = readings.deck_params(deck)
+    assert params["freq"] == pytest.approx(1e6)
+    assert params["t_zero"] == pytest.approx(80e-6)
+    assert "tag" not in params
+    with pytest.raises(readings.BadInput, match="t_ref"):
+        readings.need(params, "freq", "t_ref")
+
+
+# ------------------------------------------------------------------------------
+# lock-in measures
+# ------------------------------------------------------------------------------
+
+def test_period_mean_rejects_the_ripple():
+    time = timeline(20e-6)
+    values = 0.3 + 0.5 * np.cos(2 * math.pi * FREQ * time) + 0.2 * np.sin(4 * math.pi * FREQ * time)
+    assert readings.period_mean(time, values, FREQ, 3e-6, 13.7e-6) == pytest.approx(0.3, abs=1e-6)
+
+
+def test_fundamental_is_the_peak_phasor():
+    time = timeline(20e-6)
+    values = 0.9 + 0.2 * np.cos(2 * math.pi * FREQ * time + 0.3) + 0.05 * np.cos(6 * math.pi * FREQ * time)
+    phasor = readings.fundamental(time, values, FREQ, 2e-6, 12e-6)
+    assert abs(phasor) == pytest.approx(0.2, rel=1e-4)
+    assert cmath_phase(phasor) == pytest.approx(0.3, abs=1e-3)
+
+
+def cmath_phase(value):
+    return math.atan2(value.imag, value.real)
+
+
+def test_window_outside_the_run_fails():
+    time = timeline(10e-6)
+    with pytest.raises(readings.BadInput, match="outside"):
+        readings.period_mean(time, np.zeros_like(time), FREQ, 5e-6, 20e-6)
+    with pytest.raises(readings.BadInput, match="no whole period"):
+        readings.period_mean(time, np.zeros_like(time), FREQ, 5e-6, 5.5e-6)
+
+
+def test_calibration_keeps_its_order():
+    zero, reference, sample = complex(0.01, 0.02), complex(0.01, 0.12), complex(0.01, 0.22)
+    assert readings.calibrate(zero, reference, sample) == pytest.approx(2)
+    assert readings.calibrate(zero, sample, reference) == pytest.approx(0.5)
+    with pytest.raises(readings.BadInput):
+        readings.calibrate(zero, zero, sample)
+
+
+# ------------------------------------------------------------------------------
+# settling
+# ------------------------------------------------------------------------------
+
+def test_settling_of_a_first_order_step():
+    time = timeline(120e-6)
+    tau = 8e-6
+    values = 0.4 * (1 - np.exp(-np.clip(time - 10e-6, 0, None) / tau)) + 0.1 * np.cos(2 * math.pi * FREQ * time)
+    stamps, means = readings.period_series(time, values, FREQ, 10e-6)
+    wake, overshoot = readings.settling(stamps, means, 10e-6, 0.4)
+    assert wake == pytest.approx(tau * math.log(100), abs=1.5e-6)
+    assert overshoot == 0
+
+
+@pytest.mark.parametrize("first, second", [(0.06, 0.02), (0.02, 0.06)])
+def test_overshoot_takes_the_larger_excursion(first, second):
+    time = timeline(100e-6)
+    values = steps(time, [(10e-6, 1.0 + first), (20e-6, 1.0), (30e-6, 1.0 + second), (40e-6, 1.0)])
+    stamps, means = readings.period_series(time, values, FREQ, 5e-6)
+    wake, overshoot = readings.settling(stamps, means, 5e-6, 1.0)
+    assert overshoot == pytest.approx(100 * max(first, second), rel=1e-3)
+    assert wake == pytest.approx(35e-6, abs=1e-9)
+
+
+def test_negative_final_value():
+    time = timeline(60e-6)
+    values = steps(time, [(10e-6, -0.53), (20e-6, -0.5)])
+    stamps, means = readings.period_series(time, values, FREQ, 0)
+    wake, overshoot = readings.settling(stamps, means, 0, -0.5)
+    assert overshoot == pytest.approx(6, rel=1e-3)
+    assert wake == pytest.approx(20e-6, abs=1e-9)
+
+
+def test_unsettled_series_fails():
+    time = timeline(30e-6)
+    stamps, means = readings.period_series(time, time * 1e4, FREQ, 0)
+    with pytest.raises(readings.BadInput, match="still outside"):
+        readings.settling(stamps, means, 0, 0.2)
+
+
+# ------------------------------------------------------------------------------
+# whole benches from files
+# ------------------------------------------------------------------------------
+
+PARAMS = {"freq": FREQ, "t_zero": 10e-6, "t_ref": 30e-6, "t_test": 50e-6, "t_avg": 10e-6, "vdd": 1.8}
+
+
+def recovery_table(vi_test, vr_test):
+    time = timeline(62e-6)
+    ripple = 0.05 * np.cos(4 * math.pi * FREQ * time)
+    vi = steps(time, [(0, 0.01), (25e-6, 0.11), (45e-6, vi_test)]) + ripple
+    vr = steps(time, [(0, -0.02), (45e-6, vr_test)])
+    fbp = 1.2 - 0.2 * np.cos(2 * math.pi * FREQ * time)
+    return {"time": time, "vi_p": 0.9 + vi / 2, "vi_n": 0.9 - vi / 2, "vr_p": 0.9 + vr / 2, "vr_n": 0.9 - vr / 2,
+            "fbp": fbp, "isupply": np.full_like(time, -2e-3)}
+
+
+def test_recovery_known_answer():
+    found = readings.recovery(recovery_table(0.214, -0.016), PARAMS)
+    assert found["cap_error_pct"] == pytest.approx(2.0, abs=1e-3)
+    assert found["real_ratio_pct"] == pytest.approx(100 * 0.004 / 0.204, abs=1e-3)
+    assert found["vfb_mv"] == pytest.approx(200, rel=1e-4)
+    assert found["power_mw"] == pytest.approx(3.6, rel=1e-6)
+
+
+def test_recovery_signs():
+    found = readings.recovery(recovery_table(0.206, -0.024), PARAMS)
+    assert found["cap_error_pct"] == pytest.approx(-2.0, abs=1e-3)
+    assert found["real_ratio_pct"] < 0
+
+
+def test_figures_from_files(tmp_path):
+    write_table(tmp_path / "recovery.dat", recovery_table(0.21, -0.02))
+    found = readings.recovery(readings.read_table(tmp_path / "recovery.dat"), PARAMS)
+    assert found["cap_error_pct"] == pytest.approx(0, abs=1e-3)
+
+
+def test_missing_and_garbled_files_fail(tmp_path):
+    with pytest.raises(readings.BadInput, match="no waveform"):
+        readings.read_table(tmp_path / "absent.dat")
+    path = tmp_path / "garbled.dat"
+    path.write_text("time vi_p\n0 1\n1e-9 nan\n")
+    with pytest.raises(readings.BadInput, match="not finite"):
+        readings.read_table(path)
+    path.write_text("time vi_p\n0 1\n1e-9 2 3\n")
+    with pytest.raises(readings.BadInput, match="columns"):
+        readings.read_table(path)
+    path.write_text("time vi_p\n0 1\n1e-9 x\n")
+    with pytest.raises(readings.BadInput, match="unreadable"):
+        readings.read_table(path)
+    table = recovery_table(0.21, -0.02)
+    del table["fbp"]
+    with pytest.raises(readings.BadInput, match="no vector fbp"):
+        readings.recovery(table, PARAMS)
+
+
+def test_main_fails_without_data(tmp_path, capsys):
+    assert readings.main(["readings.py", "recovery", str(tmp_path)]) == 1
+    assert "no waveform" in capsys.readouterr().err
+    assert readings.main(["readings.py", "nosuchbench", str(tmp_path)]) == 1
+
+
+def test_overrange_ratio():
+    time = timeline(62e-6)
+    vi = steps(time, [(0, 0.02), (25e-6, 0.52), (45e-6, 0.72)])
+    vr = np.zeros_like(time)
+    table = {"time": time, "vi_p": vi / 2, "vi_n": -vi / 2, "vr_p": vr, "vr_n": vr,
+             "fbp": 1.2 - 0.25 * np.cos(2 * math.pi * FREQ * time + 0.1)}
+    found = readings.overrange(table, {"freq": FREQ, "t_zero": 10e-6, "t_full": 30e-6, "t_double": 50e-6, "t_avg": 10e-6})
+    assert found["clip_ratio"] == pytest.approx(0.7 / 0.5, rel=1e-6)
+    assert found["fs_vfb_mv"] == pytest.approx(250, rel=1e-4)
+
+
+def test_release_follows_the_lo_phase():
+    time = timeline(80e-6)
+    release = 2e-6 + 90 / 360 / FREQ
+    values = 0.4 * (1 - np.exp(-np.clip(time - release, 0, None) / 5e-6))
+    table = {"time": time, "vi_p": values / 2, "vi_n": -values / 2, "vr_p": 0 * time, "vr_n": 0 * time}
+    found = readings.wakeup(table, {"freq": FREQ, "t_release": 2e-6, "t_final": 60e-6, "lo_phase": 90})
+    assert found["wake_us"] == pytest.approx(5 * math.log(100), abs=1.0)
+    assert found["vi_final_mv"] == pytest.approx(400, rel=1e-3)
+
+
+def test_conductance_ratio_and_both_wake_times():
+    time = timeline(120e-6)
+    release = 2e-6
+    rise_i = 1 - np.exp(-np.clip(time - release, 0, None) / 4e-6)
+    rise_r = 1 - np.exp(-np.clip(time - release, 0, None) / 8e-6)
+    on = time < 80e-6
+    vi = 0.01 + 0.1 * rise_i * on
+    vr = -0.02 + 0.1005 * rise_r * on
+    table = {"time": time, "vi_p": vi / 2, "vi_n": -vi / 2, "vr_p": vr / 2, "vr_n": -vr / 2}
+    params = {"freq": FREQ, "t_release": release, "t_final": 60e-6, "t_mute": 80e-6, "t_zero": 105e-6, "t_avg": 10e-6}
+    found = readings.conductance(table, params)
+    assert found["g_ratio"] == pytest.approx(1.005, rel=1e-3)
+    assert found["vi_mv"] == pytest.approx(100, rel=1e-3)
+    assert found["wake_r_us"] > found["wake_us"]
+    swapped = dict(table, vr_p=-table["vr_p"], vr_n=-table["vr_n"])
+    assert readings.conductance(swapped, params)["g_ratio"] < -0.9
+
+
+def test_reference_added_to_a_sample():
+    time = timeline(80e-6)
+    vi = steps(time, [(0, 0.01), (17e-6, 0.21), (37e-6, 0.31), (57e-6, 0.212)])
+    table = {"time": time, "vi_p": vi / 2, "vi_n": -vi / 2, "vr_p": 0 * time, "vr_n": 0 * time}
+    params = {"freq": FREQ, "t_zero": 5e-6, "t_sample": 25e-6, "t_sum": 45e-6, "t_again": 65e-6, "t_avg": 10e-6}
+    found = readings.refsample(table, params)
+    assert found["sum_ratio"] == pytest.approx(1.5, rel=1e-6)
+    assert found["release_shift_pct"] == pytest.approx(1.0, rel=1e-6)
