@@ -15,10 +15,10 @@ xpda  da   da   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=
 xpdb  db   db   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xpma  na   da   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xpmb  nb   db   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xnda  na   na   vss  vss  sky130_fd_pr__nfet_01v8 w=8 l=1 m=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xndb  nb   nb   vss  vss  sky130_fd_pr__nfet_01v8 w=8 l=1 m=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xnma  ta   na   vss  vss  sky130_fd_pr__nfet_01v8 w=8 l=1 m=40 ad=2.32 as=2.32 pd=16.6 ps=16.6      $ x10, 400 uA a tail, wide for 0.2 V tails
-xnmb  tb   nb   vss  vss  sky130_fd_pr__nfet_01v8 w=8 l=1 m=40 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xnda  na   na   vss  vss  sky130_fd_pr__nfet_01v8 w=10 l=1 m=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xndb  nb   nb   vss  vss  sky130_fd_pr__nfet_01v8 w=10 l=1 m=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xnma  ta   na   vss  vss  sky130_fd_pr__nfet_01v8 w=10 l=1 m=40 ad=2.9 as=2.9 pd=20.6 ps=20.6      $ x10, 400 uA a tail, wide for 0.2 V tails
+xnmb  tb   nb   vss  vss  sky130_fd_pr__nfet_01v8 w=10 l=1 m=40 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * quad
 xqa1  cp   gp   ta   vss  sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=20.6 ps=20.6 $ near weak inversion, gain linear in tail current
@@ -32,13 +32,13 @@ xcsp  outp vcas cp   vss  sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=11.6 a
 xcsn  outn vcas cn   vss  sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=20.6 ps=20.6
 
 * output DC sources
-* They carry 70% of the quad current, so the load resistors see
+* They carry three quarters of the quad current, so the load resistors see
 * mostly signal and fbp keeps its headroom. Long, because their output
 * resistance lies across the load.
 xsn   sd   nbias vss vss  sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsd   sd   sd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=10.6 ps=10.6    $ two fingers of the outputs, 40 uA
-xsp   outp sd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=14 ad=20.3 as=20.3 pd=10.6 ps=10.6 $ 280 uA at 0.2 V of V_DSAT
-xsm   outn sd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=14 ad=20.3 as=20.3 pd=10.6 ps=10.6
+xsd   sd   sd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=10.6 ps=10.6     $ four fingers of the outputs, 40 uA
+xsp   outp sd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=148 l=0.5 nf=32 ad=42.9 as=42.9 pd=10.6 ps=10.6 $ 296 uA, wide for 0.15 V of V_DSAT
+xsm   outn sd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=148 l=0.5 nf=32 ad=42.9 as=42.9 pd=10.6 ps=10.6
 
 * quad gate and cascode levels
 * A replica at the quad's current density sets the gates 0.25 V above the
@@ -52,8 +52,8 @@ xcc   vcas vss            sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
 * LO attenuator
 * 300 mV differential at the pins becomes about 100 mV at the quad gates.
-xc1p  lop  gp             sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
-xc1n  lon  gn             sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
+xc1p  lop  gp             sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+xc1n  lon  gn             sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
 xc2p  gp   vss            sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
 xc2n  gn   vss            sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
 

@@ -123,3 +123,50 @@ whole-loop benches.
    at ss (-66 mV) and ff (-1 mV) with +-300 fF of input. fbp follows vdd
    through its load, so the slow corner squeezes the NMOS cascodes and the
    fast corner the PMOS sources. This stays open.
+
+4. Preamp and down-converter
+============================
+
+4.1 Preamp gain of 4 instead of 7
+   The pair had its well on its tail and l = 0.35, which left it 0.135 V of
+   V_DS and a cascode gain of only 6.5. Pair and cascode wells now sit on
+   vdd, whose body effect lifts the tail by 0.115 V, with l = 0.5, a pair of
+   W = 640 and the cascode gate at 0.2 V.
+
+4.2 Operating point failed at ss 0 C
+   An nfet_01v8 of exactly w = 0.42, l = 20 returned NaN at ss, a model bin
+   edge. Long devices are now series strings of l = 10 units.
+
+4.3 Return resistance read wrongly
+   Junction leakage, and the default gmin of 1e-12 S a junction, are as large
+   as the current of a 1 GOhm return at 0.5 V. The resistance is taken as
+   dI/dV, and leakage is checked with gmin = 1e-15.
+
+4.4 in and the second gate apart at ff 85 C
+   Without a dummy diffusion the two gates differed by -1.68 mV. A copy of
+   the reference switch drain on the second gate brings them to within
+   0.2 mV.
+
+4.5 Down-converter input tie out of its window
+   A triode NMOS tie on a node that moves from 0.55 to 0.9 V over corners
+   changed by a factor of four. The replica-biased return now doubles as the
+   tie, with three times its replica current while ready is low, giving 2.6
+   to 3.5 us at every corner.
+
+4.6 Return replica gate near 1.5 V
+   Body effect pushed the replica gate so high that it starved the pbias
+   source at ss. The replica and returns are now nfet_01v8_lvt.
+
+4.7 Quad gate level at 0.05 V at ss
+   Quads of l = 1.2 with wells on vdd needed 0.7 to 0.76 V of V_SG. Quads and
+   their replica are now W = 140, l = 0.5, with wells on their own sources,
+   and the level stays between 0.24 and 0.64 V.
+
+4.8 Down-converter gain stuck near 3.2
+   The lower pair at l = 0.35 had 18 kOhm of output resistance against the
+   quads' 2 kOhm source impedance. l = 0.5, an output level of 0.47 V and
+   3 pF coupling bring G_down to 3.6.
+
+4.9 MIM units over 40 um
+   The KLayout deck flags capm wider than 40 um (capm.6). Every MIM is split
+   into units of 30 um or less.
