@@ -75,9 +75,9 @@ xr8  tn2     tn3     vss             sky130_fd_pr__res_high_po   w=0.35  l=99.5
 xr9  tn3     tn4     vss             sky130_fd_pr__res_high_po   w=0.35  l=99.5
 xr10 tn4     gn      vss             sky130_fd_pr__res_high_po   w=0.35  l=99.5
 
-* C_int, 14 units of 0.5 pF
-xc1  gp      outp                    sky130_fd_pr__cap_mim_m3_1  w=15.7  l=15.7      m=14
-xc2  gn      outn                    sky130_fd_pr__cap_mim_m3_1  w=15.7  l=15.7      m=14
+* C_int, 10 units of 0.5 pF
+xc1  gp      outp                    sky130_fd_pr__cap_mim_m3_1  w=15.7  l=15.7      m=10
+xc2  gn      outn                    sky130_fd_pr__cap_mim_m3_1  w=15.7  l=15.7      m=10
 
 * CM sense
 xr11 outn    cms     vss             sky130_fd_pr__res_high_po   w=0.35  l=500                                                 $ 500 kOhm, costs about 1.3 dB of gain
