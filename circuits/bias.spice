@@ -88,9 +88,9 @@ xmq    refgate      refgate      refgate_head vdd  sky130_fd_pr__pfet_01v8_lvt w
 * string
 xswv   string_head  pd_buf       vdd          vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15      ad=1.16  as=1.16  pd=8.58  ps=8.58
 xswt   trim_head    pd_buf       vdd          vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15      ad=0.12  as=0.12  pd=1.42  ps=1.42
-xmt    vcm_out      pgate        trim_head    vdd  sky130_fd_pr__pfet_01v8_lvt w=2.78 l=4         ad=0.81  as=0.81  pd=6.14  ps=6.14        $ core copy, a tenth of the level
-xmv    vcm_out      refgate      string_head  vdd  sky130_fd_pr__pfet_01v8_lvt w=61.4 l=4    nf=8 ad=17.81 as=17.81 pd=15.93 ps=15.93       $ sets vcm_in to 0.50 V
-xrv1   vcm_out      tap1         vss               sky130_fd_pr__res_high_po   w=0.35 l=10
+xmt    string_top   pgate        trim_head    vdd  sky130_fd_pr__pfet_01v8_lvt w=2.78 l=4         ad=0.81  as=0.81  pd=6.14  ps=6.14        $ core copy, a tenth of the level
+xmv    string_top   refgate      string_head  vdd  sky130_fd_pr__pfet_01v8_lvt w=61.4 l=4    nf=8 ad=17.81 as=17.81 pd=15.93 ps=15.93       $ sets vcm_in to 0.50 V
+xrv1   string_top   tap1         vss               sky130_fd_pr__res_high_po   w=0.35 l=10
 xrv2   tap1         tap2         vss               sky130_fd_pr__res_high_po   w=0.35 l=10
 xrv3   tap2         tap3         vss               sky130_fd_pr__res_high_po   w=0.35 l=10
 xrv4   tap3         vcm_in       vss               sky130_fd_pr__res_high_po   w=0.35 l=10
@@ -100,7 +100,16 @@ xrv7   tap6         tap7         vss               sky130_fd_pr__res_high_po   w
 xrv8   tap7         tap8         vss               sky130_fd_pr__res_high_po   w=0.35 l=10
 xrv9   tap8         vss          vss               sky130_fd_pr__res_high_po   w=0.35 l=10
 xcvi   vcm_in       vss                            sky130_fd_pr__cap_mim_m3_1  w=50   l=50                                                  $ 5 pF, 3 mV peak from the reference capacitor
-xcvo   vcm_out      vss                            sky130_fd_pr__cap_mim_m3_1  w=32   l=32
+
+* vcm_out filter
+* The reference capacitor puts 3 mV of excitation on vcm_in when it is off,
+* and the string carries it to vcm_out, where the integrators' CMFB turns it
+* into a 0.7% error of the sample reading. 500 kOhm and 4 pF take it down by
+* twelve.
+xrf1   string_top   filt_mid     vss               sky130_fd_pr__res_high_po   w=0.35 l=268                                                 $ 250 kOhm
+xrf2   filt_mid     vcm_out      vss               sky130_fd_pr__res_high_po   w=0.35 l=268
+xcvo1  vcm_out      vss                            sky130_fd_pr__cap_mim_m3_1  w=32   l=32
+xcvo2  vcm_out      vss                            sky130_fd_pr__cap_mim_m3_1  w=32   l=32
 
 *-------------------------------------------------------------------------------
 * Ready delay

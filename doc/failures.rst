@@ -170,3 +170,32 @@ whole-loop benches.
 4.9 MIM units over 40 um
    The KLayout deck flags capm wider than 40 um (capm.6). Every MIM is split
    into units of 30 um or less.
+
+5. Whole loop
+=============
+
+5.1 Loop too slow at the fast corner
+   With C_int of 20 units the loop time constant was 4.5 us at tt but about
+   12 us at ff 85 C, where A_pre, G_down and G_up all fall, so wakeup_10p
+   took 118 us at ff and the readings at ff had not settled after 70 us.
+   C_int is now 10 units (R_int C_int of 2.5 us). wakeup_10p is 81 us at ff
+   and the overshoot at 1 pF stays under 0.4%.
+
+5.2 Excitation reaching the integrators through vcm_out
+   With one reference unit as the sample, X read 0.9935 at ss instead of 1.
+   With vx muted during the sample reading it read 1.0000, and 50 pF on
+   either vcm_in or vcm_out removed the error. The reference capacitor,
+   switched off, puts 2.7 mV of excitation on vcm_in; the bias string carried
+   2.2 mV of it to vcm_out, and the integrators' CMFB passed it on. vcm_out
+   now leaves the string through a 500 kOhm, 4 pF filter.
+
+5.3 V-to-I curvature at ss
+   With the ripple on vcm_out gone, recovery_1mhz reads 0.55% at tt, 1.47%
+   at ss and 0.01% at ff. With the sample drive alone (vx muted) two units
+   read 2.029 at ss, so the loop needs 1.5% more V_I per fF at 200 fF than
+   at 100 fF. At ss the bias unit is 8 uA, and the degenerated pair runs at
+   d = 0.56 of its 0.33 V full scale at 200 fF, where the V_GS term bends by
+   about that much. A flipped-voltage-follower V-to-I was tried and taken
+   back: its input device left saturation at ff (-58 mV) and the cascodes
+   at ss (-127 mV), with the input range that the integrators give. This
+   stays open inside the 2% limit.
