@@ -19,14 +19,7 @@ vpd   pd_s 0  pwl(0 0 {t_off} 0 {t_off+1n} {vdd})
 rpd   pd_s pd 50
 
 * LO and excitation keep running
-vlip  lip_s 0 sin({vlo} {alo} {freq} 0 0 90)
-vlin  lin_s 0 sin({vlo} {alo} {freq} 0 0 270)
-vlqp  lqp_s 0 sin({vlo} {alo} {freq} 0 0 0)
-vlqn  lqn_s 0 sin({vlo} {alo} {freq} 0 0 180)
-rlip  lip_s lo_i_p 50
-rlin  lin_s lo_i_n 50
-rlqp  lqp_s lo_q_p 50
-rlqn  lqn_s lo_q_n 50
+.include lo.inc
 vx    vx_s 0  sin({vxdc} {axc} {freq} 0 0 90)
 rvx   vx_s vx 50
 rvd   vx_s vdut 50

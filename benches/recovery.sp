@@ -19,15 +19,8 @@ vdd   vdd  0  {vdd}
 vpd   pd_s 0  pwl(0 {vdd} {t_release} {vdd} {t_release+1n} 0)
 rpd   pd_s pd 50
 
-* LO: lo_i in phase with vx, lo_q lagging by 90 degrees
-vlip  lip_s 0 sin({vlo} {alo} {freq} 0 0 90)
-vlin  lin_s 0 sin({vlo} {alo} {freq} 0 0 270)
-vlqp  lqp_s 0 sin({vlo} {alo} {freq} 0 0 0)
-vlqn  lqn_s 0 sin({vlo} {alo} {freq} 0 0 180)
-rlip  lip_s lo_i_p 50
-rlin  lin_s lo_i_n 50
-rlqp  lqp_s lo_q_p 50
-rlqn  lqn_s lo_q_n 50
+* LO
+.include lo.inc
 
 * excitation of the on-chip reference, on from the reference reading
 vgx   gx   0  pwl(0 0 {t_zero+t_avg} 0 {t_zero+t_avg+1n} 1)

@@ -138,4 +138,91 @@ figures of the block benches at the typical corner, from
      - one MIM unit switched between in and vcm_in
      - switch about 1 kOhm
 
-RESULTS_SECTION
+5. Performance
+==============
+
+The following table gives the main figures over corners, from
+``signoff run signoff/umbel.toml`` on the schematic netlists. The complete
+list of rows, with the design review's own rows, is in the README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt 27 C 1.80 V
+     - ss 0 C 1.62 V
+     - ff 85 C 1.98 V
+   * - 200 fF at 1 MHz behind 5 pF, calibrated error
+     - within 2%
+     - 0.55%
+     - 1.47%
+     - 0.01%
+   * - same, five mismatch samples at tt
+     - within 2%
+     - 0.66% to 1.36%
+     -
+     -
+   * - real part of 200 fF over its imaginary part
+     - within 2%
+     - -0.70%
+     - -0.87%
+     - -0.39%
+   * - feedback swing at 200 fF
+     - 190 to 210 mV
+     - 199.6 mV
+     - 199.1 mV
+     - 199.7 mV
+   * - feedback swing at 250 fF
+     - 237.5 to 262.5 mV
+     - 249.4 mV
+     - 246.4 mV
+     - 252.2 mV
+   * - wake-up to 1% at 5 pF
+     - at most 100 us
+     - 39 us
+     - 41 us
+     - 55 us
+   * - supply power while measuring
+     - at most 14 mW
+     - 5.57 mW
+     - 3.73 mW
+     - 8.91 mW
+   * - supply current in power-down
+     - at most 5 uA at ff
+     -
+     -
+     - 0.66 uA
+
+The loop time constant after wake-up is about 2.6 us at tt and ss and
+6.5 us at ff (from the wake-up bench at 5 pF, resolved to one LO period),
+so f* is about 60 kHz at tt and 24 kHz at ff. The loop gain factor K falls
+by about 2.5 from ss to ff, because A_pre, G_down and G_up all fall with
+temperature, and R_int C_int was chosen so that the slowest corner still
+settles within the readings' windows and wakes within 100 us at 10 pF.
+
+A reading in the same calibration also holds for a conductance: 800 kOhm in
+series with 200 fF reads V_R over V_I of 0.992 at tt against 1.005 from its
+values, and both outputs settle within 57 us at every corner.
+
+6. Open items of this revision
+==============================
+
+The items below are not met or not built, and stand in ``signoff/pending``.
+
+* The up-converter keeps +32 mV of saturation margin at tt with +-300 fF
+  of input but misses by 15 mV at ff. fbp follows vdd through its load, so
+  the NMOS cascodes at ss and the PMOS DC sources at ff share a window that
+  is about 15 mV too narrow.
+* The calibrated error grows from 0.55% at tt to 1.47% at ss, because the
+  degenerated V-to-I of the up-converter bends by about 1.5% per doubling
+  of the feedback on the 8 uA bias unit of the slow corner. The same curve
+  puts the reference added to 200 fF at 1.553 times 200 fF alone at ss.
+* The preamp gain on its block bench spans 5.8 (ff) to 8.6 (ss) against a
+  plan of 6 to 8.
+* The down-converter offset is about 9 mV at 3 sigma (16 samples of its
+  block bench) against a plan of 5 mV. It is removed with the zero reading
+  and uses less than 10% of the range.
+* No block is drawn, and the model of errors and noise is not built, so
+  the 10 MHz, phase margin, resolution and agreement rows are not measured.
+

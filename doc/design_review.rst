@@ -132,7 +132,7 @@ Each was checked against the circuits as built.
      - The up-converter quads carry their whole DC current through the
        feedback load, which leaves no headroom for 0.3 V of swing.
      - major
-     - PMOS sources in each up-converter supply 70% of the quad current, so
+     - PMOS sources in each up-converter supply three quarters of the quad current, so
        the load carries mostly signal. Their drains count in the fbp pole.
      - row ``upconv_margin``; bench ``upconv`` prints the phase lag of fbp
    * - DR15

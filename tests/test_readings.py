@@ -245,3 +245,15 @@ def test_reference_added_to_a_sample():
     found = readings.refsample(table, params)
     assert found["sum_ratio"] == pytest.approx(1.5, rel=1e-6)
     assert found["release_shift_pct"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_run_deck_parameters_take_effect(tmp_path):
+    time = timeline(80e-6)
+    release = 2e-6 + 0.25e-6
+    values = 0.4 * (1 - np.exp(-np.clip(time - release, 0, None) / 5e-6))
+    write_table(tmp_path / "wakeup.dat", {"time": time, "vi_p": values / 2, "vi_n": -values / 2,
+                                          "vr_p": 0 * time, "vr_n": 0 * time})
+    (tmp_path / "run.sp").write_text("* run\n.param t_final=60u\n.param lo_phase=90\n")
+    found = readings.figures("wakeup", tmp_path)
+    assert found["vi_final_mv"] == pytest.approx(400, rel=1e-3)
+    assert found["wake_us"] == pytest.approx(5 * math.log(100), abs=1.0)

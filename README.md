@@ -34,20 +34,20 @@ from an extracted layout, and the model rows wait for the model.
 
 | Row | Limit | tt 27 C 1.80 V | ss 0 C 1.62 V | ff 85 C 1.98 V | Status |
 |---|---|---|---|---|---|
-| recovery_1mhz, 200 fF calibrated error | within ±2% | 0.14% | 1.12% | -0.52% | met |
-| recovery_1mhz_mismatch, five samples at tt | within ±2% | -0.14% to 0.61% | | | met |
-| real_part_1mhz, real over imaginary part | within ±2% | -0.75% | -1.00% | -0.34% | met |
-| real_part_1mhz_mismatch, five samples at tt | within ±2% | -0.75% to -0.71% | | | met |
-| function_tt | within ±2% | 0.14% | | | met |
+| recovery_1mhz, 200 fF calibrated error | within ±2% | 0.55% | 1.47% | 0.01% | met |
+| recovery_1mhz_mismatch, five samples at tt | within ±2% | 0.66% to 1.36% | | | met |
+| real_part_1mhz, real over imaginary part | within ±2% | -0.70% | -0.87% | -0.39% | met |
+| real_part_1mhz_mismatch, five samples at tt | within ±2% | -0.73% to -0.65% | | | met |
+| function_tt | within ±2% | 0.55% | | | met |
 | function, fbp at 200 fF | 190 to 210 mV | 199.6 mV | 199.1 mV | 199.7 mV | met |
 | supply_power | at most 14 mW | 5.57 mW | | | met |
 | full_scale_swing, fbp at 250 fF | 237.5 to 262.5 mV | 249.4 mV | 246.4 mV | 252.2 mV | met |
-| no_foldback, 500 fF over 250 fF reading | at least 1 | 2.34 | 4.39 | 3.66 | met |
-| wakeup at 5 pF | at most 100 us | 39 us | 41 us | 54 us | met |
-| loop_stability, overshoot at 1, 5, 10 pF | at most 5% | 0.39% | 0.36% | 0.00% | met |
+| no_foldback, 500 fF over 250 fF reading | at least 1 | 2.34 | 4.41 | 3.68 | met |
+| wakeup at 5 pF | at most 100 us | 39 us | 41 us | 55 us | met |
+| loop_stability, overshoot at 1, 5, 10 pF | at most 5% | 0.33% | 0.42% | 0.00% | met |
 | integrator_pm | at least 60 deg | 81.6 deg | 85.9 deg | 76.3 deg | met |
 | integrator_cm_pm | at least 45 deg | 64.4 deg | 67.0 deg | 61.1 deg | met |
-| bias_startup | at most 10 us | 0.88 us | 0.97 us | 0.79 us | met |
+| bias_startup | at most 10 us | 0.88 us | 0.94 us | 0.78 us | met |
 | bias_startup_ramp, 10 us ramp | at most 10 us | 7.31 us | 8.14 us | 6.63 us | met |
 | powerdown_current | at most 5 uA | | | 0.66 uA | met |
 | recovery_10mhz, phase_margin, resolution, model_agreement | model rows | | | | not built |
@@ -64,8 +64,8 @@ The project's own rows hold the findings of the design review.
 | wakeup_10p | at most 100 us | 48 us | 52 us | 81 us | met |
 | wakeup_lo_phase, release at 90 and 45 degrees | at most 100 us | 39 us | 40 us | 54 us | met |
 | conductance_ratio, 800 kOhm with 200 fF | 0.85 to 1.15 | 0.992 | 1.127 | 0.864 | met |
-| conductance_wake, V_R settled | at most 100 us | 39 us | 41 us | 57 us | met |
-| ref_with_sample, reference added to 200 fF | 1.47 to 1.53 | 1.525 | 1.559 | 1.518 | open |
+| conductance_wake, V_R settled | at most 100 us | 39 us | 42 us | 57 us | met |
+| ref_with_sample, reference added to 200 fF | 1.47 to 1.53 | 1.519 | 1.553 | 1.510 | open |
 | ref_release, 200 fF after the reference | within ±0.5% | 0.00% | 0.00% | 0.01% | met |
 
 Open rows stand in `signoff/pending` with their reasons, and the whole run
@@ -127,7 +127,19 @@ make test
 `make signoff` runs the whole sign-off, as CI does. `make bench BENCH=wakeup
 CORNER=ss_000C_1v62` runs one bench at one corner.
 
-CPU_TIMES
+The whole-loop benches run on one ngspice thread. Their CPU times at one
+corner, measured with `/usr/bin/time` on the decks that `signoff run` wrote
+(models loaded, on this machine), are listed in the following table. A whole
+`signoff run` takes about 6 minutes on 8 cores.
+
+| Bench | Simulated time | CPU time |
+|---|---|---|
+| recovery (tt) | 250 us | 66 s |
+| overrange (tt) | 250 us | 67 s |
+| wakeup (tt, 5 pF) | 200 us | 56 s |
+| conductance (tt) | 280 us | 75 s |
+| refsample (tt) | 330 us | 88 s |
+| powerdown (ff) | 62 us | 40 s |
 
 ## 5. Files
 
