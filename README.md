@@ -105,10 +105,11 @@ venv, GNU make, patch and `signoff`, the project's sign-off command. Only a run
 whose last line reads `SIGNOFF PASS` is signed off. A run that ends in
 `SIGNOFF OPEN` has every failing item listed in `signoff/pending`.
 
-Set-up, on a machine that already carries ngspice, the PDK and signoff:
+Set-up, as root on a machine that already carries ngspice, the PDK and
+signoff:
 
 ```
-sudo apt-get install -y make patch python3-venv
+apt-get update && apt-get install -y make patch python3-venv
 make setup
 ```
 
