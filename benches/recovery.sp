@@ -6,7 +6,7 @@
 * timeline
 *-------------------------------------------------------------------------------
 * Each reading is averaged over t_avg after at least seven loop time
-* constants (8 us at 5 pF) from the event before it.
+* constants (2.6 us at tt and 6.5 us at ff, with 5 pF) from the event before it.
 .param vdd=1.8 cin=5p freq=1meg
 .param t_release=1u t_zero=80u t_ref=160u t_test=240u t_avg=10u
 .param vlo=0.9 alo=0.15 vxdc=0.9 axc=0.2

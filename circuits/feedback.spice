@@ -4,7 +4,7 @@
 .subckt feedback vdd vss fbp fbn in
 
 * loads
-xrp  fbp  vdd  vss  sky130_fd_pr__res_high_po w=1.41 l=14.4     $ 3.6 kOhm, 150 MHz with about 300 fF on fbp
+xrp  fbp  vdd  vss  sky130_fd_pr__res_high_po w=1.41 l=14.4     $ 3.6 kOhm, fbp pole near 120 MHz with the up-converters
 xrn  fbn  vdd  vss  sky130_fd_pr__res_high_po w=1.41 l=14.4
 
 * C_F, two reference units

@@ -129,7 +129,7 @@ figures of the block benches at the typical corner, from
      - A0 77 dB, phase margin 81 degrees, CM margin 64 degrees, 0.2 mA
    * - upconv
      - degenerated NMOS V-to-I folded into an NMOS quad with cascodes, LO
-       attenuated to about 90 mV, PMOS DC sources
+       attenuated to about 85 mV, PMOS DC sources
      - G_up 0.99, h3 2.5%, fbp lag 0.48 degree at 1 MHz
    * - feedback
      - 3.6 kOhm res_high_po loads, C_F and dummy of two MIM units each

@@ -49,7 +49,7 @@ taken and the run that covers it. Rows named in the last column are rows of
        6% low, below the function row.
      - major
      - The up-converter multiplies an LO attenuated on chip to about
-       100 mV, so its h3 stays near 3%.
+       85 mV, so its h3 stays under 3%.
      - row ``upconv_h3``; bench ``downconv`` prints h3 and h5; row
        ``function``
    * - DR5

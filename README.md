@@ -16,9 +16,9 @@ op-amp bandwidth. A capacitance then reads as C_x = C_F V_fb / V_x.
  electrode drive ── sample ─────┤
                                 ▼
  in ──●──► preamp ══╤══► downconv I ─► integrator I ─► vi_p/vi_n ─► upconv I ─┐
-      ▲    (A_pre)  │     (lo_i)                                    (lo_i/3) │
+      ▲    (A_pre)  │     (lo_i)                                    (lo_i/3.5)│
       │             └══► downconv Q ─► integrator Q ─► vr_p/vr_n ─► upconv Q ─┤
-      │                   (lo_q)                                    (lo_q/3) ▼
+      │                   (lo_q)                                    (lo_q/3.5)▼
       └──────── C_F 200 fF ◄──── fbp ◄──── feedback (res_high_po load) ◄─────┘
                                  fbn ───► dummy 200 fF ─► vss
  bias: constant-gm reference, start-up, pd, ready, levels for every block
