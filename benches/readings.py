@@ -229,6 +229,11 @@ def overrange(table, params):
     }
 
 
+def _release(params, frequency):
+    """pd release: t_release, delayed by lo_phase degrees of the LO where the row sets it."""
+    return need(params, "t_release")[0] + params.get("lo_phase", 0.0) / 360 / frequency
+
+
 def _settled(time, values, frequency, release, final_from, end):
     """Final value over [final_from, end], and the settling time and overshoot of the period means."""
     final = period_mean(time, values, frequency, final_from, end)
@@ -239,8 +244,8 @@ def _settled(time, values, frequency, release, final_from, end):
 
 def wakeup(table, params):
     """Release of pd to the period-averaged V_I within 1% of final, its overshoot, and the same for V_R."""
-    frequency, release, final_from = need(params, "freq", "t_release", "t_final")
-    release += params.get("lo_phase", 0.0) / 360 / frequency
+    frequency, final_from = need(params, "freq", "t_final")
+    release = _release(params, frequency)
     time = column(table, "time")
     end = params.get("t_mute", time[-1])
     vi = column(table, "vi_p") - column(table, "vi_n")
@@ -255,7 +260,7 @@ def conductance(table, params):
     """Wake-up of both outputs with a lossy sample, and V_R over V_I after zero subtraction."""
     frequency, zero, average = need(params, "freq", "t_zero", "t_avg")
     time = column(table, "time")
-    release = need(params, "t_release")[0] + params.get("lo_phase", 0.0) / 360 / frequency
+    release = _release(params, frequency)
     final_from, end = need(params, "t_final", "t_mute")
     vr = column(table, "vr_p") - column(table, "vr_n")
     figures = wakeup(table, params)

@@ -16,7 +16,6 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "benches"))
@@ -30,7 +29,7 @@ def period_means(table, name_p, name_n, start=0.0):
 
 
 def recovery_plot(folder, corner):
-    table = readings.read_table(next(Path(folder).glob(f"spec/recovery/{corner}/recovery.dat")))
+    table = readings.read_table(Path(folder) / f"spec/recovery/{corner}/recovery.dat")
     figure, axes = plt.subplots(figsize=(6.4, 3.4), dpi=100)
     for name, label in (("vi", "V_I"), ("vr", "V_R")):
         stamps, means = period_means(table, f"{name}_p", f"{name}_n")
