@@ -5,9 +5,12 @@ VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 CONFIG  := signoff/umbel.toml
 CORNER  := tt_027C_1v80
+JOBS    ?= 6
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup test recovery bench signoff plots lock clean
+.PHONY: setup test layout layout-plots recovery bench signoff crossed mismatch plots lock clean
 
 setup: $(VENV)/.done
 
@@ -20,16 +23,45 @@ $(VENV)/.done: requirements.txt
 test: setup
 	$(PYTHON) -m pytest -q tests
 
+# drawn blocks, into build/gds
+layout:
+	$(PYTHON_EXE) layout/draw.py bias preamp
+
+layout-plots: layout
+	$(PYTHON_EXE) layout/plot.py build/gds/bias.gds doc/bias_layout.png
+	$(PYTHON_EXE) layout/plot.py build/gds/preamp.gds doc/preamp_layout.png
+
 # main bench at the typical corner
-recovery: setup
+recovery: setup layout
 	signoff sim $(CONFIG) recovery --corner $(CORNER) --samples 0
 
 # any bench: make bench BENCH=wakeup CORNER=ss_000C_1v62
-bench: setup
+bench: setup layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: setup
+signoff: setup layout
 	signoff run $(CONFIG)
+
+# Crossings and mismatch take two to three hours of CPU each, so they stay
+# out of CI and run on the schematic netlists. A run that prints no figure
+# shows as 'no result' in the table.
+CROSSED_CORNERS := tt_027C_1v80 $(shell sed -n 's/^name *= *"\(.*\)"/\1/p' sweeps/crossed.toml | grep '_[0-9]*C_')
+CROSSED_BENCHES := startup preamp downconv integrator upconv level recovery wakeup
+
+crossed: setup layout
+	rm -rf build/crossed && mkdir -p build/crossed
+	for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do echo $$corner $$bench; done; done | \
+	  xargs -P $(JOBS) -n 2 sh -c 'at=""; [ $$1 = wakeup ] && at="--at cin=10p"; \
+	    signoff sim sweeps/crossed.toml $$1 --corner $$0 --samples 0 --schematic $$at --out build/crossed/$$0/$$1 \
+	    > build/crossed/$$0-$$1.log 2>&1 || echo "failed: $$0 $$1"'
+	$(PYTHON) sweeps/collect.py crossed build/crossed doc/crossed.rst
+
+mismatch: setup layout
+	rm -rf build/mismatch && mkdir -p build/mismatch
+	for corner in tt_027C_1v80 ss_000C_1v62; do for bench in recovery downconv integrator upconv; do echo $$corner $$bench; done; done | \
+	  xargs -P $(JOBS) -n 2 sh -c 'signoff sim sweeps/crossed.toml $$1 --corner $$0 --samples 30 --schematic --out build/mismatch/$$0/$$1 \
+	    > build/mismatch/$$0-$$1.log 2>&1 || echo "failed: $$0 $$1"'
+	$(PYTHON) sweeps/collect.py mismatch build/mismatch doc/mismatch.rst
 
 lock:
 	signoff lock
@@ -38,7 +70,7 @@ clean:
 	rm -rf build spec $(VENV)
 
 # datasheet plots from the typical corner
-plots: setup
+plots: setup layout
 	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
 	signoff sim $(CONFIG) recovery --corner $(CORNER) --samples 0 --out build/plots
 	signoff sim $(CONFIG) wakeup --corner $(CORNER) --out build/plots-wakeup

@@ -3,6 +3,7 @@ Down-converter testbench
 * downconv.sp   down-converter gain, harmonics and offset
 *-------------------------------------------------------------------------------
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../circuits/bias.spice
 .include ../circuits/downconv.spice
 
 .param vdd=1.8
@@ -12,10 +13,8 @@ Down-converter testbench
 * Supply and bias fixture
 *-------------------------------------------------------------------------------
 vdd      vdd      0        {vdd}
-ipbias   pbias    0        10u
-xpbias   pbias    pbias    vdd    vdd  sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-inbias   vdd      nbias    10u
-xnbias   nbias    nbias    0      0    sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6  ps=8.6
+vpd      pd       0        0
+xbias    vdd 0 pd bias_ready bias_readyb nbias pbias vcm_in vcm_out bias
 
 * ready
 vready   ready_s  0        pwl(0 0      {trdy} 0      {trdy+1n} {vdd})

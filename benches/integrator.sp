@@ -4,6 +4,7 @@ Integrator testbench
 *-------------------------------------------------------------------------------
 .param vdd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../circuits/bias.spice
 .include ../circuits/integrator.spice
 
 *-------------------------------------------------------------------------------
@@ -13,13 +14,9 @@ vdd    vdd    0      {vdd}
 vddr   vddr   0      {vdd}
 vddl   vddl   0      {vdd}
 
-ibn    vdd    nbias  10u
-xbn    nbias  nbias  0      0      sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
-ibp    pbias  0      10u
-xbp    pbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+vpd    pd     0      0
+xbias  vdd 0 pd bias_ready bias_readyb nbias pbias vcm_in vcm_out bias
 
-vcm    vcm_s  0      0.9
-rcm    vcm_s  vcm_out 50
 
 *-------------------------------------------------------------------------------
 * Inputs

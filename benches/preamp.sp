@@ -3,6 +3,7 @@ Preamp testbench
 * preamp.sp   preamplifier gain, pole, noise and input balance
 *-------------------------------------------------------------------------------
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../circuits/bias.spice
 .include ../circuits/preamp.spice
 .include ../circuits/downconv.spice
 
@@ -10,23 +11,15 @@ Preamp testbench
 .param cin=5p
 
 *-------------------------------------------------------------------------------
-* Supply and bias fixture
+* Supply and bias
 *-------------------------------------------------------------------------------
 * own supply source for the preamp current
 vdd      vdd      0        {vdd}
 vddpre   vddpre   0        {vdd}
-ipbias   pbias    0        10u
-xpbias   pbias    pbias    vdd    vdd  sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-inbias   vdd      nbias    10u
-xnbias   nbias    nbias    0      0    sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6  ps=8.6
 
-* levels, ready asserted
-vvcm     vcm_s    0        0.5
-vready   ready_s  0        {vdd}
-vreadyb  readyb_s 0        0
-rvcm     vcm_s    vcm_in   50
-rready   ready_s  ready    50
-rreadyb  readyb_s readyb   50
+vpd      pd_s     0        0
+rpd      pd_s     pd       50
+xbias    vdd 0 pd ready readyb nbias pbias vcm_in vcm_out bias
 
 *-------------------------------------------------------------------------------
 * Input node
@@ -66,10 +59,18 @@ rdcq_n   dcq_n    vg       500k
 set num_threads=1
 
 * operating point for the gate balance and the current
+* The figures are printed only with ready asserted by the bias at this
+* operating point, because a zero-current or still-resetting bias would give
+* gains that the loop never sees.
 op
-let in_gate = 1000*(v(in) - v(xdut.in_ref))
-let out_cm  = 500*(v(outp) + v(outn))
-let ipre    = -1e6*vddpre#branch
+let vsup     = v(vdd)
+let ready_v  = v(ready)
+let ready_ok = (v(ready) gt 0.9*vsup) and (v(readyb) lt 0.1*vsup)
+let in_gate  = 1000*(v(in) - v(xdut.in_ref))
+let out_cm   = 500*(v(outp) + v(outn))
+let ipre     = -1e6*vddpre#branch
+set ready_v    = $&ready_v
+set ready_ok   = $&ready_ok
 set in_gate_mv = $&in_gate
 set out_cm_mv  = $&out_cm
 set ipre_ua    = $&ipre
@@ -91,12 +92,17 @@ setplot noise1
 let en = 1e9*onoise_spectrum/$a_pre
 set en_nv = $&en
 
-echo "a_pre = $a_pre"
-echo "pole_mhz = $pole_mhz"
-echo "en_nv = $en_nv"
-echo "in_gate_mv = $in_gate_mv"
-echo "out_cm_mv = $out_cm_mv"
-echo "ipre_ua = $ipre_ua"
+echo "ready_v = $ready_v"
+if $ready_ok > 0.5
+  echo "a_pre = $a_pre"
+  echo "pole_mhz = $pole_mhz"
+  echo "en_nv = $en_nv"
+  echo "in_gate_mv = $in_gate_mv"
+  echo "out_cm_mv = $out_cm_mv"
+  echo "ipre_ua = $ipre_ua"
+else
+  echo "ready is not asserted at the operating point: no figures"
+end
 .endc
 
 .end

@@ -177,6 +177,34 @@ def settling(stamps, means, release, final, band=0.01):
     return settled - release, max(0.0, 100.0 * beyond)
 
 
+def time_constant(stamps, means, final, upper=0.2, lower=0.02):
+    """Loop time constant from the settling of the period means.
+
+    The time between the last crossings of upper and lower (fractions of
+    final) is ln(upper / lower) time constants, with each crossing
+    interpolated on the logarithm of the error.
+    """
+    if final == 0:
+        raise BadInput("the final value is zero, so a relative error means nothing")
+    error = np.abs(means - final) / abs(final)
+
+    def crossing(level):
+        above = np.nonzero(error >= level)[0]
+        if len(above) == 0:
+            raise BadInput(f"the series never leaves the {100 * level:g}% band")
+        last = above[-1]
+        if last + 1 >= len(error):
+            raise BadInput(f"the series does not settle inside the {100 * level:g}% band")
+        low, high = np.log(error[last + 1]), np.log(error[last])
+        fraction = (high - np.log(level)) / (high - low) if high != low else 0.0
+        return stamps[last] + fraction * (stamps[last + 1] - stamps[last])
+
+    span = crossing(lower) - crossing(upper)
+    if span <= 0:
+        raise BadInput("the error does not fall between the two bands")
+    return span / math.log(upper / lower)
+
+
 # ------------------------------------------------------------------------------
 # Bench figures
 # ------------------------------------------------------------------------------
@@ -251,8 +279,12 @@ def wakeup(table, params):
     vi = column(table, "vi_p") - column(table, "vi_n")
     vr = column(table, "vr_p") - column(table, "vr_n")
     final_i, wake_i, overshoot_i = _settled(time, vi, frequency, release, final_from, end)
+    keep = time <= end * (1 + 1e-12)
+    stamps, means = period_series(time[keep], vi[keep], frequency, release)
+    tau = time_constant(stamps, means, final_i)
     figures = {"wake_us": 1e6 * wake_i, "overshoot_pct": overshoot_i, "vi_final_mv": 1e3 * final_i,
-               "vr_final_mv": 1e3 * period_mean(time, vr, frequency, final_from, end)}
+               "vr_final_mv": 1e3 * period_mean(time, vr, frequency, final_from, end),
+               "tau_us": 1e6 * tau, "fstar_khz": 1e-3 / (2 * math.pi * tau)}
     return figures
 
 

@@ -47,7 +47,7 @@ xcx2  vdut in sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 .save v(vi_p) v(vi_n) v(vr_p) v(vr_n)
 .control
 set num_threads=1
-tran 10n 330u 0 10n
+tran 20n 330u 0 20n
 set wr_singlescale
 set wr_vecnames
 linearize

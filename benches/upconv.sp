@@ -1,5 +1,6 @@
 * upconv.sp   Up-converter gain, harmonics and saturation margins
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../circuits/bias.spice
 .include ../circuits/upconv.spice
 .include ../circuits/feedback.spice
 
@@ -8,25 +9,26 @@
 *-------------------------------------------------------------------------------
 * vid is the differential input. The gain run takes the 200 fF level, and the
 * margin runs take the input that gives 300 fF of feedback (0.3 V at fbp).
+* pd falls at 1 us, and every figure is taken from 38 us, after ready and the
+* reset ties have let go.
 .param vdd=1.8 cin=5p freq=1meg vid=0.2
-.param vcm=0.9 vlo=0.9 alo=0.15
+.param vlo=0.9 alo=0.15
 
 *-------------------------------------------------------------------------------
-* bias fixture
+* supply and bias
 *-------------------------------------------------------------------------------
 vdd   vdd   0  {vdd}
-inb   vdd   nbias 10u
-xnb   nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-ipb   pbias 0  10u
-xpb   pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-vrd   rd_s  0  pwl(0 0 20u 0 20.001u {vdd})
-rrd   rd_s  ready 50
+vpd   pd_s  0  pwl(0 {vdd} 1u {vdd} 1.001u 0)
+rpd   pd_s  pd 50
+xbias vdd 0 pd ready readyb nbias pbias vcm_in vcm_out bias
 
 *-------------------------------------------------------------------------------
 * inputs
 *-------------------------------------------------------------------------------
-vip   ip_s  0  {vcm+vid/2}
-vin   in_s  0  {vcm-vid/2}
+eip   ip_c  0  vcm_out 0 1
+ein   in_c  0  vcm_out 0 1
+vip   ip_s  ip_c  {vid/2}
+vin   in_s  in_c  {-vid/2}
 rip   ip_s  inp 50
 rin   in_s  inn 50
 vlip  lip_s 0  sin({vlo} {alo} {freq} 0 0 90)
@@ -37,50 +39,53 @@ rlip  lip_s lo_i_p 50
 rlin  lin_s lo_i_n 50
 rlqp  lqp_s lo_q_p 50
 rlqn  lqn_s lo_q_n 50
-vcmq  cmq   0  {vcm}
 
 *-------------------------------------------------------------------------------
 * device under test, with the Q up-converter idle on the same load
 *-------------------------------------------------------------------------------
-xupi  vdd 0 inp inn lo_i_p lo_i_n fbp fbn nbias pbias ready upconv
-xupq  vdd 0 cmq cmq lo_q_p lo_q_n fbp fbn nbias pbias ready upconv
-xfb   vdd 0 fbp fbn in feedback
+xupi  vdd 0 inp inn lo_i_p lo_i_n fbp fbn nbias pbias srcgate ready readyb upconv
+xupq  vdd 0 vcm_out vcm_out lo_q_p lo_q_n fbp fbn nbias pbias srcgate ready readyb upconv
+xfb   vdd 0 fbp fbn in nbias pd srcgate feedback
 cin   in    0  {cin}
-rdc   in    cmq 1g
+rdc   in    vcm_out 1g
 
 *-------------------------------------------------------------------------------
 * analysis
 *-------------------------------------------------------------------------------
-.save v(fbp)
-+ @m.xupi.xvia.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xupi.xvia.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xupi.xvib.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xupi.xvib.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xupi.xtla.msky130_fd_pr__nfet_01v8[vds]     @m.xupi.xtla.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xupi.xtlb.msky130_fd_pr__nfet_01v8[vds]     @m.xupi.xtlb.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xupi.xpma.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xupi.xpma.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xupi.xpmb.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xupi.xpmb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xupi.xnma.msky130_fd_pr__nfet_01v8[vds]     @m.xupi.xnma.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xupi.xnmb.msky130_fd_pr__nfet_01v8[vds]     @m.xupi.xnmb.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xupi.xqa1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xupi.xqa1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xupi.xqa2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xupi.xqa2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xupi.xqb1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xupi.xqb1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xupi.xqb2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xupi.xqb2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xupi.xcsp.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xupi.xcsp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xupi.xcsn.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xupi.xcsn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xupi.xsp.msky130_fd_pr__pfet_01v8[vds]      @m.xupi.xsp.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xupi.xsm.msky130_fd_pr__pfet_01v8[vds]      @m.xupi.xsm.msky130_fd_pr__pfet_01v8[vdsat]
+.save v(fbp) v(fbn) v(srcgate) v(ready)
++ @m.xupi.xvia.msky130_fd_pr__nfet_01v8_lvt[vds]       @m.xupi.xvia.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xupi.xvib.msky130_fd_pr__nfet_01v8_lvt[vds]       @m.xupi.xvib.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xupi.xtla.msky130_fd_pr__nfet_01v8[vds]           @m.xupi.xtla.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xupi.xtlb.msky130_fd_pr__nfet_01v8[vds]           @m.xupi.xtlb.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xupi.xpma.msky130_fd_pr__pfet_01v8_lvt[vds]       @m.xupi.xpma.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xupi.xpmb.msky130_fd_pr__pfet_01v8_lvt[vds]       @m.xupi.xpmb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xupi.xnma.msky130_fd_pr__nfet_01v8[vds]           @m.xupi.xnma.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xupi.xnmb.msky130_fd_pr__nfet_01v8[vds]           @m.xupi.xnmb.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xupi.xqa1.msky130_fd_pr__nfet_01v8_lvt[vds]       @m.xupi.xqa1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xupi.xqa2.msky130_fd_pr__nfet_01v8_lvt[vds]       @m.xupi.xqa2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xupi.xqb1.msky130_fd_pr__nfet_01v8_lvt[vds]       @m.xupi.xqb1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xupi.xqb2.msky130_fd_pr__nfet_01v8_lvt[vds]       @m.xupi.xqb2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xupi.xcsp.msky130_fd_pr__nfet_01v8_lvt[vds]       @m.xupi.xcsp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xupi.xcsn.msky130_fd_pr__nfet_01v8_lvt[vds]       @m.xupi.xcsn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xupi.xsp.msky130_fd_pr__pfet_01v8[vds]            @m.xupi.xsp.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xupi.xsm.msky130_fd_pr__pfet_01v8[vds]            @m.xupi.xsm.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xupq.xsp.msky130_fd_pr__pfet_01v8[vds]            @m.xupq.xsp.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xupq.xsm.msky130_fd_pr__pfet_01v8[vds]            @m.xupq.xsm.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xfb.xamp.xlia.msky130_fd_pr__nfet_01v8[vds]       @m.xfb.xamp.xlia.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xfb.xamp.xlib.msky130_fd_pr__nfet_01v8[vds]       @m.xfb.xamp.xlib.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xfb.xamp.xlmb.msky130_fd_pr__pfet_01v8_lvt[vds]       @m.xfb.xamp.xlmb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xfb.xamp.xlta.msky130_fd_pr__nfet_01v8[vds]       @m.xfb.xamp.xlta.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xfb.xamp.xltb.msky130_fd_pr__nfet_01v8[vds]       @m.xfb.xamp.xltb.msky130_fd_pr__nfet_01v8[vdsat]
 
 .control
 set num_threads=1
 
 * gain and harmonics at the 200 fF level
-tran 5n 30u 0 5n
+tran 5n 44u 0 5n
 linearize
-fourier 1meg v(fbp)
 let fb = v(fbp)
-let t0 = 24u
-let window = 6u
 let phase = 2*pi*1e6*time
-let inside = time ge t0
+let inside = time ge 38u
 let a1 = 2*mean(fb*cos(phase)*inside)/mean(inside)
 let b1 = 2*mean(fb*sin(phase)*inside)/mean(inside)
 let a3 = 2*mean(fb*cos(3*phase)*inside)/mean(inside)
@@ -91,97 +96,162 @@ let g_up = sqrt(a1^2+b1^2)/0.2
 let up_h3_pct = 100*sqrt(a3^2+b3^2)/sqrt(a1^2+b1^2)
 let up_h5_pct = 100*sqrt(a5^2+b5^2)/sqrt(a1^2+b1^2)
 let lag_deg = 180/pi*atan(b1/a1)
-
-* margins at the 300 fF level, both signs
+let fbsum = v(fbp)+v(fbn)
+let fb_cm_mv = 500*mean(fbsum*inside)/mean(inside)
+let srcgate_mv = 1000*mean(v(srcgate)*inside)/mean(inside)
+let ready_v = mean(v(ready)*inside)/mean(inside)
 let vid300 = 0.3/g_up
-print g_up up_h3_pct up_h5_pct lag_deg vid300
+print g_up up_h3_pct up_h5_pct lag_deg vid300 fb_cm_mv srcgate_mv ready_v
+
+* margins at the 300 fF level, both signs, from 38 us
 let vminus = -vid300
 set margin = 1e3
+set worst = none
 foreach level $&vid300 $&vminus
   alterparam vid = $level
   reset
-  tran 5n 30u 0 5n
-  let m_via = vecmin(abs(@m.xupi.xvia.msky130_fd_pr__nfet_01v8_lvt[vds])-abs(@m.xupi.xvia.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-  let m_vib = vecmin(abs(@m.xupi.xvib.msky130_fd_pr__nfet_01v8_lvt[vds])-abs(@m.xupi.xvib.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-  let m_tla = vecmin(abs(@m.xupi.xtla.msky130_fd_pr__nfet_01v8[vds])-abs(@m.xupi.xtla.msky130_fd_pr__nfet_01v8[vdsat]))
-  let m_tlb = vecmin(abs(@m.xupi.xtlb.msky130_fd_pr__nfet_01v8[vds])-abs(@m.xupi.xtlb.msky130_fd_pr__nfet_01v8[vdsat]))
-  let m_pma = vecmin(abs(@m.xupi.xpma.msky130_fd_pr__pfet_01v8_lvt[vds])-abs(@m.xupi.xpma.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-  let m_pmb = vecmin(abs(@m.xupi.xpmb.msky130_fd_pr__pfet_01v8_lvt[vds])-abs(@m.xupi.xpmb.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-  let m_nma = vecmin(abs(@m.xupi.xnma.msky130_fd_pr__nfet_01v8[vds])-abs(@m.xupi.xnma.msky130_fd_pr__nfet_01v8[vdsat]))
-  let m_nmb = vecmin(abs(@m.xupi.xnmb.msky130_fd_pr__nfet_01v8[vds])-abs(@m.xupi.xnmb.msky130_fd_pr__nfet_01v8[vdsat]))
-  let m_qa1 = vecmin(abs(@m.xupi.xqa1.msky130_fd_pr__nfet_01v8_lvt[vds])-abs(@m.xupi.xqa1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-  let m_qa2 = vecmin(abs(@m.xupi.xqa2.msky130_fd_pr__nfet_01v8_lvt[vds])-abs(@m.xupi.xqa2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-  let m_qb1 = vecmin(abs(@m.xupi.xqb1.msky130_fd_pr__nfet_01v8_lvt[vds])-abs(@m.xupi.xqb1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-  let m_qb2 = vecmin(abs(@m.xupi.xqb2.msky130_fd_pr__nfet_01v8_lvt[vds])-abs(@m.xupi.xqb2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-  let m_csp = vecmin(abs(@m.xupi.xcsp.msky130_fd_pr__nfet_01v8_lvt[vds])-abs(@m.xupi.xcsp.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-  let m_csn = vecmin(abs(@m.xupi.xcsn.msky130_fd_pr__nfet_01v8_lvt[vds])-abs(@m.xupi.xcsn.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-  let m_sp = vecmin(abs(@m.xupi.xsp.msky130_fd_pr__pfet_01v8[vds])-abs(@m.xupi.xsp.msky130_fd_pr__pfet_01v8[vdsat]))
-  let m_sm = vecmin(abs(@m.xupi.xsm.msky130_fd_pr__pfet_01v8[vds])-abs(@m.xupi.xsm.msky130_fd_pr__pfet_01v8[vdsat]))
-  if m_via*1e3 < $margin
-    let worst = m_via*1e3
-    set margin = $&worst
+  tran 5n 44u 0 5n
+  let late = 10*(time lt 38u)
+  let m = vecmin(abs(@m.xupi.xvia.msky130_fd_pr__nfet_01v8_lvt[vds])-abs(@m.xupi.xvia.msky130_fd_pr__nfet_01v8_lvt[vdsat])+late)
+  let m_mv = m*1e3
+  if m_mv lt $margin
+    set margin = $&m_mv
+    set worst = xupi.xvia
   end
-  if m_vib*1e3 < $margin
-    let worst = m_vib*1e3
-    set margin = $&worst
+  let m = vecmin(abs(@m.xupi.xvib.msky130_fd_pr__nfet_01v8_lvt[vds])-abs(@m.xupi.xvib.msky130_fd_pr__nfet_01v8_lvt[vdsat])+late)
+  let m_mv = m*1e3
+  if m_mv lt $margin
+    set margin = $&m_mv
+    set worst = xupi.xvib
   end
-  if m_tla*1e3 < $margin
-    let worst = m_tla*1e3
-    set margin = $&worst
+  let m = vecmin(abs(@m.xupi.xtla.msky130_fd_pr__nfet_01v8[vds])-abs(@m.xupi.xtla.msky130_fd_pr__nfet_01v8[vdsat])+late)
+  let m_mv = m*1e3
+  if m_mv lt $margin
+    set margin = $&m_mv
+    set worst = xupi.xtla
   end
-  if m_tlb*1e3 < $margin
-    let worst = m_tlb*1e3
-    set margin = $&worst
+  let m = vecmin(abs(@m.xupi.xtlb.msky130_fd_pr__nfet_01v8[vds])-abs(@m.xupi.xtlb.msky130_fd_pr__nfet_01v8[vdsat])+late)
+  let m_mv = m*1e3
+  if m_mv lt $margin
+    set margin = $&m_mv
+    set worst = xupi.xtlb
   end
-  if m_pma*1e3 < $margin
-    let worst = m_pma*1e3
-    set margin = $&worst
+  let m = vecmin(abs(@m.xupi.xpma.msky130_fd_pr__pfet_01v8_lvt[vds])-abs(@m.xupi.xpma.msky130_fd_pr__pfet_01v8_lvt[vdsat])+late)
+  let m_mv = m*1e3
+  if m_mv lt $margin
+    set margin = $&m_mv
+    set worst = xupi.xpma
   end
-  if m_pmb*1e3 < $margin
-    let worst = m_pmb*1e3
-    set margin = $&worst
+  let m = vecmin(abs(@m.xupi.xpmb.msky130_fd_pr__pfet_01v8_lvt[vds])-abs(@m.xupi.xpmb.msky130_fd_pr__pfet_01v8_lvt[vdsat])+late)
+  let m_mv = m*1e3
+  if m_mv lt $margin
+    set margin = $&m_mv
+    set worst = xupi.xpmb
   end
-  if m_nma*1e3 < $margin
-    let worst = m_nma*1e3
-    set margin = $&worst
+  let m = vecmin(abs(@m.xupi.xnma.msky130_fd_pr__nfet_01v8[vds])-abs(@m.xupi.xnma.msky130_fd_pr__nfet_01v8[vdsat])+late)
+  let m_mv = m*1e3
+  if m_mv lt $margin
+    set margin = $&m_mv
+    set worst = xupi.xnma
   end
-  if m_nmb*1e3 < $margin
-    let worst = m_nmb*1e3
-    set margin = $&worst
+  let m = vecmin(abs(@m.xupi.xnmb.msky130_fd_pr__nfet_01v8[vds])-abs(@m.xupi.xnmb.msky130_fd_pr__nfet_01v8[vdsat])+late)
+  let m_mv = m*1e3
+  if m_mv lt $margin
+    set margin = $&m_mv
+    set worst = xupi.xnmb
   end
-  if m_qa1*1e3 < $margin
-    let worst = m_qa1*1e3
-    set margin = $&worst
+  let m = vecmin(abs(@m.xupi.xqa1.msky130_fd_pr__nfet_01v8_lvt[vds])-abs(@m.xupi.xqa1.msky130_fd_pr__nfet_01v8_lvt[vdsat])+late)
+  let m_mv = m*1e3
+  if m_mv lt $margin
+    set margin = $&m_mv
+    set worst = xupi.xqa1
   end
-  if m_qa2*1e3 < $margin
-    let worst = m_qa2*1e3
-    set margin = $&worst
+  let m = vecmin(abs(@m.xupi.xqa2.msky130_fd_pr__nfet_01v8_lvt[vds])-abs(@m.xupi.xqa2.msky130_fd_pr__nfet_01v8_lvt[vdsat])+late)
+  let m_mv = m*1e3
+  if m_mv lt $margin
+    set margin = $&m_mv
+    set worst = xupi.xqa2
   end
-  if m_qb1*1e3 < $margin
-    let worst = m_qb1*1e3
-    set margin = $&worst
+  let m = vecmin(abs(@m.xupi.xqb1.msky130_fd_pr__nfet_01v8_lvt[vds])-abs(@m.xupi.xqb1.msky130_fd_pr__nfet_01v8_lvt[vdsat])+late)
+  let m_mv = m*1e3
+  if m_mv lt $margin
+    set margin = $&m_mv
+    set worst = xupi.xqb1
   end
-  if m_qb2*1e3 < $margin
-    let worst = m_qb2*1e3
-    set margin = $&worst
+  let m = vecmin(abs(@m.xupi.xqb2.msky130_fd_pr__nfet_01v8_lvt[vds])-abs(@m.xupi.xqb2.msky130_fd_pr__nfet_01v8_lvt[vdsat])+late)
+  let m_mv = m*1e3
+  if m_mv lt $margin
+    set margin = $&m_mv
+    set worst = xupi.xqb2
   end
-  if m_csp*1e3 < $margin
-    let worst = m_csp*1e3
-    set margin = $&worst
+  let m = vecmin(abs(@m.xupi.xcsp.msky130_fd_pr__nfet_01v8_lvt[vds])-abs(@m.xupi.xcsp.msky130_fd_pr__nfet_01v8_lvt[vdsat])+late)
+  let m_mv = m*1e3
+  if m_mv lt $margin
+    set margin = $&m_mv
+    set worst = xupi.xcsp
   end
-  if m_csn*1e3 < $margin
-    let worst = m_csn*1e3
-    set margin = $&worst
+  let m = vecmin(abs(@m.xupi.xcsn.msky130_fd_pr__nfet_01v8_lvt[vds])-abs(@m.xupi.xcsn.msky130_fd_pr__nfet_01v8_lvt[vdsat])+late)
+  let m_mv = m*1e3
+  if m_mv lt $margin
+    set margin = $&m_mv
+    set worst = xupi.xcsn
   end
-  if m_sp*1e3 < $margin
-    let worst = m_sp*1e3
-    set margin = $&worst
+  let m = vecmin(abs(@m.xupi.xsp.msky130_fd_pr__pfet_01v8[vds])-abs(@m.xupi.xsp.msky130_fd_pr__pfet_01v8[vdsat])+late)
+  let m_mv = m*1e3
+  if m_mv lt $margin
+    set margin = $&m_mv
+    set worst = xupi.xsp
   end
-  if m_sm*1e3 < $margin
-    let worst = m_sm*1e3
-    set margin = $&worst
+  let m = vecmin(abs(@m.xupi.xsm.msky130_fd_pr__pfet_01v8[vds])-abs(@m.xupi.xsm.msky130_fd_pr__pfet_01v8[vdsat])+late)
+  let m_mv = m*1e3
+  if m_mv lt $margin
+    set margin = $&m_mv
+    set worst = xupi.xsm
+  end
+  let m = vecmin(abs(@m.xupq.xsp.msky130_fd_pr__pfet_01v8[vds])-abs(@m.xupq.xsp.msky130_fd_pr__pfet_01v8[vdsat])+late)
+  let m_mv = m*1e3
+  if m_mv lt $margin
+    set margin = $&m_mv
+    set worst = xupq.xsp
+  end
+  let m = vecmin(abs(@m.xupq.xsm.msky130_fd_pr__pfet_01v8[vds])-abs(@m.xupq.xsm.msky130_fd_pr__pfet_01v8[vdsat])+late)
+  let m_mv = m*1e3
+  if m_mv lt $margin
+    set margin = $&m_mv
+    set worst = xupq.xsm
+  end
+  let m = vecmin(abs(@m.xfb.xamp.xlia.msky130_fd_pr__nfet_01v8[vds])-abs(@m.xfb.xamp.xlia.msky130_fd_pr__nfet_01v8[vdsat])+late)
+  let m_mv = m*1e3
+  if m_mv lt $margin
+    set margin = $&m_mv
+    set worst = xfb.xamp.xlia
+  end
+  let m = vecmin(abs(@m.xfb.xamp.xlib.msky130_fd_pr__nfet_01v8[vds])-abs(@m.xfb.xamp.xlib.msky130_fd_pr__nfet_01v8[vdsat])+late)
+  let m_mv = m*1e3
+  if m_mv lt $margin
+    set margin = $&m_mv
+    set worst = xfb.xamp.xlib
+  end
+  let m = vecmin(abs(@m.xfb.xamp.xlmb.msky130_fd_pr__pfet_01v8_lvt[vds])-abs(@m.xfb.xamp.xlmb.msky130_fd_pr__pfet_01v8_lvt[vdsat])+late)
+  let m_mv = m*1e3
+  if m_mv lt $margin
+    set margin = $&m_mv
+    set worst = xfb.xamp.xlmb
+  end
+  let m = vecmin(abs(@m.xfb.xamp.xlta.msky130_fd_pr__nfet_01v8[vds])-abs(@m.xfb.xamp.xlta.msky130_fd_pr__nfet_01v8[vdsat])+late)
+  let m_mv = m*1e3
+  if m_mv lt $margin
+    set margin = $&m_mv
+    set worst = xfb.xamp.xlta
+  end
+  let m = vecmin(abs(@m.xfb.xamp.xltb.msky130_fd_pr__nfet_01v8[vds])-abs(@m.xfb.xamp.xltb.msky130_fd_pr__nfet_01v8[vdsat])+late)
+  let m_mv = m*1e3
+  if m_mv lt $margin
+    set margin = $&m_mv
+    set worst = xfb.xamp.xltb
   end
 end
+echo "worst device at 300 fF: $worst"
 let margin_mv = $margin
 print margin_mv
 .endc

@@ -28,12 +28,11 @@ xinti  vdd vss dni_n dni_p vi_p vi_n nbias pbias vcm_out ready readyb           
 xintq  vdd vss dnq_n dnq_p vr_p vr_n nbias pbias vcm_out ready readyb              integrator
 
 * up-converters and feedback
-xupi   vdd vss vi_p vi_n lo_i_p lo_i_n fbp fbn nbias pbias ready                   upconv
-xupq   vdd vss vr_p vr_n lo_q_p lo_q_n fbp fbn nbias pbias ready                   upconv
-xfb    vdd vss fbp fbn in                                                          feedback
+xupi   vdd vss vi_p vi_n lo_i_p lo_i_n fbp fbn nbias pbias srcgate ready readyb    upconv
+xupq   vdd vss vr_p vr_n lo_q_p lo_q_n fbp fbn nbias pbias srcgate ready readyb    upconv
+xfb    vdd vss fbp fbn in nbias pd srcgate                                         feedback
 
-* wire load estimates
-cw_in     in     vss  10f
+* wire load estimates between blocks
 cw_pre_p  pre_p  vss  30f
 cw_pre_n  pre_n  vss  30f
 cw_dni_p  dni_p  vss  20f
@@ -48,5 +47,4 @@ cw_fbp    fbp    vss  15f
 cw_fbn    fbn    vss  15f
 cw_nbias  nbias  vss  200f
 cw_pbias  pbias  vss  200f
-cw_vcm_in vcm_in vss  50f
 .ends umbel

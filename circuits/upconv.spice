@@ -1,74 +1,108 @@
 *-------------------------------------------------------------------------------
 * upconv.spice   Folded Gilbert up-converter with attenuated LO
 *-------------------------------------------------------------------------------
-.subckt upconv vdd vss inp inn lop lon outp outn nbias pbias ready
+.subckt upconv vdd vss inp inn lop lon outp outn nbias pbias srcgate ready readyb
 
-* degenerated V-to-I
-xvia  da   inp  sa   vss  sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=20.6 ps=20.6  $ weak inversion, 2/gm about a fifth of R_deg
-xvib  db   inn  sb   vss  sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=20.6 ps=20.6
-xrdeg sa   sb   vss       sky130_fd_pr__res_high_po w=0.35 l=8.5                                   $ 8.6 kOhm, 0.4 V for full tail swing, G_up near 1
-xtla  sa   nbias vss vss  sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtlb  sb   nbias vss vss  sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.func drain_area(w,nf)   {floor((nf+1)/2)*w/nf*0.29}
+.func source_area(w,nf)  {floor((nf+2)/2)*w/nf*0.29}
+.func drain_perim(w,nf)  {2*floor((nf+1)/2)*(w/nf+0.29)}
+.func source_perim(w,nf) {2*floor((nf+2)/2)*(w/nf+0.29)}
 
-* fold to the quad tails
-xpda  da   da   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6         $ lvt keeps the V-to-I drain above its source at ss
-xpdb  db   db   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xpma  na   da   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xpmb  nb   db   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xnda  na   na   vss  vss  sky130_fd_pr__nfet_01v8 w=10 l=1 m=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xndb  nb   nb   vss  vss  sky130_fd_pr__nfet_01v8 w=10 l=1 m=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xnma  ta   na   vss  vss  sky130_fd_pr__nfet_01v8 w=10 l=1 m=40 ad=2.9 as=2.9 pd=20.6 ps=20.6      $ x10, 400 uA a tail, wide for 0.2 V tails
-xnmb  tb   nb   vss  vss  sky130_fd_pr__nfet_01v8 w=10 l=1 m=40 ad=2.9 as=2.9 pd=20.6 ps=20.6
+*-------------------------------------------------------------------------------
+* V-to-I
+*-------------------------------------------------------------------------------
+* The pair runs at three times the current that the quads need, so that the
+* signal swings the tail by a sixth at full scale and 2/gm barely moves. The
+* surplus is taken off again before the x10 mirror.
 
+* pair
+xvia  da    inp    sa    vss  sky130_fd_pr__nfet_01v8_lvt w=120  l=0.5  nf=12  ad={drain_area(120,12)}  as={source_area(120,12)}  pd={drain_perim(120,12)}  ps={source_perim(120,12)}  $ weak inversion, 2/gm 0.6 kOhm
+xvib  db    inn    sb    vss  sky130_fd_pr__nfet_01v8_lvt w=120  l=0.5  nf=12  ad={drain_area(120,12)}  as={source_area(120,12)}  pd={drain_perim(120,12)}  ps={source_perim(120,12)}
+xrdeg sa    sb     vss        sky130_fd_pr__res_high_po   w=0.35 l=9.4                                                                                                        $ 9.6 kOhm, G_up near 1
+
+* tails, 120 uA each
+xtla  sa    nbias  vss   vss  sky130_fd_pr__nfet_01v8     w=48   l=1    nf=12  ad={drain_area(48,12)}   as={source_area(48,12)}   pd={drain_perim(48,12)}   ps={source_perim(48,12)}
+xtlb  sb    nbias  vss   vss  sky130_fd_pr__nfet_01v8     w=48   l=1    nf=12  ad={drain_area(48,12)}   as={source_area(48,12)}   pd={drain_perim(48,12)}   ps={source_perim(48,12)}
+
+*-------------------------------------------------------------------------------
+* Fold to the quad tails
+*-------------------------------------------------------------------------------
+* PMOS mirrors
+xpda  da    da     vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=30   l=1    nf=3   ad={drain_area(30,3)}    as={source_area(30,3)}    pd={drain_perim(30,3)}    ps={source_perim(30,3)}     $ lvt keeps the pair's drain above its source at ss
+xpdb  db    db     vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=30   l=1    nf=3   ad={drain_area(30,3)}    as={source_area(30,3)}    pd={drain_perim(30,3)}    ps={source_perim(30,3)}
+xpma  na    da     vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=30   l=1    nf=3   ad={drain_area(30,3)}    as={source_area(30,3)}    pd={drain_perim(30,3)}    ps={source_perim(30,3)}
+xpmb  nb    db     vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=30   l=1    nf=3   ad={drain_area(30,3)}    as={source_area(30,3)}    pd={drain_perim(30,3)}    ps={source_perim(30,3)}
+
+* surplus sinks, 80 uA each
+xsba  na    nbias  vss   vss  sky130_fd_pr__nfet_01v8     w=32   l=1    nf=8   ad={drain_area(32,8)}    as={source_area(32,8)}    pd={drain_perim(32,8)}    ps={source_perim(32,8)}
+xsbb  nb    nbias  vss   vss  sky130_fd_pr__nfet_01v8     w=32   l=1    nf=8   ad={drain_area(32,8)}    as={source_area(32,8)}    pd={drain_perim(32,8)}    ps={source_perim(32,8)}
+
+* x10 mirrors
+xnda  na    na     vss   vss  sky130_fd_pr__nfet_01v8     w=40   l=1    nf=4   ad={drain_area(40,4)}    as={source_area(40,4)}    pd={drain_perim(40,4)}    ps={source_perim(40,4)}
+xndb  nb    nb     vss   vss  sky130_fd_pr__nfet_01v8     w=40   l=1    nf=4   ad={drain_area(40,4)}    as={source_area(40,4)}    pd={drain_perim(40,4)}    ps={source_perim(40,4)}
+xnma  ta    na     vss   vss  sky130_fd_pr__nfet_01v8     w=400  l=1    nf=40  ad={drain_area(400,40)}  as={source_area(400,40)}  pd={drain_perim(400,40)}  ps={source_perim(400,40)}  $ 400 uA a tail, wide for 0.2 V tails
+xnmb  tb    nb     vss   vss  sky130_fd_pr__nfet_01v8     w=400  l=1    nf=40  ad={drain_area(400,40)}  as={source_area(400,40)}  pd={drain_perim(400,40)}  ps={source_perim(400,40)}
+
+*-------------------------------------------------------------------------------
+* Quad and output
+*-------------------------------------------------------------------------------
 * quad
-xqa1  cp   gp   ta   vss  sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=20.6 ps=20.6 $ near weak inversion, gain linear in tail current
-xqa2  cn   gn   ta   vss  sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=20.6 ps=20.6
-xqb1  cp   gn   tb   vss  sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=20.6 ps=20.6
-xqb2  cn   gp   tb   vss  sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=20.6 ps=20.6
+xqa1  cp    gp     ta    vss  sky130_fd_pr__nfet_01v8_lvt w=80   l=0.15 nf=8   ad={drain_area(80,8)}    as={source_area(80,8)}    pd={drain_perim(80,8)}    ps={source_perim(80,8)}     $ weak inversion up to ff 85 C, so the gain stays linear in tail current
+xqa2  cn    gn     ta    vss  sky130_fd_pr__nfet_01v8_lvt w=80   l=0.15 nf=8   ad={drain_area(80,8)}    as={source_area(80,8)}    pd={drain_perim(80,8)}    ps={source_perim(80,8)}
+xqb1  cp    gn     tb    vss  sky130_fd_pr__nfet_01v8_lvt w=80   l=0.15 nf=8   ad={drain_area(80,8)}    as={source_area(80,8)}    pd={drain_perim(80,8)}    ps={source_perim(80,8)}
+xqb2  cn    gp     tb    vss  sky130_fd_pr__nfet_01v8_lvt w=80   l=0.15 nf=8   ad={drain_area(80,8)}    as={source_area(80,8)}    pd={drain_perim(80,8)}    ps={source_perim(80,8)}
 
-* output cascodes
+* cascodes
 * The short quad alone loads fbp with about 1 kOhm of output resistance.
-xcsp  outp vcas cp   vss  sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=20.6 ps=20.6
-xcsn  outn vcas cn   vss  sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=20.6 ps=20.6
+* Wide, so that their low V_GS leaves the quads room under a lower vcas.
+xcsp  outp  vcas   cp    vss  sky130_fd_pr__nfet_01v8_lvt w=60   l=0.15 nf=6   ad={drain_area(60,6)}    as={source_area(60,6)}    pd={drain_perim(60,6)}    ps={source_perim(60,6)}
+xcsn  outn  vcas   cn    vss  sky130_fd_pr__nfet_01v8_lvt w=60   l=0.15 nf=6   ad={drain_area(60,6)}    as={source_area(60,6)}    pd={drain_perim(60,6)}    ps={source_perim(60,6)}
 
-* output DC sources
-* They carry three quarters of the quad current, so the load resistors see
-* mostly signal and fbp keeps its headroom. Their output resistance lies
-* across the load, hence l = 0.5.
-xsn   sd   nbias vss vss  sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsd   sd   sd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=10.6 ps=10.6     $ 40 uA, mirror ratio 7.4
-xsp   outp sd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=148 l=0.5 nf=32 ad=42.9 as=42.9 pd=10.6 ps=10.6 $ 296 uA, wide for 0.15 V of V_DSAT
-xsm   outn sd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=148 l=0.5 nf=32 ad=42.9 as=42.9 pd=10.6 ps=10.6
+* DC sources
+* They carry most of the quad current, so the loads see mostly signal. Their
+* gate is the level loop's output in the feedback block, which holds the fbp
+* and fbn midpoint. Their output resistance lies across the load, hence
+* l = 0.5, and standard threshold, whose r_o is three times the lvt's.
+xsp   outp  srcgate vdd  vdd  sky130_fd_pr__pfet_01v8     w=176  l=0.5  nf=44  ad={drain_area(176,44)}  as={source_area(176,44)}  pd={drain_perim(176,44)}  ps={source_perim(176,44)}  $ about 230 uA; wider would pull the fbp pole under 120 MHz at ss
+xsm   outn  srcgate vdd  vdd  sky130_fd_pr__pfet_01v8     w=176  l=0.5  nf=44  ad={drain_area(176,44)}  as={source_area(176,44)}  pd={drain_perim(176,44)}  ps={source_perim(176,44)}
 
-* quad gate and cascode levels
-* A replica at the quad's current density sets the gates 0.25 V above the
-* tails, and the cascode gate 0.25 V above that.
-xqs   vcas pbias vdd vdd  sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xrc   vcas vq   vss       sky130_fd_pr__res_high_po w=0.35 l=26                                    $ 25 kOhm
-xqr   vq   vq   vr   vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrq   vr   vss  vss       sky130_fd_pr__res_high_po w=0.35 l=20.5                                  $ 20 kOhm
-xcq   vq   vss            sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xcc   vcas vss            sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+*-------------------------------------------------------------------------------
+* Quad gate and cascode levels
+*-------------------------------------------------------------------------------
+* A replica at the quad's current density sets the tails at 0.17 V and the
+* cascode gate 0.21 V above the quad gates.
+xqs   vcas  pbias  vdd   vdd  sky130_fd_pr__pfet_01v8     w=8    l=1    nf=1   ad={drain_area(8,1)}     as={source_area(8,1)}     pd={drain_perim(8,1)}     ps={source_perim(8,1)}
+xrc   vcas  vq     vss        sky130_fd_pr__res_high_po   w=0.35 l=21.8                                                                                                       $ 21 kOhm
+xqr   vq    vq     vr    vss  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 nf=1   ad={drain_area(2,1)}     as={source_area(2,1)}     pd={drain_perim(2,1)}     ps={source_perim(2,1)}
+xrq   vr    vss    vss        sky130_fd_pr__res_high_po   w=0.35 l=17.5                                                                                                       $ 17 kOhm
+xcq   vq    vss               sky130_fd_pr__cap_mim_m3_1  w=9.85 l=9.85
+xcc   vcas  vss               sky130_fd_pr__cap_mim_m3_1  w=9.85 l=9.85
 
-* LO attenuator
-* 300 mV differential at the pins becomes about 85 mV at the quad gates.
-xc1p  lop  gp             sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
-xc1n  lon  gn             sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
-xc2p  gp   vss            sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
-xc2n  gn   vss            sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
+*-------------------------------------------------------------------------------
+* LO path
+*-------------------------------------------------------------------------------
+* attenuator
+* 300 mV differential at the pins becomes about 80 mV at the quad gates.
+xc1p  lop   gp                sky130_fd_pr__cap_mim_m3_1  w=11.2 l=11.2
+xc1n  lon   gn                sky130_fd_pr__cap_mim_m3_1  w=11.2 l=11.2
+xc2p  gp    vss               sky130_fd_pr__cap_mim_m3_1  w=15.6 l=15.6
+xc2n  gn    vss               sky130_fd_pr__cap_mim_m3_1  w=15.6 l=15.6
 
-* LO DC returns
+* DC returns
 * Anti-parallel diode-connected pairs, far above 100 MOhm, so the LO path adds
 * under 0.1 degree at 1 MHz. The pair conducts alike both ways, so the LO
 * leaves the gate level where the tie set it.
-xrp1  gp   vq   vq   gp   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrp2  vq   gp   gp   vq   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrn1  gn   vq   vq   gn   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrn2  vq   gn   gn   vq   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrp1  gp    vq     vq    gp   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   nf=1   ad={drain_area(0.42,1)}  as={source_area(0.42,1)}  pd={drain_perim(0.42,1)}  ps={source_perim(0.42,1)}
+xrp2  vq    gp     gp    vq   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   nf=1   ad={drain_area(0.42,1)}  as={source_area(0.42,1)}  pd={drain_perim(0.42,1)}  ps={source_perim(0.42,1)}
+xrn1  gn    vq     vq    gn   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   nf=1   ad={drain_area(0.42,1)}  as={source_area(0.42,1)}  pd={drain_perim(0.42,1)}  ps={source_perim(0.42,1)}
+xrn2  vq    gn     gn    vq   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   nf=1   ad={drain_area(0.42,1)}  as={source_area(0.42,1)}  pd={drain_perim(0.42,1)}  ps={source_perim(0.42,1)}
 
 * reset ties
-* pfet_01v8_lvt, because an nfet barely turns on at the 1 V gate level. Sized
-* for about 2 MOhm, 2 us with the attenuator.
-xtp   gp   ready vq   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtn   gn   ready vq   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* A pfet_01v8_lvt and an nfet_01v8 side by side, because at sf the pfet
+* alone stays off and at ss the nfet alone barely turns on at the 0.8 V
+* gate level. Each is about 1 to 2 MOhm, 2 us with the attenuator.
+xtp   gp    ready  vq    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12   nf=1   ad={drain_area(0.42,1)}  as={source_area(0.42,1)}  pd={drain_perim(0.42,1)}  ps={source_perim(0.42,1)}
+xtn   gn    ready  vq    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12   nf=1   ad={drain_area(0.42,1)}  as={source_area(0.42,1)}  pd={drain_perim(0.42,1)}  ps={source_perim(0.42,1)}
+xtpn  gp    readyb vq    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=12   nf=1   ad={drain_area(0.42,1)}  as={source_area(0.42,1)}  pd={drain_perim(0.42,1)}  ps={source_perim(0.42,1)}
+xtnn  gn    readyb vq    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=12   nf=1   ad={drain_area(0.42,1)}  as={source_area(0.42,1)}  pd={drain_perim(0.42,1)}  ps={source_perim(0.42,1)}
 .ends upconv

@@ -150,3 +150,132 @@ Each was checked against the circuits as built.
      - The tie on in is sized for at most 4 us at 10 pF, and ready rises
        about 25 us after pd falls, seven time constants after the levels.
      - row ``wakeup_10p``
+   * - DR17
+     - The fbp level was the quads' current less the PMOS sources' current
+       through 3.6 kOhm, open loop. At sf 27 C 1.62 V, sf 0 C 1.80 V and
+       sf 85 C 1.98 V fbp and fbn sat at the supply and the loop was dead
+       (recovery -49.9%), and at ss 0 C 1.98 V the error was +12.5%.
+     - blocking
+     - A level loop in the feedback block holds the fbp/fbn midpoint at
+       0.63 vdd through the sources' common gate (section 2).
+     - rows ``upconv_margin``, ``upconv_margin_hot``, ``level_pm``,
+       ``level_gm``, ``recovery_high_supply``,
+       ``recovery_hot_low_supply``; ``make crossed``
+   * - DR18
+     - The block benches ran on ideal 10 uA bias currents, so the
+       constant-gm current's spread never reached upconv_margin or
+       preamp_gain.
+     - major
+     - Every block bench takes its bias from the bias block with pd low.
+       This showed the preamp leaving saturation at ff 85 C (gain 4.3),
+       mended by raising vcm_in from 0.50 to 0.70 V.
+     - benches ``preamp``, ``downconv``, ``integrator``, ``upconv``,
+       ``level``; row ``preamp_gain``
+   * - DR19
+     - The V-to-I bent by about 1.5% between 0.1 and 0.2 V of feedback at
+       ss, and matched pairs such as the V-to-I tails and the bias core's
+       8:1 device were m= copies with one mismatch draw.
+     - major
+     - The V-to-I runs at three times the quad current and hands the
+       surplus to a sink before the x10 mirror. Matched devices are
+       separate instances or single multi-finger devices.
+     - rows ``recovery_1mhz``, ``recovery_1mhz_mismatch``,
+       ``ref_with_sample``; ``make mismatch``
+   * - DR20
+     - Wake-up at 10 pF took 90 us at ff 85 C 1.98 V with the passives
+       high.
+     - minor
+     - Kept in view while the loop bandwidth is set, and measured over the
+       crossings.
+     - row ``wakeup_10p``; ``make crossed``
+   * - DR21
+     - The calibrated reading is C_x over the reference unit, and the MIM
+       moves by -13% and +15% between its corners, so a 200 fF electrode
+       reads 175 or 231 fF in absolute terms.
+     - minor
+     - The datasheet states it. Absolute accuracy needs an external
+       standard at system level.
+     - datasheet section 4
+   * - DR22
+     - ad, as, pd and ps were pasted, 20.6 um on a pair whose drain
+       perimeter is of the order of 1,000 um.
+     - minor
+     - Every block computes them from its finger geometry with four
+       functions inside the subcircuit.
+     - extraction of the preamp and bias; every bench
+
+2. Level loop
+=============
+
+The up-converters' PMOS sources share one gate, srcgate, driven by a
+degenerated NMOS pair with a low-threshold mirror load in the feedback
+block. The pair compares the midpoint of fbp and fbn, taken through two
+100 kOhm resistors, with 0.63 vdd from a resistor string. The target
+follows vdd at that ratio because the window between the NMOS cascodes
+and the PMOS sources is fixed at its bottom and follows vdd at its top.
+Power-down opens the string and pulls srcgate to vdd.
+
+Before it was built in, the loop was given to a reviewer with no part in
+it, with the specification and a frozen copy of the circuits, to break
+at the worst crossings. The findings and their fixes follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LL1
+     - At sf 27 C 1.62 V and sf 0 C 1.80 V the quad gates stayed near 0.4 V
+       after pd release, because the lvt pfet reset ties have only 0.78 V
+       of V_SG there. The tails carried 6 to 17 uA and the loop was dead.
+     - blocking
+     - An nfet_01v8 tie on readyb beside each pfet tie.
+     - bench ``upconv`` now releases pd at 1 us; ``make crossed``
+   * - LL2
+     - With 100 kOhm of degeneration the amplifier's input offset had a
+       sigma of 35 mV, more than the window at fs 85 C 1.62 V.
+     - blocking
+     - 30 kOhm of degeneration, long input, tail and mirror devices, and
+       8 pF on srcgate for the bandwidth.
+     - ``make mismatch`` (fbp/fbn midpoint and margin over 30 samples)
+   * - LL3
+     - The lvt input pair left saturation at 1.62 V, which cut the loop
+       gain to 17 dB at sf 0 C.
+     - major
+     - A standard-threshold pair and a low-threshold mirror.
+     - row ``upconv_margin``, which now includes the amplifier's devices
+   * - LL4
+     - The margin figure took its minimum over the whole run, before
+       ready, so it reported a start-up artefact.
+     - minor
+     - Margins and gains are taken from 38 us, after ready, and the bench
+       names the worst device.
+     - bench ``upconv``
+   * - LL5
+     - The loop's crossover was 5.5 to 18 MHz, not near 5 MHz as stated,
+       and its gain margin was not checked.
+     - minor
+     - Crossover 7 to 11 MHz after the changes, and a gain-margin row.
+     - rows ``level_pm`` and ``level_gm``
+   * - LL6
+     - The target string's off switch was a low-threshold device, against
+       the plan's rule for devices that are off in power-down.
+     - minor
+     - Standard threshold.
+     - row ``powerdown_current``
+   * - LL7
+     - Mismatch lets the loop move the fbp fundamental by up to 0.8% and
+       0.35 degree at 10 MHz.
+     - minor
+     - None needed: the shift is linear and the reference reading removes
+       it.
+     - rows ``recovery_1mhz_mismatch`` and ``recovery_10mhz``
+
+Checked without a failing case: no stable wrong state with srcgate forced
+from 0 to 1.6 V at eight corners, LO at balance or at a peak and 1 or 10 pF
+of input capacitance move the phase margin by under 0.5 degree, and the fbp
+pole is unchanged by the loop.

@@ -199,3 +199,48 @@ whole-loop benches.
    back: its input device left saturation at ff (-58 mV) and the cascodes
    at ss (-127 mV), with the input range that the integrators give. This
    stays open inside the 2% limit.
+
+5.4 V-to-I curvature, third attempt
+   The pair now runs at 120 uA a side, three times what the quads need, and
+   an 80 uA sink takes the surplus off before the x10 mirror, so the signal
+   swings the tail by about a sixth at full scale. An intermediate change
+   that widened the V-to-I tails for headroom doubled their current,
+   because a wider mirror output is a larger ratio, and G_up fell to 0.3.
+   It was taken back at once.
+
+6. Corners and crossings
+========================
+
+6.1 Loop dead at sf
+   At sf 27 C 1.62 V fbp and fbn sat at the supply and the quad tails at
+   2.5 mV, so the loop gave -49.9%. The open-loop fbp level is the
+   difference of two mirrored currents through 3.6 kOhm. The level loop of
+   the design review (section 2) now holds the midpoint.
+
+6.2 Quad gates not reset at sf
+   With the level loop in, sf 0 C 1.62 V was still dead after a pd
+   release, because the lvt pfet reset ties could not pull the quad gates
+   up to vq. An nfet tie on readyb now sits beside each.
+
+6.3 Level amplifier out of its range
+   With an lvt input pair the amplifier's output could not go below its
+   own sources (0.58 V), and srcgate must reach 0.49 V at sf, so the loop
+   saturated and fbp rose 300 mV. A standard-threshold pair fixed it, and
+   a low-threshold mirror keeps the other drain in saturation. Low-threshold
+   DC sources were tried too and taken back: their lower r_o across the load
+   cut G_up by a third.
+
+6.4 Level loop margin and the fbp pole
+   8 pF on srcgate with 10 kOhm of degeneration left a 44 degree phase
+   margin, because the mirror's long devices put a pole near 20 MHz. 30
+   kOhm brought the crossover to 7 to 11 MHz and the margin to 67 degrees.
+   DC sources of w = 296 for headroom pulled the fbp pole to 99 MHz at ss;
+   they are now w = 176 with cascodes of w = 60, and the pole is 124 MHz.
+
+6.5 Preamp out of saturation at ff on the real bias
+   On the bias block the preamp drew 595 uA at ff 85 C 1.98 V, its
+   outputs sat at 0.71 V, and the pair and cascodes left saturation (gain
+   4.3). The constant-gm current makes the load drop proportional to
+   absolute temperature. vcm_in moved from 0.50 to 0.70 V, two string taps
+   up, which leaves the stack room; the gain is now 7.2 to 7.7 at the three
+   corners.

@@ -257,3 +257,24 @@ def test_run_deck_parameters_take_effect(tmp_path):
     found = readings.figures("wakeup", tmp_path)
     assert found["vi_final_mv"] == pytest.approx(400, rel=1e-3)
     assert found["wake_us"] == pytest.approx(5 * math.log(100), abs=1.0)
+
+
+def test_time_constant_of_an_exponential():
+    stamps = np.arange(1, 41) * 1e-6
+    tau = 3e-6
+    means = 0.2 * (1 - np.exp(-stamps / tau))
+    assert abs(readings.time_constant(stamps, means, 0.2) - tau) < 0.05 * tau
+
+
+def test_time_constant_from_above():
+    stamps = np.arange(1, 41) * 1e-6
+    tau = 6e-6
+    means = -0.1 * (1 + 2 * np.exp(-stamps / tau))
+    assert abs(readings.time_constant(stamps, means, -0.1) - tau) < 0.05 * tau
+
+
+def test_time_constant_needs_settling():
+    stamps = np.arange(1, 11) * 1e-6
+    means = 0.2 * (1 - np.exp(-stamps / 50e-6))
+    with pytest.raises(readings.BadInput):
+        readings.time_constant(stamps, means, 0.2)
