@@ -19,10 +19,12 @@ and a conductance G reads on V_R in the same way with G / (2 pi f) in place
 of C_x. G_up is the up-converter gain, about 1 V peak at ``fbp`` per volt of
 differential integrator output at the typical corner.
 
-Every figure in this document is from the schematic netlists (transistor
-level, kit devices with junction areas and wire-load estimates), run through
-``signoff run signoff/umbel.toml`` unless another command is named. No block
-is drawn yet, so no figure is from an extracted layout.
+The preamp and the bias block are drawn (section 7). Every whole-loop figure
+in this document is simulated on their netlists as extracted by Magic
+(capacitance only), with the other blocks as schematics carrying junction
+areas and wire-load estimates. Block-bench figures of the preamp and bias are
+extracted as well. Unless another command is named, figures come from
+``signoff run signoff/umbel.toml`` at revision 8621dff.
 
 2. Pins
 =======
@@ -41,7 +43,7 @@ following table.
      - 1.62 V to 1.98 V, 0 V and substrate
    * - in
      - analog
-     - sense electrode, virtual ground at 0.50 V, 0.65 pF of gate load
+     - sense electrode, virtual ground at 0.70 V
    * - vx
      - analog
      - excitation of the on-chip reference, 0.2 V peak sine
@@ -67,13 +69,36 @@ following table.
 The excitation electrode of the sample is driven by the system from a source
 of its own, in phase with vx and of the same amplitude. For the reference
 reading the system mutes that drive alone and keeps vx on, because the
-reference capacitor hangs on vx. A sample left on during the reference
-reading adds to it (section 5).
+reference capacitor hangs on vx.
 
-3. Operation
+3. Operating conditions
+=======================
+
+The macro is specified over the following ranges. The locked corners of the
+sign-off are tt 27 C 1.80 V, ss 0 C 1.62 V with resistors and MIM high, and
+ff 85 C 1.98 V with them low. The crossings of process, supply, temperature
+and passives are run by ``make crossed`` (section 6).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - supply
+     - 1.62 V to 1.98 V
+   * - temperature
+     - 0 C to 85 C
+   * - process
+     - tt, ss, ff, sf, fs, resistors and MIM low or high
+   * - input capacitance on in
+     - 1 pF to 10 pF
+   * - excitation
+     - 0.5 MHz to 10 MHz, 0.2 V peak
+
+4. Operation
 ============
 
-3.1 Readings and calibration
+4.1 Readings and calibration
 ----------------------------
 
 A measurement takes three readings R = V_R + j V_I, each averaged over whole
@@ -88,24 +113,354 @@ so that two reference units read X = 2. The zero reading removes offsets and
 the reference reading removes gain and phase, both taken at the same corner.
 There is no trim.
 
-3.2 Power-down and wake-up
+The reading is relative to the reference unit, a 100 fF cap_mim_m3_1. The
+MIM's absolute value moves by about -13% and +15% between the kit's cap
+corners, so a 200 fF electrode reads between 175 and 231 fF in absolute
+terms. Absolute accuracy needs an external standard at system level.
+
+4.2 Up-converter level loop
+---------------------------
+
+Both up-converters drive the loads ``fbp`` and ``fbn`` with a quad current
+from which PMOS sources take most of the DC. The sources share one gate,
+``srcgate``, driven by a level amplifier in the feedback block that holds
+the midpoint of ``fbp`` and ``fbn`` at 0.63 vdd. The NMOS cascodes below
+and the PMOS sources above then keep their saturation margin with 0.3 V of
+swing at every corner. The loop crosses unity at 7 to 11 MHz with a phase
+margin of at least 66 degrees and a gain margin of at least 11 dB,
+and the ``fbp`` pole stays at 123 MHz or above.
+
+4.3 Power-down and wake-up
 --------------------------
 
 With ``pd`` high the bias core stops, every mirror gate is clamped to its off
-rail by a standard-threshold device, and ``ready`` is low. When ``pd`` falls
-the bias starts within 1 us, and ``ready`` rises about 26 us later (23 to
-28 us over corners, from the startup bench). While ``ready`` is low the
-integrators hold their outputs and their inputs shorted, and every AC-coupled
-node is tied to its level through a resistance of 2 to 4 us, never through a
-hard switch. The loop then settles from zero output.
+rail by a standard-threshold device, the level loop's target string is open
+and ``srcgate`` is pulled to vdd, and ``ready`` is low. When ``pd`` falls the
+bias starts within about 1 us, and ``ready`` rises 25 to 30 us later. While
+``ready`` is low the integrators hold their outputs and their inputs shorted,
+and every AC-coupled node is tied to its level through a resistance, never
+through a hard switch. The loop then settles from zero output.
 
-4. Blocks
-=========
+The loop time constant after wake-up, taken from the settling of V_I in the
+wake-up bench at 5 pF, gives the loop bandwidth f* in the following table.
+The specification's target is 20 kHz at 5 pF.
 
-Each block is one subcircuit in ``circuits/``. The following table gives the
-figures of the block benches at the typical corner, from
-``signoff sim signoff/umbel.toml BENCH --corner tt_027C_1v80`` with an ideal
-10 uA bias fixture.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f* at 5 pF
+     - f* at 10 pF
+     - Wake-up at 5 pF
+   * - tt 27 C 1.80 V
+     - 72 kHz
+     - 39 kHz
+     - 38 us
+   * - ss 0 C 1.62 V
+     - 101 kHz
+     - 41 kHz
+     - 43 us
+   * - ff 85 C 1.98 V
+     - 50 kHz
+     - 29 kHz
+     - 40 us
+
+f* is three to five times the specification's 20 kHz, and the loop gain
+factor still moves by about two between the corners, because the
+up-converter's gain rises in the cold weak-inversion quads. Bringing f*
+down needs a larger R_int C_int, which the slow corner's wake-up at 10 pF
+and the readings' windows must absorb. This stands in ``signoff/pending``.
+
+5. Electrical characteristics
+=============================
+
+5.1 Main figures
+----------------
+
+The following table gives every row of the specification with the figures
+at the three locked corners, from ``signoff run signoff/umbel.toml`` at
+revision 8621dff with the preamp and bias extracted. Mismatch rows give the
+range over five fixed-seed samples at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt 27 C 1.80 V
+     - ss 0 C 1.62 V
+     - ff 85 C 1.98 V
+     - Status
+   * - recovery_1mhz
+     - -2 to 2 %
+     - -0.1368
+     - 0.03751
+     - -1.258
+     - met
+   * - recovery_1mhz_mismatch
+     - -2 to 2 %
+     - -0.5093 to -0.1182
+     -  
+     -  
+     - met
+   * - real_part_1mhz
+     - -2 to 2 %
+     - -0.3999
+     - -0.8965
+     - -0.9405
+     - met
+   * - real_part_1mhz_mismatch
+     - -2 to 2 %
+     - -0.9783 to -0.5217
+     -  
+     -  
+     - met
+   * - function_tt
+     - -2 to 2 %
+     - -0.1368
+     -  
+     -  
+     - met
+   * - function
+     - 190 to 210 mV
+     - 199
+     - 198
+     - 199
+     - met
+   * - supply_power
+     - at most 14 mW
+     - 6.53
+     -  
+     -  
+     - met
+   * - full_scale_swing
+     - 237.5 to 262.5 mV
+     - 249
+     - 246
+     - 252
+     - met
+   * - no_foldback
+     - at least 1.0
+     - 2.003
+     - 2.03
+     - 2.815
+     - met
+   * - wakeup
+     - at most 100 us
+     - 38.0
+     - 43.0
+     - 40.0
+     - met
+   * - loop_stability
+     - at most 5 %
+     - 6.826e-05 to 0.0007006
+     - 0.0005801 to 1.955
+     - 0.2739 to 0.4224
+     - met
+   * - integrator_pm
+     - at least 60 deg
+     - 81.8
+     - 83.3
+     - 78.9
+     - met
+   * - integrator_cm_pm
+     - at least 45 deg
+     - 66.3
+     - 69.2
+     - 62.3
+     - met
+   * - bias_startup
+     - at most 10 us
+     - 1.006
+     - 1.15
+     - 0.8986
+     - met
+   * - bias_startup_ramp
+     - at most 10 us
+     - 7.318
+     - 8.179
+     - 6.621
+     - met
+   * - powerdown_current
+     - at most 5 uA
+     -  
+     -  
+     - 1.196
+     - met
+   * - recovery_10mhz
+     - -5 to 5 %
+     -  
+     -  
+     -  
+     - pending
+   * - phase_margin
+     - at least 45 deg
+     -  
+     -  
+     -  
+     - pending
+   * - resolution
+     - at most 10 aF
+     -  
+     -  
+     -  
+     - pending
+   * - model_agreement
+     - -1 to 1 %
+     -  
+     -  
+     -  
+     - pending
+   * - recovery_20mhz
+     - -5 to 5 %
+     -  
+     -  
+     -  
+     - stretch, not measured
+   * - resolution_3af
+     - at most 3 aF
+     -  
+     -  
+     -  
+     - stretch, not measured
+
+5.2 Rows of the design review
+-----------------------------
+
+The project's own rows, which hold the findings of the design review
+(``doc/design_review.rst``), are listed in the following table from the same
+run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt 27 C 1.80 V
+     - ss 0 C 1.62 V
+     - ff 85 C 1.98 V
+     - Status
+   * - upconv_margin
+     - at least 0 mV
+     - 63.3
+     - 38.9
+     - 29.1
+     - met
+   * - upconv_margin_hot
+     - at least 0 mV
+     - 48.0
+     - 37.2
+     - 17.3
+     - met
+   * - recovery_high_supply
+     - -2 to 2 %
+     - -0.1765
+     - 0.01766
+     - -1.258
+     - met
+   * - recovery_hot_low_supply
+     - -2 to 2 %
+     - -0.5586
+     - -0.3291
+     - -1.385
+     - met
+   * - level_pm
+     - at least 60 deg
+     - 70.2
+     - 73.3
+     - 66.9
+     - met
+   * - level_gm
+     - at least 6 dB
+     - 12.1
+     - 13.5
+     - 11.1
+     - met
+   * - fbp_pole
+     - at least 120 MHz
+     - 168
+     - 123
+     - 257
+     - met
+   * - lo_path_lead
+     - -0.1 to 0.1 deg
+     - 0.0001012
+     - 4.449e-05
+     - 0.02106
+     - met
+   * - upconv_h3
+     - at most 3 %
+     - 3.084
+     - 4.501
+     - 1.795
+     - pending
+   * - downconv_h3
+     - -33 to 33 %
+     - -12.8
+     - -15.3
+     - -8.381
+     - met
+   * - in_gate_match
+     - -2 to 2 mV
+     - -8.785e-08
+     - 7.528e-08
+     - -2.151e-07
+     - met
+   * - preamp_gain
+     - 6 to 8
+     - 7.693
+     - 7.112
+     - 7.16
+     - met
+   * - bias_ramp_1us
+     - at most 10 us
+     - 1.696
+     - 1.881
+     - 1.41
+     - met
+   * - wakeup_10p
+     - at most 100 us
+     - 47.0
+     - 48.0
+     - 51.0
+     - met
+   * - wakeup_lo_phase
+     - at most 100 us
+     - 37.0 to 39.0
+     - 38.0 to 40.0
+     - 40.0 to 42.0
+     - met
+   * - conductance_ratio
+     - 0.85 to 1.15
+     - 0.9926
+     - 1.129
+     - 0.8609
+     - met
+   * - conductance_wake
+     - at most 100 us
+     - 43.0
+     - 40.0
+     - 43.0
+     - met
+   * - ref_with_sample
+     - 1.47 to 1.53
+     - 1.496
+     - 1.501
+     - 1.46
+     - pending
+   * - ref_release
+     - -0.5 to 0.5 %
+     - 0.001538
+     - 0.005369
+     - -0.221
+     - met
+
+5.3 Blocks
+----------
+
+Each block is one subcircuit in ``circuits/``. Its bench takes its bias from
+the bias block with ``pd`` low. The following table gives the block figures
+at the typical corner from the same run.
 
 .. list-table::
    :header-rows: 1
@@ -116,113 +471,93 @@ figures of the block benches at the typical corner, from
    * - bias
      - constant-gm core of pfet_01v8_lvt, start-up, pd, ready, vcm_in and
        vcm_out
-     - 0.13 mA, start 0.88 us, ready after 25.9 us, vcm_in 500 mV
+     - 0.13 mA, start 1.0 us, ready after 28 us, vcm_in 701 mV (extracted)
    * - preamp
      - PMOS lvt pair with cascodes and res_high_po loads, 1.3 GOhm returns,
        9.1 pF on the second gate
-     - A_pre 7.4, pole 133 MHz, 3.2 nV/rtHz at 1 MHz, 0.40 mA
+     - A_pre 7.69, pole 123 MHz, 3.3 nV/rtHz at 1 MHz, 0.41 mA (extracted)
    * - downconv
      - AC-coupled PMOS lvt Gilbert cell on the full LO
-     - G_down 3.6, h3 -13%, h5 0.4%, 0.11 mA
+     - G_down 3.70, h3 -12.8%, h5 0.33%, 0.23 mA
    * - integrator
      - two-stage Miller op-amp with CMFB, R_int 500 kOhm, C_int 5 pF
-     - A0 77 dB, phase margin 81 degrees, CM margin 64 degrees, 0.2 mA
+     - A0 77 dB, phase margin 82 degrees, CM margin 66 degrees, 0.20 mA
    * - upconv
-     - degenerated NMOS V-to-I folded into an NMOS quad with cascodes, LO
-       attenuated to about 85 mV, PMOS DC sources
-     - G_up 0.99, h3 2.5%, fbp lag 0.48 degree at 1 MHz
+     - degenerated NMOS V-to-I at three times the quad current, folded into
+       an NMOS quad with cascodes, LO attenuated to about 80 mV, PMOS DC
+       sources on the level loop
+     - G_up 1.22, h3 3.1%, fbp lag 0.22 degree at 1 MHz, margin 63 mV at +-300 fF
    * - feedback
-     - 3.6 kOhm res_high_po loads, C_F and dummy of two MIM units each
-     - fbp pole about 120 MHz with the up-converters
+     - 3.6 kOhm res_high_po loads, C_F and dummy of two MIM units each, level
+       loop
+     - fbp/fbn midpoint 1118 mV, crossover 9.2 MHz, phase margin 70 degrees, fbp pole 168 MHz
    * - refcap
      - one MIM unit switched between in and vcm_in
      - switch about 1 kOhm
 
-5. Performance
-==============
+6. Crossings and mismatch
+=========================
 
-The following table gives the main figures over corners, from
-``signoff run signoff/umbel.toml`` on the schematic netlists. The complete
-list of rows, with the design review's own rows, is in the README.
+``make crossed`` runs the block benches, recovery and wake-up at 10 pF at
+tt, ss, ff, sf and fs, each at 1.62 and 1.98 V and at 0 and 85 C, and at ss
+with the passives low and ff with them high, on the schematic netlists. Its
+table is ``doc/crossed.rst``. ``make mismatch`` runs recovery and the block
+offsets over 30 fixed-seed samples at tt and ss on the schematic netlists,
+and its table is ``doc/mismatch.rst``. Both tables name the revision that made them.
+
+7. Layout
+=========
+
+The preamp and the bias block are drawn by ``layout/draw.py`` from kit
+layers and checked by ``signoff run signoff/preamp.toml`` and
+``signoff run signoff/bias.toml``: zero DRC errors in KLayout and in Magic,
+an LVS match, and their own rows on the extracted netlist. The figures are
+in the following table.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Limit
-     - tt 27 C 1.80 V
-     - ss 0 C 1.62 V
-     - ff 85 C 1.98 V
-   * - 200 fF at 1 MHz behind 5 pF, calibrated error
-     - within 2%
-     - 0.55%
-     - 1.47%
-     - 0.01%
-   * - same, five mismatch samples at tt
-     - within 2%
-     - 0.66% to 1.36%
-     -
-     -
-   * - real part of 200 fF over its imaginary part
-     - within 2%
-     - -0.70%
-     - -0.87%
-     - -0.39%
-   * - feedback swing at 200 fF
-     - 190 to 210 mV
-     - 199.6 mV
-     - 199.1 mV
-     - 199.7 mV
-   * - feedback swing at 250 fF
-     - 237.5 to 262.5 mV
-     - 249.4 mV
-     - 246.4 mV
-     - 252.2 mV
-   * - wake-up to 1% at 5 pF
-     - at most 100 us
-     - 39 us
-     - 41 us
-     - 55 us
-   * - supply power while measuring
-     - at most 14 mW
-     - 5.57 mW
-     - 3.73 mW
-     - 8.91 mW
-   * - supply current in power-down
-     - at most 5 uA at ff
-     -
-     -
-     - 0.66 uA
+   * - Block
+     - Size
+     - Devices (schematic / extracted)
+     - Own row, tt / ss / ff
+   * - preamp
+     - 130.5 x 129.1 um
+     - 46 / 362 (every finger extracted)
+     - preamp_pole 122.8 / 113.8 / 109.5 MHz (at least 100)
+   * - bias
+     - 481.1 x 117.1 um
+     - separate matched units, 463 wiring capacitors
+     - bias_startup 1.01 / 1.15 / 0.90 us (at most 10)
 
-The loop time constant after wake-up is about 2.6 us at tt and ss and
-6.5 us at ff (from the wake-up bench at 5 pF, resolved to one LO period),
-so f* is about 60 kHz at tt and 24 kHz at ff. The loop gain factor K falls
-by about 2.5 from ss to ff, because A_pre, G_down and G_up all fall with
-temperature, and R_int C_int was chosen so that the slowest corner still
-settles within the readings' windows and wakes within 100 us at 10 pF.
+Each configuration carries a planted layout or circuit fault: two fingers of
+the preamp's common-centroid pair on the wrong gate (caught by LVS), and the
+bias start-up device's drain left off the core (caught by bias_startup).
 
-A reading in the same calibration also holds for a conductance: 800 kOhm in
-series with 200 fF reads V_R over V_I of 0.992 at tt against 1.005 from its
-values, and both outputs settle within 57 us at every corner.
+The input pair of the preamp is a common-centroid array of two rows of 64
+fingers with dummies at both ends, with ``in`` and ``in_ref`` routed
+symmetrically to opposite sides. The bias core's eight-to-one pair is one
+row with the reference device in the middle. The pictures are made by
+``make layout-plots``.
 
-6. Open items of this revision
+.. image:: preamp_layout.png
+
+.. image:: bias_layout.png
+
+8. Open items of this revision
 ==============================
 
 The items below are not met or not built, and stand in ``signoff/pending``.
 
-* The up-converter keeps +32 mV of saturation margin at tt with +-300 fF
-  of input but misses by 15 mV at ff. fbp follows vdd through its load, so
-  the NMOS cascodes at ss and the PMOS DC sources at ff share a window that
-  is about 15 mV too narrow.
-* The calibrated error grows from 0.55% at tt to 1.47% at ss, because the
-  degenerated V-to-I of the up-converter bends by about 1.5% per doubling
-  of the feedback on the 8 uA bias unit of the slow corner. The same curve
-  puts the reference added to 200 fF at 1.553 times 200 fF alone at ss.
-* The preamp gain on its block bench spans 5.8 (ff) to 8.6 (ss) against a
-  plan of 6 to 8.
-* The down-converter offset is about 9 mV at 3 sigma (16 samples of its
-  block bench) against a plan of 5 mV. It is removed with the zero reading
-  and uses less than 10% of the range.
-* No block is drawn, and the model of errors and noise is not built, so
-  the 10 MHz, phase margin, resolution and agreement rows are not measured.
-
+* The up-converter's third harmonic is 3.08% at tt and 4.50% at ss
+  against the project's 3% row, since the quads were widened for linearity at
+  ff. With the down-converter's h3 the product that the design review bounds
+  at 1% is 0.39% and 0.69%.
+* The reference added to 200 fF reads 1.460 times 200 fF alone at ff
+  (1.47 to 1.53), because the up-converter compresses by about 1.3% at
+  300 fF there. recovery_1mhz is -1.26% at ff for the same reason.
+* The loop bandwidth f* is 50 to 101 kHz at 5 pF against 20 kHz
+  (section 4.3).
+* The model of errors and noise is not built, so the 10 MHz, phase margin,
+  resolution and agreement rows are not measured, and the model's fault is
+  not planted.

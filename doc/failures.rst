@@ -208,6 +208,15 @@ whole-loop benches.
    because a wider mirror output is a larger ratio, and G_up fell to 0.3.
    It was taken back at once.
 
+5.5 Compression at ff
+   With the surplus-sink V-to-I, recovery_1mhz read -0.14% at tt and +0.04%
+   at ss but -2.44% at ff 85 C 1.98 V. The quads carry 600 uA a tail there
+   and leave weak inversion, so their converted current grows only as the
+   root of the tail current. Quads of twice the width (w = 80) bring ff to
+   -1.26%, and the reference added to 200 fF then reads 1.460 at ff against
+   1.47 to 1.53. The wider quads raise the up-converter's h3 to 4.5% at ss.
+   Both stay open in signoff/pending.
+
 6. Corners and crossings
 ========================
 

@@ -17,7 +17,7 @@ FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 # bench, figure, column heading, limit
 CROSSED = [
     ("recovery",   "cap_error_pct",  "recovery (%)",      (-2, 2)),
-    ("recovery",   "real_ratio_pct", "real part (%)",     (-1, 1)),
+    ("recovery",   "real_ratio_pct", "real part (%)",     (-2, 2)),
     ("wakeup",     "wake_us",        "wake-up 10 pF (us)", (None, 100)),
     ("upconv",     "margin_mv",      "up margin (mV)",    (0, None)),
     ("level",      "level_pm_deg",   "level PM (deg)",    (60, None)),
@@ -29,7 +29,7 @@ CROSSED = [
 
 MISMATCH = [
     ("recovery",   "cap_error_pct",  "recovery (%)",            (-2, 2)),
-    ("recovery",   "real_ratio_pct", "real part (%)",           (-1, 1)),
+    ("recovery",   "real_ratio_pct", "real part (%)",           (-2, 2)),
     ("downconv",   "offset_mv",      "down-converter offset (mV)", (None, None)),
     ("integrator", "reset_diff_mv",  "integrator reset (mV)",   (None, None)),
     ("upconv",     "fb_cm_mv",       "fbp/fbn midpoint (mV)",   (None, None)),
@@ -38,9 +38,13 @@ MISMATCH = [
 
 
 def figures(log):
-    """Every `name = number` line of a run log; a later line wins."""
+    """Every `name = number` line of a run log and of the post script's log beside it; a later line wins."""
     found = {}
-    for line in Path(log).read_text(errors="replace").splitlines():
+    text = Path(log).read_text(errors="replace")
+    post = Path(log).with_name("post.log")
+    if post.exists():
+        text += "\n" + post.read_text(errors="replace")
+    for line in text.splitlines():
         match = FIGURE.match(line)
         if match:
             try:

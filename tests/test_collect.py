@@ -46,3 +46,9 @@ def test_mismatch_counts_missing_as_failing(tmp_path):
     assert row["samples"] == "3"
     assert row["mean"] == "0"
     assert row["failing"] == "1"
+
+
+def test_figures_include_the_post_log(tmp_path):
+    (tmp_path / "run.log").write_text("margin_mv = 12\n")
+    (tmp_path / "post.log").write_text("cap_error_pct = 0.25\n")
+    assert collect.figures(tmp_path / "run.log") == {"margin_mv": 12.0, "cap_error_pct": 0.25}

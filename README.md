@@ -16,65 +16,89 @@ op-amp bandwidth. A capacitance then reads as C_x = C_F V_fb / V_x.
  electrode drive ── sample ─────┤
                                 ▼
  in ──●──► preamp ══╤══► downconv I ─► integrator I ─► vi_p/vi_n ─► upconv I ─┐
-      ▲    (A_pre)  │     (lo_i)                                    (lo_i/3.5)│
+      ▲    (A_pre)  │     (lo_i)                                    (lo_i/3.7)│
       │             └══► downconv Q ─► integrator Q ─► vr_p/vr_n ─► upconv Q ─┤
-      │                   (lo_q)                                    (lo_q/3.5)▼
+      │                   (lo_q)                                    (lo_q/3.7)▼
       └──────── C_F 200 fF ◄──── fbp ◄──── feedback (res_high_po load) ◄─────┘
                                  fbn ───► dummy 200 fF ─► vss
+                      level loop: fbp/fbn midpoint ─► srcgate of both upconvs
  bias: constant-gm reference, start-up, pd, ready, levels for every block
 ```
 
 ## 2. Results
 
 The locked rows of the specification and the project's own rows are judged by
-`signoff run signoff/umbel.toml`. The figures below come from such a run on
-the schematic netlists of this revision (transistor level, kit devices with
-junction areas and wire-load estimates). No block is drawn yet, so none is
-from an extracted layout, and the model rows wait for the model.
+`signoff run signoff/umbel.toml`. The figures below come from such a run at
+revision 8621dff. The preamp and the bias block are drawn, and every bench
+simulates their extracted netlists (Magic, capacitance only); the other blocks
+are schematics with junction areas and wire-load estimates. The model rows
+wait for the model.
 
 | Row | Limit | tt 27 C 1.80 V | ss 0 C 1.62 V | ff 85 C 1.98 V | Status |
 |---|---|---|---|---|---|
-| recovery_1mhz, 200 fF calibrated error | within ±2% | 0.55% | 1.47% | 0.01% | met |
-| recovery_1mhz_mismatch, five samples at tt | within ±2% | 0.66% to 1.36% | | | met |
-| real_part_1mhz, real over imaginary part | within ±2% | -0.70% | -0.87% | -0.39% | met |
-| real_part_1mhz_mismatch, five samples at tt | within ±2% | -0.73% to -0.65% | | | met |
-| function_tt | within ±2% | 0.55% | | | met |
-| function, fbp at 200 fF | 190 to 210 mV | 199.6 mV | 199.1 mV | 199.7 mV | met |
-| supply_power | at most 14 mW | 5.57 mW | | | met |
-| full_scale_swing, fbp at 250 fF | 237.5 to 262.5 mV | 249.4 mV | 246.4 mV | 252.2 mV | met |
-| no_foldback, 500 fF over 250 fF reading | at least 1 | 2.34 | 4.41 | 3.68 | met |
-| wakeup at 5 pF | at most 100 us | 39 us | 41 us | 55 us | met |
-| loop_stability, overshoot at 1, 5, 10 pF | at most 5% | 0.33% | 0.42% | 0.00% | met |
-| integrator_pm | at least 60 deg | 81.6 deg | 85.9 deg | 76.3 deg | met |
-| integrator_cm_pm | at least 45 deg | 64.4 deg | 67.0 deg | 61.1 deg | met |
-| bias_startup | at most 10 us | 0.88 us | 0.94 us | 0.78 us | met |
-| bias_startup_ramp, 10 us ramp | at most 10 us | 7.31 us | 8.14 us | 6.63 us | met |
-| powerdown_current | at most 5 uA | | | 0.66 uA | met |
-| recovery_10mhz, phase_margin, resolution, model_agreement | model rows | | | | not built |
+| recovery_1mhz | -2 to 2 % | -0.1368 | 0.03751 | -1.258 | met |
+| recovery_1mhz_mismatch | -2 to 2 % | -0.5093 to -0.1182 |  |  | met |
+| real_part_1mhz | -2 to 2 % | -0.3999 | -0.8965 | -0.9405 | met |
+| real_part_1mhz_mismatch | -2 to 2 % | -0.9783 to -0.5217 |  |  | met |
+| function_tt | -2 to 2 % | -0.1368 |  |  | met |
+| function | 190 to 210 mV | 199 | 198 | 199 | met |
+| supply_power | at most 14 mW | 6.53 |  |  | met |
+| full_scale_swing | 237.5 to 262.5 mV | 249 | 246 | 252 | met |
+| no_foldback | at least 1.0 | 2.003 | 2.03 | 2.815 | met |
+| wakeup | at most 100 us | 38.0 | 43.0 | 40.0 | met |
+| loop_stability | at most 5 % | 6.826e-05 to 0.0007006 | 0.0005801 to 1.955 | 0.2739 to 0.4224 | met |
+| integrator_pm | at least 60 deg | 81.8 | 83.3 | 78.9 | met |
+| integrator_cm_pm | at least 45 deg | 66.3 | 69.2 | 62.3 | met |
+| bias_startup | at most 10 us | 1.006 | 1.15 | 0.8986 | met |
+| bias_startup_ramp | at most 10 us | 7.318 | 8.179 | 6.621 | met |
+| powerdown_current | at most 5 uA |  |  | 1.196 | met |
+| recovery_10mhz | -5 to 5 % |  |  |  | pending |
+| phase_margin | at least 45 deg |  |  |  | pending |
+| resolution | at most 10 aF |  |  |  | pending |
+| model_agreement | -1 to 1 % |  |  |  | pending |
+| recovery_20mhz | -5 to 5 % |  |  |  | stretch, not measured |
+| resolution_3af | at most 3 aF |  |  |  | stretch, not measured |
 
 The project's own rows hold the findings of the design review.
 
-| Row | Limit | tt | ss | ff | Status |
+| Row | Limit | tt 27 C 1.80 V | ss 0 C 1.62 V | ff 85 C 1.98 V | Status |
 |---|---|---|---|---|---|
-| upconv_margin, smallest saturation margin at ±300 fF | at least 0 mV | 31.5 mV | 2.0 mV | -15.4 mV | open |
-| upconv_h3 | at most 3% | 2.54% | 2.62% | 2.54% | met |
-| in_gate_match, in against the second gate | within ±2 mV | 0.00 mV | 0.00 mV | 0.00 mV | met |
-| preamp_gain as built | 6 to 8 | 7.37 | 8.61 | 5.76 | open |
-| bias_ramp_1us | at most 10 us | 1.53 us | 1.72 us | 1.09 us | met |
-| wakeup_10p | at most 100 us | 48 us | 52 us | 81 us | met |
-| wakeup_lo_phase, release at 90 and 45 degrees | at most 100 us | 39 us | 40 us | 54 us | met |
-| conductance_ratio, 800 kOhm with 200 fF | 0.85 to 1.15 | 0.992 | 1.127 | 0.864 | met |
-| conductance_wake, V_R settled | at most 100 us | 39 us | 42 us | 57 us | met |
-| ref_with_sample, reference added to 200 fF | 1.47 to 1.53 | 1.519 | 1.553 | 1.510 | open |
-| ref_release, 200 fF after the reference | within ±0.5% | 0.00% | 0.00% | 0.01% | met |
+| upconv_margin | at least 0 mV | 63.3 | 38.9 | 29.1 | met |
+| upconv_margin_hot | at least 0 mV | 48.0 | 37.2 | 17.3 | met |
+| recovery_high_supply | -2 to 2 % | -0.1765 | 0.01766 | -1.258 | met |
+| recovery_hot_low_supply | -2 to 2 % | -0.5586 | -0.3291 | -1.385 | met |
+| level_pm | at least 60 deg | 70.2 | 73.3 | 66.9 | met |
+| level_gm | at least 6 dB | 12.1 | 13.5 | 11.1 | met |
+| fbp_pole | at least 120 MHz | 168 | 123 | 257 | met |
+| lo_path_lead | -0.1 to 0.1 deg | 0.0001012 | 4.449e-05 | 0.02106 | met |
+| upconv_h3 | at most 3 % | 3.084 | 4.501 | 1.795 | pending |
+| downconv_h3 | -33 to 33 % | -12.8 | -15.3 | -8.381 | met |
+| in_gate_match | -2 to 2 mV | -8.785e-08 | 7.528e-08 | -2.151e-07 | met |
+| preamp_gain | 6 to 8 | 7.693 | 7.112 | 7.16 | met |
+| bias_ramp_1us | at most 10 us | 1.696 | 1.881 | 1.41 | met |
+| wakeup_10p | at most 100 us | 47.0 | 48.0 | 51.0 | met |
+| wakeup_lo_phase | at most 100 us | 37.0 to 39.0 | 38.0 to 40.0 | 40.0 to 42.0 | met |
+| conductance_ratio | 0.85 to 1.15 | 0.9926 | 1.129 | 0.8609 | met |
+| conductance_wake | at most 100 us | 43.0 | 40.0 | 43.0 | met |
+| ref_with_sample | 1.47 to 1.53 | 1.496 | 1.501 | 1.46 | pending |
+| ref_release | -0.5 to 0.5 % | 0.001538 | 0.005369 | -0.221 | met |
 
-Open rows stand in `signoff/pending` with their reasons, and the whole run
-ends in `SIGNOFF OPEN`. The plots below are from `make plots` at the typical
-corner.
+The drawn blocks sign off on their own with `signoff run signoff/preamp.toml`
+and `signoff run signoff/bias.toml` (zero DRC errors in KLayout and Magic, LVS
+match, and their rows on the extraction): preamp_pole 122.8, 113.8 and 109.5 MHz and
+bias_startup 1.01, 1.15 and 0.90 us at tt, ss and ff.
+
+Open rows stand in `signoff/pending` with their reasons, and the umbel run
+ends in `SIGNOFF OPEN`. The crossings of process, supply, temperature and
+passives are in `doc/crossed.rst` and the mismatch runs in `doc/mismatch.rst`.
+The datasheet is `doc/datasheet.rst`. The plots below are from `make plots`
+and `make layout-plots`.
 
 ![Recovery bench](doc/recovery.png)
 
 ![Wake-up](doc/wakeup.png)
+
+![Preamp layout](doc/preamp_layout.png)
 
 ## 3. Pins
 
@@ -84,7 +108,7 @@ table.
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.62 V to 1.98 V, 0 V and substrate |
-| in | analog | sense electrode, virtual ground at 0.50 V |
+| in | analog | sense electrode, virtual ground at 0.70 V |
 | vx | analog | excitation of the on-chip reference, 0.2 V peak sine |
 | lo_i_p, lo_i_n | analog | LO in phase with vx, 300 mV differential peak, AC-coupled inside |
 | lo_q_p, lo_q_n | analog | LO lagging vx by 90 degrees, otherwise as lo_i |
@@ -100,20 +124,22 @@ stays on, because the reference capacitor hangs on vx.
 
 ## 4. Use
 
-The tools are ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with
-venv, GNU make, patch and `signoff`, the project's sign-off command. Only a run
-whose last line reads `SIGNOFF PASS` is signed off. A run that ends in
-`SIGNOFF OPEN` has every failing item listed in `signoff/pending`.
+The tools are ngspice 45, Magic, netgen, KLayout with a Python that has its
+`klayout` module (`$PYTHON_EXE`, default `/opt/eda/bin/python3`), the sky130A
+PDK under `$PDK_ROOT`, Python 3 with venv, GNU make, patch and `signoff`, the
+project's sign-off command. Only a run whose last line reads `SIGNOFF PASS`
+is signed off. A run that ends in `SIGNOFF OPEN` has every failing item
+listed in `signoff/pending`.
 
-Set-up, as root on a machine that already carries ngspice, the PDK and
-signoff:
+Set-up, as root on a machine that already carries these tools:
 
 ```
 apt-get update && apt-get install -y make patch python3-venv
 make setup
 ```
 
-The main bench, recovery of 200 fF at 1 MHz behind 5 pF at the typical corner:
+The main bench, recovery of 200 fF at 1 MHz behind 5 pF at the typical corner
+(it draws the preamp and bias first):
 
 ```
 make recovery
@@ -125,22 +151,27 @@ The tests of the project's own measures:
 make test
 ```
 
-`make signoff` runs the whole sign-off, as CI does. `make bench BENCH=wakeup
-CORNER=ss_000C_1v62` runs one bench at one corner.
+`make signoff` runs the umbel sign-off, and `.ci/run` runs every
+configuration as CI does. `make bench BENCH=wakeup CORNER=ss_000C_1v62` runs
+one bench at one corner, `make layout` draws the preamp and bias into
+`build/gds`, and `make crossed` and `make mismatch` run the long sweeps that
+stay out of CI.
 
-The whole-loop benches run on one ngspice thread. Their CPU times at one
-corner, measured with `/usr/bin/time` on the decks that `signoff run` wrote
-(models loaded, on this machine), are listed in the following table. A whole
-`signoff run` takes about 6 minutes on 8 cores.
+The whole-loop benches run on one ngspice thread. The extracted preamp is
+simulated finger by finger (about 360 devices against 46 in its schematic),
+which makes a whole-loop bench about five times slower than on the
+schematic. Their simulated times are listed in the following table.
+`.ci/run` takes about 60 minutes on 8 cores.
 
-| Bench | Simulated time | CPU time |
-|---|---|---|
-| recovery (tt) | 250 us | 66 s |
-| overrange (tt) | 250 us | 67 s |
-| wakeup (tt, 5 pF) | 200 us | 56 s |
-| conductance (tt) | 280 us | 75 s |
-| refsample (tt) | 330 us | 88 s |
-| powerdown (ff) | 62 us | 40 s |
+| Bench | Simulated time |
+|---|---|
+| recovery, overrange | 250 us |
+| wakeup | 200 us |
+| conductance | 280 us |
+| refsample | 330 us |
+
+A recovery run at one corner took about 6 minutes of CPU in the run above
+(ps accounting), against under 2 minutes on the schematic netlists.
 
 ## 5. Files
 
@@ -148,6 +179,8 @@ corner, measured with `/usr/bin/time` on the decks that `signoff run` wrote
 |---|---|
 | circuits/ | one subcircuit a file, and the top `umbel.spice` that only connects them |
 | benches/ | ngspice decks, and `readings.py`, which turns their waveforms into figures |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | `draw.py` and the cell scripts that draw the preamp and bias from kit layers, and `plot.py` |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| sweeps/ | the crossed-corner configuration and `collect.py`, which tabulates the sweeps |
 | tests/ | tests of the measures, and the planted faults |
-| doc/ | design review and failure log |
+| doc/ | datasheet, design review, failure log, sweep tables and plots |
