@@ -501,9 +501,11 @@ at the typical corner from the same run.
 ``make crossed`` runs the block benches, recovery and wake-up at 10 pF at
 tt, ss, ff, sf and fs, each at 1.62 and 1.98 V and at 0 and 85 C, and at ss
 with the passives low and ff with them high, on the schematic netlists. Its
-table is ``doc/crossed.rst``. ``make mismatch`` runs recovery and the block
-offsets over 30 fixed-seed samples at tt and ss on the schematic netlists,
-and its table is ``doc/mismatch.rst``. Both tables name the revision that made them.
+table is ``doc/crossed.rst``, from revision 4fb0994, and every crossing
+recovers 200 fF within 2%. ``make mismatch`` runs recovery and the block
+offsets over 30 fixed-seed samples at tt and ss on the schematic netlists
+into ``doc/mismatch.rst``. It was not run at this revision, so the mismatch
+figures of this document are the five samples at tt in section 5.1.
 
 7. Layout
 =========

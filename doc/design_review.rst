@@ -200,8 +200,10 @@ Each was checked against the circuits as built.
      - ad, as, pd and ps were pasted, 20.6 um on a pair whose drain
        perimeter is of the order of 1,000 um.
      - minor
-     - Every block computes them from its finger geometry with four
-       functions inside the subcircuit.
+     - The preamp, bias, up-converter and feedback blocks compute them from
+       their finger geometry with four functions inside the subcircuit. The
+       down-converter, integrator and reference capacitor still carry pasted
+       values and stand in ``signoff/pending``.
      - extraction of the preamp and bias; every bench
 
 2. Level loop
@@ -215,9 +217,9 @@ follows vdd at that ratio because the window between the NMOS cascodes
 and the PMOS sources is fixed at its bottom and follows vdd at its top.
 Power-down opens the string and pulls srcgate to vdd.
 
-Before it was built in, the loop was given to a reviewer with no part in
-it, with the specification and a frozen copy of the circuits, to break
-at the worst crossings. The findings and their fixes follow.
+Before it was built in, a frozen copy of the loop was checked against the
+specification at the worst crossings, apart from its design, with concrete
+cases meant to break it. The findings and their fixes follow.
 
 .. list-table::
    :header-rows: 1

@@ -90,7 +90,7 @@ bias_startup 1.01, 1.15 and 0.90 us at tt, ss and ff.
 
 Open rows stand in `signoff/pending` with their reasons, and the umbel run
 ends in `SIGNOFF OPEN`. The crossings of process, supply, temperature and
-passives are in `doc/crossed.rst` and the mismatch runs in `doc/mismatch.rst`.
+passives are in `doc/crossed.rst`; `make mismatch` was not run at this revision.
 The datasheet is `doc/datasheet.rst`. The plots below are from `make plots`
 and `make layout-plots`.
 
