@@ -161,7 +161,7 @@ The whole-loop benches run on one ngspice thread. The extracted preamp is
 simulated finger by finger (about 360 devices against 46 in its schematic),
 which makes a whole-loop bench about five times slower than on the
 schematic. Their simulated times are listed in the following table.
-`.ci/run` takes about 60 minutes on 8 cores.
+`.ci/run` took 46 minutes on 8 cores on a clean clone of revision 4fb0994.
 
 | Bench | Simulated time |
 |---|---|
