@@ -262,11 +262,16 @@ def _release(params, frequency):
     return need(params, "t_release")[0] + params.get("lo_phase", 0.0) / 360 / frequency
 
 
+def _series(time, values, frequency, release, end):
+    """Period means from release up to end."""
+    keep = time <= end * (1 + 1e-12)
+    return period_series(time[keep], values[keep], frequency, release)
+
+
 def _settled(time, values, frequency, release, final_from, end):
     """Final value over [final_from, end], and the settling time and overshoot of the period means."""
     final = period_mean(time, values, frequency, final_from, end)
-    keep = time <= end * (1 + 1e-12)
-    stamps, means = period_series(time[keep], values[keep], frequency, release)
+    stamps, means = _series(time, values, frequency, release, end)
     return (final, *settling(stamps, means, release, final))
 
 
@@ -278,9 +283,9 @@ def wakeup(table, params):
     end = params.get("t_mute", time[-1])
     vi = column(table, "vi_p") - column(table, "vi_n")
     vr = column(table, "vr_p") - column(table, "vr_n")
-    final_i, wake_i, overshoot_i = _settled(time, vi, frequency, release, final_from, end)
-    keep = time <= end * (1 + 1e-12)
-    stamps, means = period_series(time[keep], vi[keep], frequency, release)
+    final_i = period_mean(time, vi, frequency, final_from, end)
+    stamps, means = _series(time, vi, frequency, release, end)
+    wake_i, overshoot_i = settling(stamps, means, release, final_i)
     tau = time_constant(stamps, means, final_i)
     figures = {"wake_us": 1e6 * wake_i, "overshoot_pct": overshoot_i, "vi_final_mv": 1e3 * final_i,
                "vr_final_mv": 1e3 * period_mean(time, vr, frequency, final_from, end),
