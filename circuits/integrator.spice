@@ -7,28 +7,34 @@
 *-------------------------------------------------------------------------------
 .subckt integrator_amp vdd vss gp gn outp outn cms nbias pbias vcm_out ready readyb
 
+* junctions from the finger count
+.func drain_area(w,nf)   {floor((nf+1)/2)*w/nf*0.29}
+.func source_area(w,nf)  {floor((nf+2)/2)*w/nf*0.29}
+.func drain_perim(w,nf)  {2*floor((nf+1)/2)*(w/nf+0.29)}
+.func source_perim(w,nf) {2*floor((nf+2)/2)*(w/nf+0.29)}
+
 * tail
-xm1  tail    pbias   vdd     vdd     sky130_fd_pr__pfet_01v8     w=32    l=1    nf=4      ad=9.28  as=9.28  pd=16.58 ps=16.58
+xm1  tail    pbias   vdd     vdd     sky130_fd_pr__pfet_01v8     w=32    l=1    nf=4      ad={drain_area(32,4)} as={source_area(32,4)} pd={drain_perim(32,4)} ps={source_perim(32,4)}
 
 * input pair
-xm2  o1n     gp      tail    vdd     sky130_fd_pr__pfet_01v8_lvt w=80    l=2    nf=8      ad=23.20 as=23.20 pd=20.58 ps=20.58  $ 160 um2 each for 1/f noise
-xm3  o1p     gn      tail    vdd     sky130_fd_pr__pfet_01v8_lvt w=80    l=2    nf=8      ad=23.20 as=23.20 pd=20.58 ps=20.58
+xm2  o1n     gp      tail    vdd     sky130_fd_pr__pfet_01v8_lvt w=80    l=2    nf=8      ad={drain_area(80,8)} as={source_area(80,8)} pd={drain_perim(80,8)} ps={source_perim(80,8)}          $ 160 um2 each for 1/f noise
+xm3  o1p     gn      tail    vdd     sky130_fd_pr__pfet_01v8_lvt w=80    l=2    nf=8      ad={drain_area(80,8)} as={source_area(80,8)} pd={drain_perim(80,8)} ps={source_perim(80,8)}
 
 * first-stage loads, 15 uA fixed and 5 uA from the CMFB
-xm4  o1n     nload   vss     vss     sky130_fd_pr__nfet_01v8     w=21.6  l=12   nf=3      ad=6.26  as=6.26  pd=14.98 ps=14.98  $ long and weak (gm/Id 7) for 1/f noise
-xm5  o1p     nload   vss     vss     sky130_fd_pr__nfet_01v8     w=21.6  l=12   nf=3      ad=6.26  as=6.26  pd=14.98 ps=14.98
-xm6  o1n     cmc     vss     vss     sky130_fd_pr__nfet_01v8     w=3.6   l=6              ad=1.04  as=1.04  pd=7.78  ps=7.78   $ shorter than the fixed part to keep the cmc pole high
-xm7  o1p     cmc     vss     vss     sky130_fd_pr__nfet_01v8     w=3.6   l=6              ad=1.04  as=1.04  pd=7.78  ps=7.78
+xm4  o1n     nload   vss     vss     sky130_fd_pr__nfet_01v8     w=21.6  l=12   nf=3      ad={drain_area(21.6,3)} as={source_area(21.6,3)} pd={drain_perim(21.6,3)} ps={source_perim(21.6,3)}  $ long and weak (gm/Id 7) for 1/f noise
+xm5  o1p     nload   vss     vss     sky130_fd_pr__nfet_01v8     w=21.6  l=12   nf=3      ad={drain_area(21.6,3)} as={source_area(21.6,3)} pd={drain_perim(21.6,3)} ps={source_perim(21.6,3)}
+xm6  o1n     cmc     vss     vss     sky130_fd_pr__nfet_01v8     w=3.6   l=6              ad={drain_area(3.6,1)} as={source_area(3.6,1)} pd={drain_perim(3.6,1)} ps={source_perim(3.6,1)}      $ shorter than the fixed part to keep the cmc pole high
+xm7  o1p     cmc     vss     vss     sky130_fd_pr__nfet_01v8     w=3.6   l=6              ad={drain_area(3.6,1)} as={source_area(3.6,1)} pd={drain_perim(3.6,1)} ps={source_perim(3.6,1)}
 
 * load bias
-xm8  nload   pbias   vdd     vdd     sky130_fd_pr__pfet_01v8     w=8     l=1              ad=2.32  as=2.32  pd=16.58 ps=16.58
-xm9  nload   nload   vss     vss     sky130_fd_pr__nfet_01v8     w=14.4  l=12   nf=2      ad=4.18  as=4.18  pd=14.98 ps=14.98
+xm8  nload   pbias   vdd     vdd     sky130_fd_pr__pfet_01v8     w=8     l=1              ad={drain_area(8,1)} as={source_area(8,1)} pd={drain_perim(8,1)} ps={source_perim(8,1)}
+xm9  nload   nload   vss     vss     sky130_fd_pr__nfet_01v8     w=14.4  l=12   nf=2      ad={drain_area(14.4,2)} as={source_area(14.4,2)} pd={drain_perim(14.4,2)} ps={source_perim(14.4,2)}
 
 * output stage
-xm10 outn    o1n     vss     vss     sky130_fd_pr__nfet_01v8_lvt w=20    l=0.5  nf=4      ad=5.80  as=5.80  pd=10.58 ps=10.58
-xm11 outp    o1p     vss     vss     sky130_fd_pr__nfet_01v8_lvt w=20    l=0.5  nf=4      ad=5.80  as=5.80  pd=10.58 ps=10.58
-xm12 outn    pbias   vdd     vdd     sky130_fd_pr__pfet_01v8     w=48    l=1    nf=6      ad=13.92 as=13.92 pd=16.58 ps=16.58
-xm13 outp    pbias   vdd     vdd     sky130_fd_pr__pfet_01v8     w=48    l=1    nf=6      ad=13.92 as=13.92 pd=16.58 ps=16.58
+xm10 outn    o1n     vss     vss     sky130_fd_pr__nfet_01v8_lvt w=20    l=0.5  nf=4      ad={drain_area(20,4)} as={source_area(20,4)} pd={drain_perim(20,4)} ps={source_perim(20,4)}
+xm11 outp    o1p     vss     vss     sky130_fd_pr__nfet_01v8_lvt w=20    l=0.5  nf=4      ad={drain_area(20,4)} as={source_area(20,4)} pd={drain_perim(20,4)} ps={source_perim(20,4)}
+xm12 outn    pbias   vdd     vdd     sky130_fd_pr__pfet_01v8     w=48    l=1    nf=6      ad={drain_area(48,6)} as={source_area(48,6)} pd={drain_perim(48,6)} ps={source_perim(48,6)}
+xm13 outp    pbias   vdd     vdd     sky130_fd_pr__pfet_01v8     w=48    l=1    nf=6      ad={drain_area(48,6)} as={source_area(48,6)} pd={drain_perim(48,6)} ps={source_perim(48,6)}
 
 * Miller compensation
 xr1  o1n     zn      vss             sky130_fd_pr__res_high_po   w=1.41  l=5                                                   $ 1.4 kOhm, about 1.3/gm of the output stage
@@ -37,23 +43,23 @@ xc1  zn      outn                    sky130_fd_pr__cap_mim_m3_1  w=26    l=26   
 xc2  zp      outp                    sky130_fd_pr__cap_mim_m3_1  w=26    l=26
 
 * CMFB amplifier
-xm14 ctail   nbias   vss     vss     sky130_fd_pr__nfet_01v8     w=8     l=1    nf=2      ad=2.32  as=2.32  pd=8.58  ps=8.58
-xm15 cds     cms     ctail   vss     sky130_fd_pr__nfet_01v8_lvt w=10    l=1              ad=2.90  as=2.90  pd=20.58 ps=20.58  $ lvt for tail headroom below 0.9 V
-xm16 cdr     vcm_out ctail   vss     sky130_fd_pr__nfet_01v8_lvt w=10    l=1              ad=2.90  as=2.90  pd=20.58 ps=20.58
-xm17 cds     cds     vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=4     l=1              ad=1.16  as=1.16  pd=8.58  ps=8.58
-xm18 cdr     cdr     hdr     vdd     sky130_fd_pr__pfet_01v8_lvt w=4     l=1              ad=1.16  as=1.16  pd=8.58  ps=8.58
-xm19 cmc     cdr     hdr     vdd     sky130_fd_pr__pfet_01v8_lvt w=4     l=1              ad=1.16  as=1.16  pd=8.58  ps=8.58
-xm20 cmc     cmc     vss     vss     sky130_fd_pr__nfet_01v8     w=7.2   l=6              ad=2.09  as=2.09  pd=14.98 ps=14.98
+xm14 ctail   nbias   vss     vss     sky130_fd_pr__nfet_01v8     w=8     l=1    nf=2      ad={drain_area(8,2)} as={source_area(8,2)} pd={drain_perim(8,2)} ps={source_perim(8,2)}
+xm15 cds     cms     ctail   vss     sky130_fd_pr__nfet_01v8_lvt w=10    l=1              ad={drain_area(10,1)} as={source_area(10,1)} pd={drain_perim(10,1)} ps={source_perim(10,1)}          $ lvt for tail headroom below 0.9 V
+xm16 cdr     vcm_out ctail   vss     sky130_fd_pr__nfet_01v8_lvt w=10    l=1              ad={drain_area(10,1)} as={source_area(10,1)} pd={drain_perim(10,1)} ps={source_perim(10,1)}
+xm17 cds     cds     vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=4     l=1              ad={drain_area(4,1)} as={source_area(4,1)} pd={drain_perim(4,1)} ps={source_perim(4,1)}
+xm18 cdr     cdr     hdr     vdd     sky130_fd_pr__pfet_01v8_lvt w=4     l=1              ad={drain_area(4,1)} as={source_area(4,1)} pd={drain_perim(4,1)} ps={source_perim(4,1)}
+xm19 cmc     cdr     hdr     vdd     sky130_fd_pr__pfet_01v8_lvt w=4     l=1              ad={drain_area(4,1)} as={source_area(4,1)} pd={drain_perim(4,1)} ps={source_perim(4,1)}
+xm20 cmc     cmc     vss     vss     sky130_fd_pr__nfet_01v8     w=7.2   l=6              ad={drain_area(7.2,1)} as={source_area(7.2,1)} pd={drain_perim(7.2,1)} ps={source_perim(7.2,1)}
 
 * The lvt mirror into cmc has no clamp of its own, so a standard pfet on
 * pbias heads it and cuts it in power-down. Sized for 60 uA, it sits in
 * triode at the 20 uA it carries.
-xm21 hdr     pbias   vdd     vdd     sky130_fd_pr__pfet_01v8     w=48    l=1    nf=6      ad=13.92 as=13.92 pd=16.58 ps=16.58
+xm21 hdr     pbias   vdd     vdd     sky130_fd_pr__pfet_01v8     w=48    l=1    nf=6      ad={drain_area(48,6)} as={source_area(48,6)} pd={drain_perim(48,6)} ps={source_perim(48,6)}
 
 * The first-stage outputs are shorted in reset as well, so the pair offset
 * cannot drive the output stage against the output short.
-xm22 o1p     readyb  o1n     vss     sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15           ad=0.29  as=0.29  pd=2.58  ps=2.58
-xm23 o1p     ready   o1n     vdd     sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35           ad=0.29  as=0.29  pd=2.58  ps=2.58
+xm22 o1p     readyb  o1n     vss     sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15           ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
+xm23 o1p     ready   o1n     vdd     sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35           ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
 .ends integrator_amp
 
 *-------------------------------------------------------------------------------
@@ -62,6 +68,12 @@ xm23 o1p     ready   o1n     vdd     sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35 
 * The amplifier and this network are separate subcircuits so that a testbench
 * can break both loops at the amplifier outputs.
 .subckt integrator_network vdd vss inp inn gp gn outp outn cms ready readyb
+
+* junctions from the finger count
+.func drain_area(w,nf)   {floor((nf+1)/2)*w/nf*0.29}
+.func source_area(w,nf)  {floor((nf+2)/2)*w/nf*0.29}
+.func drain_perim(w,nf)  {2*floor((nf+1)/2)*(w/nf+0.29)}
+.func source_perim(w,nf) {2*floor((nf+2)/2)*(w/nf+0.29)}
 
 * R_int, five units of 100 kOhm
 xr1  inp     tp1     vss             sky130_fd_pr__res_high_po   w=0.35  l=99.5
@@ -86,27 +98,33 @@ xc3  cms     outn                    sky130_fd_pr__cap_mim_m3_1  w=5     l=5    
 xc4  cms     outp                    sky130_fd_pr__cap_mim_m3_1  w=5     l=5
 
 * input short
-xm1  gp      readyb  gn      vss     sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15           ad=0.29  as=0.29  pd=2.58  ps=2.58
-xm2  gp      ready   gn      vdd     sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35           ad=0.29  as=0.29  pd=2.58  ps=2.58
+xm1  gp      readyb  gn      vss     sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15           ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
+xm2  gp      ready   gn      vdd     sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35           ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
 
 * Four units of R_int are bypassed in reset, so that after power-down the
 * common-mode charge of C_int settles in about 1 us instead of 5 us. The
 * input short (1.7 kOhm at ss) is small against the 2 x 110 kOhm that
 * remain, so under 1% of a differential input is left on C_int at release.
-xm3  inp     readyb  tp4     vss     sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15           ad=0.29  as=0.29  pd=2.58  ps=2.58
-xm4  inp     ready   tp4     vdd     sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35           ad=0.29  as=0.29  pd=2.58  ps=2.58
-xm5  inn     readyb  tn4     vss     sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15           ad=0.29  as=0.29  pd=2.58  ps=2.58
-xm6  inn     ready   tn4     vdd     sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35           ad=0.29  as=0.29  pd=2.58  ps=2.58
+xm3  inp     readyb  tp4     vss     sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15           ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
+xm4  inp     ready   tp4     vdd     sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35           ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
+xm5  inn     readyb  tn4     vss     sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15           ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
+xm6  inn     ready   tn4     vdd     sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35           ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
 
 * output short
-xm7  outp    readyb  outn    vss     sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15 nf=2      ad=2.32  as=2.32  pd=8.58  ps=8.58   $ 1.1 kOhm at ss, for a small output-stage offset in reset
-xm8  outp    ready   outn    vdd     sky130_fd_pr__pfet_01v8_lvt w=16    l=0.35 nf=2      ad=4.64  as=4.64  pd=16.58 ps=16.58
+xm7  outp    readyb  outn    vss     sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15 nf=2      ad={drain_area(8,2)} as={source_area(8,2)} pd={drain_perim(8,2)} ps={source_perim(8,2)}              $ 1.1 kOhm at ss, for a small output-stage offset in reset
+xm8  outp    ready   outn    vdd     sky130_fd_pr__pfet_01v8_lvt w=16    l=0.35 nf=2      ad={drain_area(16,2)} as={source_area(16,2)} pd={drain_perim(16,2)} ps={source_perim(16,2)}
 .ends integrator_network
 
 *-------------------------------------------------------------------------------
 * Integrator
 *-------------------------------------------------------------------------------
 .subckt integrator vdd vss inp inn outp outn nbias pbias vcm_out ready readyb
+
+* junctions from the finger count
+.func drain_area(w,nf)   {floor((nf+1)/2)*w/nf*0.29}
+.func source_area(w,nf)  {floor((nf+2)/2)*w/nf*0.29}
+.func drain_perim(w,nf)  {2*floor((nf+1)/2)*(w/nf+0.29)}
+.func source_perim(w,nf) {2*floor((nf+2)/2)*(w/nf+0.29)}
 xamp vdd vss gp gn outp outn cms nbias pbias vcm_out ready readyb integrator_amp
 xnet vdd vss inp inn gp gn outp outn cms ready readyb integrator_network
 .ends integrator
