@@ -23,9 +23,15 @@ $(VENV)/.done: requirements.txt
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# drawn blocks, into build/gds
+# drawn blocks into build/gds, and their extraction with fingers merged
+# into build/merged for the whole-loop benches
 layout:
 	$(PYTHON_EXE) layout/draw.py bias preamp
+	signoff extract signoff/bias.toml bias
+	signoff extract signoff/preamp.toml preamp
+	mkdir -p build/merged
+	python3 layout/merge.py build/extracted/bias.spice build/merged/bias.spice
+	python3 layout/merge.py build/extracted/preamp.spice build/merged/preamp.spice
 
 layout-plots: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/bias.gds doc/bias_layout.png
@@ -58,9 +64,9 @@ crossed: setup layout
 
 mismatch: setup layout
 	rm -rf build/mismatch && mkdir -p build/mismatch
-	for corner in tt_027C_1v80 ss_000C_1v62; do for bench in recovery downconv integrator upconv; do echo $$corner $$bench; done; done | \
-	  xargs -P $(JOBS) -n 2 sh -c 'signoff sim sweeps/crossed.toml $$1 --corner $$0 --samples 30 --schematic --out build/mismatch/$$0/$$1 \
-	    > build/mismatch/$$0-$$1.log 2>&1 || echo "failed: $$0 $$1"'
+	for corner in tt_027C_1v80 ss_000C_1v62; do for bench in recovery downconv integrator upconv; do \
+	  signoff sim sweeps/crossed.toml $$bench --corner $$corner --samples 30 --schematic -j $(JOBS) --out build/mismatch/$$corner/$$bench \
+	    > build/mismatch/$$corner-$$bench.log 2>&1 || echo "failed: $$corner $$bench"; done; done
 	$(PYTHON) sweeps/collect.py mismatch build/mismatch doc/mismatch.rst
 
 lock:
