@@ -34,14 +34,14 @@ xm_cp    outp      vcasc     drain_p   vdd       sky130_fd_pr__pfet_01v8_lvt w=2
 * cascode bias
 xm_cb    vcasc     pbias     vdd       vdd       sky130_fd_pr__pfet_01v8     w=8    l=1
 + ad={drain_area(8,1)}     as={source_area(8,1)}     pd={drain_perim(8,1)}     ps={source_perim(8,1)}
-xr_cb    vcasc     vss       vss                 sky130_fd_pr__res_high_po   w=0.35 l=19                                             $ 0.2 V, pair V_DS 0.2 V
+xr_cb    vcasc     vss       vss                 sky130_fd_pr__res_high_po   w=0.35 l=25                                             $ 0.27 V at tt, which splits the stack between pair and cascode at fs 85 C
 
 * loads
 * Two bodies in parallel per side, interdigitated with the other side.
-xr_ln1   outn      vss       vss                 sky130_fd_pr__res_high_po   w=1.41 l=22.6                                           $ 2.7 kOhm per side, 0.54 V
-xr_ln2   outn      vss       vss                 sky130_fd_pr__res_high_po   w=1.41 l=22.6
-xr_lp1   outp      vss       vss                 sky130_fd_pr__res_high_po   w=1.41 l=22.6
-xr_lp2   outp      vss       vss                 sky130_fd_pr__res_high_po   w=1.41 l=22.6
+xr_ln1   outn      vss       vss                 sky130_fd_pr__res_high_po   w=1.41 l=21                                             $ 2.5 kOhm per side, 0.51 V; gain 6.5 to 7.8 over the crossings
+xr_ln2   outn      vss       vss                 sky130_fd_pr__res_high_po   w=1.41 l=21
+xr_lp1   outp      vss       vss                 sky130_fd_pr__res_high_po   w=1.41 l=21
+xr_lp2   outp      vss       vss                 sky130_fd_pr__res_high_po   w=1.41 l=21
 
 *-------------------------------------------------------------------------------
 * DC returns

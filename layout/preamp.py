@@ -315,8 +315,8 @@ def pmos_block(kit, cell, base):
 # Resistors
 #-------------------------------------------------------------------------------
 TIE_L, TIE_BODIES = 43, 7
-LOAD_L, LOAD_PITCH = 22.6, 1900
-CASC_BIAS_L       = 19
+LOAD_L, LOAD_PITCH = 21, 1900
+CASC_BIAS_L       = 25
 TIE_PITCH         = 1200
 
 
