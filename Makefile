@@ -10,7 +10,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup test layout layout-plots recovery bench signoff crossed mismatch plots lock clean
+.PHONY: setup test layout layout-plots recovery bench signoff tables crossed mismatch plots lock clean
 
 setup: $(VENV)/.done
 
@@ -47,6 +47,10 @@ bench: setup layout
 
 signoff: setup layout
 	signoff run $(CONFIG)
+
+# results tables of README.md and doc/datasheet.rst from the last umbel run
+tables:
+	$(PYTHON) doc/tables.py build/signoff/umbel
 
 # Crossings and mismatch take two to three hours of CPU each, so they stay
 # out of CI and run on the schematic netlists. A run that prints no figure

@@ -182,6 +182,8 @@ at the three locked corners, from ``signoff run signoff/umbel.toml`` at
 revision 8621dff with the preamp and bias extracted. Mismatch rows give the
 range over five fixed-seed samples at tt.
 
+.. tables.py locked
+
 .. list-table::
    :header-rows: 1
 
@@ -193,39 +195,39 @@ range over five fixed-seed samples at tt.
      - Status
    * - recovery_1mhz
      - -2 to 2 %
-     - -0.1368
-     - 0.03751
-     - -1.258
+     - -0.1411
+     - 0.03935
+     - -1.436
      - met
    * - recovery_1mhz_mismatch
      - -2 to 2 %
-     - -0.5093 to -0.1182
+     - -0.5617 to 0.1039
      -  
      -  
      - met
    * - real_part_1mhz
      - -2 to 2 %
-     - -0.3999
-     - -0.8965
-     - -0.9405
+     - -0.3992
+     - -0.8932
+     - -0.4475
      - met
    * - real_part_1mhz_mismatch
      - -2 to 2 %
-     - -0.9783 to -0.5217
+     - -1.085 to -0.4453
      -  
      -  
      - met
    * - function_tt
      - -2 to 2 %
-     - -0.1368
+     - -0.1411
      -  
      -  
      - met
    * - function
      - 190 to 210 mV
-     - 199
-     - 198
-     - 199
+     - 198.9
+     - 198.6
+     - 199.3
      - met
    * - supply_power
      - at most 14 mW
@@ -235,57 +237,57 @@ range over five fixed-seed samples at tt.
      - met
    * - full_scale_swing
      - 237.5 to 262.5 mV
-     - 249
-     - 246
-     - 252
+     - 248.6
+     - 245.6
+     - 251.7
      - met
    * - no_foldback
-     - at least 1.0
-     - 2.003
-     - 2.03
-     - 2.815
+     - at least 1
+     - 1.993
+     - 2.027
+     - 3.155
      - met
    * - wakeup
      - at most 100 us
-     - 38.0
-     - 43.0
-     - 40.0
+     - 39
+     - 40
+     - 59
      - met
    * - loop_stability
      - at most 5 %
-     - 6.826e-05 to 0.0007006
-     - 0.0005801 to 1.955
-     - 0.2739 to 0.4224
+     - 1.363e-05 to 0.0001323
+     - 0.0003767 to 0.588
+     - 0.8157 to 1.114
      - met
    * - integrator_pm
      - at least 60 deg
-     - 81.8
-     - 83.3
-     - 78.9
+     - 82.01
+     - 83.53
+     - 79.08
      - met
    * - integrator_cm_pm
      - at least 45 deg
-     - 66.3
-     - 69.2
-     - 62.3
+     - 66.48
+     - 69.45
+     - 62.44
      - met
    * - bias_startup
      - at most 10 us
-     - 1.006
-     - 1.15
-     - 0.8986
+     - 1.019
+     - 1.145
+     - 0.8989
      - met
    * - bias_startup_ramp
      - at most 10 us
-     - 7.318
-     - 8.179
-     - 6.621
+     - 7.314
+     - 8.194
+     - 6.632
      - met
    * - powerdown_current
      - at most 5 uA
      -  
      -  
-     - 1.196
+     - 1.193
      - met
    * - recovery_10mhz
      - -5 to 5 %
@@ -324,12 +326,16 @@ range over five fixed-seed samples at tt.
      -  
      - stretch, not measured
 
+.. tables.py end
+
 5.2 Rows of the design review
 -----------------------------
 
 The project's own rows, which hold the findings of the design review
 (``doc/design_review.rst``), are listed in the following table from the same
 run.
+
+.. tables.py own
 
 .. list-table::
    :header-rows: 1
@@ -342,45 +348,45 @@ run.
      - Status
    * - upconv_margin
      - at least 0 mV
-     - 63.3
-     - 38.9
-     - 29.1
+     - 63.09
+     - 40.58
+     - 25.71
      - met
    * - upconv_margin_hot
      - at least 0 mV
-     - 48.0
-     - 37.2
-     - 17.3
+     - 48.06
+     - 40.37
+     - 16.3
      - met
    * - recovery_high_supply
      - -2 to 2 %
-     - -0.1765
-     - 0.01766
-     - -1.258
+     - -0.1753
+     - -0.007068
+     - -1.436
      - met
    * - recovery_hot_low_supply
      - -2 to 2 %
-     - -0.5586
-     - -0.3291
-     - -1.385
+     - -0.5619
+     - -0.3327
+     - -1.405
      - met
    * - level_pm
      - at least 60 deg
-     - 70.2
-     - 73.3
-     - 66.9
+     - 70.21
+     - 73.41
+     - 66.91
      - met
    * - level_gm
      - at least 6 dB
-     - 12.1
-     - 13.5
-     - 11.1
+     - 12.06
+     - 13.49
+     - 11.06
      - met
    * - fbp_pole
      - at least 120 MHz
-     - 168
-     - 123
-     - 257
+     - 168.2
+     - 123.1
+     - 257.7
      - met
    * - lo_path_lead
      - -0.1 to 0.1 deg
@@ -390,70 +396,72 @@ run.
      - met
    * - upconv_h3
      - at most 3 %
-     - 3.084
-     - 4.501
-     - 1.795
+     - 3.097
+     - 4.526
+     - 2.127
      - pending
    * - downconv_h3
      - -33 to 33 %
-     - -12.8
-     - -15.3
-     - -8.381
+     - -12.77
+     - -15.33
+     - -8.373
      - met
    * - in_gate_match
      - -2 to 2 mV
-     - -8.785e-08
-     - 7.528e-08
-     - -2.151e-07
+     - 8.324e-07
+     - 2.187e-06
+     - -1.887e-06
      - met
    * - preamp_gain
      - 6 to 8
-     - 7.693
-     - 7.112
-     - 7.16
+     - 7.179
+     - 6.665
+     - 7.066
      - met
    * - bias_ramp_1us
      - at most 10 us
-     - 1.696
-     - 1.881
+     - 1.689
+     - 1.878
      - 1.41
      - met
    * - wakeup_10p
      - at most 100 us
-     - 47.0
-     - 48.0
-     - 51.0
+     - 48
+     - 49
+     - 50
      - met
    * - wakeup_lo_phase
      - at most 100 us
-     - 37.0 to 39.0
-     - 38.0 to 40.0
-     - 40.0 to 42.0
+     - 38 to 40
+     - 43 to 45
+     - 40 to 42
      - met
    * - conductance_ratio
      - 0.85 to 1.15
-     - 0.9926
-     - 1.129
-     - 0.8609
+     - 0.9906
+     - 1.132
+     - 0.8513
      - met
    * - conductance_wake
      - at most 100 us
-     - 43.0
-     - 40.0
-     - 43.0
+     - 43
+     - 49
+     - 43
      - met
    * - ref_with_sample
      - 1.47 to 1.53
      - 1.496
      - 1.501
-     - 1.46
+     - 1.457
      - pending
    * - ref_release
      - -0.5 to 0.5 %
-     - 0.001538
-     - 0.005369
-     - -0.221
-     - met
+     - 0.0004779
+     - 0.003938
+     - -0.6917
+     - pending
+
+.. tables.py end
 
 5.3 Blocks
 ----------

@@ -200,11 +200,27 @@ Each was checked against the circuits as built.
      - ad, as, pd and ps were pasted, 20.6 um on a pair whose drain
        perimeter is of the order of 1,000 um.
      - minor
-     - The preamp, bias, up-converter and feedback blocks compute them from
-       their finger geometry with four functions inside the subcircuit. The
-       down-converter, integrator and reference capacitor still carry pasted
-       values and stand in ``signoff/pending``.
+     - Every block computes them from its finger geometry with four
+       functions inside the subcircuit.
      - extraction of the preamp and bias; every bench
+   * - DR23
+     - The extracted run at ff 85 C 1.98 V read the 200 fF sample 0.69%
+       lower after the reference was released than before. The
+       up-converter's reset ties let go of the quad gates at whatever
+       phase the LO has at that instant. The ties hold each gate with a
+       time constant of 1 to 2 us, which the 1 MHz LO does not exceed by
+       much, so the gate keeps the LO's high-pass error as a DC offset:
+       gp and gn sat 16 to 42 mV apart after ready, and the gigaohm
+       returns, sized for the LO path's lead, take milliseconds to remove
+       it. The readings drift by up to 0.02 mV/us over the first few
+       hundred microseconds.
+     - major
+     - Not mended. The offset stays under the 0.1 degree lead only with a
+       return of 90 us or more, and a tie weak enough to leave no error is
+       too weak to set the gate within the 25 us before ready. The next
+       step is a tie that weakens over many LO periods, or a gate level
+       set before pd falls.
+     - row ``ref_release`` (pending); doc/failures.rst 6.7
 
 2. Level loop
 =============

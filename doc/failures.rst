@@ -217,6 +217,22 @@ whole-loop benches.
    1.47 to 1.53. The wider quads raise the up-converter's h3 to 4.5% at ss.
    Both stay open in signoff/pending.
 
+5.6 Compression at ff traced to the up-converter
+   The upconv bench with its input set to the loop's readings at
+   ff_085C_1v98 (`signoff sim signoff/umbel.toml upconv --corner
+   ff_085C_1v98 --at vid=0.125,0.25,0.375 --schematic` at 38392b8) gives
+   0.799, 0.809 and 0.832 V of fbp fundamental per volt of V_I. The 1.2%
+   rise from the reference reading (125 mV) to the test reading (250 mV)
+   is the -1.12% that recovery reads there on the schematic, and the 2.9%
+   rise to 375 mV is the ref_with_sample shortfall. At tt the readings are
+   81 and 162 mV, where the curve is flat. The quads' inversion coefficient
+   is about 1.2 to 1.6 at ff 85 C (300 uA a device, I_spec of about 250 uA
+   at w = 80, l = 0.15), so their converted current grows faster than the
+   tail. Weak inversion there needs quads about four times wider, which
+   the fbp pole (123 MHz against 120) and upconv_h3 can't give. It is not
+   mended; recovery at ff stays inside the 2% limit and outside the 1%
+   design target, which is listed in signoff/pending.
+
 6. Corners and crossings
 ========================
 
@@ -253,3 +269,46 @@ whole-loop benches.
    absolute temperature. vcm_in moved from 0.50 to 0.70 V, two string taps
    up, which leaves the stack room; the gain is now 7.2 to 7.7 at the three
    corners.
+
+6.6 Preamp gain across the crossings
+   `make crossed` read A_pre 8.30 at fs 0 C 1.98 V and 6.20 at fs 85 C
+   1.62 V, a spread of 1.34 against the 1.33 that 6 to 8 allows. At fs
+   85 C 1.62 V the cascodes sat at V_DS = 0.09 V against a V_DSAT of
+   0.23 V, since the hot load drop lifts the outputs to 0.69 V. The
+   cascode gate string went from 19 to 25 um (0.20 to 0.27 V at tt),
+   which moves the stack's room from the pair to the cascode; 30 and
+   36 um starved the pair and lost more gain. The loads then went from
+   2.7 to 2.5 kOhm to centre the range. The preamp bench over all 24
+   crossings (`signoff sim sweeps/crossed.toml preamp --corner ... --schematic`
+   at 7921a7a) reads 6.52 (sf 0 C 1.62 V) to 7.79 (fs 0 C 1.98 V).
+
+6.7 Up-converter quad gates released off their level
+   The sign-off run at 7921a7a failed ref_release at ff 85 C 1.98 V with
+   -0.69%, against +0.18% on the schematics and -0.31% with Magic's
+   unmerged extraction. Probing the refsample deck there showed the I
+   up-converter's gates gp and gn stepping by -31 and +11 mV against vq
+   when ready rose, then creeping back by about 8 mV in 300 us, while
+   V_I drifted by -0.017 mV/us. The step depends on the LO's phase at the
+   instant the reset ties let go: the ties hold each gate with 1 to 2 us
+   against a 1 us LO period, so the gate carries part of the LO's
+   high-pass error, which stays as DC once they open. The instant of
+   ready differs by about 2 us between the schematic and extracted bias,
+   which is why the three netlists disagree. The returns must stay
+   above 90 us for the LO path's 0.1 degree, so the offset can't be
+   removed quickly, and a tie weak enough to leave no offset can't set
+   the gate within the 25 us before ready. It is listed in
+   signoff/pending and in the design review (DR23).
+
+7. Sign-off run time
+====================
+
+7.1 Whole-loop benches on the extracted blocks
+   With the preamp and bias on Magic's extraction, one recovery run took
+   5 minutes against 72 s on the schematics, and CI took 45 minutes.
+   Magic writes each finger as a device of its own (338 in the preamp,
+   184 in the bias). layout/merge.py now joins fingers that share all four
+   nets into one multi-finger device and keeps every capacitance: 130 s a
+   run, with recovery at tt equal to the unmerged extraction within 0.001%
+   (-0.1368% against -0.1368%). The KLU solver took another 18% off, but
+   ngspice refuses .noise with KLU, which the preamp bench runs, so it was
+   taken back.

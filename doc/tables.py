@@ -1,0 +1,166 @@
+#-------------------------------------------------------------------------------
+# tables.py   Results tables of the README and the datasheet from a sign-off run
+#-------------------------------------------------------------------------------
+"""Writes the row tables of README.md and doc/datasheet.rst from the run
+folders of `signoff run signoff/umbel.toml` (build/signoff/umbel).
+
+    python3 doc/tables.py build/signoff/umbel
+
+A table stands between a begin and an end marker in each file:
+    README.md            <!-- tables.py KIND -->  ...  <!-- tables.py end -->
+    doc/datasheet.rst    .. tables.py KIND        ...  .. tables.py end
+where KIND is `locked` (rows of the locked limits) or `own` (the project's
+rows). A figure is read from the `name = value` lines of each run folder.
+Status is the one that the run's report gives the row.
+"""
+import json
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+# a figure line of a deck (`name = value`) or of a .meas (`name = value from= ... to= ...`)
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)(\s+(from|at|targ)=.*)?\s*$")
+
+CORNERS = ["tt_027C_1v80", "ss_000C_1v62", "ff_085C_1v98"]
+HEADINGS = ["Row", "Limit", "tt 27 C 1.80 V", "ss 0 C 1.62 V", "ff 85 C 1.98 V", "Status"]
+
+
+def figures(log):
+    """Every figure line of a run log and of the post script's log beside it; a later line wins."""
+    found = {}
+    text = Path(log).read_text(errors="replace")
+    post = Path(log).with_name("post.log")
+    if post.exists():
+        text += "\n" + post.read_text(errors="replace")
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    return found
+
+
+def rows(config):
+    """(kind, row) for every [[spec]] row of the configuration and its includes."""
+    data = tomllib.loads(config.read_text())
+    found = []
+    include = data.get("include")
+    if include:
+        found += [("locked", row) for row in tomllib.loads((ROOT / include).read_text()).get("spec", [])]
+    found += [("own", row) for row in data.get("spec", [])]
+    return found
+
+
+def suffixes(at):
+    """Folder suffixes of every combination of a row's `at` table, in its key order."""
+    combos = [""]
+    for key, value in (at or {}).items():
+        values = value if isinstance(value, list) else [value]
+        combos = [f"{c}_{key}_{v}" for c in combos for v in values]
+    return combos
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}{unit}"
+    if "min" in row:
+        return f"at least {row['min']:g}{unit}"
+    return f"at most {row['max']:g}{unit}"
+
+
+def values(run, row, corner):
+    """The row's figure in each of its run folders at one corner."""
+    bench, name = row["figure"].split(".", 1)
+    if row.get("samples"):
+        folders = sorted((run / "spec" / bench).glob(f"{corner}*_sample_*"))
+    else:
+        folders = [run / "spec" / bench / f"{corner}{s}" for s in suffixes(row.get("at"))]
+    found = []
+    for folder in folders:
+        log = folder / "run.log"
+        if log.exists():
+            value = figures(log).get(name)
+            if value is not None:
+                found.append(value)
+    return found
+
+
+def cell(found):
+    if not found:
+        return ""
+    low, high = min(found), max(found)
+    return f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
+
+
+def statuses(run):
+    """Row name to status, from the spec check of the run's report."""
+    report = json.loads((run / "report.json").read_text())
+    items = report["checks"]["spec"]["items"]
+    words = {"pass": "met", "fail": "failing", "pending": "pending"}
+    found = {}
+    for item in items:
+        status = words.get(item["status"], item["status"])
+        if item["status"] == "fail" and item.get("pending"):
+            status = "pending"
+        found[item["name"]] = status
+    return found
+
+
+def table(run, kind):
+    state = statuses(run)
+    lines = []
+    for row_kind, row in rows(ROOT / "signoff" / "umbel.toml"):
+        if row_kind != kind:
+            continue
+        cells = [cell(values(run, row, c)) if c in row.get("corners", CORNERS) else "" for c in CORNERS]
+        status = state.get(row["name"], "not in the report")
+        if row.get("stretch") and not any(cells):
+            status = "stretch, not measured"
+        lines.append([row["name"], limit_text(row)] + cells + [status])
+    return lines
+
+
+def markdown(lines):
+    out = ["| " + " | ".join(HEADINGS) + " |", "|" + "---|" * len(HEADINGS)]
+    out += ["| " + " | ".join(line) + " |" for line in lines]
+    return out
+
+
+def list_table(lines):
+    out = [".. list-table::", "   :header-rows: 1", ""]
+    for line in [HEADINGS] + lines:
+        out.append(f"   * - {line[0]}")
+        out += [f"     - {c if c else ' '}" for c in line[1:]]
+    return out
+
+
+def replace(path, begin, end, kind, body):
+    text = path.read_text()
+    pattern = re.compile(rf"({re.escape(begin.format(kind))}\n).*?(\n{re.escape(end)})", re.S)
+    if not pattern.search(text):
+        sys.exit(f"tables.py: no {kind} markers in {path}")
+    path.write_text(pattern.sub(lambda m: m.group(1) + "\n".join(body) + m.group(2), text))
+
+
+def main(argv):
+    if len(argv) != 2:
+        sys.exit(__doc__)
+    run = Path(argv[1])
+    if not (run / "report.json").exists():
+        sys.exit(f"tables.py: no report.json in {run}")
+    for kind in ("locked", "own"):
+        lines = table(run, kind)
+        if not lines:
+            sys.exit(f"tables.py: no {kind} rows")
+        replace(ROOT / "README.md", "<!-- tables.py {} -->", "<!-- tables.py end -->", kind, markdown(lines))
+        replace(ROOT / "doc" / "datasheet.rst", ".. tables.py {}", ".. tables.py end", kind,
+                [""] + list_table(lines) + [""])
+
+
+if __name__ == "__main__":
+    main(sys.argv)

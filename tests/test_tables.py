@@ -1,0 +1,52 @@
+#-------------------------------------------------------------------------------
+# test_tables.py   Results tables written from a sign-off run
+#-------------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "doc"))
+import tables
+
+
+def test_folder_suffixes_follow_the_at_table():
+    assert tables.suffixes(None) == [""]
+    assert tables.suffixes({"temp": 85, "vdd": 1.62}) == ["_temp_85_vdd_1.62"]
+    assert tables.suffixes({"cin": "5p", "lo_phase": [90, 45]}) == ["_cin_5p_lo_phase_90", "_cin_5p_lo_phase_45"]
+
+
+def test_range_in_either_order():
+    assert tables.cell([2.5, -1.25]) == "-1.25 to 2.5"
+    assert tables.cell([-1.25, 2.5]) == "-1.25 to 2.5"
+    assert tables.cell([7.0]) == "7"
+    assert tables.cell([]) == ""
+
+
+def test_limit_text():
+    assert tables.limit_text({"min": -2, "max": 2, "unit": "%"}) == "-2 to 2 %"
+    assert tables.limit_text({"min": 60, "unit": "deg"}) == "at least 60 deg"
+    assert tables.limit_text({"max": 10}) == "at most 10"
+
+
+def test_values_read_each_run_folder(tmp_path):
+    for folder, value in [("tt_027C_1v80_vdd_1.98", "1.5"), ("tt_027C_1v80", "-0.25")]:
+        path = tmp_path / "spec" / "recovery" / folder
+        path.mkdir(parents=True)
+        (path / "run.log").write_text(f"cap_error_pct = {value}\n")
+    row = {"figure": "recovery.cap_error_pct", "at": {"vdd": 1.98}}
+    assert tables.values(tmp_path, row, "tt_027C_1v80") == [1.5]
+    assert tables.values(tmp_path, {"figure": "recovery.cap_error_pct"}, "tt_027C_1v80") == [-0.25]
+    assert tables.values(tmp_path, row, "ss_000C_1v62") == []
+
+
+def test_run_without_report_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        tables.main(["tables.py", str(tmp_path)])
+
+
+def test_measure_lines_and_later_lines(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("ipd_ua              =  1.19e+00 from=  6.0e-05 to=  6.2e-05\n"
+                   "a_pre = 7.5\nnot a figure\na_pre = 7.25\n")
+    assert tables.figures(log) == {"ipd_ua": 1.19, "a_pre": 7.25}
