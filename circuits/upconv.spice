@@ -82,11 +82,15 @@ xcc   vcas  vss               sky130_fd_pr__cap_mim_m3_1  w=9.85 l=9.85
 * LO path
 *-------------------------------------------------------------------------------
 * attenuator
-* 300 mV differential at the pins becomes about 80 mV at the quad gates.
-xc1p  lop   gp                sky130_fd_pr__cap_mim_m3_1  w=11.2 l=11.2
-xc1n  lon   gn                sky130_fd_pr__cap_mim_m3_1  w=11.2 l=11.2
-xc2p  gp    vss               sky130_fd_pr__cap_mim_m3_1  w=15.6 l=15.6
-xc2n  gn    vss               sky130_fd_pr__cap_mim_m3_1  w=15.6 l=15.6
+* 300 mV differential at the pins becomes about 80 mV at the quad gates. The
+* units are 2.5 times the area that ratio needs, so that the reset ties below
+* hold each gate for several LO periods: a gate released by a faster tie
+* keeps the LO's high-pass error at that instant as a DC offset, which the
+* gigaohm returns take milliseconds to remove (DR23).
+xc1p  lop   gp                sky130_fd_pr__cap_mim_m3_1  w=17.7 l=17.7
+xc1n  lon   gn                sky130_fd_pr__cap_mim_m3_1  w=17.7 l=17.7
+xc2p  gp    vss               sky130_fd_pr__cap_mim_m3_1  w=27.6 l=27.6
+xc2n  gn    vss               sky130_fd_pr__cap_mim_m3_1  w=27.6 l=27.6
 
 * DC returns
 * Anti-parallel diode-connected pairs, far above 100 MOhm, so the LO path adds
@@ -100,7 +104,7 @@ xrn2  vq    gn     gn    vq   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   nf=1   a
 * reset ties
 * A pfet_01v8_lvt and an nfet_01v8 side by side, because at sf the pfet
 * alone stays off and at ss the nfet alone barely turns on at the 0.8 V
-* gate level. Each is about 1 to 2 MOhm, 2 us with the attenuator.
+* gate level. Each is about 1 to 2 MOhm, about 5 us with the attenuator.
 xtp   gp    ready  vq    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12   nf=1   ad={drain_area(0.42,1)}  as={source_area(0.42,1)}  pd={drain_perim(0.42,1)}  ps={source_perim(0.42,1)}
 xtn   gn    ready  vq    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12   nf=1   ad={drain_area(0.42,1)}  as={source_area(0.42,1)}  pd={drain_perim(0.42,1)}  ps={source_perim(0.42,1)}
 xtpn  gp    readyb vq    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=12   nf=1   ad={drain_area(0.42,1)}  as={source_area(0.42,1)}  pd={drain_perim(0.42,1)}  ps={source_perim(0.42,1)}

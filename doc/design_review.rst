@@ -207,20 +207,22 @@ Each was checked against the circuits as built.
      - The extracted run at ff 85 C 1.98 V read the 200 fF sample 0.69%
        lower after the reference was released than before. The
        up-converter's reset ties let go of the quad gates at whatever
-       phase the LO has at that instant. The ties hold each gate with a
-       time constant of 1 to 2 us, which the 1 MHz LO does not exceed by
-       much, so the gate keeps the LO's high-pass error as a DC offset:
-       gp and gn sat 16 to 42 mV apart after ready, and the gigaohm
-       returns, sized for the LO path's lead, take milliseconds to remove
-       it. The readings drift by up to 0.02 mV/us over the first few
-       hundred microseconds.
+       phase the LO has at that instant. The ties held each gate with a
+       time constant of 1 to 2 us, little more than the 1 MHz LO period,
+       so the gate kept the LO's high-pass error as a DC offset: gp and gn
+       sat 16 to 42 mV apart after ready, and the gigaohm returns, sized
+       for the LO path's lead, take milliseconds to remove it. The
+       readings drifted by up to 0.02 mV/us over the first few hundred
+       microseconds.
      - major
-     - Not mended. The offset stays under the 0.1 degree lead only with a
-       return of 90 us or more, and a tie weak enough to leave no error is
-       too weak to set the gate within the 25 us before ready. The next
-       step is a tie that weakens over many LO periods, or a gate level
-       set before pd falls.
-     - row ``ref_release`` (pending); doc/failures.rst 6.7
+     - Mended in part. The attenuator's units are now 2.5 times larger at
+       the same ratio, so the same ties hold each gate for about 5 us:
+       the gates sit 19 mV apart at ff 85 C 1.98 V, 6 to 10 mV at tt and
+       1 mV at ss, and ref_release reads -0.10% at ff. Larger units would
+       leave the gates unset at ss when ready rises. A tie whose strength
+       does not follow the corner (a poly resistor in series with the
+       switch) is the next step.
+     - row ``ref_release``; doc/failures.rst 6.7
 
 2. Level loop
 =============

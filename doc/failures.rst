@@ -296,8 +296,15 @@ whole-loop benches.
    which is why the three netlists disagree. The returns must stay
    above 90 us for the LO path's 0.1 degree, so the offset can't be
    removed quickly, and a tie weak enough to leave no offset can't set
-   the gate within the 25 us before ready. It is listed in
-   signoff/pending and in the design review (DR23).
+   the gate within the 25 us before ready. The attenuator's units are
+   now 2.5 times larger at the same ratio, which makes the same ties hold
+   each gate for about 5 us. The refsample deck at 80188bf plus that
+   change reads the gates 19 mV apart after ready at ff 85 C 1.98 V (from
+   42), 6 and 10 mV at tt, and 1 mV at ss, where the gates still settle
+   by 3 mV in the last 2 us before ready, so the units can't grow
+   further. ref_release reads -0.10% at ff, recovery_1mhz -1.15% there
+   (from -1.44%) and conductance_ratio 0.861 (from 0.851). Design review
+   DR23.
 
 7. Sign-off run time
 ====================
