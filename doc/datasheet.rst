@@ -21,10 +21,12 @@ differential integrator output at the typical corner.
 
 The preamp and the bias block are drawn (section 7). Every whole-loop figure
 in this document is simulated on their netlists as extracted by Magic
-(capacitance only), with the other blocks as schematics carrying junction
-areas and wire-load estimates. Block-bench figures of the preamp and bias are
-extracted as well. Unless another command is named, figures come from
-``signoff run signoff/umbel.toml`` at revision 8621dff.
+(capacitance only), with each device's parallel fingers merged into one
+multi-finger device by ``layout/merge.py`` and every capacitance kept. The
+other blocks are schematics carrying junction areas and wire-load estimates.
+Block-bench figures of the preamp and bias are extracted as well. Unless
+another command is named, figures come from ``signoff run
+signoff/umbel.toml`` at revision 051dccf.
 
 2. Pins
 =======
@@ -153,21 +155,21 @@ The specification's target is 20 kHz at 5 pF.
      - f* at 10 pF
      - Wake-up at 5 pF
    * - tt 27 C 1.80 V
-     - 72 kHz
-     - 39 kHz
+     - 71 kHz
+     - 37 kHz
      - 38 us
    * - ss 0 C 1.62 V
-     - 101 kHz
-     - 41 kHz
-     - 43 us
+     - 77 kHz
+     - 38 kHz
+     - 40 us
    * - ff 85 C 1.98 V
      - 50 kHz
-     - 29 kHz
+     - 27 kHz
      - 40 us
 
-f* is three to five times the specification's 20 kHz, and the loop gain
-factor still moves by about two between the corners, because the
-up-converter's gain rises in the cold weak-inversion quads. Bringing f*
+f* is 2.5 to 3.8 times the specification's 20 kHz, and the loop gain
+factor moves by about 1.5 between the corners, because the up-converter's
+gain rises in the cold weak-inversion quads. Bringing f*
 down needs a larger R_int C_int, which the slow corner's wake-up at 10 pF
 and the readings' windows must absorb. This stands in ``signoff/pending``.
 
@@ -179,7 +181,9 @@ and the readings' windows must absorb. This stands in ``signoff/pending``.
 
 The following table gives every row of the specification with the figures
 at the three locked corners, from ``signoff run signoff/umbel.toml`` at
-revision 8621dff with the preamp and bias extracted. Mismatch rows give the
+revision 051dccf with the preamp and bias extracted. The tables of this
+section and of the README are written by ``doc/tables.py`` (``make tables``)
+from that run's folders. Mismatch rows give the
 range over five fixed-seed samples at tt.
 
 .. tables.py locked
@@ -195,43 +199,43 @@ range over five fixed-seed samples at tt.
      - Status
    * - recovery_1mhz
      - -2 to 2 %
-     - -0.1411
-     - 0.03935
-     - -1.436
+     - -0.1427
+     - 0.05613
+     - -1.15
      - met
    * - recovery_1mhz_mismatch
      - -2 to 2 %
-     - -0.5617 to 0.1039
+     - -0.5572 to 0.05549
      -  
      -  
      - met
    * - real_part_1mhz
      - -2 to 2 %
-     - -0.3992
-     - -0.8932
-     - -0.4475
+     - -0.6363
+     - -0.8915
+     - -0.3464
      - met
    * - real_part_1mhz_mismatch
      - -2 to 2 %
-     - -1.085 to -0.4453
+     - -0.8179 to -0.6217
      -  
      -  
      - met
    * - function_tt
      - -2 to 2 %
-     - -0.1411
+     - -0.1427
      -  
      -  
      - met
    * - function
      - 190 to 210 mV
-     - 198.9
+     - 198.8
      - 198.6
      - 199.3
      - met
    * - supply_power
      - at most 14 mW
-     - 6.53
+     - 6.532
      -  
      -  
      - met
@@ -243,21 +247,21 @@ range over five fixed-seed samples at tt.
      - met
    * - no_foldback
      - at least 1
-     - 1.993
-     - 2.027
-     - 3.155
+     - 1.98
+     - 2.037
+     - 2.599
      - met
    * - wakeup
      - at most 100 us
-     - 39
+     - 38
      - 40
-     - 59
+     - 40
      - met
    * - loop_stability
      - at most 5 %
-     - 1.363e-05 to 0.0001323
-     - 0.0003767 to 0.588
-     - 0.8157 to 1.114
+     - 6.248e-05 to 0.0001527
+     - 0.0001918 to 0.3674
+     - 0.07418 to 0.09478
      - met
    * - integrator_pm
      - at least 60 deg
@@ -287,7 +291,7 @@ range over five fixed-seed samples at tt.
      - at most 5 uA
      -  
      -  
-     - 1.193
+     - 1.467
      - met
    * - recovery_10mhz
      - -5 to 5 %
@@ -348,39 +352,39 @@ run.
      - Status
    * - upconv_margin
      - at least 0 mV
-     - 63.09
-     - 40.58
-     - 25.71
+     - 68.66
+     - 41.09
+     - 31.62
      - met
    * - upconv_margin_hot
      - at least 0 mV
-     - 48.06
-     - 40.37
-     - 16.3
+     - 48.55
+     - 39.77
+     - 19.39
      - met
    * - recovery_high_supply
      - -2 to 2 %
-     - -0.1753
-     - -0.007068
-     - -1.436
+     - -0.1547
+     - -0.004784
+     - -1.15
      - met
    * - recovery_hot_low_supply
      - -2 to 2 %
-     - -0.5619
-     - -0.3327
-     - -1.405
+     - -0.5263
+     - -0.3243
+     - -1.269
      - met
    * - level_pm
      - at least 60 deg
-     - 70.21
-     - 73.41
-     - 66.91
+     - 70.39
+     - 73.57
+     - 67.16
      - met
    * - level_gm
      - at least 6 dB
-     - 12.06
-     - 13.49
-     - 11.06
+     - 12.13
+     - 13.55
+     - 11.14
      - met
    * - fbp_pole
      - at least 120 MHz
@@ -390,15 +394,15 @@ run.
      - met
    * - lo_path_lead
      - -0.1 to 0.1 deg
-     - 0.0001012
-     - 4.449e-05
-     - 0.02106
+     - 4.119e-05
+     - 1.791e-05
+     - 0.00869
      - met
    * - upconv_h3
      - at most 3 %
-     - 3.097
-     - 4.526
-     - 2.127
+     - 3.143
+     - 4.445
+     - 1.726
      - pending
    * - downconv_h3
      - -33 to 33 %
@@ -428,38 +432,38 @@ run.
      - at most 100 us
      - 48
      - 49
-     - 50
+     - 52
      - met
    * - wakeup_lo_phase
      - at most 100 us
-     - 38 to 40
+     - 37 to 38
      - 43 to 45
-     - 40 to 42
+     - 40
      - met
    * - conductance_ratio
      - 0.85 to 1.15
-     - 0.9906
-     - 1.132
-     - 0.8513
+     - 0.9949
+     - 1.131
+     - 0.8611
      - met
    * - conductance_wake
      - at most 100 us
-     - 43
-     - 49
-     - 43
+     - 42
+     - 50
+     - 41
      - met
    * - ref_with_sample
      - 1.47 to 1.53
      - 1.496
-     - 1.501
-     - 1.457
+     - 1.502
+     - 1.464
      - pending
    * - ref_release
      - -0.5 to 0.5 %
-     - 0.0004779
-     - 0.003938
-     - -0.6917
-     - pending
+     - 0.0005232
+     - 0.001824
+     - -0.09512
+     - met
 
 .. tables.py end
 
@@ -483,7 +487,7 @@ at the typical corner from the same run.
    * - preamp
      - PMOS lvt pair with cascodes and res_high_po loads, 1.3 GOhm returns,
        9.1 pF on the second gate
-     - A_pre 7.69, pole 123 MHz, 3.3 nV/rtHz at 1 MHz, 0.41 mA (extracted)
+     - A_pre 7.18, pole 132 MHz, 3.4 nV/rtHz at 1 MHz, 0.41 mA (extracted)
    * - downconv
      - AC-coupled PMOS lvt Gilbert cell on the full LO
      - G_down 3.70, h3 -12.8%, h5 0.33%, 0.23 mA
@@ -492,9 +496,9 @@ at the typical corner from the same run.
      - A0 77 dB, phase margin 82 degrees, CM margin 66 degrees, 0.20 mA
    * - upconv
      - degenerated NMOS V-to-I at three times the quad current, folded into
-       an NMOS quad with cascodes, LO attenuated to about 80 mV, PMOS DC
-       sources on the level loop
-     - G_up 1.22, h3 3.1%, fbp lag 0.22 degree at 1 MHz, margin 63 mV at +-300 fF
+       an NMOS quad with cascodes, LO attenuated to about 80 mV by MIM units
+       that the reset ties hold for 5 us, PMOS DC sources on the level loop
+     - G_up 1.24, h3 3.1%, fbp lag 0.34 degree at 1 MHz, margin 69 mV at +-300 fF
    * - feedback
      - 3.6 kOhm res_high_po loads, C_F and dummy of two MIM units each, level
        loop
@@ -533,11 +537,12 @@ in the following table.
      - Own row, tt / ss / ff
    * - preamp
      - 130.5 x 129.1 um
-     - 46 / 362 (every finger extracted)
-     - preamp_pole 122.8 / 113.8 / 109.5 MHz (at least 100)
+     - 46 / 338 fingers, merged into 24 devices for the loop benches
+     - preamp_pole 132.3 / 121.9 / 133.6 MHz (at least 100)
    * - bias
      - 481.1 x 117.1 um
-     - separate matched units, 463 wiring capacitors
+     - separate matched units; 184 fingers, merged into 60 devices;
+       463 wiring capacitors
      - bias_startup 1.01 / 1.15 / 0.90 us (at most 10)
 
 Each configuration carries a planted layout or circuit fault: two fingers of
@@ -559,14 +564,20 @@ row with the reference device in the middle. The pictures are made by
 
 The items below are not met or not built, and stand in ``signoff/pending``.
 
-* The up-converter's third harmonic is 3.08% at tt and 4.50% at ss
+* The up-converter's third harmonic is 3.14% at tt and 4.44% at ss
   against the project's 3% row, since the quads were widened for linearity at
   ff. With the down-converter's h3 the product that the design review bounds
-  at 1% is 0.39% and 0.69%.
-* The reference added to 200 fF reads 1.460 times 200 fF alone at ff
-  (1.47 to 1.53), because the up-converter compresses by about 1.3% at
-  300 fF there. recovery_1mhz is -1.26% at ff for the same reason.
-* The loop bandwidth f* is 50 to 101 kHz at 5 pF against 20 kHz
+  at 1% is 0.40% and 0.68%.
+* At ff the up-converter's gain per volt of V_I rises by 1.2% from the
+  reference level to the 200 fF level and by 2.9% to 300 fF, where its quads
+  run in moderate inversion (doc/failures.rst 5.6). recovery_1mhz reads
+  -1.15% there, inside the 2% limit but outside the 1% design target, and
+  the reference added to 200 fF reads 1.464 times 200 fF alone against 1.47
+  to 1.53.
+* The quad gates of the up-converter keep up to 19 mV of offset from the
+  moment the reset ties let go at ff (DR23, mended in part); it decays over
+  milliseconds.
+* The loop bandwidth f* is 50 to 77 kHz at 5 pF against 20 kHz
   (section 4.3).
 * The model of errors and noise is not built, so the 10 MHz, phase margin,
   resolution and agreement rows are not measured, and the model's fault is
