@@ -20,28 +20,11 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-# a figure line of a deck (`name = value`) or of a .meas (`name = value from= ... to= ...`)
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)(\s+(from|at|targ)=.*)?\s*$")
+sys.path.insert(0, str(ROOT / "sweeps"))
+from collect import figures  # noqa: E402
 
 CORNERS = ["tt_027C_1v80", "ss_000C_1v62", "ff_085C_1v98"]
 HEADINGS = ["Row", "Limit", "tt 27 C 1.80 V", "ss 0 C 1.62 V", "ff 85 C 1.98 V", "Status"]
-
-
-def figures(log):
-    """Every figure line of a run log and of the post script's log beside it; a later line wins."""
-    found = {}
-    text = Path(log).read_text(errors="replace")
-    post = Path(log).with_name("post.log")
-    if post.exists():
-        text += "\n" + post.read_text(errors="replace")
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return found
 
 
 def rows(config):

@@ -12,7 +12,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+# a deck's figure (`name = value`) or a .meas line (`name = value from= ... to= ...`)
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)(\s+(from|at|targ)=.*)?\s*$")
 
 # bench, figure, column heading, limit
 CROSSED = [
