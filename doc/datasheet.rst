@@ -526,7 +526,8 @@ The preamp and the bias block are drawn by ``layout/draw.py`` from kit
 layers and checked by ``signoff run signoff/preamp.toml`` and
 ``signoff run signoff/bias.toml``: zero DRC errors in KLayout and in Magic,
 an LVS match, and their own rows on the extracted netlist. The figures are
-in the following table.
+in the following table, from ``signoff run signoff/preamp.toml`` at 7921a7a
+and ``signoff run signoff/bias.toml`` at 051dccf.
 
 .. list-table::
    :header-rows: 1

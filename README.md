@@ -92,7 +92,8 @@ The project's own rows hold the findings of the design review.
 The drawn blocks sign off on their own with `signoff run signoff/preamp.toml`
 and `signoff run signoff/bias.toml` (zero DRC errors in KLayout and Magic, LVS
 match, and their rows on the extraction): preamp_pole 132.3, 121.9 and 133.6 MHz
-(preamp run at 7921a7a) and BIAS_LINE at tt, ss and ff.
+(preamp run at 7921a7a) and bias_startup 1.01,
+1.15 and 0.90 us (bias run at 051dccf) at tt, ss and ff.
 
 Open rows stand in `signoff/pending` with their reasons, and the umbel run
 ends in `SIGNOFF OPEN`. The crossings of process, supply, temperature and
