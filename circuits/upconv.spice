@@ -70,9 +70,10 @@ xsm   outn  srcgate vdd  vdd  sky130_fd_pr__pfet_01v8     w=176  l=0.5  nf=44  a
 * Quad gate and cascode levels
 *-------------------------------------------------------------------------------
 * A replica at the quad's current density sets the tails at 0.17 V and the
-* cascode gate 0.21 V above the quad gates.
+* cascode gate 0.23 V above the quad gates, which leaves the quads 13 mV
+* in the worst of 30 mismatch samples at ss.
 xqs   vcas  pbias  vdd   vdd  sky130_fd_pr__pfet_01v8     w=8    l=1    nf=1   ad={drain_area(8,1)}     as={source_area(8,1)}     pd={drain_perim(8,1)}     ps={source_perim(8,1)}
-xrc   vcas  vq     vss        sky130_fd_pr__res_high_po   w=0.35 l=21.8                                                                                                       $ 21 kOhm
+xrc   vcas  vq     vss        sky130_fd_pr__res_high_po   w=0.35 l=24                                                                                                         $ 23 kOhm
 xqr   vq    vq     vr    vss  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 nf=1   ad={drain_area(2,1)}     as={source_area(2,1)}     pd={drain_perim(2,1)}     ps={source_perim(2,1)}
 xrq   vr    vss    vss        sky130_fd_pr__res_high_po   w=0.35 l=17.5                                                                                                       $ 17 kOhm
 xcq   vq    vss               sky130_fd_pr__cap_mim_m3_1  w=9.85 l=9.85
