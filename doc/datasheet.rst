@@ -26,7 +26,7 @@ multi-finger device by ``layout/merge.py`` and every capacitance kept. The
 other blocks are schematics carrying junction areas and wire-load estimates.
 Block-bench figures of the preamp and bias are extracted as well. Unless
 another command is named, figures come from ``signoff run
-signoff/umbel.toml`` at revision 051dccf.
+signoff/umbel.toml`` at revision 32f8194.
 
 2. Pins
 =======
@@ -155,19 +155,19 @@ The specification's target is 20 kHz at 5 pF.
      - f* at 10 pF
      - Wake-up at 5 pF
    * - tt 27 C 1.80 V
-     - 71 kHz
+     - 72 kHz
      - 37 kHz
      - 38 us
    * - ss 0 C 1.62 V
-     - 77 kHz
-     - 38 kHz
+     - 78 kHz
+     - 39 kHz
      - 40 us
    * - ff 85 C 1.98 V
      - 50 kHz
      - 27 kHz
      - 40 us
 
-f* is 2.5 to 3.8 times the specification's 20 kHz, and the loop gain
+f* is 2.5 to 3.9 times the specification's 20 kHz, and the loop gain
 factor moves by about 1.5 between the corners, because the up-converter's
 gain rises in the cold weak-inversion quads. Bringing f*
 down needs a larger R_int C_int, which the slow corner's wake-up at 10 pF
@@ -181,7 +181,7 @@ and the readings' windows must absorb. This stands in ``signoff/pending``.
 
 The following table gives every row of the specification with the figures
 at the three locked corners, from ``signoff run signoff/umbel.toml`` at
-revision 051dccf with the preamp and bias extracted. The tables of this
+revision 32f8194 with the preamp and bias extracted. The tables of this
 section and of the README are written by ``doc/tables.py`` (``make tables``)
 from that run's folders. Mismatch rows give the
 range over five fixed-seed samples at tt.
@@ -199,31 +199,31 @@ range over five fixed-seed samples at tt.
      - Status
    * - recovery_1mhz
      - -2 to 2 %
-     - -0.1427
-     - 0.05613
-     - -1.15
+     - -0.1425
+     - 0.04569
+     - -1.121
      - met
    * - recovery_1mhz_mismatch
      - -2 to 2 %
-     - -0.5572 to 0.05549
+     - -0.5521 to 0.05125
      -  
      -  
      - met
    * - real_part_1mhz
      - -2 to 2 %
-     - -0.6363
-     - -0.8915
-     - -0.3464
+     - -0.6386
+     - -0.8955
+     - -0.3468
      - met
    * - real_part_1mhz_mismatch
      - -2 to 2 %
-     - -0.8179 to -0.6217
+     - -0.8163 to -0.6133
      -  
      -  
      - met
    * - function_tt
      - -2 to 2 %
-     - -0.1427
+     - -0.1425
      -  
      -  
      - met
@@ -235,7 +235,7 @@ range over five fixed-seed samples at tt.
      - met
    * - supply_power
      - at most 14 mW
-     - 6.532
+     - 6.533
      -  
      -  
      - met
@@ -247,9 +247,9 @@ range over five fixed-seed samples at tt.
      - met
    * - no_foldback
      - at least 1
-     - 1.98
-     - 2.037
-     - 2.599
+     - 1.982
+     - 2.033
+     - 2.495
      - met
    * - wakeup
      - at most 100 us
@@ -259,9 +259,9 @@ range over five fixed-seed samples at tt.
      - met
    * - loop_stability
      - at most 5 %
-     - 6.248e-05 to 0.0001527
-     - 0.0001918 to 0.3674
-     - 0.07418 to 0.09478
+     - 6.038e-06 to 6.573e-05
+     - 8.381e-05 to 0.3466
+     - 0.07781 to 0.1069
      - met
    * - integrator_pm
      - at least 60 deg
@@ -291,7 +291,7 @@ range over five fixed-seed samples at tt.
      - at most 5 uA
      -  
      -  
-     - 1.467
+     - 1.465
      - met
    * - recovery_10mhz
      - -5 to 5 %
@@ -352,57 +352,57 @@ run.
      - Status
    * - upconv_margin
      - at least 0 mV
-     - 68.66
-     - 41.09
-     - 31.62
+     - 82.32
+     - 56.13
+     - 32.98
      - met
    * - upconv_margin_hot
      - at least 0 mV
-     - 48.55
-     - 39.77
-     - 19.39
+     - 49.99
+     - 58.59
+     - 20.94
      - met
    * - recovery_high_supply
      - -2 to 2 %
-     - -0.1547
-     - -0.004784
-     - -1.15
+     - -0.1539
+     - -0.01068
+     - -1.121
      - met
    * - recovery_hot_low_supply
      - -2 to 2 %
-     - -0.5263
-     - -0.3243
-     - -1.269
+     - -0.501
+     - -0.3159
+     - -1.2
      - met
    * - level_pm
      - at least 60 deg
-     - 70.39
-     - 73.57
+     - 70.4
+     - 73.58
      - 67.16
      - met
    * - level_gm
      - at least 6 dB
-     - 12.13
-     - 13.55
-     - 11.14
+     - 12.14
+     - 13.56
+     - 11.15
      - met
    * - fbp_pole
      - at least 120 MHz
-     - 168.2
-     - 123.1
-     - 257.7
+     - 167.4
+     - 122.8
+     - 256.5
      - met
    * - lo_path_lead
      - -0.1 to 0.1 deg
-     - 4.119e-05
-     - 1.791e-05
-     - 0.00869
+     - 4.122e-05
+     - 1.792e-05
+     - 0.008691
      - met
    * - upconv_h3
      - at most 3 %
-     - 3.143
-     - 4.445
-     - 1.726
+     - 3.176
+     - 4.481
+     - 1.75
      - pending
    * - downconv_h3
      - -33 to 33 %
@@ -436,15 +436,15 @@ run.
      - met
    * - wakeup_lo_phase
      - at most 100 us
-     - 37 to 38
+     - 37
      - 43 to 45
      - 40
      - met
    * - conductance_ratio
      - 0.85 to 1.15
-     - 0.9949
+     - 0.9951
      - 1.131
-     - 0.8611
+     - 0.8609
      - met
    * - conductance_wake
      - at most 100 us
@@ -455,14 +455,14 @@ run.
    * - ref_with_sample
      - 1.47 to 1.53
      - 1.496
-     - 1.502
-     - 1.464
+     - 1.501
+     - 1.465
      - pending
    * - ref_release
      - -0.5 to 0.5 %
-     - 0.0005232
-     - 0.001824
-     - -0.09512
+     - -0.0002857
+     - 0.0006266
+     - -0.1118
      - met
 
 .. tables.py end
@@ -498,7 +498,7 @@ at the typical corner from the same run.
      - degenerated NMOS V-to-I at three times the quad current, folded into
        an NMOS quad with cascodes, LO attenuated to about 80 mV by MIM units
        that the reset ties hold for 5 us, PMOS DC sources on the level loop
-     - G_up 1.24, h3 3.1%, fbp lag 0.34 degree at 1 MHz, margin 69 mV at +-300 fF
+     - G_up 1.25, h3 3.2%, fbp lag 0.34 degree at 1 MHz, margin 82 mV at +-300 fF
    * - feedback
      - 3.6 kOhm res_high_po loads, C_F and dummy of two MIM units each, level
        loop
@@ -513,11 +513,21 @@ at the typical corner from the same run.
 ``make crossed`` runs the block benches, recovery and wake-up at 10 pF at
 tt, ss, ff, sf and fs, each at 1.62 and 1.98 V and at 0 and 85 C, and at ss
 with the passives low and ff with them high, on the schematic netlists. Its
-table is ``doc/crossed.rst``, from revision 4fb0994, and every crossing
-recovers 200 fF within 2%. ``make mismatch`` runs recovery and the block
-offsets over 30 fixed-seed samples at tt and ss on the schematic netlists
-into ``doc/mismatch.rst``. It was not run at this revision, so the mismatch
-figures of this document are the five samples at tt in section 5.1.
+table is ``doc/crossed.rst``, from revision 0d4aa4a, and no figure of it
+misses its limit: recovery of 200 fF is -1.11% to +0.06%, the wake-up at
+10 pF at most 73 us, the up-converter margin at least 31.6 mV, the level
+loop's phase margin at least 67.2 degrees and A_pre 6.52 to 7.79. The
+up-converter's cascode gate has since moved 20 mV up (doc/failures.rst 6.8),
+which the table does not include.
+
+``make mismatch`` runs recovery and the block benches over 30 fixed-seed
+samples at tt and ss on the schematic netlists into ``doc/mismatch.rst``, at
+revision 32f8194. Recovery of 200 fF spreads by a sigma of 0.17% and stays
+within -0.69% to +0.24%, inside the 1% design target. The real part stays
+within -0.96% to -0.53%. The down-converter offset has a sigma of 2.6 mV and
+the integrator reset a sigma of 2.0 mV, the fbp/fbn midpoint a sigma of
+7 mV, and the up-converter margin is at least 13.1 mV. No sample misses a
+limit.
 
 7. Layout
 =========
@@ -565,20 +575,20 @@ row with the reference device in the middle. The pictures are made by
 
 The items below are not met or not built, and stand in ``signoff/pending``.
 
-* The up-converter's third harmonic is 3.14% at tt and 4.44% at ss
+* The up-converter's third harmonic is 3.18% at tt and 4.48% at ss
   against the project's 3% row, since the quads were widened for linearity at
   ff. With the down-converter's h3 the product that the design review bounds
-  at 1% is 0.40% and 0.68%.
+  at 1% is 0.41% and 0.69%.
 * At ff the up-converter's gain per volt of V_I rises by 1.2% from the
   reference level to the 200 fF level and by 2.9% to 300 fF, where its quads
   run in moderate inversion (doc/failures.rst 5.6). recovery_1mhz reads
-  -1.15% there, inside the 2% limit but outside the 1% design target, and
-  the reference added to 200 fF reads 1.464 times 200 fF alone against 1.47
+  -1.12% there, inside the 2% limit but outside the 1% design target, and
+  the reference added to 200 fF reads 1.465 times 200 fF alone against 1.47
   to 1.53.
 * The quad gates of the up-converter keep up to 19 mV of offset from the
   moment the reset ties let go at ff (DR23, mended in part); it decays over
   milliseconds.
-* The loop bandwidth f* is 50 to 77 kHz at 5 pF against 20 kHz
+* The loop bandwidth f* is 50 to 78 kHz at 5 pF against 20 kHz
   (section 4.3).
 * The model of errors and noise is not built, so the 10 MHz, phase margin,
   resolution and agreement rows are not measured, and the model's fault is

@@ -306,6 +306,17 @@ whole-loop benches.
    (from -1.44%) and conductance_ratio 0.861 (from 0.851). Design review
    DR23.
 
+6.8 Quad margin under mismatch at ss
+   `make mismatch` at 0d4aa4a left one of 30 up-converter samples at
+   ss 0 C 1.62 V with -2.8 mV of margin, on quad xqa1 (mean 35 mV, sigma
+   11 mV). The quads' V_DS is set by the replica that holds the cascode
+   gate above the quad gates. Its resistor went from 21.8 to 24 um (0.21 to
+   0.23 V), which gives the upconv bench 82 / 56 / 33 mV at tt / ss / ff
+   (from 69 / 41 / 32), with the V-to-I tails still the limit at ff, and
+   the worst of the same 30 samples at ss 13 mV
+   (`signoff sim sweeps/crossed.toml upconv --corner ss_000C_1v62
+   --samples 30 --schematic`).
+
 7. Sign-off run time
 ====================
 

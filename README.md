@@ -29,7 +29,7 @@ op-amp bandwidth. A capacitance then reads as C_x = C_F V_fb / V_x.
 
 The locked rows of the specification and the project's own rows are judged by
 `signoff run signoff/umbel.toml`. The figures below come from such a run at
-revision 051dccf, and `make tables` (`doc/tables.py`) writes them from its
+revision 32f8194, and `make tables` (`doc/tables.py`) writes them from its
 run folders. The preamp and the bias block are drawn, and every bench
 simulates their extracted netlists (Magic, capacitance only, with parallel
 fingers merged into multi-finger devices); the other blocks are schematics
@@ -39,22 +39,22 @@ model.
 <!-- tables.py locked -->
 | Row | Limit | tt 27 C 1.80 V | ss 0 C 1.62 V | ff 85 C 1.98 V | Status |
 |---|---|---|---|---|---|
-| recovery_1mhz | -2 to 2 % | -0.1427 | 0.05613 | -1.15 | met |
-| recovery_1mhz_mismatch | -2 to 2 % | -0.5572 to 0.05549 |  |  | met |
-| real_part_1mhz | -2 to 2 % | -0.6363 | -0.8915 | -0.3464 | met |
-| real_part_1mhz_mismatch | -2 to 2 % | -0.8179 to -0.6217 |  |  | met |
-| function_tt | -2 to 2 % | -0.1427 |  |  | met |
+| recovery_1mhz | -2 to 2 % | -0.1425 | 0.04569 | -1.121 | met |
+| recovery_1mhz_mismatch | -2 to 2 % | -0.5521 to 0.05125 |  |  | met |
+| real_part_1mhz | -2 to 2 % | -0.6386 | -0.8955 | -0.3468 | met |
+| real_part_1mhz_mismatch | -2 to 2 % | -0.8163 to -0.6133 |  |  | met |
+| function_tt | -2 to 2 % | -0.1425 |  |  | met |
 | function | 190 to 210 mV | 198.8 | 198.6 | 199.3 | met |
-| supply_power | at most 14 mW | 6.532 |  |  | met |
+| supply_power | at most 14 mW | 6.533 |  |  | met |
 | full_scale_swing | 237.5 to 262.5 mV | 248.6 | 245.6 | 251.7 | met |
-| no_foldback | at least 1 | 1.98 | 2.037 | 2.599 | met |
+| no_foldback | at least 1 | 1.982 | 2.033 | 2.495 | met |
 | wakeup | at most 100 us | 38 | 40 | 40 | met |
-| loop_stability | at most 5 % | 6.248e-05 to 0.0001527 | 0.0001918 to 0.3674 | 0.07418 to 0.09478 | met |
+| loop_stability | at most 5 % | 6.038e-06 to 6.573e-05 | 8.381e-05 to 0.3466 | 0.07781 to 0.1069 | met |
 | integrator_pm | at least 60 deg | 82.01 | 83.53 | 79.08 | met |
 | integrator_cm_pm | at least 45 deg | 66.48 | 69.45 | 62.44 | met |
 | bias_startup | at most 10 us | 1.019 | 1.145 | 0.8989 | met |
 | bias_startup_ramp | at most 10 us | 7.314 | 8.194 | 6.632 | met |
-| powerdown_current | at most 5 uA |  |  | 1.467 | met |
+| powerdown_current | at most 5 uA |  |  | 1.465 | met |
 | recovery_10mhz | -5 to 5 % |  |  |  | pending |
 | phase_margin | at least 45 deg |  |  |  | pending |
 | resolution | at most 10 aF |  |  |  | pending |
@@ -68,25 +68,25 @@ The project's own rows hold the findings of the design review.
 <!-- tables.py own -->
 | Row | Limit | tt 27 C 1.80 V | ss 0 C 1.62 V | ff 85 C 1.98 V | Status |
 |---|---|---|---|---|---|
-| upconv_margin | at least 0 mV | 68.66 | 41.09 | 31.62 | met |
-| upconv_margin_hot | at least 0 mV | 48.55 | 39.77 | 19.39 | met |
-| recovery_high_supply | -2 to 2 % | -0.1547 | -0.004784 | -1.15 | met |
-| recovery_hot_low_supply | -2 to 2 % | -0.5263 | -0.3243 | -1.269 | met |
-| level_pm | at least 60 deg | 70.39 | 73.57 | 67.16 | met |
-| level_gm | at least 6 dB | 12.13 | 13.55 | 11.14 | met |
-| fbp_pole | at least 120 MHz | 168.2 | 123.1 | 257.7 | met |
-| lo_path_lead | -0.1 to 0.1 deg | 4.119e-05 | 1.791e-05 | 0.00869 | met |
-| upconv_h3 | at most 3 % | 3.143 | 4.445 | 1.726 | pending |
+| upconv_margin | at least 0 mV | 82.32 | 56.13 | 32.98 | met |
+| upconv_margin_hot | at least 0 mV | 49.99 | 58.59 | 20.94 | met |
+| recovery_high_supply | -2 to 2 % | -0.1539 | -0.01068 | -1.121 | met |
+| recovery_hot_low_supply | -2 to 2 % | -0.501 | -0.3159 | -1.2 | met |
+| level_pm | at least 60 deg | 70.4 | 73.58 | 67.16 | met |
+| level_gm | at least 6 dB | 12.14 | 13.56 | 11.15 | met |
+| fbp_pole | at least 120 MHz | 167.4 | 122.8 | 256.5 | met |
+| lo_path_lead | -0.1 to 0.1 deg | 4.122e-05 | 1.792e-05 | 0.008691 | met |
+| upconv_h3 | at most 3 % | 3.176 | 4.481 | 1.75 | pending |
 | downconv_h3 | -33 to 33 % | -12.77 | -15.33 | -8.373 | met |
 | in_gate_match | -2 to 2 mV | 8.324e-07 | 2.187e-06 | -1.887e-06 | met |
 | preamp_gain | 6 to 8 | 7.179 | 6.665 | 7.066 | met |
 | bias_ramp_1us | at most 10 us | 1.689 | 1.878 | 1.41 | met |
 | wakeup_10p | at most 100 us | 48 | 49 | 52 | met |
-| wakeup_lo_phase | at most 100 us | 37 to 38 | 43 to 45 | 40 | met |
-| conductance_ratio | 0.85 to 1.15 | 0.9949 | 1.131 | 0.8611 | met |
+| wakeup_lo_phase | at most 100 us | 37 | 43 to 45 | 40 | met |
+| conductance_ratio | 0.85 to 1.15 | 0.9951 | 1.131 | 0.8609 | met |
 | conductance_wake | at most 100 us | 42 | 50 | 41 | met |
-| ref_with_sample | 1.47 to 1.53 | 1.496 | 1.502 | 1.464 | pending |
-| ref_release | -0.5 to 0.5 % | 0.0005232 | 0.001824 | -0.09512 | met |
+| ref_with_sample | 1.47 to 1.53 | 1.496 | 1.501 | 1.465 | pending |
+| ref_release | -0.5 to 0.5 % | -0.0002857 | 0.0006266 | -0.1118 | met |
 <!-- tables.py end -->
 
 The drawn blocks sign off on their own with `signoff run signoff/preamp.toml`
@@ -97,7 +97,8 @@ match, and their rows on the extraction): preamp_pole 132.3, 121.9 and 133.6 MHz
 
 Open rows stand in `signoff/pending` with their reasons, and the umbel run
 ends in `SIGNOFF OPEN`. The crossings of process, supply, temperature and
-passives are in `doc/crossed.rst`; `make mismatch` was not run at this revision.
+passives are in `doc/crossed.rst` (at 0d4aa4a), and 30 mismatch samples at tt
+and ss in `doc/mismatch.rst` (at 32f8194).
 The datasheet is `doc/datasheet.rst`. The plots below are from `make plots`
 and `make layout-plots`.
 
