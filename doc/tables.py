@@ -94,10 +94,10 @@ def statuses(run):
     return found
 
 
-def table(run, kind):
-    state = statuses(run)
+def table(run, kind, specs, state):
+    """Table lines of the rows of one kind, with `specs` from rows() and `state` from statuses()."""
     lines = []
-    for row_kind, row in rows(ROOT / "signoff" / "umbel.toml"):
+    for row_kind, row in specs:
         if row_kind != kind:
             continue
         cells = [cell(values(run, row, c)) if c in row.get("corners", CORNERS) else "" for c in CORNERS]
@@ -136,8 +136,10 @@ def main(argv):
     run = Path(argv[1])
     if not (run / "report.json").exists():
         sys.exit(f"tables.py: no report.json in {run}")
+    specs = rows(ROOT / "signoff" / "umbel.toml")
+    state = statuses(run)
     for kind in ("locked", "own"):
-        lines = table(run, kind)
+        lines = table(run, kind, specs, state)
         if not lines:
             sys.exit(f"tables.py: no {kind} rows")
         replace(ROOT / "README.md", "<!-- tables.py {} -->", "<!-- tables.py end -->", kind, markdown(lines))
