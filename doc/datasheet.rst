@@ -513,12 +513,11 @@ at the typical corner from the same run.
 ``make crossed`` runs the block benches, recovery and wake-up at 10 pF at
 tt, ss, ff, sf and fs, each at 1.62 and 1.98 V and at 0 and 85 C, and at ss
 with the passives low and ff with them high, on the schematic netlists. Its
-table is ``doc/crossed.rst``, from revision 0d4aa4a, and no figure of it
-misses its limit: recovery of 200 fF is -1.11% to +0.06%, the wake-up at
-10 pF at most 73 us, the up-converter margin at least 31.6 mV, the level
-loop's phase margin at least 67.2 degrees and A_pre 6.52 to 7.79. The
-up-converter's cascode gate has since moved 20 mV up (doc/failures.rst 6.8),
-which the table does not include.
+table is ``doc/crossed.rst``, from revision ebd7a17 (the circuits of
+32f8194), and no figure of it misses its limit: recovery of 200 fF is
+-1.08% to +0.06%, the wake-up at 10 pF at most 73 us, the up-converter
+margin at least 33.1 mV, the level loop's phase margin at least 67.2 degrees
+and A_pre 6.52 to 7.79.
 
 ``make mismatch`` runs recovery and the block benches over 30 fixed-seed
 samples at tt and ss on the schematic netlists into ``doc/mismatch.rst``, at
