@@ -97,7 +97,7 @@ match, and their rows on the extraction): preamp_pole 132.3, 121.9 and 133.6 MHz
 
 Open rows stand in `signoff/pending` with their reasons, and the umbel run
 ends in `SIGNOFF OPEN`. The crossings of process, supply, temperature and
-passives are in `doc/crossed.rst` (at 0d4aa4a), and 30 mismatch samples at tt
+passives are in `doc/crossed.rst` (at ebd7a17), and 30 mismatch samples at tt
 and ss in `doc/mismatch.rst` (at 32f8194).
 The datasheet is `doc/datasheet.rst`. The plots below are from `make plots`
 and `make layout-plots`.
