@@ -1,0 +1,98 @@
+# ------------------------------------------------------------------------------
+# __main__.py   Loop model bench and records
+# ------------------------------------------------------------------------------
+"""Usage:
+    python3 -m model                      block runs and the transistor loop at the
+                                          corner that signoff gives, then the figures
+    python3 -m model figures FOLDER       the figures again from FOLDER's saved runs
+    python3 -m model record KIND FOLDER   linearity, frequency or noise record
+"""
+import json
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import blocks as block_runs
+from . import records, transistors
+from .loop import Loop
+from .noise import resolution
+from .spice import BlockError
+
+CAPACITANCES = [1e-12, 2e-12, 5e-12, 10e-12]
+MARGIN_FREQUENCIES = [0.5e6, 1e6, 2e6, 5e6, 10e6]
+
+
+def agreement_pct(model_error_pct, transistor_error_pct):
+    """Model's calibrated capacitance against the transistors', in percent."""
+    return 100 * ((1 + model_error_pct / 100) / (1 + transistor_error_pct / 100) - 1)
+
+
+def figures(blocks, transistor):
+    loop = Loop(blocks)
+    found = {
+        "cap_error_1mhz_pct": loop.cap_error_pct(1e6, 5e-12),
+        "cap_error_10mhz_pct": loop.cap_error_pct(10e6, 5e-12),
+        "cap_error_20mhz_pct": loop.cap_error_pct(20e6, 5e-12),
+    }
+    margins = {(f, c): loop.phase_margin(f, c) for f in MARGIN_FREQUENCIES for c in CAPACITANCES}
+    worst = min(margins, key=margins.get)
+    found["phase_margin_deg"] = margins[worst]
+    found["phase_margin_at_mhz"] = worst[0] / 1e6
+    found["phase_margin_at_pf"] = worst[1] * 1e12
+    for cin in (1e-12, 5e-12, 10e-12):
+        found[f"fstar_{cin * 1e12:.0f}p_khz"] = loop.fstar(1e6, cin) / 1e3
+    found["psi_1mhz_deg"] = loop.psi_deg(1e6, 5e-12)
+    found["psi_10mhz_deg"] = loop.psi_deg(10e6, 5e-12)
+    found["k_loop"] = abs(loop.product(1e6, 5e-12))
+    found["harmonic_factor"] = abs(loop.harmonic_factor(1e6))
+    lines = resolution(loop, blocks["downconv_noise"], blocks["upconv_noise"], blocks["integrator"], blocks["preamp"])
+    for name, value in lines.items():
+        found["resolution_af" if name == "total" else f"noise_{name}_af"] = value * 1e18
+    found["transistor_cap_error_pct"] = transistor["cap_error_pct"]
+    found["agreement_pct"] = agreement_pct(found["cap_error_1mhz_pct"], transistor["cap_error_pct"])
+    return found
+
+
+def bench():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        transistor = pool.submit(transistors.recovery, folder)
+        blocks = block_runs.measure(folder)
+        transistor = transistor.result()
+    block_runs.save(blocks, folder / "blocks.json")
+    (folder / "transistors.json").write_text(json.dumps(transistor, indent=1))
+    return figures(blocks, transistor)
+
+
+def saved(folder):
+    folder = Path(folder)
+    path = folder / "transistors.json"
+    if not path.is_file():
+        raise BlockError(f"no transistor results {path}")
+    return figures(block_runs.load(folder / "blocks.json"), json.loads(path.read_text()))
+
+
+def main(argv):
+    try:
+        if len(argv) == 1:
+            found = bench()
+        elif argv[1] == "figures" and len(argv) == 3:
+            found = saved(argv[2])
+        elif argv[1] == "record" and len(argv) == 4:
+            records.write(argv[2], Path(argv[3]))
+            return 0
+        else:
+            print(__doc__, file=sys.stderr)
+            return 2
+    except BlockError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    print("* The switching cells' noise lines are estimates from .noise with the LO held at a peak and at balance.")
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,58 @@
+Integrator response and noise for the loop model
+*-------------------------------------------------------------------------------
+* integrator.sp   Integrator transfer from 10 mHz to 100 MHz and input noise
+*-------------------------------------------------------------------------------
+.include header.spice
+.include cells.spice
+
+*-------------------------------------------------------------------------------
+* supply and bias
+*-------------------------------------------------------------------------------
+vdd    vdd    0      {vdd}
+vpd    pd     0      0
+xbias  vdd 0 pd bias_ready bias_readyb nbias pbias vcm_in vcm_out bias
+vrdy   ready  0      {vdd}
+vrdyb  readyb 0      0
+
+*-------------------------------------------------------------------------------
+* input through the down-converter's output resistance
+*-------------------------------------------------------------------------------
+* The 8 kOhm sources stand for the down-converter loads and are noiseless
+* here, because the down-converter's own noise run counts them. The servo
+* (1e6 s) only holds the DC point of an integrator without DC feedback.
+vsig   sig    0      dc 0 ac 1
+bsrv   vsrv   0      v=v(outp)-v(outn)
+rsrv   vsrv   srv    1e6
+csrv   srv    0      1
+bip    ip_s   0      v=0.45+0.5*v(sig)+0.5*v(srv)
+bin    in_s   0      v=0.45-0.5*v(sig)-0.5*v(srv)
+rip    ip_s   inp    8k noisy=0
+rin    in_s   inn    8k noisy=0
+
+xdut   vdd 0 inp inn outp outn nbias pbias vcm_out ready readyb integrator
+clp    outp   0      120f
+cln    outn   0      120f
+
+*-------------------------------------------------------------------------------
+* analysis
+*-------------------------------------------------------------------------------
+.control
+set num_threads=1
+op
+let offset = v(srv)
+echo "offset_v = $&offset"
+
+ac dec 10 10m 100meg
+let h = (v(outp) - v(outn))/v(sig)
+let h_re = real(h)
+let h_im = imag(h)
+set wr_singlescale
+set wr_vecnames
+wrdata integrator_ac.dat h_re h_im
+
+noise v(outp,outn) vsig dec 10 0.1 50 1
+setplot noise2
+let e_int = inoise_total
+echo "e_int_rms = $&e_int"
+.endc
+.end

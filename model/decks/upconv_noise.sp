@@ -1,0 +1,55 @@
+Up-converter noise for the loop model
+*-------------------------------------------------------------------------------
+* upconv_noise.sp   Up-converter noise with the LO held at a peak or balance
+*-------------------------------------------------------------------------------
+.include header.spice
+.include cells.spice
+
+.param dlo=0.08 vid=0 fnoise=1meg cin=5p
+.csparam dlo={dlo} fnoise={fnoise}
+
+*-------------------------------------------------------------------------------
+* supply and bias
+*-------------------------------------------------------------------------------
+vdd   vdd   0  {vdd}
+vpd   pd    0  0
+xbias vdd 0 pd bias_ready bias_readyb nbias pbias vcm_in vcm_out bias
+vready   ready    0        {vdd}
+vreadyb  readyb   0        0
+
+*-------------------------------------------------------------------------------
+* inputs
+*-------------------------------------------------------------------------------
+* The I quad gates are held from the cell's own gate level. dlo is their
+* difference: 0 at balance, and 0.08 V at a peak of the attenuated LO.
+vsig  sig   0  dc 0 ac 1
+bip   inp   0  v = v(vcm_out) + {vid/2} + 0.5*v(sig)
+bin   inn   0  v = v(vcm_out) - {vid/2} - 0.5*v(sig)
+vlo   lo    0  0.9
+vgp   xupi.gp xupi.vq dc {dlo/2}
+vgn   xupi.gn xupi.vq dc {-dlo/2}
+
+xupi  vdd 0 inp inn lo lo fbp fbn nbias pbias srcgate ready readyb upconv
+xupq  vdd 0 vcm_out vcm_out lo lo fbp fbn nbias pbias srcgate ready readyb upconv
+xfb   vdd 0 fbp fbn in nbias pd srcgate feedback
+cin   in    0  {cin}
+rdc   in    vcm_out 1g
+
+*-------------------------------------------------------------------------------
+* analysis
+*-------------------------------------------------------------------------------
+.control
+set num_threads=1
+op
+
+* fbp density at the excitation
+noise v(fbp) vsig lin 1 $&fnoise $&fnoise
+let e_fbp = onoise_spectrum
+echo "e_fbp = $&e_fbp"
+
+* input-referred noise from 0.1 to 50 Hz, each device's share
+noise v(fbp,fbn) vsig dec 10 0.1 50 1
+echo "plot $curplot"
+print all
+.endc
+.end

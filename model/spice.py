@@ -1,0 +1,99 @@
+# ------------------------------------------------------------------------------
+# spice.py   Block decks run in ngspice, and their printed results
+# ------------------------------------------------------------------------------
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+DECKS = Path(__file__).resolve().parent / "decks"
+FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+class BlockError(Exception):
+    """A block run that failed or left a result that can't be read."""
+
+
+def value(text, where):
+    try:
+        number = float(text)
+    except ValueError:
+        raise BlockError(f"{where}: not a number: {text!r}") from None
+    if not np.isfinite(number):
+        raise BlockError(f"{where}: not finite: {text!r}")
+    return number
+
+
+def compose(deck, header, netlist, params):
+    """Deck text with the corner's header and netlist and some .params set."""
+    text = (DECKS / deck).read_text()
+    text = text.replace(".include header.spice", f".include {header}")
+    text = text.replace(".include cells.spice", f".include {netlist}")
+    for name, setting in params.items():
+        pattern = re.compile(rf"^(\.param\b.*?\b{name}\s*=\s*)(\S+)", re.MULTILINE)
+        text, count = pattern.subn(lambda match: match[1] + str(setting), text, count=1)
+        if count != 1:
+            raise BlockError(f"{deck}: no .param {name}")
+    return text
+
+
+def run(deck, folder, params=None, tag=None, timeout=1800):
+    """Runs one deck in its own folder and returns that folder and its log."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise BlockError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and netlist")
+    name = Path(deck).stem + (f"-{tag}" if tag else "")
+    where = Path(folder) / name
+    where.mkdir(parents=True, exist_ok=True)
+    (where / "run.sp").write_text(compose(deck, header, netlist, params or {}))
+    try:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=where, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise BlockError(f"{name}: ngspice ran past {timeout} s") from None
+    log = done.stdout + done.stderr
+    (where / "run.log").write_text(log)
+    if done.returncode != 0:
+        raise BlockError(f"{name}: ngspice exited with {done.returncode}")
+    for line in log.splitlines():
+        if line.startswith("Error") or "fatal" in line.lower() or "Error:" in line:
+            raise BlockError(f"{name}: {line.strip()}")
+    return where, log
+
+
+def figures(log, where="run"):
+    """The 'name = number' lines that a deck echoes, by name."""
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            found[match[1].lower()] = value(match[2], f"{where}: {match[1]}")
+    return found
+
+
+def need(found, *names, where="run"):
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BlockError(f"{where}: printed no {', '.join(missing)}")
+    return [found[name] for name in names]
+
+
+def table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise BlockError(f"no table {path}")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise BlockError(f"{path}: fewer than two rows")
+    names = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if len(words) != len(names):
+            raise BlockError(f"{path}:{number}: {len(words)} columns, header has {len(names)}")
+        rows.append([value(word, f"{path}:{number}") for word in words])
+    data = np.array(rows)
+    return {name.lower(): data[:, column] for column, name in enumerate(names)}
