@@ -10,7 +10,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup test layout layout-plots recovery bench signoff tables crossed mismatch plots lock clean
+.PHONY: setup test layout layout-plots recovery bench signoff tables crossed mismatch model-records plots lock clean
 
 setup: $(VENV)/.done
 
@@ -72,6 +72,17 @@ mismatch: setup layout
 	  signoff sim sweeps/crossed.toml $$bench --corner $$corner --samples 30 --schematic -j $(JOBS) --out build/mismatch/$$corner/$$bench \
 	    > build/mismatch/$$corner-$$bench.log 2>&1 || echo "failed: $$corner $$bench"; done; done
 	$(PYTHON) sweeps/collect.py mismatch build/mismatch doc/mismatch.rst
+
+# model records at the three corners: linearity to 500 fF, recovery from 0.5
+# to 20 MHz at 1, 5 and 10 pF, and resolution against the averaging band
+MODEL_CORNERS := tt_027C_1v80 ss_000C_1v62 ff_085C_1v98
+
+model-records: setup layout
+	rm -rf build/model && mkdir -p build/model
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner --out build/model/$$corner > build/model/$$corner.log 2>&1 & \
+	done; wait
+	$(PYTHON) -m model record doc/model.rst $(foreach corner,$(MODEL_CORNERS),build/model/$(corner)/spec/model/$(corner))
 
 lock:
 	signoff lock

@@ -5,7 +5,9 @@
     python3 -m model                      block runs and the transistor loop at the
                                           corner that signoff gives, then the figures
     python3 -m model figures FOLDER       the figures again from FOLDER's saved runs
-    python3 -m model record KIND FOLDER   linearity, frequency or noise record
+    python3 -m model record OUT FOLDER... linearity, recovery against frequency and
+                                          resolution against band into OUT, from
+                                          the bench's run folders
 """
 import json
 import os
@@ -28,6 +30,17 @@ def agreement_pct(model_error_pct, transistor_error_pct):
     return 100 * ((1 + model_error_pct / 100) / (1 + transistor_error_pct / 100) - 1)
 
 
+def worst_margin(loop, frequencies, capacitances):
+    """Smallest phase margin over the grid, with where it falls."""
+    worst = None
+    for frequency in frequencies:
+        for cin in capacitances:
+            margin = loop.phase_margin(frequency, cin)
+            if worst is None or margin < worst[0]:
+                worst = (margin, frequency, cin)
+    return worst
+
+
 def figures(blocks, transistor):
     loop = Loop(blocks)
     found = {
@@ -35,11 +48,10 @@ def figures(blocks, transistor):
         "cap_error_10mhz_pct": loop.cap_error_pct(10e6, 5e-12),
         "cap_error_20mhz_pct": loop.cap_error_pct(20e6, 5e-12),
     }
-    margins = {(f, c): loop.phase_margin(f, c) for f in MARGIN_FREQUENCIES for c in CAPACITANCES}
-    worst = min(margins, key=margins.get)
-    found["phase_margin_deg"] = margins[worst]
-    found["phase_margin_at_mhz"] = worst[0] / 1e6
-    found["phase_margin_at_pf"] = worst[1] * 1e12
+    margin, frequency, cin = worst_margin(loop, MARGIN_FREQUENCIES, CAPACITANCES)
+    found["phase_margin_deg"] = margin
+    found["phase_margin_at_mhz"] = frequency / 1e6
+    found["phase_margin_at_pf"] = cin * 1e12
     for cin in (1e-12, 5e-12, 10e-12):
         found[f"fstar_{cin * 1e12:.0f}p_khz"] = loop.fstar(1e6, cin) / 1e3
     found["psi_1mhz_deg"] = loop.psi_deg(1e6, 5e-12)
@@ -79,8 +91,8 @@ def main(argv):
             found = bench()
         elif argv[1] == "figures" and len(argv) == 3:
             found = saved(argv[2])
-        elif argv[1] == "record" and len(argv) == 4:
-            records.write(argv[2], Path(argv[3]))
+        elif argv[1] == "record" and len(argv) >= 4:
+            records.write(argv[2], argv[3:])
             return 0
         else:
             print(__doc__, file=sys.stderr)

@@ -9,7 +9,8 @@ import numpy as np
 
 from .spice import BlockError, figures, need, run, table
 
-EXCITATIONS = [0.5e6, 1e6, 2e6, 5e6, 10e6, 20e6]
+# 200 kHz reaches the lower sideband of a 500 kHz excitation at 1 pF
+EXCITATIONS = [0.2e6, 0.5e6, 1e6, 2e6, 5e6, 10e6, 20e6]
 HARMONICS = [3, 5]
 CURVE = re.compile(r"^curve\s+(\S+(?:\s+\S+){6})\s*$")
 
@@ -18,6 +19,11 @@ CURVE = re.compile(r"^curve\s+(\S+(?:\s+\S+){6})\s*$")
 UPCONV_INPUT_SIDE = ("xvia", "xvib", "xrdeg", "xtla", "xtlb", "xpda", "xpdb", "xpma", "xpmb",
                      "xsba", "xsbb", "xnda", "xndb", "xnma", "xnmb")
 DOWNCONV_QUAD = ("xm_q1", "xm_q2", "xm_q3", "xm_q4")
+
+
+def whole_periods(start, frequency, least=2e-6):
+    """A window from start of whole LO periods, at least 2 us long."""
+    return start, start + max(1, round(least * frequency)) / frequency
 
 
 def complex_pairs(real, imaginary):
@@ -67,8 +73,8 @@ def refcap(folder):
             "y_test": complex_pairs(ac["y_test_re"], ac["y_test_im"])}
 
 
-def integrator(folder):
-    where, log = run("integrator.sp", folder)
+def integrator(folder, band=(0.1, 50.0), tag=None):
+    where, log = run("integrator.sp", folder, {"f_low": band[0], "f_high": band[1]}, tag)
     found = figures(log, "integrator")
     offset, noise = need(found, "offset_v", "e_int_rms", where="integrator")
     ac = table(where / "integrator_ac.dat")
@@ -79,7 +85,9 @@ def integrator(folder):
 def _downconv_run(folder, frequency, harmonic=1, amplitude=0.01):
     tag = f"{frequency / 1e6:g}MHz-h{harmonic}" + ("" if amplitude else "-zero")
     step = 1 / (100 * harmonic * frequency)
-    _, log = run("downconv.sp", folder, {"flo": frequency, "nharm": harmonic, "amp": amplitude, "tstep": f"{step:.4g}"}, tag)
+    window = whole_periods(8e-6, frequency)
+    _, log = run("downconv.sp", folder, {"flo": frequency, "nharm": harmonic, "amp": amplitude, "tstep": f"{step:.4g}",
+                                         "t_from": f"{window[0]:.6g}", "t_to": f"{window[1]:.6g}"}, tag)
     return need(figures(log, tag), "out_i_v", "out_q_v", "lo_gate_v", where=f"downconv {tag}")
 
 
@@ -98,10 +106,11 @@ def downconv(folder):
             "offset_i_v": offset_i, "offset_q_v": offset_q, "lo_gate_v": lo_gate}
 
 
-def downconv_noise(folder, lo_gate):
-    _, log = run("downconv_noise.sp", folder, {"dlo": f"{lo_gate:.4g}"}, "peak")
+def downconv_noise(folder, lo_gate, band=(0.1, 50.0), tag=""):
+    limits = {"f_low": band[0], "f_high": band[1]}
+    _, log = run("downconv_noise.sp", folder, {"dlo": f"{lo_gate:.4g}"} | limits, "peak" + tag)
     (e_rf,) = need(figures(log, "downconv noise at a peak"), "e_rf", where="downconv noise at a peak")
-    _, log = run("downconv_noise.sp", folder, {"dlo": 0}, "balance")
+    _, log = run("downconv_noise.sp", folder, {"dlo": 0} | limits, "balance" + tag)
     found = figures(log, "downconv noise at balance")
     current, gm = need(found, "pair_current_a", "pair_gm_s", where="downconv noise at balance")
     quads = device_totals(log, "onoise_total", "xdut", DOWNCONV_QUAD, "downconv noise at balance")
@@ -128,7 +137,9 @@ def upconv(folder):
     for frequency in EXCITATIONS:
         step = 1 / (100 * frequency)
         tag = f"{frequency / 1e6:g}MHz"
-        _, log = run("upconv.sp", folder, {"flo": frequency, "vid": 0.15, "tstep": f"{step:.4g}"}, tag)
+        window = whole_periods(3e-6, frequency)
+        _, log = run("upconv.sp", folder, {"flo": frequency, "vid": 0.15, "tstep": f"{step:.4g}",
+                                           "t_from": f"{window[0]:.6g}", "t_to": f"{window[1]:.6g}"}, tag)
         a1, b1, gate = need(figures(log, tag), "a1", "b1", "lo_gate_v", where=f"upconv {tag}")
         response.append([a1, -b1])
         if frequency == 1e6:
@@ -137,10 +148,11 @@ def upconv(folder):
             "response_vid": 0.15, "response": response, "lo_gate_v": lo_gate}
 
 
-def upconv_noise(folder, lo_gate):
-    _, log = run("upconv_noise.sp", folder, {"dlo": f"{lo_gate:.4g}"}, "peak")
+def upconv_noise(folder, lo_gate, band=(0.1, 50.0), tag=""):
+    limits = {"f_low": band[0], "f_high": band[1]}
+    _, log = run("upconv_noise.sp", folder, {"dlo": f"{lo_gate:.4g}"} | limits, "peak" + tag)
     totals = device_totals(log, "inoise_total", "xupi", UPCONV_INPUT_SIDE, "upconv noise at a peak")
-    _, log = run("upconv_noise.sp", folder, {"dlo": 0}, "balance")
+    _, log = run("upconv_noise.sp", folder, {"dlo": 0} | limits, "balance" + tag)
     (e_fbp,) = need(figures(log, "upconv noise at balance"), "e_fbp", where="upconv noise at balance")
     return {"e_in_rms": float(np.sqrt(sum(totals.values()))), "e_fbp": e_fbp,
             "devices": {name: float(np.sqrt(power)) for name, power in sorted(totals.items())}}

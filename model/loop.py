@@ -63,6 +63,12 @@ class Loop:
 
     def __init__(self, blocks, vx=0.2):
         self.vx = vx
+        try:
+            self._read(blocks)
+        except (KeyError, TypeError, ValueError, IndexError) as error:
+            raise BlockError(f"block results incomplete or garbled: {error!r}") from None
+
+    def _read(self, blocks):
         pre, ref, integ, down, up = (blocks[name] for name in ("preamp", "refcap", "integrator", "downconv", "upconv"))
         self.pre_freq, self.a_pre, self.beta_meas = pre["freq"], pairs(pre["a"]), pairs(pre["beta"])
         self.cin_meas = pre["cin_f"]
@@ -154,11 +160,17 @@ class Loop:
         return sign * math.exp((low + high) / 2)
 
     def phase_margin(self, frequency, cin):
-        """180 degrees less |arg L| at the crossover, the worse of the two sides."""
+        """The worse side's margin: 180 degrees less the lag of L at its crossover.
+
+        The lag is counted from the integrator's own phase and the loop
+        product's, so a product rotated past 90 degrees gives a negative margin
+        instead of wrapping round.
+        """
         margins = []
         for sign in (1, -1):
             omega = self.crossover(frequency, cin, sign)
-            margins.append(180 - abs(math.degrees(cmath.phase(self.open_loop(frequency, cin, omega)))))
+            lag = math.degrees(cmath.phase(self.integrator(omega)) + cmath.phase(self.product(frequency + omega / (2 * math.pi), cin)))
+            margins.append(180 + sign * lag)
         return min(margins)
 
     # --------------------------------------------------------------------------

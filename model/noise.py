@@ -6,7 +6,7 @@ import math
 BAND = (0.1, 50.0)
 
 
-def resolution(loop, noise_down, noise_up, integrator, preamp, frequency=1e6, cin=5e-12):
+def resolution(loop, noise_down, noise_up, integrator, preamp, frequency=1e6, cin=5e-12, band=BAND):
     """rms capacitance of one reading, by line, in F.
 
     White noise at the input node folds in from both sidebands and, through
@@ -15,7 +15,7 @@ def resolution(loop, noise_down, noise_up, integrator, preamp, frequency=1e6, ci
     The switching cells' lines are estimates from .noise with the LO held
     at a peak or at balance.
     """
-    bandwidth = BAND[1] - BAND[0]
+    bandwidth = band[1] - band[0]
     beta = loop.beta(frequency, cin)
     c_total = loop.c_f / abs(beta)
     gain_pre = abs(loop.preamp(frequency))

@@ -5,8 +5,8 @@ Down-converter noise for the loop model
 .include header.spice
 .include cells.spice
 
-.param dlo=0.28 fnoise=1meg
-.csparam dlo={dlo} fnoise={fnoise}
+.param dlo=0.28 fnoise=1meg f_low=0.1 f_high=50
+.csparam dlo={dlo} fnoise={fnoise} f_low={f_low} f_high={f_high}
 
 *-------------------------------------------------------------------------------
 * supply and bias
@@ -61,7 +61,7 @@ let e_rf = inoise_spectrum
 echo "e_rf = $&e_rf"
 
 * output noise from 0.1 to 50 Hz, each device's share
-noise v(outp,outn) vsig dec 10 0.1 50 1
+noise v(outp,outn) vsig dec 10 $&f_low $&f_high 1
 echo "plot $curplot"
 print all
 .endc

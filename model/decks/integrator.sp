@@ -5,6 +5,9 @@ Integrator response and noise for the loop model
 .include header.spice
 .include cells.spice
 
+.param f_low=0.1 f_high=50
+.csparam f_low={f_low} f_high={f_high}
+
 *-------------------------------------------------------------------------------
 * supply and bias
 *-------------------------------------------------------------------------------
@@ -50,7 +53,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata integrator_ac.dat h_re h_im
 
-noise v(outp,outn) vsig dec 10 0.1 50 1
+noise v(outp,outn) vsig dec 10 $&f_low $&f_high 1
 setplot noise2
 let e_int = inoise_total
 echo "e_int_rms = $&e_int"

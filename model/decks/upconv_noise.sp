@@ -5,8 +5,8 @@ Up-converter noise for the loop model
 .include header.spice
 .include cells.spice
 
-.param dlo=0.08 vid=0 fnoise=1meg cin=5p
-.csparam dlo={dlo} fnoise={fnoise}
+.param dlo=0.08 vid=0 fnoise=1meg cin=5p f_low=0.1 f_high=50
+.csparam dlo={dlo} fnoise={fnoise} f_low={f_low} f_high={f_high}
 
 *-------------------------------------------------------------------------------
 * supply and bias
@@ -48,7 +48,7 @@ let e_fbp = onoise_spectrum
 echo "e_fbp = $&e_fbp"
 
 * input-referred noise from 0.1 to 50 Hz, each device's share
-noise v(fbp,fbn) vsig dec 10 0.1 50 1
+noise v(fbp,fbn) vsig dec 10 $&f_low $&f_high 1
 echo "plot $curplot"
 print all
 .endc
