@@ -10,7 +10,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup test layout layout-plots recovery bench signoff tables crossed mismatch model-records plots lock clean
+.PHONY: setup test layout layout-plots recovery bench signoff tables crossed mismatch model-records plots model-plots lock clean
 
 setup: $(VENV)/.done
 
@@ -49,8 +49,12 @@ signoff: setup layout
 	signoff run $(CONFIG)
 
 # results tables of README.md and doc/datasheet.rst from the last umbel run
+# REVISION names the commit of that run; the mismatch spread comes from
+# make mismatch's runs where they exist
+REVISION ?= $(shell git rev-parse --short HEAD)
+
 tables:
-	$(PYTHON) doc/tables.py build/signoff/umbel
+	$(PYTHON) doc/tables.py build/signoff/umbel $(REVISION) $(wildcard build/mismatch)
 
 # Crossings and mismatch take two to three hours of CPU each, so they stay
 # out of CI and run on the schematic netlists. A run that prints no figure
@@ -97,3 +101,8 @@ plots: setup layout
 	signoff sim $(CONFIG) wakeup --corner $(CORNER) --out build/plots-wakeup
 	cp -r build/plots-wakeup/spec/wakeup build/plots/spec/
 	$(PYTHON) doc/plots.py build/plots
+
+# model plots from the runs of make model-records
+model-plots: setup
+	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
+	$(PYTHON) doc/model_plots.py build/model

@@ -2,9 +2,13 @@
 # tables.py   Results tables of the README and the datasheet from a sign-off run
 #-------------------------------------------------------------------------------
 """Writes the row tables of README.md and doc/datasheet.rst from the run
-folders of `signoff run signoff/umbel.toml` (build/signoff/umbel).
+folders of `signoff run signoff/umbel.toml` (build/signoff/umbel), and the
+mismatch spread from those of `make mismatch` (build/mismatch) where a row's
+bench is among them.
 
-    python3 doc/tables.py build/signoff/umbel
+    python3 doc/tables.py build/signoff/umbel REVISION [build/mismatch]
+
+REVISION names the commit that the sign-off run was made at.
 
 A table stands between a begin and an end marker in each file:
     README.md            <!-- tables.py KIND -->  ...  <!-- tables.py end -->
@@ -24,7 +28,12 @@ sys.path.insert(0, str(ROOT / "sweeps"))
 from collect import figures  # noqa: E402
 
 CORNERS = ["tt_027C_1v80", "ss_000C_1v62", "ff_085C_1v98"]
-HEADINGS = ["Row", "Limit", "tt 27 C 1.80 V", "ss 0 C 1.62 V", "ff 85 C 1.98 V", "Status"]
+HEADINGS = ["Row", "Limit", "tt 27 C 1.80 V", "ss 0 C 1.62 V", "ff 85 C 1.98 V", "Mismatch at tt", "Netlist", "Run", "Status"]
+
+# what each bench simulates: the drawn preamp and bias enter as extracted
+NETLISTS = {"model": "model", "preamp": "extracted", "startup": "extracted", "ramp1us": "extracted",
+            "downconv": "schematic", "integrator": "schematic", "upconv": "schematic", "level": "schematic"}
+WHOLE_LOOP = "extracted and schematic"
 
 
 def rows(config):
@@ -65,11 +74,13 @@ def values(run, row, corner):
         folders = [run / "spec" / bench / f"{corner}{s}" for s in suffixes(row.get("at"))]
     found = []
     for folder in folders:
-        log = folder / "run.log"
-        if log.exists():
-            value = figures(log).get(name)
-            if value is not None:
-                found.append(value)
+        # a deck's figures are in run.log, a command bench's in command.log
+        for log in (folder / "run.log", folder / "command.log"):
+            if log.exists():
+                value = figures(log).get(name)
+                if value is not None:
+                    found.append(value)
+                break
     return found
 
 
@@ -94,7 +105,20 @@ def statuses(run):
     return found
 
 
-def table(run, kind, specs, state):
+def spread(mismatch, row):
+    """Range of the row's figure over the mismatch samples at tt, if its bench was run."""
+    if mismatch is None or row.get("samples"):
+        return ""
+    bench, name = row["figure"].split(".", 1)
+    found = []
+    for log in sorted((mismatch / CORNERS[0] / bench / "spec" / bench).glob(f"{CORNERS[0]}_sample_*/run.log")):
+        value = figures(log).get(name)
+        if value is not None:
+            found.append(value)
+    return f"{cell(found)} ({len(found)})" if found else ""
+
+
+def table(run, kind, specs, state, revision, mismatch=None):
     """Table lines of the rows of one kind, with `specs` from rows() and `state` from statuses()."""
     lines = []
     for row_kind, row in specs:
@@ -104,7 +128,9 @@ def table(run, kind, specs, state):
         status = state.get(row["name"], "not in the report")
         if row.get("stretch") and not any(cells):
             status = "stretch, not measured"
-        lines.append([row["name"], limit_text(row)] + cells + [status])
+        bench = row["figure"].split(".", 1)[0]
+        source = NETLISTS.get(bench, WHOLE_LOOP)
+        lines.append([row["name"], limit_text(row)] + cells + [spread(mismatch, row), source, f"sign-off {revision}", status])
     return lines
 
 
@@ -131,15 +157,18 @@ def replace(path, begin, end, kind, body):
 
 
 def main(argv):
-    if len(argv) != 2:
+    if len(argv) not in (3, 4):
         sys.exit(__doc__)
-    run = Path(argv[1])
+    run, revision = Path(argv[1]), argv[2]
+    mismatch = Path(argv[3]) if len(argv) == 4 else None
     if not (run / "report.json").exists():
         sys.exit(f"tables.py: no report.json in {run}")
+    if mismatch is not None and not (mismatch / CORNERS[0]).is_dir():
+        sys.exit(f"tables.py: no {CORNERS[0]} runs in {mismatch}")
     specs = rows(ROOT / "signoff" / "umbel.toml")
     state = statuses(run)
     for kind in ("locked", "own"):
-        lines = table(run, kind, specs, state)
+        lines = table(run, kind, specs, state, revision, mismatch)
         if not lines:
             sys.exit(f"tables.py: no {kind} rows")
         replace(ROOT / "README.md", "<!-- tables.py {} -->", "<!-- tables.py end -->", kind, markdown(lines))

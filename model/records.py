@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # records.py   Model records too long for CI
 # ------------------------------------------------------------------------------
+import json
 import math
 import os
 import subprocess
@@ -46,6 +47,7 @@ def noise_bands(loop, folder, data):
         integ = block_runs.integrator(work, band, f"band{tag}")
         lines = resolution(loop, down, up, integ, data["preamp"], band=band)
         rows.append((high, {name: value * 1e18 for name, value in lines.items()}))
+    (folder / "noise_bands.json").write_text(json.dumps(rows, indent=1))
     return rows
 
 

@@ -42,7 +42,7 @@ def test_values_read_each_run_folder(tmp_path):
 
 def test_run_without_report_fails(tmp_path):
     with pytest.raises(SystemExit):
-        tables.main(["tables.py", str(tmp_path)])
+        tables.main(["tables.py", str(tmp_path), "abc1234"])
 
 
 def test_measure_lines_and_later_lines(tmp_path):
@@ -50,3 +50,21 @@ def test_measure_lines_and_later_lines(tmp_path):
     log.write_text("ipd_ua              =  1.19e+00 from=  6.0e-05 to=  6.2e-05\n"
                    "a_pre = 7.5\nnot a figure\na_pre = 7.25\n")
     assert tables.figures(log) == {"ipd_ua": 1.19, "a_pre": 7.25}
+
+
+def test_command_bench_figures(tmp_path):
+    path = tmp_path / "spec" / "model" / "tt_027C_1v80"
+    path.mkdir(parents=True)
+    (path / "command.log").write_text("* an estimate\nphase_margin_deg = 76.7\n")
+    assert tables.values(tmp_path, {"figure": "model.phase_margin_deg"}, "tt_027C_1v80") == [76.7]
+
+
+def test_mismatch_spread_both_orders(tmp_path):
+    base = tmp_path / "tt_027C_1v80" / "upconv" / "spec" / "upconv"
+    for sample, value in (("1", "42.5"), ("2", "13.1"), ("3", "80")):
+        (base / f"tt_027C_1v80_sample_{sample}").mkdir(parents=True)
+        (base / f"tt_027C_1v80_sample_{sample}" / "run.log").write_text(f"margin_mv = {value}\n")
+    row = {"figure": "upconv.margin_mv"}
+    assert tables.spread(tmp_path, row) == "13.1 to 80 (3)"
+    assert tables.spread(tmp_path, {"figure": "recovery.cap_error_pct"}) == ""
+    assert tables.spread(None, row) == ""
