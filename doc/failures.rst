@@ -330,3 +330,29 @@ whole-loop benches.
    (-0.1368% against -0.1368%). The KLU solver took another 18% off, but
    ngspice refuses .noise with KLU, which the preamp bench runs, so it was
    taken back.
+
+8. Loop model
+=============
+
+8.1 Block decks started off their levels
+   The first down-converter deck of the model drove the LO and the input as
+   cosines from t = 0, so the operating point stored half the LO swing on
+   the 5 pF LO couplings. The quad gates then carried 0.28 V of differential
+   offset that the 4 MOhm returns took 20 us to remove, and G_down read
+   40.8, 33.7 and 35.3 mV per 10 mV at 3, 7 and 21 us. Every source of the
+   model's decks now holds its DC level until a delay and starts from it, as
+   the block benches do, and ready is held high from t = 0 so that no
+   return is still settling. The readings then agree within 0.2% from 3 to
+   21 us.
+
+8.2 Up-converter 1/f noise
+   The first model run put the resolution at 135 aF at tt against the 10 aF
+   limit (179 aF at ss, 81 aF at ff). Every other line is 4.4 aF or less.
+   The up-converters' input-referred noise is 111 uV rms from 0.1 to 50 Hz,
+   and the reading carries it whole, because the loop holds the up-converter
+   output and not its input. It comes from the V-to-I tails (51 uV each),
+   the surplus sinks (49 uV), the x10 mirror diodes (27 uV) and the PMOS
+   fold mirrors (13 to 15 uV); the input pair adds 3.4 uV. Each of these
+   sources carries a DC current several times the signal current, and each
+   side has its own device, so its 1/f noise is differential. The plan's
+   budget counted the input pair alone.
