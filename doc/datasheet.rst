@@ -19,7 +19,7 @@ and a conductance G reads on V_R in the same way with G / (2 pi f) in place
 of C_x. G_up is the up-converter gain, about 1 V peak at ``fbp`` per volt of
 differential integrator output at the typical corner.
 
-The preamp and the bias block are drawn (section 7). Every whole-loop figure
+The preamp and the bias block are drawn (section 8). Every whole-loop figure
 in this document is simulated on their netlists as extracted by Magic
 (capacitance only), with each device's parallel fingers merged into one
 multi-finger device by ``layout/merge.py`` and every capacitance kept. The
@@ -27,6 +27,26 @@ other blocks are schematics carrying junction areas and wire-load estimates.
 Block-bench figures of the preamp and bias are extracted as well. Unless
 another command is named, figures come from ``signoff run
 signoff/umbel.toml`` at revision 32f8194.
+
+The signal path is drawn below.
+
+::
+
+   vx ─────────── refcap 100 fF ──┐ (ref_en)
+   electrode drive ── sample ─────┤
+                                  ▼
+   in ──●──► preamp ══╤══► downconv I ─► integrator I ─► vi_p/vi_n ─► upconv I ─┐
+        ▲    (A_pre)  │     (lo_i)                                    (lo_i/3.7)│
+        │             └══► downconv Q ─► integrator Q ─► vr_p/vr_n ─► upconv Q ─┤
+        │                   (lo_q)                                    (lo_q/3.7)▼
+        └──────── C_F 200 fF ◄──── fbp ◄──── feedback (res_high_po load) ◄─────┘
+                                   fbn ───► dummy 200 fF ─► vss
+                        level loop: fbp/fbn midpoint ─► srcgate of both upconvs
+   bias: constant-gm reference, start-up, pd, ready, levels for every block
+
+The macro holds no logic beyond the transistor-level gates of ``pd``,
+``ref_en`` and ``ready``. It therefore has no synthesised netlist, no
+OpenROAD flow and no logic fault.
 
 2. Pins
 =======
@@ -79,7 +99,7 @@ reference capacitor hangs on vx.
 The macro is specified over the following ranges. The locked corners of the
 sign-off are tt 27 C 1.80 V, ss 0 C 1.62 V with resistors and MIM high, and
 ff 85 C 1.98 V with them low. The crossings of process, supply, temperature
-and passives are run by ``make crossed`` (section 6).
+and passives are run by ``make crossed`` (section 7).
 
 .. list-table::
    :header-rows: 1
@@ -113,7 +133,19 @@ in units of the reference is
 
 so that two reference units read X = 2. The zero reading removes offsets and
 the reference reading removes gain and phase, both taken at the same corner.
-There is no trim.
+There is no trim. The recovery bench takes the readings in the following
+order, and a system should do the same.
+
+1. Release ``pd`` and wait for ``ready`` and seven loop time constants
+   (80 us from the release at 5 pF).
+2. With the excitation off, average V_R and V_I over 10 us of whole LO
+   periods: R_0.
+3. Raise ``ref_en`` and switch vx on with the electrode drive muted, wait
+   70 us and average again: R_ref.
+4. Lower ``ref_en``, switch the electrode drive on, wait 70 us and average
+   again: R_x.
+5. Compute X. Its real part is the capacitance in units of the reference's
+   100 fF, and its imaginary part is -G / (2 pi f C_ref) for a conductance G.
 
 The reading is relative to the reference unit, a 100 fF cap_mim_m3_1. The
 MIM's absolute value moves by about -13% and +15% between the kit's cap
@@ -507,7 +539,166 @@ at the typical corner from the same run.
      - one MIM unit switched between in and vcm_in
      - switch about 1 kOhm
 
-6. Crossings and mismatch
+6. Loop model
+=============
+
+6.1 Method
+----------
+
+The Python package ``model/`` rebuilds the loop from block runs at one
+corner. Its bench, ``model`` in ``signoff/umbel.toml``, runs the decks of
+``model/decks`` through the corner's header and netlist, so the preamp and
+the bias block enter as extracted, and it runs the recovery deck on the whole
+loop itself. From the block runs it takes A_pre and beta from 100 kHz to
+100 MHz with the preamp's real load, the down-converters' gain and phase
+from 0.2 to 20 MHz and their third and fifth harmonic response, the
+up-converter's fundamental at ``fbp`` over the integrator's whole swing and
+from 0.2 to 20 MHz, its harmonics, the integrator's transfer from 10 mHz
+(its DC gain and R_int C_int), the offsets, the reference path's admittance
+switched on and off, and the ``.noise`` densities of every stage.
+
+The baseband state z = V_I - j V_R obeys dz/dt = k (D A_pre V_in + o), with
+V_in = beta (I_x / (j 2 pi f C_F) + c U z). The loop product
+
+   K e^(j psi) = -D A_pre beta U c
+
+sets the baseband pole at -2 pi f* e^(j psi), with f* = K / (2 pi R_int C_int)
+and c = 1 + sum over n of (d_n u_n)/(d_1 u_1) A_pre(nf)/A_pre(f) for the
+harmonics of both switching functions. The phase margin is taken at the
+crossover of each sideband of the open loop, with the integrator's measured
+transfer. The three readings come from the steady state of the loop on the
+up-converter's measured curve, with the settling that the recovery bench
+allows, and the calibration is that of section 4.1. The model's agreement
+is its calibrated capacitance at 1 MHz and 5 pF against the transistor
+loop's at the same corner.
+
+The resolution is the sum of the noise lines of section 6.3. The switching
+cells' lines are estimates from ``.noise`` with the LO held at a peak (the
+down-converter's pair, the up-converter's V-to-I) and at balance (the
+down-converter's quads, whose 1/f noise moves the switching instants and
+gives 2 I v_n / (pi A) at the output). ngspice has no periodic noise
+analysis, so these lines are estimates.
+
+6.2 Figures at the corners
+--------------------------
+
+The following table gives the model's figures from the model bench runs of
+``make model-records`` at revision 814a3ca. The rows recovery_10mhz,
+phase_margin and model_agreement are met at every corner, and resolution is
+not (section 9).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt 27 C 1.80 V
+     - ss 0 C 1.62 V
+     - ff 85 C 1.98 V
+   * - K at 1 MHz, 5 pF
+     - 1.095
+     - 1.342
+     - 0.613
+   * - psi at 1 MHz and 10 MHz (deg)
+     - 0.6, -12.5
+     - 0.0, -14.9
+     - 1.1, -10.6
+   * - f* at 1, 5 and 10 pF (kHz)
+     - 200, 68.1, 37.3
+     - 197, 68.1, 37.5
+     - 140, 47.6, 26.1
+   * - phase margin, worst over 1 to 10 pF and 0.5 to 10 MHz (deg)
+     - 76.7
+     - 74.1
+     - 79.0
+   * - calibrated error of 200 fF at 1, 10 and 20 MHz (%)
+     - -0.016, -0.001, 0.000
+     - +0.161, +0.174, +0.174
+     - -1.048, -1.075, -1.074
+   * - transistor loop at 1 MHz (%)
+     - -0.142
+     - +0.046
+     - -1.121
+   * - agreement (%)
+     - +0.126
+     - +0.115
+     - +0.074
+   * - resolution at 1 MHz, 5 pF, 0.1 to 50 Hz (aF)
+     - 135
+     - 179
+     - 81
+
+The worst phase margin falls at 10 MHz and 1 pF at every corner, where the
+preamp's and up-converter's poles and the down-converter's input path lag
+most. The calibrated error changes little with frequency, because the loop
+gain at the excitation is set by the integrators, and the model's error at
+1 MHz follows the transistors' within 0.13%. Most of the error at ff is the
+up-converter's gain per volt rising between the reference and the test
+level (doc/failures.rst 5.6), which the model carries through the measured
+transfer curve.
+
+6.3 Noise lines
+---------------
+
+The following table gives the resolution line by line in aF, from the same
+runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - tt
+     - ss
+     - ff
+   * - preamp, white at the excitation
+     - 1.02
+     - 1.05
+     - 1.07
+   * - down-converter pair, over A_pre
+     - 0.49
+     - 0.48
+     - 0.58
+   * - down-converter quads, 1/f through 2 I / (pi A)
+     - 3.45
+     - 3.45
+     - 4.37
+   * - integrator, over A_pre G_down
+     - 4.33
+     - 4.95
+     - 4.39
+   * - up-converter input, 1/f included
+     - 135.0
+     - 178.5
+     - 80.7
+   * - up-converter output, white at fbp
+     - 1.39
+     - 1.66
+     - 1.19
+   * - total
+     - 135.1
+     - 178.6
+     - 80.9
+
+Without the up-converter's input line the total would be 5.8 aF at tt. That
+line comes from the 1/f noise of the up-converter's current sources, whose
+DC currents are several times the signal current (doc/failures.rst 8.2).
+
+6.4 Records and plots
+---------------------
+
+``make model-records`` runs the model bench at the three corners and writes
+``doc/model.rst``: linearity from 0 to 500 fF, recovery from 0.5 to 20 MHz
+at 1, 5 and 10 pF, and the resolution against the averaging band.
+``make model-plots`` draws the following plots from those runs.
+
+.. image:: model_loop.png
+
+.. image:: model_recovery.png
+
+.. image:: upconv_curve.png
+
+.. image:: model_noise.png
+
+7. Crossings and mismatch
 =========================
 
 ``make crossed`` runs the block benches, recovery and wake-up at 10 pF at
@@ -528,7 +719,7 @@ the integrator reset a sigma of 2.0 mV, the fbp/fbn midpoint a sigma of
 7 mV, and the up-converter margin is at least 13.1 mV. No sample misses a
 limit.
 
-7. Layout
+8. Layout
 =========
 
 The preamp and the bias block are drawn by ``layout/draw.py`` from kit
@@ -569,7 +760,7 @@ row with the reference device in the middle. The pictures are made by
 
 .. image:: bias_layout.png
 
-8. Open items of this revision
+9. Open items of this revision
 ==============================
 
 The items below are not met or not built, and stand in ``signoff/pending``.
@@ -587,8 +778,8 @@ The items below are not met or not built, and stand in ``signoff/pending``.
 * The quad gates of the up-converter keep up to 19 mV of offset from the
   moment the reset ties let go at ff (DR23, mended in part); it decays over
   milliseconds.
-* The loop bandwidth f* is 50 to 78 kHz at 5 pF against 20 kHz
-  (section 4.3).
-* The model of errors and noise is not built, so the 10 MHz, phase margin,
-  resolution and agreement rows are not measured, and the model's fault is
-  not planted.
+* The loop bandwidth f* is 50 to 78 kHz at 5 pF against 20 kHz from the
+  wake-up bench (section 4.3), and 48 to 68 kHz from the model (section 6.2).
+* The resolution is 135, 179 and 81 aF at tt, ss and ff against 10 aF
+  (model, section 6.3). The up-converters' input-referred 1/f noise makes
+  up all but 5.8 aF of it (doc/failures.rst 8.2).

@@ -91,12 +91,16 @@ taken and the run that covers it. Rows named in the last column are rows of
      - major
      - Band of 0.1 to 50 Hz, quads of at least 70 um^2, and the quad term
        in the model.
-     - row ``resolution`` (model, not built yet)
+     - row ``resolution`` (model): the quad line is 3.45, 3.45 and 4.37 aF
+       at tt, ss and ff; the row itself is unmet because of the up-converter
+       (doc/failures.rst 8.2)
    * - DR11
      - The down-converter gain of 5 needs more g_m/I_D than its pair reaches.
      - minor
      - R_int C_int is sized from the simulated loop gain.
-     - rows ``phase_margin`` and ``model_agreement`` (model, not built yet)
+     - rows ``phase_margin`` and ``model_agreement`` (model): K from the
+       block runs is 0.61 to 1.34 and f* 48 to 68 kHz at 5 pF, the phase
+       margin at least 74.1 degrees and the agreement within 0.13%
    * - DR12
      - A 100 MHz feedback pole puts the real part over its target at ss, and
        clamped-off low-threshold devices leak the power-down budget away.
