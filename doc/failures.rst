@@ -342,7 +342,7 @@ whole-loop benches.
    40.8, 33.7 and 35.3 mV per 10 mV at 3, 7 and 21 us. Every source of the
    model's decks now holds its DC level until a delay and starts from it, as
    the block benches do, and ready is held high from t = 0 so that no
-   return is still settling. The readings then agree within 0.2% from 3 to
+   return is still settling. The readings then agree within 0.3% from 3 to
    21 us.
 
 8.2 Up-converter 1/f noise

@@ -10,6 +10,7 @@
                                           the bench's run folders
 """
 import json
+import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -99,6 +100,10 @@ def main(argv):
             return 2
     except BlockError as error:
         print(f"model: {error}", file=sys.stderr)
+        return 1
+    unread = [name for name, value in found.items() if not math.isfinite(value)]
+    if unread:
+        print(f"model: no finite value for {', '.join(unread)}", file=sys.stderr)
         return 1
     print("* The switching cells' noise lines are estimates from .noise with the LO held at a peak and at balance.")
     for name, value in found.items():

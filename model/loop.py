@@ -51,6 +51,10 @@ def lagrange(levels, values, level):
     return total
 
 
+class Clipped(BlockError):
+    """A reading beyond the up-converter curve, where the integrators clip."""
+
+
 class Loop:
     """The I and Q baseband loops around the excitation frequency.
 
@@ -194,9 +198,11 @@ class Loop:
             return forward * (drive + self.feedback(z, frequency)) + self.offset - z / self.a0
 
         z = -drive / (self.harmonic_factor(frequency) * self.upconv(frequency))
+        converged = False
         for _ in range(50):
             error = residual(z)
             if abs(error) < 1e-15:
+                converged = True
                 break
             step = 1e-6
             by_real = (residual(z + step) - error) / step
@@ -204,7 +210,9 @@ class Loop:
             jacobian = np.array([[by_real.real, by_imag.real], [by_real.imag, by_imag.imag]])
             delta = np.linalg.solve(jacobian, [-error.real, -error.imag])
             z = z + complex(delta[0], delta[1])
-        else:
+        if not self.levels[0] <= z.real <= self.levels[-1] or not self.levels[0] <= -z.imag <= self.levels[-1]:
+            raise Clipped(f"the reading at {frequency:g} Hz lies beyond the up-converter curve")
+        if not converged:
             raise BlockError(f"the steady state at {frequency:g} Hz did not converge")
         return z
 

@@ -8,7 +8,7 @@ import subprocess
 from pathlib import Path
 
 from . import blocks as block_runs
-from .loop import Loop
+from .loop import Clipped, Loop
 from .noise import resolution
 from .spice import BlockError
 
@@ -24,8 +24,12 @@ def linearity(loop, frequency=1e6, cin=5e-12):
     rows = []
     for femtofarads in LINEARITY_FF:
         sample = 2j * math.pi * frequency * femtofarads * 1e-15
-        read = loop.calibrated(frequency, cin, sample).real * unit * 1e15
-        error = 100 * (read / femtofarads - 1) if femtofarads else float("nan")
+        try:
+            read = loop.calibrated(frequency, cin, sample).real * unit * 1e15
+        except Clipped:
+            rows.append((femtofarads, None, None))
+            continue
+        error = 100 * (read / femtofarads - 1) if femtofarads else None
         rows.append((femtofarads, read, error))
     return rows
 
@@ -36,6 +40,11 @@ def recovery(loop):
 
 def noise_bands(loop, folder, data):
     """Resolution lines for averaging bands from 0.1 Hz to each upper edge."""
+    # ngspice as signoff set it up for that run (compatibility mode hsa)
+    init = folder.parents[2] / "spice"
+    if not (init / ".spiceinit").is_file():
+        raise BlockError(f"no {init / '.spiceinit'} of the model bench's run")
+    os.environ["SPICE_USERINIT_DIR"] = str(init)
     os.environ["SIGNOFF_HEADER"] = str(folder / "header.spice")
     os.environ["SIGNOFF_NETLIST"] = str(folder / "cells.spice")
     work = folder / "records"
@@ -72,7 +81,7 @@ def write(out, folders):
     """doc/model.rst from the model bench's run folders, one a corner."""
     corners = []
     for folder in folders:
-        folder = Path(folder)
+        folder = Path(folder).resolve()
         data = block_runs.load(folder / "blocks.json")
         corners.append((folder.name, folder, data, Loop(data)))
     if not corners:
@@ -86,14 +95,16 @@ def write(out, folders):
             "records take longer than CI allows. The noise lines of the switching cells",
             "are estimates from .noise with the LO held at a peak and at balance.", "",
             "Linearity", "---------", "",
-            "The table gives the calibrated reading of a pure capacitance at 1 MHz",
-            "behind 5 pF, with its error in percent, at each corner.", ""]
+            "The table gives the calibrated reading of an ideal capacitance at 1 MHz",
+            "behind 5 pF in units of the reference's admittance, with its error in",
+            "percent, at each corner. 'clips' marks a reading beyond the",
+            "up-converter's curve, where the integrators run out of swing.", ""]
     header = ["C (fF)"] + [f"{name} read (fF)" for name, *_ in corners] + [f"{name} error (%)" for name, *_ in corners]
     results = [linearity(loop) for *_, loop in corners]
     rows = []
     for index, femtofarads in enumerate(LINEARITY_FF):
-        row = [str(femtofarads)] + [f"{result[index][1]:.2f}" for result in results]
-        row += ["" if femtofarads == 0 else f"{result[index][2]:+.3f}" for result in results]
+        row = [str(femtofarads)] + ["clips" if result[index][1] is None else f"{result[index][1]:.2f}" for result in results]
+        row += ["" if result[index][2] is None else f"{result[index][2]:+.3f}" for result in results]
         rows.append(row)
     text += table(header, rows)
 

@@ -13,7 +13,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import blocks, spice, transistors  # noqa: E402
 from model.__main__ import agreement_pct, worst_margin  # noqa: E402
-from model.loop import Loop  # noqa: E402
+from model.loop import Clipped, Loop  # noqa: E402
 from model.noise import resolution  # noqa: E402
 from model.spice import BlockError  # noqa: E402
 
@@ -128,6 +128,13 @@ def test_readings_sign():
     zero, reference, test = Loop(synthetic()).readings(1e6, 5e-12)
     assert test.imag == pytest.approx(0.2 / 0.5, rel=1e-3)
     assert abs(test.real) < 1e-4
+
+
+def test_reading_beyond_the_curve_clips():
+    # 2 pF needs 2 V at fbp, and the curve ends at 0.4 V
+    loop = Loop(synthetic())
+    with pytest.raises(Clipped):
+        loop.calibrated(1e6, 5e-12, 2j * math.pi * 1e6 * 2e-12)
 
 
 def test_agreement_both_orders():
