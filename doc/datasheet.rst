@@ -775,6 +775,10 @@ The items below are not met or not built, and stand in ``signoff/pending``.
   -1.12% there, inside the 2% limit but outside the 1% design target, and
   the reference added to 200 fF reads 1.465 times 200 fF alone against 1.47
   to 1.53.
+* The same rise of the up-converter's gain per volt compresses the reading
+  of an ideal capacitance at ff by 1.8% at 200 fF and 5.3% at 300 fF, and
+  the integrators run out of swing at 450 fF (``doc/model.rst``). At tt and
+  ss the error stays within 0.4% to 300 fF.
 * The quad gates of the up-converter keep up to 19 mV of offset from the
   moment the reset ties let go at ff (DR23, mended in part); it decays over
   milliseconds.

@@ -33,8 +33,10 @@ revision 32f8194, and `make tables` (`doc/tables.py`) writes them from its
 run folders. The preamp and the bias block are drawn, and every bench
 simulates their extracted netlists (Magic, capacitance only, with parallel
 fingers merged into multi-finger devices); the other blocks are schematics
-with junction areas and wire-load estimates. The model rows wait for the
-model.
+with junction areas and wire-load estimates. The model rows come from the
+loop model (`model/`), whose bench runs the block decks and the whole loop at
+each corner on the same netlists; its noise lines of the switching cells are
+estimates from `.noise`.
 
 <!-- tables.py locked -->
 | Row | Limit | tt 27 C 1.80 V | ss 0 C 1.62 V | ff 85 C 1.98 V | Status |
@@ -98,11 +100,17 @@ match, and their rows on the extraction): preamp_pole 132.3, 121.9 and 133.6 MHz
 Open rows stand in `signoff/pending` with their reasons, and the umbel run
 ends in `SIGNOFF OPEN`. The crossings of process, supply, temperature and
 passives are in `doc/crossed.rst` (at ebd7a17), and 30 mismatch samples at tt
-and ss in `doc/mismatch.rst` (at 32f8194).
-The datasheet is `doc/datasheet.rst`. The plots below are from `make plots`
-and `make layout-plots`.
+and ss in `doc/mismatch.rst` (at 32f8194), and the model's records in
+`doc/model.rst`. The datasheet is `doc/datasheet.rst`. The plots below are
+from `make plots`, `make model-plots` and `make layout-plots`.
 
 ![Recovery bench](doc/recovery.png)
+
+![Loop bandwidth and phase margin](doc/model_loop.png)
+
+![Recovery against frequency](doc/model_recovery.png)
+
+![Resolution against band](doc/model_noise.png)
 
 ![Wake-up](doc/wakeup.png)
 
@@ -162,8 +170,10 @@ make test
 `make signoff` runs the umbel sign-off, and `.ci/run` runs every
 configuration as CI does. `make bench BENCH=wakeup CORNER=ss_000C_1v62` runs
 one bench at one corner, `make layout` draws the preamp and bias into
-`build/gds`, and `make crossed` and `make mismatch` run the long sweeps that
-stay out of CI.
+`build/gds`, and `make crossed`, `make mismatch` and `make model-records`
+run the long sweeps and records that stay out of CI (`doc/crossed.rst`,
+`doc/mismatch.rst`, `doc/model.rst`). `make model-plots` draws the model's
+plots from the last `make model-records`.
 
 The whole-loop benches run on one ngspice thread. Magic extracts the drawn
 preamp and bias finger by finger (338 and 184 transistors), and
