@@ -3,15 +3,11 @@
 # ------------------------------------------------------------------------------
 import cmath
 import math
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from .spice import BlockError
-
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import readings  # noqa: E402
+from .spice import BlockError, readings
 
 RECOVERY_DECK = Path(__file__).resolve().parent.parent / "benches" / "recovery.sp"
 

@@ -4,9 +4,13 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import readings  # noqa: E402
 
 DECKS = Path(__file__).resolve().parent / "decks"
 FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -82,18 +86,7 @@ def need(found, *names, where="run"):
 
 def table(path):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise BlockError(f"no table {path}")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise BlockError(f"{path}: fewer than two rows")
-    names = lines[0].split()
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        if len(words) != len(names):
-            raise BlockError(f"{path}:{number}: {len(words)} columns, header has {len(names)}")
-        rows.append([value(word, f"{path}:{number}") for word in words])
-    data = np.array(rows)
-    return {name.lower(): data[:, column] for column, name in enumerate(names)}
+    try:
+        return readings.read_table(path)
+    except readings.BadInput as error:
+        raise BlockError(str(error)) from None
