@@ -105,6 +105,14 @@ def statuses(run):
     return found
 
 
+def stretch_status(row, found):
+    """A stretch row gates nothing, and the report only notes it."""
+    if not found:
+        return "stretch, not measured"
+    inside = all(row.get("min", -float("inf")) <= v <= row.get("max", float("inf")) for v in found)
+    return "stretch, met" if inside else "stretch, missed"
+
+
 def spread(mismatch, row):
     """Range of the row's figure over the mismatch samples at tt, if its bench was run."""
     if mismatch is None or row.get("samples"):
@@ -126,8 +134,8 @@ def table(run, kind, specs, state, revision, mismatch=None):
             continue
         cells = [cell(values(run, row, c)) if c in row.get("corners", CORNERS) else "" for c in CORNERS]
         status = state.get(row["name"], "not in the report")
-        if row.get("stretch") and not any(cells):
-            status = "stretch, not measured"
+        if row.get("stretch"):
+            status = stretch_status(row, [v for c in CORNERS if c in row.get("corners", CORNERS) for v in values(run, row, c)])
         bench = row["figure"].split(".", 1)[0]
         source = NETLISTS.get(bench, WHOLE_LOOP)
         lines.append([row["name"], limit_text(row)] + cells + [spread(mismatch, row), source, f"sign-off {revision}", status])

@@ -68,3 +68,11 @@ def test_mismatch_spread_both_orders(tmp_path):
     assert tables.spread(tmp_path, row) == "13.1 to 80 (3)"
     assert tables.spread(tmp_path, {"figure": "recovery.cap_error_pct"}) == ""
     assert tables.spread(None, row) == ""
+
+
+def test_stretch_status_both_orders():
+    row = {"max": 3}
+    assert tables.stretch_status(row, [135.1, 2.5]) == "stretch, missed"
+    assert tables.stretch_status(row, [2.5, 135.1]) == "stretch, missed"
+    assert tables.stretch_status(row, [2.5, 1.0]) == "stretch, met"
+    assert tables.stretch_status({"min": -5, "max": 5}, []) == "stretch, not measured"

@@ -29,8 +29,13 @@ op-amp bandwidth. A capacitance then reads as C_x = C_F V_fb / V_x.
 
 The locked rows of the specification and the project's own rows are judged by
 `signoff run signoff/umbel.toml`. The figures below come from such a run at
-revision 32f8194, and `make tables` (`doc/tables.py`) writes them from its
-run folders. The preamp and the bias block are drawn, and every bench
+revision 55efca6, and `make tables` (`doc/tables.py`) writes them from its
+run folders. The column 'Mismatch at tt' gives the range over the 30
+fixed-seed samples of `make mismatch` at 32f8194 (the same circuits) with
+their count, for the rows whose bench that sweep runs; the `_mismatch` rows
+give the range of the sign-off run's own five samples. 'Netlist' says whether
+a figure comes from the extracted preamp and bias, from schematics, from both
+(the whole loop), or from the loop model. The preamp and the bias block are drawn, and every bench
 simulates their extracted netlists (Magic, capacitance only, with parallel
 fingers merged into multi-finger devices); the other blocks are schematics
 with junction areas and wire-load estimates. The model rows come from the
@@ -39,56 +44,56 @@ each corner on the same netlists; its noise lines of the switching cells are
 estimates from `.noise`.
 
 <!-- tables.py locked -->
-| Row | Limit | tt 27 C 1.80 V | ss 0 C 1.62 V | ff 85 C 1.98 V | Status |
-|---|---|---|---|---|---|
-| recovery_1mhz | -2 to 2 % | -0.1425 | 0.04569 | -1.121 | met |
-| recovery_1mhz_mismatch | -2 to 2 % | -0.5521 to 0.05125 |  |  | met |
-| real_part_1mhz | -2 to 2 % | -0.6386 | -0.8955 | -0.3468 | met |
-| real_part_1mhz_mismatch | -2 to 2 % | -0.8163 to -0.6133 |  |  | met |
-| function_tt | -2 to 2 % | -0.1425 |  |  | met |
-| function | 190 to 210 mV | 198.8 | 198.6 | 199.3 | met |
-| supply_power | at most 14 mW | 6.533 |  |  | met |
-| full_scale_swing | 237.5 to 262.5 mV | 248.6 | 245.6 | 251.7 | met |
-| no_foldback | at least 1 | 1.982 | 2.033 | 2.495 | met |
-| wakeup | at most 100 us | 38 | 40 | 40 | met |
-| loop_stability | at most 5 % | 6.038e-06 to 6.573e-05 | 8.381e-05 to 0.3466 | 0.07781 to 0.1069 | met |
-| integrator_pm | at least 60 deg | 82.01 | 83.53 | 79.08 | met |
-| integrator_cm_pm | at least 45 deg | 66.48 | 69.45 | 62.44 | met |
-| bias_startup | at most 10 us | 1.019 | 1.145 | 0.8989 | met |
-| bias_startup_ramp | at most 10 us | 7.314 | 8.194 | 6.632 | met |
-| powerdown_current | at most 5 uA |  |  | 1.465 | met |
-| recovery_10mhz | -5 to 5 % |  |  |  | pending |
-| phase_margin | at least 45 deg |  |  |  | pending |
-| resolution | at most 10 aF |  |  |  | pending |
-| model_agreement | -1 to 1 % |  |  |  | pending |
-| recovery_20mhz | -5 to 5 % |  |  |  | stretch, not measured |
-| resolution_3af | at most 3 aF |  |  |  | stretch, not measured |
+| Row | Limit | tt 27 C 1.80 V | ss 0 C 1.62 V | ff 85 C 1.98 V | Mismatch at tt | Netlist | Run | Status |
+|---|---|---|---|---|---|---|---|---|
+| recovery_1mhz | -2 to 2 % | -0.1425 | 0.04569 | -1.121 | -0.6938 to 0.1003 (30) | extracted and schematic | sign-off 55efca6 | met |
+| recovery_1mhz_mismatch | -2 to 2 % | -0.5521 to 0.05125 |  |  |  | extracted and schematic | sign-off 55efca6 | met |
+| real_part_1mhz | -2 to 2 % | -0.6386 | -0.8955 | -0.3468 | -0.8291 to -0.5319 (30) | extracted and schematic | sign-off 55efca6 | met |
+| real_part_1mhz_mismatch | -2 to 2 % | -0.8163 to -0.6133 |  |  |  | extracted and schematic | sign-off 55efca6 | met |
+| function_tt | -2 to 2 % | -0.1425 |  |  | -0.6938 to 0.1003 (30) | extracted and schematic | sign-off 55efca6 | met |
+| function | 190 to 210 mV | 198.8 | 198.6 | 199.3 | 191 to 205.8 (30) | extracted and schematic | sign-off 55efca6 | met |
+| supply_power | at most 14 mW | 6.533 |  |  | 6.308 to 7.042 (30) | extracted and schematic | sign-off 55efca6 | met |
+| full_scale_swing | 237.5 to 262.5 mV | 248.6 | 245.6 | 251.7 |  | extracted and schematic | sign-off 55efca6 | met |
+| no_foldback | at least 1 | 1.982 | 2.033 | 2.495 |  | extracted and schematic | sign-off 55efca6 | met |
+| wakeup | at most 100 us | 38 | 40 | 40 |  | extracted and schematic | sign-off 55efca6 | met |
+| loop_stability | at most 5 % | 6.038e-06 to 6.573e-05 | 8.381e-05 to 0.3466 | 0.07781 to 0.1069 |  | extracted and schematic | sign-off 55efca6 | met |
+| integrator_pm | at least 60 deg | 82.01 | 83.53 | 79.08 | 81.42 to 82.43 (30) | schematic | sign-off 55efca6 | met |
+| integrator_cm_pm | at least 45 deg | 66.48 | 69.45 | 62.44 | 65.92 to 67.65 (30) | schematic | sign-off 55efca6 | met |
+| bias_startup | at most 10 us | 1.019 | 1.145 | 0.8989 |  | extracted | sign-off 55efca6 | met |
+| bias_startup_ramp | at most 10 us | 7.314 | 8.194 | 6.632 |  | extracted | sign-off 55efca6 | met |
+| powerdown_current | at most 5 uA |  |  | 1.465 |  | extracted and schematic | sign-off 55efca6 | met |
+| recovery_10mhz | -5 to 5 % | -0.001092 | 0.1745 | -1.075 |  | model | sign-off 55efca6 | met |
+| phase_margin | at least 45 deg | 76.66 | 74.06 | 78.98 |  | model | sign-off 55efca6 | met |
+| resolution | at most 10 aF | 135.1 | 178.6 | 80.91 |  | model | sign-off 55efca6 | pending |
+| model_agreement | -1 to 1 % | 0.1262 | 0.1154 | 0.07417 |  | model | sign-off 55efca6 | met |
+| recovery_20mhz | -5 to 5 % | 0.0001072 | 0.1742 | -1.074 |  | model | sign-off 55efca6 | stretch, met |
+| resolution_3af | at most 3 aF | 135.1 | 178.6 | 80.91 |  | model | sign-off 55efca6 | stretch, missed |
 <!-- tables.py end -->
 
 The project's own rows hold the findings of the design review.
 
 <!-- tables.py own -->
-| Row | Limit | tt 27 C 1.80 V | ss 0 C 1.62 V | ff 85 C 1.98 V | Status |
-|---|---|---|---|---|---|
-| upconv_margin | at least 0 mV | 82.32 | 56.13 | 32.98 | met |
-| upconv_margin_hot | at least 0 mV | 49.99 | 58.59 | 20.94 | met |
-| recovery_high_supply | -2 to 2 % | -0.1539 | -0.01068 | -1.121 | met |
-| recovery_hot_low_supply | -2 to 2 % | -0.501 | -0.3159 | -1.2 | met |
-| level_pm | at least 60 deg | 70.4 | 73.58 | 67.16 | met |
-| level_gm | at least 6 dB | 12.14 | 13.56 | 11.15 | met |
-| fbp_pole | at least 120 MHz | 167.4 | 122.8 | 256.5 | met |
-| lo_path_lead | -0.1 to 0.1 deg | 4.122e-05 | 1.792e-05 | 0.008691 | met |
-| upconv_h3 | at most 3 % | 3.176 | 4.481 | 1.75 | pending |
-| downconv_h3 | -33 to 33 % | -12.77 | -15.33 | -8.373 | met |
-| in_gate_match | -2 to 2 mV | 8.324e-07 | 2.187e-06 | -1.887e-06 | met |
-| preamp_gain | 6 to 8 | 7.179 | 6.665 | 7.066 | met |
-| bias_ramp_1us | at most 10 us | 1.689 | 1.878 | 1.41 | met |
-| wakeup_10p | at most 100 us | 48 | 49 | 52 | met |
-| wakeup_lo_phase | at most 100 us | 37 | 43 to 45 | 40 | met |
-| conductance_ratio | 0.85 to 1.15 | 0.9951 | 1.131 | 0.8609 | met |
-| conductance_wake | at most 100 us | 42 | 50 | 41 | met |
-| ref_with_sample | 1.47 to 1.53 | 1.496 | 1.501 | 1.465 | pending |
-| ref_release | -0.5 to 0.5 % | -0.0002857 | 0.0006266 | -0.1118 | met |
+| Row | Limit | tt 27 C 1.80 V | ss 0 C 1.62 V | ff 85 C 1.98 V | Mismatch at tt | Netlist | Run | Status |
+|---|---|---|---|---|---|---|---|---|
+| upconv_margin | at least 0 mV | 82.32 | 56.13 | 32.98 | 42.85 to 92.43 (30) | schematic | sign-off 55efca6 | met |
+| upconv_margin_hot | at least 0 mV | 49.99 | 58.59 | 20.94 | 42.85 to 92.43 (30) | schematic | sign-off 55efca6 | met |
+| recovery_high_supply | -2 to 2 % | -0.1539 | -0.01068 | -1.121 | -0.6938 to 0.1003 (30) | extracted and schematic | sign-off 55efca6 | met |
+| recovery_hot_low_supply | -2 to 2 % | -0.501 | -0.3159 | -1.2 | -0.6938 to 0.1003 (30) | extracted and schematic | sign-off 55efca6 | met |
+| level_pm | at least 60 deg | 70.4 | 73.58 | 67.16 |  | schematic | sign-off 55efca6 | met |
+| level_gm | at least 6 dB | 12.14 | 13.56 | 11.15 |  | schematic | sign-off 55efca6 | met |
+| fbp_pole | at least 120 MHz | 167.4 | 122.8 | 256.5 |  | schematic | sign-off 55efca6 | met |
+| lo_path_lead | -0.1 to 0.1 deg | 4.122e-05 | 1.792e-05 | 0.008691 |  | schematic | sign-off 55efca6 | met |
+| upconv_h3 | at most 3 % | 3.176 | 4.481 | 1.75 | 2.911 to 3.51 (30) | schematic | sign-off 55efca6 | pending |
+| downconv_h3 | -33 to 33 % | -12.77 | -15.33 | -8.373 | -13.03 to -12.47 (30) | schematic | sign-off 55efca6 | met |
+| in_gate_match | -2 to 2 mV | 8.324e-07 | 2.187e-06 | -1.887e-06 |  | extracted | sign-off 55efca6 | met |
+| preamp_gain | 6 to 8 | 7.179 | 6.665 | 7.066 |  | extracted | sign-off 55efca6 | met |
+| bias_ramp_1us | at most 10 us | 1.689 | 1.878 | 1.41 |  | extracted | sign-off 55efca6 | met |
+| wakeup_10p | at most 100 us | 48 | 49 | 52 |  | extracted and schematic | sign-off 55efca6 | met |
+| wakeup_lo_phase | at most 100 us | 37 | 43 to 45 | 40 |  | extracted and schematic | sign-off 55efca6 | met |
+| conductance_ratio | 0.85 to 1.15 | 0.9951 | 1.131 | 0.8609 |  | extracted and schematic | sign-off 55efca6 | met |
+| conductance_wake | at most 100 us | 42 | 50 | 41 |  | extracted and schematic | sign-off 55efca6 | met |
+| ref_with_sample | 1.47 to 1.53 | 1.496 | 1.501 | 1.465 |  | extracted and schematic | sign-off 55efca6 | pending |
+| ref_release | -0.5 to 0.5 % | -0.0002857 | 0.0006266 | -0.1118 |  | extracted and schematic | sign-off 55efca6 | met |
 <!-- tables.py end -->
 
 The drawn blocks sign off on their own with `signoff run signoff/preamp.toml`
