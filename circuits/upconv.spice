@@ -16,32 +16,34 @@
 * surplus is taken off again before the x10 mirror.
 
 * pair
-xvia  da    inp    sa    vss  sky130_fd_pr__nfet_01v8_lvt w=120  l=0.5  nf=12  ad={drain_area(120,12)}  as={source_area(120,12)}  pd={drain_perim(120,12)}  ps={source_perim(120,12)}  $ weak inversion, 2/gm 0.6 kOhm
-xvib  db    inn    sb    vss  sky130_fd_pr__nfet_01v8_lvt w=120  l=0.5  nf=12  ad={drain_area(120,12)}  as={source_area(120,12)}  pd={drain_perim(120,12)}  ps={source_perim(120,12)}
+xvia  da    inp    sa    vss  sky130_fd_pr__nfet_01v8_lvt w=240  l=0.5  nf=24  ad={drain_area(240,24)}  as={source_area(240,24)}  pd={drain_perim(240,24)}  ps={source_perim(240,24)}  $ weak inversion, twice as wide to lift sa by 30 mV for the l = 4 tails
+xvib  db    inn    sb    vss  sky130_fd_pr__nfet_01v8_lvt w=240  l=0.5  nf=24  ad={drain_area(240,24)}  as={source_area(240,24)}  pd={drain_perim(240,24)}  ps={source_perim(240,24)}
 xrdeg sa    sb     vss        sky130_fd_pr__res_high_po   w=0.35 l=9.4                                                                                                        $ 9.6 kOhm, G_up near 1
 
 * tails, 120 uA each
-xtla  sa    nbias  vss   vss  sky130_fd_pr__nfet_01v8     w=48   l=1    nf=12  ad={drain_area(48,12)}   as={source_area(48,12)}   pd={drain_perim(48,12)}   ps={source_perim(48,12)}
-xtlb  sb    nbias  vss   vss  sky130_fd_pr__nfet_01v8     w=48   l=1    nf=12  ad={drain_area(48,12)}   as={source_area(48,12)}   pd={drain_perim(48,12)}   ps={source_perim(48,12)}
+* At l = 4 a device on nbias has about 35 mV more V_DSAT than the l = 1 bias
+* diode, and the wider pair gives the tails that headroom back.
+xtla  sa    nbias  vss   vss  sky130_fd_pr__nfet_01v8     w=120  l=4    nf=30  ad={drain_area(120,30)}  as={source_area(120,30)}  pd={drain_perim(120,30)}  ps={source_perim(120,30)}  $ l = 4 for 1/f noise, w/l of 30 because l = 4 carries 1.6 times the current at the same V_GS
+xtlb  sb    nbias  vss   vss  sky130_fd_pr__nfet_01v8     w=120  l=4    nf=30  ad={drain_area(120,30)}  as={source_area(120,30)}  pd={drain_perim(120,30)}  ps={source_perim(120,30)}
 
 *-------------------------------------------------------------------------------
 * Fold to the quad tails
 *-------------------------------------------------------------------------------
 * PMOS mirrors
-xpda  da    da     vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=30   l=1    nf=3   ad={drain_area(30,3)}    as={source_area(30,3)}    pd={drain_perim(30,3)}    ps={source_perim(30,3)}     $ lvt keeps the pair's drain above its source at ss
-xpdb  db    db     vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=30   l=1    nf=3   ad={drain_area(30,3)}    as={source_area(30,3)}    pd={drain_perim(30,3)}    ps={source_perim(30,3)}
-xpma  na    da     vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=30   l=1    nf=3   ad={drain_area(30,3)}    as={source_area(30,3)}    pd={drain_perim(30,3)}    ps={source_perim(30,3)}
-xpmb  nb    db     vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=30   l=1    nf=3   ad={drain_area(30,3)}    as={source_area(30,3)}    pd={drain_perim(30,3)}    ps={source_perim(30,3)}
+xpda  da    da     vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=120  l=4    nf=12  ad={drain_area(120,12)}  as={source_area(120,12)}  pd={drain_perim(120,12)}  ps={source_perim(120,12)}  $ lvt keeps the pair's drain above its source at ss, l = 4 for 1/f noise
+xpdb  db    db     vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=120  l=4    nf=12  ad={drain_area(120,12)}  as={source_area(120,12)}  pd={drain_perim(120,12)}  ps={source_perim(120,12)}
+xpma  na    da     vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=120  l=4    nf=12  ad={drain_area(120,12)}  as={source_area(120,12)}  pd={drain_perim(120,12)}  ps={source_perim(120,12)}
+xpmb  nb    db     vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=120  l=4    nf=12  ad={drain_area(120,12)}  as={source_area(120,12)}  pd={drain_perim(120,12)}  ps={source_perim(120,12)}
 
 * surplus sinks, 80 uA each
-xsba  na    nbias  vss   vss  sky130_fd_pr__nfet_01v8     w=32   l=1    nf=8   ad={drain_area(32,8)}    as={source_area(32,8)}    pd={drain_perim(32,8)}    ps={source_perim(32,8)}
-xsbb  nb    nbias  vss   vss  sky130_fd_pr__nfet_01v8     w=32   l=1    nf=8   ad={drain_area(32,8)}    as={source_area(32,8)}    pd={drain_perim(32,8)}    ps={source_perim(32,8)}
+xsba  na    nbias  vss   vss  sky130_fd_pr__nfet_01v8     w=80   l=4    nf=20  ad={drain_area(80,20)}   as={source_area(80,20)}   pd={drain_perim(80,20)}   ps={source_perim(80,20)}   $ l = 4 for 1/f noise, two thirds of the tail
+xsbb  nb    nbias  vss   vss  sky130_fd_pr__nfet_01v8     w=80   l=4    nf=20  ad={drain_area(80,20)}   as={source_area(80,20)}   pd={drain_perim(80,20)}   ps={source_perim(80,20)}
 
 * x10 mirrors
-xnda  na    na     vss   vss  sky130_fd_pr__nfet_01v8     w=40   l=1    nf=4   ad={drain_area(40,4)}    as={source_area(40,4)}    pd={drain_perim(40,4)}    ps={source_perim(40,4)}
-xndb  nb    nb     vss   vss  sky130_fd_pr__nfet_01v8     w=40   l=1    nf=4   ad={drain_area(40,4)}    as={source_area(40,4)}    pd={drain_perim(40,4)}    ps={source_perim(40,4)}
-xnma  ta    na     vss   vss  sky130_fd_pr__nfet_01v8     w=400  l=1    nf=40  ad={drain_area(400,40)}  as={source_area(400,40)}  pd={drain_perim(400,40)}  ps={source_perim(400,40)}  $ 400 uA a tail, wide for 0.2 V tails
-xnmb  tb    nb     vss   vss  sky130_fd_pr__nfet_01v8     w=400  l=1    nf=40  ad={drain_area(400,40)}  as={source_area(400,40)}  pd={drain_perim(400,40)}  ps={source_perim(400,40)}
+xnda  na    na     vss   vss  sky130_fd_pr__nfet_01v8     w=160  l=4    nf=16  ad={drain_area(160,16)}  as={source_area(160,16)}  pd={drain_perim(160,16)}  ps={source_perim(160,16)}  $ l = 4 for 1/f noise, which puts the na pole near 2.8 MHz
+xndb  nb    nb     vss   vss  sky130_fd_pr__nfet_01v8     w=160  l=4    nf=16  ad={drain_area(160,16)}  as={source_area(160,16)}  pd={drain_perim(160,16)}  ps={source_perim(160,16)}
+xnma  ta    na     vss   vss  sky130_fd_pr__nfet_01v8     w=800  l=4    nf=80  ad={drain_area(800,80)}  as={source_area(800,80)}  pd={drain_perim(800,80)}  ps={source_perim(800,80)}  m=2  $ 400 uA a tail, wide for 0.2 V tails, in two units as the model bins end at w = 1010
+xnmb  tb    nb     vss   vss  sky130_fd_pr__nfet_01v8     w=800  l=4    nf=80  ad={drain_area(800,80)}  as={source_area(800,80)}  pd={drain_perim(800,80)}  ps={source_perim(800,80)}  m=2
 
 *-------------------------------------------------------------------------------
 * Quad and output
