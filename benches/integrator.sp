@@ -37,9 +37,9 @@ rrdyb  rdyb_s readyb 50
 *-------------------------------------------------------------------------------
 xdut   vddr 0 inp inn outp outn nbias pbias vcm_out ready readyb integrator
 
-* up-converter gate and wire
-clp    outp   0      120f
-cln    outn   0      120f
+* up-converter pair gate (w = 240) and wire
+clp    outp   0      250f
+cln    outn   0      250f
 
 *-------------------------------------------------------------------------------
 * Integrator with loop probes
@@ -53,8 +53,8 @@ cln    outn   0      120f
 xamp   vddl 0 gpa gna lopa lona cms nbias pbias vcm_out vddl 0 integrator_amp
 xnet   vddl 0 linp linn gp gn lop lon cms vddl 0 integrator_network
 
-clop   lop    0      120f
-clon   lon    0      120f
+clop   lop    0      250f
+clon   lon    0      250f
 
 * The integrator has no DC feedback of its own, so an offset would rail this
 * copy. A servo with a time constant of 1e6 s moves its inputs to null the

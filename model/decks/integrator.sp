@@ -33,8 +33,8 @@ rip    ip_s   inp    8k noisy=0
 rin    in_s   inn    8k noisy=0
 
 xdut   vdd 0 inp inn outp outn nbias pbias vcm_out ready readyb integrator
-clp    outp   0      120f
-cln    outn   0      120f
+clp    outp   0      250f
+cln    outn   0      250f
 
 *-------------------------------------------------------------------------------
 * analysis
