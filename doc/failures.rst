@@ -348,11 +348,52 @@ whole-loop benches.
 8.2 Up-converter 1/f noise
    The first model run put the resolution at 135 aF at tt against the 10 aF
    limit (179 aF at ss, 81 aF at ff). Every other line is 4.4 aF or less.
-   The up-converters' input-referred noise is 111 uV rms from 0.1 to 50 Hz,
+   The up-converters' input-referred noise is 108 uV rms from 0.1 to 50 Hz,
    and the reading carries it whole, because the loop holds the up-converter
-   output and not its input. It comes from the V-to-I tails (51 uV each),
-   the surplus sinks (49 uV), the x10 mirror diodes (27 uV) and the PMOS
-   fold mirrors (13 to 15 uV); the input pair adds 3.4 uV. Each of these
+   output and not its input. It comes from the V-to-I tails (49 uV each),
+   the surplus sinks (47 uV), the x10 mirror diodes (26 uV) and the PMOS
+   fold mirrors (13 to 14 uV); the input pair adds 3.4 uV. Each of these
    sources carries a DC current several times the signal current, and each
    side has its own device, so its 1/f noise is differential. The plan's
-   budget counted the input pair alone.
+   budget counted the input pair alone. Three attempts follow, each measured
+   with the model bench at tt and the upconv, level and recovery benches at
+   the three corners.
+
+8.3 First attempt: longer current sources (taken)
+   The tails, surplus sinks, PMOS fold mirrors and x10 mirrors moved from
+   l = 1 to l = 4 at sixteen times the area, with every current and ratio
+   kept (tails and sinks at w/l = 30, because an l = 4 device on the l = 1
+   bias diode carries 1.6 times more at the same w/l). The l = 4 tails need
+   35 mV more V_DS, which left upconv_margin_hot at -10.9 mV at ff, so the
+   pair was made twice as wide to lift its sources. The input-referred noise
+   fell from 108 to 31 uV and the resolution at tt from 135 to 38.5 aF. What
+   is left is the same sources (tails 14.6, sinks 13.6, x10 diodes 7.1 uV),
+   which fall only as the square root of area, and the x10 mirror's gate
+   pole is already down at 2.8 MHz. Every other row holds, and recovery at
+   ff moved from -1.12% to -0.67% because the quad tails carry less current
+   there. This circuit is the one in circuits/upconv.spice.
+
+8.4 Second attempt: source degeneration (branch upconv-noise-b)
+   Resistors were put under every current source of the V-to-I and fold
+   stages, the tails and sinks biased from degenerated copies in the cell,
+   and the devices widened for a lower V_DSAT. The input-referred noise fell
+   to 26 uV and the resolution at tt to 32.8 aF. Each resistor drop is set
+   by the headroom at ff 85 C, so g_m R stays between 1 and 5, and
+   upconv_margin fell to 17 mV at ff. The new gate lines have no power-down
+   clamp and discharge slowly, which raised powerdown_current from 1.47 to
+   4.00 uA. It was not taken for those two margins.
+
+8.5 Third attempt: V-to-I at the quad current (branch upconv-noise-c)
+   The pair was run at the current the quads need, with the surplus sinks
+   removed, one shared tail behind a split degeneration so that the tail's
+   noise is common-mode, and x5 mirrors. The input-referred noise fell to
+   31 uV and the resolution at tt to 39.5 aF. Without the surplus, each side
+   of the pair swings by half its current at 300 fF and compresses G_up by
+   2 to 3%, which moved recovery_1mhz to +0.77 to +0.95% and ref_with_sample
+   to 1.531 at ff against 1.53. It was not taken.
+
+   The resolution row stays unmet at 38.5 aF (tt) with the first attempt's
+   circuit. What remains in all three is the 1/f noise of current sources
+   that carry the DC bias of the signal path. Reaching 10 aF needs about
+   7 uV in total, which needs that DC current kept out of the signal path or
+   chopped, as the specification's later work foresees.
