@@ -26,7 +26,7 @@ multi-finger device by ``layout/merge.py`` and every capacitance kept. The
 other blocks are schematics carrying junction areas and wire-load estimates.
 Block-bench figures of the preamp and bias are extracted as well. Unless
 another command is named, figures come from ``signoff run
-signoff/umbel.toml`` at revision 55efca6.
+signoff/umbel.toml`` at revision 34ca3db.
 
 The signal path is drawn below.
 
@@ -160,9 +160,9 @@ from which PMOS sources take most of the DC. The sources share one gate,
 ``srcgate``, driven by a level amplifier in the feedback block that holds
 the midpoint of ``fbp`` and ``fbn`` at 0.63 vdd. The NMOS cascodes below
 and the PMOS sources above then keep their saturation margin with 0.3 V of
-swing at every corner. The loop crosses unity at 7 to 11 MHz with a phase
-margin of at least 66 degrees and a gain margin of at least 11 dB,
-and the ``fbp`` pole stays at 123 MHz or above.
+swing at every corner. The loop crosses unity at 7.8 to 10.7 MHz with a
+phase margin of at least 67 degrees and a gain margin of at least 11 dB,
+and the ``fbp`` pole stays at 126 MHz or above.
 
 4.3 Power-down and wake-up
 --------------------------
@@ -187,20 +187,20 @@ The specification's target is 20 kHz at 5 pF.
      - f* at 10 pF
      - Wake-up at 5 pF
    * - tt 27 C 1.80 V
-     - 72 kHz
-     - 37 kHz
+     - 75 kHz
+     - 38 kHz
      - 38 us
    * - ss 0 C 1.62 V
-     - 78 kHz
-     - 39 kHz
-     - 40 us
+     - 81 kHz
+     - 38 kHz
+     - 39 us
    * - ff 85 C 1.98 V
-     - 50 kHz
-     - 27 kHz
-     - 40 us
+     - 52 kHz
+     - 28 kHz
+     - 39 us
 
-f* is 2.5 to 3.9 times the specification's 20 kHz, and the loop gain
-factor moves by about 1.5 between the corners, because the up-converter's
+f* is 2.6 to 4.1 times the specification's 20 kHz, and the loop gain
+factor moves by about 2 between the corners, because the up-converter's
 gain rises in the cold weak-inversion quads. Bringing f*
 down needs a larger R_int C_int, which the slow corner's wake-up at 10 pF
 and the readings' windows must absorb. This stands in ``signoff/pending``.
@@ -213,7 +213,7 @@ and the readings' windows must absorb. This stands in ``signoff/pending``.
 
 The following table gives every row of the specification with the figures
 at the three locked corners, from ``signoff run signoff/umbel.toml`` at
-revision 55efca6 with the preamp and bias extracted. The tables of this
+revision 34ca3db with the preamp and bias extracted. The tables of this
 section and of the README are written by ``doc/tables.py`` (``make tables``)
 from that run's folders. The ``_mismatch`` rows give the range over the
 run's five fixed-seed samples at tt. The column 'Mismatch at tt' gives the
@@ -658,16 +658,17 @@ at the typical corner from the same run.
      - G_down 3.70, h3 -12.8%, h5 0.33%, 0.23 mA
    * - integrator
      - two-stage Miller op-amp with CMFB, R_int 500 kOhm, C_int 5 pF
-     - A0 77 dB, phase margin 82 degrees, CM margin 66 degrees, 0.20 mA
+     - A0 77 dB, phase margin 81 degrees, CM margin 66 degrees, 0.20 mA
    * - upconv
-     - degenerated NMOS V-to-I at three times the quad current, folded into
-       an NMOS quad with cascodes, LO attenuated to about 80 mV by MIM units
-       that the reset ties hold for 5 us, PMOS DC sources on the level loop
-     - G_up 1.25, h3 3.2%, fbp lag 0.34 degree at 1 MHz, margin 82 mV at +-300 fF
+     - degenerated NMOS V-to-I at three times the quad current, its current
+       sources and mirrors at l = 4 for 1/f noise, folded into an NMOS quad
+       with cascodes, LO attenuated to about 80 mV by MIM units that the
+       reset ties hold for 5 us, PMOS DC sources on the level loop
+     - G_up 1.23, h3 3.1%, fbp lag 0.25 degree at 1 MHz, margin 81 mV at +-300 fF
    * - feedback
      - 3.6 kOhm res_high_po loads, C_F and dummy of two MIM units each, level
        loop
-     - fbp/fbn midpoint 1118 mV, crossover 9.2 MHz, phase margin 70 degrees, fbp pole 168 MHz
+     - fbp/fbn midpoint 1118 mV, crossover 9.3 MHz, phase margin 69 degrees, fbp pole 167 MHz
    * - refcap
      - one MIM unit switched between in and vcm_in
      - switch about 1 kOhm
@@ -715,10 +716,10 @@ analysis, so these lines are estimates.
 6.2 Figures at the corners
 --------------------------
 
-The following table gives the model's figures from the model bench runs of
-``make model-records`` at revision 814a3ca. The rows recovery_10mhz,
-phase_margin and model_agreement are met at every corner, and resolution is
-not (section 9).
+The following table gives the model's figures from the model bench of
+``signoff run signoff/umbel.toml`` at revision 34ca3db. The rows
+recovery_10mhz, phase_margin and model_agreement are met at every corner,
+and resolution is not (section 9).
 
 .. list-table::
    :header-rows: 1
@@ -728,43 +729,43 @@ not (section 9).
      - ss 0 C 1.62 V
      - ff 85 C 1.98 V
    * - K at 1 MHz, 5 pF
-     - 1.095
-     - 1.342
-     - 0.613
+     - 1.077
+     - 1.302
+     - 0.629
    * - psi at 1 MHz and 10 MHz (deg)
-     - 0.6, -12.5
-     - 0.0, -14.9
+     - 0.7, -12.5
+     - 0.2, -14.8
      - 1.1, -10.6
    * - f* at 1, 5 and 10 pF (kHz)
-     - 200, 68.1, 37.3
-     - 197, 68.1, 37.5
-     - 140, 47.6, 26.1
+     - 197, 67.0, 36.7
+     - 191, 66.1, 36.4
+     - 143, 48.8, 26.7
    * - phase margin, worst over 1 to 10 pF and 0.5 to 10 MHz (deg)
      - 76.7
-     - 74.1
-     - 79.0
+     - 74.2
+     - 78.9
    * - calibrated error of 200 fF at 1, 10 and 20 MHz (%)
-     - -0.016, -0.001, 0.000
-     - +0.161, +0.174, +0.174
-     - -1.048, -1.075, -1.074
+     - +0.053, +0.070, +0.071
+     - +0.176, +0.188, +0.188
+     - -0.589, -0.595, -0.593
    * - transistor loop at 1 MHz (%)
-     - -0.142
-     - +0.046
-     - -1.121
+     - -0.063
+     - +0.059
+     - -0.667
    * - agreement (%)
-     - +0.126
-     - +0.115
-     - +0.074
+     - +0.116
+     - +0.117
+     - +0.079
    * - resolution at 1 MHz, 5 pF, 0.1 to 50 Hz (aF)
-     - 135
-     - 179
-     - 81
+     - 38.5
+     - 51.9
+     - 23.6
 
 The worst phase margin falls at 10 MHz and 1 pF at every corner, where the
 preamp's and up-converter's poles and the down-converter's input path lag
 most. The calibrated error changes little with frequency, because the loop
 gain at the excitation is set by the integrators, and the model's error at
-1 MHz follows the transistors' within 0.13%. Most of the error at ff is the
+1 MHz follows the transistors' within 0.12%. Most of the error at ff is the
 up-converter's gain per volt rising between the reference and the test
 level (doc/failures.rst 5.6), which the model carries through the measured
 transfer curve.
@@ -799,21 +800,23 @@ runs.
      - 4.95
      - 4.39
    * - up-converter input, 1/f included
-     - 135.0
-     - 178.5
-     - 80.7
+     - 38.0
+     - 51.5
+     - 22.7
    * - up-converter output, white at fbp
-     - 1.39
-     - 1.66
-     - 1.19
+     - 1.33
+     - 1.54
+     - 1.16
    * - total
-     - 135.1
-     - 178.6
-     - 80.9
+     - 38.5
+     - 51.9
+     - 23.6
 
 Without the up-converter's input line the total would be 5.8 aF at tt. That
-line comes from the 1/f noise of the up-converter's current sources, whose
-DC currents are several times the signal current (doc/failures.rst 8.2).
+line comes from the 1/f noise of the up-converter's current sources, which
+carry the DC bias of the signal path (doc/failures.rst 8.2 to 8.5). Moving
+them to l = 4 took it from 135 to 38 aF at tt; three attempts at it are
+recorded there.
 
 6.4 Records and plots
 ---------------------
@@ -898,25 +901,20 @@ row with the reference device in the middle. The pictures are made by
 
 The items below are not met or not built, and stand in ``signoff/pending``.
 
-* The up-converter's third harmonic is 3.18% at tt and 4.48% at ss
+* The up-converter's third harmonic is 3.10% at tt and 4.14% at ss
   against the project's 3% row, since the quads were widened for linearity at
   ff. With the down-converter's h3 the product that the design review bounds
-  at 1% is 0.41% and 0.69%.
-* At ff the up-converter's gain per volt of V_I rises by 1.2% from the
-  reference level to the 200 fF level and by 2.9% to 300 fF, where its quads
-  run in moderate inversion (doc/failures.rst 5.6). recovery_1mhz reads
-  -1.12% there, inside the 2% limit but outside the 1% design target, and
-  the reference added to 200 fF reads 1.465 times 200 fF alone against 1.47
-  to 1.53.
-* The same rise of the up-converter's gain per volt compresses the reading
-  of an ideal capacitance at ff by 1.8% at 200 fF and 5.3% at 300 fF, and
-  the integrators run out of swing at 450 fF (``doc/model.rst``). At tt and
-  ss the error stays within 0.4% to 300 fF.
+  at 1% is 0.40% and 0.63%.
+* The resolution is 38.5, 51.9 and 23.6 aF at tt, ss and ff against 10 aF
+  (model, section 6.3). The up-converters' input-referred 1/f noise makes
+  up all but 5.8 aF of it. Three attempts are recorded in
+  doc/failures.rst 8.3 to 8.5, and the row stays unmet with its best figure.
+* The loop bandwidth f* is 52 to 81 kHz at 5 pF against 20 kHz from the
+  wake-up bench (section 4.3), and 49 to 67 kHz from the model (section 6.2).
 * The quad gates of the up-converter keep up to 19 mV of offset from the
   moment the reset ties let go at ff (DR23, mended in part); it decays over
   milliseconds.
-* The loop bandwidth f* is 50 to 78 kHz at 5 pF against 20 kHz from the
-  wake-up bench (section 4.3), and 48 to 68 kHz from the model (section 6.2).
-* The resolution is 135, 179 and 81 aF at tt, ss and ff against 10 aF
-  (model, section 6.3). The up-converters' input-referred 1/f noise makes
-  up all but 5.8 aF of it (doc/failures.rst 8.2).
+* At ff the up-converter's gain per volt rises with the level, where its
+  quads run in moderate inversion (doc/failures.rst 5.6). recovery_1mhz reads
+  -0.67% there and the reference added to 200 fF 1.476 times 200 fF alone,
+  both inside their limits. LINEARITY_ITEM

@@ -92,15 +92,15 @@ taken and the run that covers it. Rows named in the last column are rows of
      - Band of 0.1 to 50 Hz, quads of at least 70 um^2, and the quad term
        in the model.
      - row ``resolution`` (model): the quad line is 3.45, 3.45 and 4.37 aF
-       at tt, ss and ff; the row itself is unmet because of the up-converter
-       (doc/failures.rst 8.2)
+       at tt, ss and ff; the row itself is unmet because of the up-converter's
+       current sources (doc/failures.rst 8.2 to 8.5)
    * - DR11
      - The down-converter gain of 5 needs more g_m/I_D than its pair reaches.
      - minor
      - R_int C_int is sized from the simulated loop gain.
      - rows ``phase_margin`` and ``model_agreement`` (model): K from the
-       block runs is 0.61 to 1.34 and f* 48 to 68 kHz at 5 pF, the phase
-       margin at least 74.1 degrees and the agreement within 0.13%
+       block runs is 0.63 to 1.30 and f* 49 to 67 kHz at 5 pF, the phase
+       margin at least 74.2 degrees and the agreement within 0.12%
    * - DR12
      - A 100 MHz feedback pole puts the real part over its target at ss, and
        clamped-off low-threshold devices leak the power-down budget away.

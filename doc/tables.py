@@ -114,8 +114,9 @@ def stretch_status(row, found):
 
 
 def spread(mismatch, row):
-    """Range of the row's figure over the mismatch samples at tt, if its bench was run."""
-    if mismatch is None or row.get("samples"):
+    """Range of the row's figure over the mismatch samples at tt, if its bench was run.
+    The sweep runs each bench at its deck's own conditions, so a row with `at` gets none."""
+    if mismatch is None or row.get("samples") or row.get("at"):
         return ""
     bench, name = row["figure"].split(".", 1)
     found = []

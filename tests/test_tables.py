@@ -68,6 +68,7 @@ def test_mismatch_spread_both_orders(tmp_path):
     assert tables.spread(tmp_path, row) == "13.1 to 80 (3)"
     assert tables.spread(tmp_path, {"figure": "recovery.cap_error_pct"}) == ""
     assert tables.spread(None, row) == ""
+    assert tables.spread(tmp_path, {"figure": "upconv.margin_mv", "at": {"temp": 85}}) == ""
 
 
 def test_stretch_status_both_orders():
