@@ -218,7 +218,7 @@ section and of the README are written by ``doc/tables.py`` (``make tables``)
 from that run's folders. The ``_mismatch`` rows give the range over the
 run's five fixed-seed samples at tt. The column 'Mismatch at tt' gives the
 range and count of the 30 fixed-seed samples of ``make mismatch`` at
-32f8194, the same circuits, for rows whose bench that sweep runs. 'Netlist'
+42d01c5, the circuits of 34ca3db, for rows whose bench that sweep runs. 'Netlist'
 says whether a figure comes from the extracted preamp and bias, from
 schematics, from both (the whole loop), or from the loop model.
 
@@ -238,120 +238,120 @@ schematics, from both (the whole loop), or from the loop model.
      - Status
    * - recovery_1mhz
      - -2 to 2 %
-     - -0.1425
-     - 0.04569
-     - -1.121
-     - -0.6938 to 0.1003 (30)
+     - -0.06291
+     - 0.05875
+     - -0.6674
+     - -0.4558 to 0.1334 (30)
      - extracted and schematic
-     - sign-off 55efca6
+     - sign-off 34ca3db
      - met
    * - recovery_1mhz_mismatch
      - -2 to 2 %
-     - -0.5521 to 0.05125
+     - -0.4127 to 0.1927
      -  
      -  
      -  
      - extracted and schematic
-     - sign-off 55efca6
+     - sign-off 34ca3db
      - met
    * - real_part_1mhz
      - -2 to 2 %
-     - -0.6386
-     - -0.8955
-     - -0.3468
-     - -0.8291 to -0.5319 (30)
+     - -0.4581
+     - -0.5568
+     - -0.332
+     - -0.6843 to -0.3451 (30)
      - extracted and schematic
-     - sign-off 55efca6
+     - sign-off 34ca3db
      - met
    * - real_part_1mhz_mismatch
      - -2 to 2 %
-     - -0.8163 to -0.6133
+     - -0.6234 to -0.4786
      -  
      -  
      -  
      - extracted and schematic
-     - sign-off 55efca6
+     - sign-off 34ca3db
      - met
    * - function_tt
      - -2 to 2 %
-     - -0.1425
+     - -0.06291
      -  
      -  
-     - -0.6938 to 0.1003 (30)
+     - -0.4558 to 0.1334 (30)
      - extracted and schematic
-     - sign-off 55efca6
+     - sign-off 34ca3db
      - met
    * - function
      - 190 to 210 mV
      - 198.8
-     - 198.6
+     - 198.7
      - 199.3
-     - 191 to 205.8 (30)
+     - 191 to 205.7 (30)
      - extracted and schematic
-     - sign-off 55efca6
+     - sign-off 34ca3db
      - met
    * - supply_power
      - at most 14 mW
-     - 6.533
+     - 6.561
      -  
      -  
-     - 6.308 to 7.042 (30)
+     - 6.37 to 6.998 (30)
      - extracted and schematic
-     - sign-off 55efca6
+     - sign-off 34ca3db
      - met
    * - full_scale_swing
      - 237.5 to 262.5 mV
      - 248.6
-     - 245.6
+     - 245.7
      - 251.7
      -  
      - extracted and schematic
-     - sign-off 55efca6
+     - sign-off 34ca3db
      - met
    * - no_foldback
      - at least 1
-     - 1.982
-     - 2.033
-     - 2.495
+     - 1.975
+     - 2.023
+     - 2.569
      -  
      - extracted and schematic
-     - sign-off 55efca6
+     - sign-off 34ca3db
      - met
    * - wakeup
      - at most 100 us
      - 38
-     - 40
-     - 40
+     - 39
+     - 39
      -  
      - extracted and schematic
-     - sign-off 55efca6
+     - sign-off 34ca3db
      - met
    * - loop_stability
      - at most 5 %
-     - 6.038e-06 to 6.573e-05
-     - 8.381e-05 to 0.3466
-     - 0.07781 to 0.1069
+     - 8.32e-05 to 0.01408
+     - 0.0001294 to 0.5946
+     - 0.09442 to 0.1644
      -  
      - extracted and schematic
-     - sign-off 55efca6
+     - sign-off 34ca3db
      - met
    * - integrator_pm
      - at least 60 deg
-     - 82.01
-     - 83.53
-     - 79.08
-     - 81.42 to 82.43 (30)
+     - 80.69
+     - 82.32
+     - 77.64
+     - 80.08 to 81.12 (30)
      - schematic
-     - sign-off 55efca6
+     - sign-off 34ca3db
      - met
    * - integrator_cm_pm
      - at least 45 deg
-     - 66.48
-     - 69.45
-     - 62.44
-     - 65.92 to 67.65 (30)
+     - 66.29
+     - 69.28
+     - 62.21
+     - 65.71 to 67.47 (30)
      - schematic
-     - sign-off 55efca6
+     - sign-off 34ca3db
      - met
    * - bias_startup
      - at most 10 us
@@ -360,7 +360,7 @@ schematics, from both (the whole loop), or from the loop model.
      - 0.8989
      -  
      - extracted
-     - sign-off 55efca6
+     - sign-off 34ca3db
      - met
    * - bias_startup_ramp
      - at most 10 us
@@ -369,70 +369,70 @@ schematics, from both (the whole loop), or from the loop model.
      - 6.632
      -  
      - extracted
-     - sign-off 55efca6
+     - sign-off 34ca3db
      - met
    * - powerdown_current
      - at most 5 uA
      -  
      -  
-     - 1.465
+     - 2.266
      -  
      - extracted and schematic
-     - sign-off 55efca6
+     - sign-off 34ca3db
      - met
    * - recovery_10mhz
      - -5 to 5 %
-     - -0.001092
-     - 0.1745
-     - -1.075
+     - 0.07005
+     - 0.1882
+     - -0.5945
      -  
      - model
-     - sign-off 55efca6
+     - sign-off 34ca3db
      - met
    * - phase_margin
      - at least 45 deg
-     - 76.66
-     - 74.06
-     - 78.98
+     - 76.72
+     - 74.24
+     - 78.88
      -  
      - model
-     - sign-off 55efca6
+     - sign-off 34ca3db
      - met
    * - resolution
      - at most 10 aF
-     - 135.1
-     - 178.6
-     - 80.91
+     - 38.48
+     - 51.91
+     - 23.6
      -  
      - model
-     - sign-off 55efca6
+     - sign-off 34ca3db
      - pending
    * - model_agreement
      - -1 to 1 %
-     - 0.1262
-     - 0.1154
-     - 0.07417
+     - 0.1161
+     - 0.1169
+     - 0.0789
      -  
      - model
-     - sign-off 55efca6
+     - sign-off 34ca3db
      - met
    * - recovery_20mhz
      - -5 to 5 %
-     - 0.0001072
-     - 0.1742
-     - -1.074
+     - 0.07052
+     - 0.1883
+     - -0.593
      -  
      - model
-     - sign-off 55efca6
+     - sign-off 34ca3db
      - stretch, met
    * - resolution_3af
      - at most 3 aF
-     - 135.1
-     - 178.6
-     - 80.91
+     - 38.48
+     - 51.91
+     - 23.6
      -  
      - model
-     - sign-off 55efca6
+     - sign-off 34ca3db
      - stretch, missed
 
 .. tables.py end
@@ -460,84 +460,84 @@ run.
      - Status
    * - upconv_margin
      - at least 0 mV
-     - 82.32
-     - 56.13
-     - 32.98
-     - 42.85 to 92.43 (30)
+     - 81.28
+     - 58.96
+     - 31.01
+     - 50.46 to 89.77 (30)
      - schematic
-     - sign-off 55efca6
+     - sign-off 34ca3db
      - met
    * - upconv_margin_hot
      - at least 0 mV
-     - 49.99
-     - 58.59
-     - 20.94
-     - 42.85 to 92.43 (30)
+     - 41.79
+     - 51.95
+     - 15.38
+     -  
      - schematic
-     - sign-off 55efca6
+     - sign-off 34ca3db
      - met
    * - recovery_high_supply
      - -2 to 2 %
-     - -0.1539
-     - -0.01068
-     - -1.121
-     - -0.6938 to 0.1003 (30)
+     - -0.06812
+     - 0.01113
+     - -0.6674
+     -  
      - extracted and schematic
-     - sign-off 55efca6
+     - sign-off 34ca3db
      - met
    * - recovery_hot_low_supply
      - -2 to 2 %
-     - -0.501
-     - -0.3159
-     - -1.2
-     - -0.6938 to 0.1003 (30)
+     - -0.3549
+     - -0.2607
+     - -0.7611
+     -  
      - extracted and schematic
-     - sign-off 55efca6
+     - sign-off 34ca3db
      - met
    * - level_pm
      - at least 60 deg
-     - 70.4
-     - 73.58
-     - 67.16
+     - 69.47
+     - 71.22
+     - 67.24
      -  
      - schematic
-     - sign-off 55efca6
+     - sign-off 34ca3db
      - met
    * - level_gm
      - at least 6 dB
-     - 12.14
-     - 13.56
-     - 11.15
+     - 11.7
+     - 12.39
+     - 11.12
      -  
      - schematic
-     - sign-off 55efca6
+     - sign-off 34ca3db
      - met
    * - fbp_pole
      - at least 120 MHz
-     - 167.4
-     - 122.8
-     - 256.5
+     - 166.7
+     - 125.9
+     - 242.3
      -  
      - schematic
-     - sign-off 55efca6
+     - sign-off 34ca3db
      - met
    * - lo_path_lead
      - -0.1 to 0.1 deg
      - 4.122e-05
      - 1.792e-05
-     - 0.008691
+     - 0.008694
      -  
      - schematic
-     - sign-off 55efca6
+     - sign-off 34ca3db
      - met
    * - upconv_h3
      - at most 3 %
-     - 3.176
-     - 4.481
-     - 1.75
-     - 2.911 to 3.51 (30)
+     - 3.098
+     - 4.139
+     - 1.91
+     - 2.925 to 3.292 (30)
      - schematic
-     - sign-off 55efca6
+     - sign-off 34ca3db
      - pending
    * - downconv_h3
      - -33 to 33 %
@@ -546,7 +546,7 @@ run.
      - -8.373
      - -13.03 to -12.47 (30)
      - schematic
-     - sign-off 55efca6
+     - sign-off 34ca3db
      - met
    * - in_gate_match
      - -2 to 2 mV
@@ -555,7 +555,7 @@ run.
      - -1.887e-06
      -  
      - extracted
-     - sign-off 55efca6
+     - sign-off 34ca3db
      - met
    * - preamp_gain
      - 6 to 8
@@ -564,7 +564,7 @@ run.
      - 7.066
      -  
      - extracted
-     - sign-off 55efca6
+     - sign-off 34ca3db
      - met
    * - bias_ramp_1us
      - at most 10 us
@@ -573,61 +573,61 @@ run.
      - 1.41
      -  
      - extracted
-     - sign-off 55efca6
+     - sign-off 34ca3db
      - met
    * - wakeup_10p
      - at most 100 us
      - 48
      - 49
-     - 52
+     - 51
      -  
      - extracted and schematic
-     - sign-off 55efca6
+     - sign-off 34ca3db
      - met
    * - wakeup_lo_phase
      - at most 100 us
      - 37
      - 43 to 45
-     - 40
+     - 39
      -  
      - extracted and schematic
-     - sign-off 55efca6
+     - sign-off 34ca3db
      - met
    * - conductance_ratio
      - 0.85 to 1.15
-     - 0.9951
-     - 1.131
-     - 0.8609
+     - 0.9988
+     - 1.139
+     - 0.8597
      -  
      - extracted and schematic
-     - sign-off 55efca6
+     - sign-off 34ca3db
      - met
    * - conductance_wake
      - at most 100 us
      - 42
      - 50
-     - 41
+     - 40
      -  
      - extracted and schematic
-     - sign-off 55efca6
+     - sign-off 34ca3db
      - met
    * - ref_with_sample
      - 1.47 to 1.53
-     - 1.496
+     - 1.497
      - 1.501
-     - 1.465
+     - 1.476
      -  
      - extracted and schematic
-     - sign-off 55efca6
-     - pending
+     - sign-off 34ca3db
+     - met
    * - ref_release
      - -0.5 to 0.5 %
-     - -0.0002857
-     - 0.0006266
-     - -0.1118
+     - 0.0004228
+     - 0.00165
+     - -0.1321
      -  
      - extracted and schematic
-     - sign-off 55efca6
+     - sign-off 34ca3db
      - met
 
 .. tables.py end
@@ -840,20 +840,20 @@ at 1, 5 and 10 pF, and the resolution against the averaging band.
 ``make crossed`` runs the block benches, recovery and wake-up at 10 pF at
 tt, ss, ff, sf and fs, each at 1.62 and 1.98 V and at 0 and 85 C, and at ss
 with the passives low and ff with them high, on the schematic netlists. Its
-table is ``doc/crossed.rst``, from revision ebd7a17 (the circuits of
-32f8194), and no figure of it misses its limit: recovery of 200 fF is
--1.08% to +0.06%, the wake-up at 10 pF at most 73 us, the up-converter
-margin at least 33.1 mV, the level loop's phase margin at least 67.2 degrees
-and A_pre 6.52 to 7.79.
+table is ``doc/crossed.rst``, from revision 42d01c5 (the circuits of
+34ca3db), and no figure of it misses its limit: recovery of 200 fF is
+-0.61% to +0.13%, the wake-up at 10 pF at most 72 us, the up-converter
+margin at least 25.6 mV, the level loop's phase margin at least 66.4
+degrees, the integrator's at least 77.6 degrees and A_pre 6.52 to 7.79.
 
 ``make mismatch`` runs recovery and the block benches over 30 fixed-seed
 samples at tt and ss on the schematic netlists into ``doc/mismatch.rst``, at
-revision 32f8194. Recovery of 200 fF spreads by a sigma of 0.17% and stays
-within -0.69% to +0.24%, inside the 1% design target. The real part stays
-within -0.96% to -0.53%. The down-converter offset has a sigma of 2.6 mV and
-the integrator reset a sigma of 2.0 mV, the fbp/fbn midpoint a sigma of
-7 mV, and the up-converter margin is at least 13.1 mV. No sample misses a
-limit.
+revision 42d01c5 (the circuits of 34ca3db). Recovery of 200 fF spreads by a
+sigma of 0.14% and stays within -0.46% to +0.25%, inside the 1% design
+target. The real part stays within -0.68% to -0.42%. The down-converter
+offset has a sigma of 2.6 mV, the integrator reset a sigma of 2.0 mV and
+the fbp/fbn midpoint a sigma of 7 mV, and the up-converter margin is at
+least 45.5 mV. No sample misses a limit.
 
 8. Layout
 =========
@@ -917,4 +917,7 @@ The items below are not met or not built, and stand in ``signoff/pending``.
 * At ff the up-converter's gain per volt rises with the level, where its
   quads run in moderate inversion (doc/failures.rst 5.6). recovery_1mhz reads
   -0.67% there and the reference added to 200 fF 1.476 times 200 fF alone,
-  both inside their limits. LINEARITY_ITEM
+  both inside their limits. The same rise compresses the
+  reading of an ideal capacitance at ff by 1.1% at 200 fF and 3.8% at 300 fF,
+  and the integrators run out of swing at 450 fF (``doc/model.rst``). At tt
+  and ss the error stays within 0.21% to 300 fF.

@@ -29,9 +29,9 @@ op-amp bandwidth. A capacitance then reads as C_x = C_F V_fb / V_x.
 
 The locked rows of the specification and the project's own rows are judged by
 `signoff run signoff/umbel.toml`. The figures below come from such a run at
-revision 55efca6, and `make tables` (`doc/tables.py`) writes them from its
+revision 34ca3db, and `make tables` (`doc/tables.py`) writes them from its
 run folders. The column 'Mismatch at tt' gives the range over the 30
-fixed-seed samples of `make mismatch` at 32f8194 (the same circuits) with
+fixed-seed samples of `make mismatch` at 42d01c5 (the circuits of 34ca3db) with
 their count, for the rows whose bench that sweep runs; the `_mismatch` rows
 give the range of the sign-off run's own five samples. 'Netlist' says whether
 a figure comes from the extracted preamp and bias, from schematics, from both
@@ -46,28 +46,28 @@ estimates from `.noise`.
 <!-- tables.py locked -->
 | Row | Limit | tt 27 C 1.80 V | ss 0 C 1.62 V | ff 85 C 1.98 V | Mismatch at tt | Netlist | Run | Status |
 |---|---|---|---|---|---|---|---|---|
-| recovery_1mhz | -2 to 2 % | -0.1425 | 0.04569 | -1.121 | -0.6938 to 0.1003 (30) | extracted and schematic | sign-off 55efca6 | met |
-| recovery_1mhz_mismatch | -2 to 2 % | -0.5521 to 0.05125 |  |  |  | extracted and schematic | sign-off 55efca6 | met |
-| real_part_1mhz | -2 to 2 % | -0.6386 | -0.8955 | -0.3468 | -0.8291 to -0.5319 (30) | extracted and schematic | sign-off 55efca6 | met |
-| real_part_1mhz_mismatch | -2 to 2 % | -0.8163 to -0.6133 |  |  |  | extracted and schematic | sign-off 55efca6 | met |
-| function_tt | -2 to 2 % | -0.1425 |  |  | -0.6938 to 0.1003 (30) | extracted and schematic | sign-off 55efca6 | met |
-| function | 190 to 210 mV | 198.8 | 198.6 | 199.3 | 191 to 205.8 (30) | extracted and schematic | sign-off 55efca6 | met |
-| supply_power | at most 14 mW | 6.533 |  |  | 6.308 to 7.042 (30) | extracted and schematic | sign-off 55efca6 | met |
-| full_scale_swing | 237.5 to 262.5 mV | 248.6 | 245.6 | 251.7 |  | extracted and schematic | sign-off 55efca6 | met |
-| no_foldback | at least 1 | 1.982 | 2.033 | 2.495 |  | extracted and schematic | sign-off 55efca6 | met |
-| wakeup | at most 100 us | 38 | 40 | 40 |  | extracted and schematic | sign-off 55efca6 | met |
-| loop_stability | at most 5 % | 6.038e-06 to 6.573e-05 | 8.381e-05 to 0.3466 | 0.07781 to 0.1069 |  | extracted and schematic | sign-off 55efca6 | met |
-| integrator_pm | at least 60 deg | 82.01 | 83.53 | 79.08 | 81.42 to 82.43 (30) | schematic | sign-off 55efca6 | met |
-| integrator_cm_pm | at least 45 deg | 66.48 | 69.45 | 62.44 | 65.92 to 67.65 (30) | schematic | sign-off 55efca6 | met |
-| bias_startup | at most 10 us | 1.019 | 1.145 | 0.8989 |  | extracted | sign-off 55efca6 | met |
-| bias_startup_ramp | at most 10 us | 7.314 | 8.194 | 6.632 |  | extracted | sign-off 55efca6 | met |
-| powerdown_current | at most 5 uA |  |  | 1.465 |  | extracted and schematic | sign-off 55efca6 | met |
-| recovery_10mhz | -5 to 5 % | -0.001092 | 0.1745 | -1.075 |  | model | sign-off 55efca6 | met |
-| phase_margin | at least 45 deg | 76.66 | 74.06 | 78.98 |  | model | sign-off 55efca6 | met |
-| resolution | at most 10 aF | 135.1 | 178.6 | 80.91 |  | model | sign-off 55efca6 | pending |
-| model_agreement | -1 to 1 % | 0.1262 | 0.1154 | 0.07417 |  | model | sign-off 55efca6 | met |
-| recovery_20mhz | -5 to 5 % | 0.0001072 | 0.1742 | -1.074 |  | model | sign-off 55efca6 | stretch, met |
-| resolution_3af | at most 3 aF | 135.1 | 178.6 | 80.91 |  | model | sign-off 55efca6 | stretch, missed |
+| recovery_1mhz | -2 to 2 % | -0.06291 | 0.05875 | -0.6674 | -0.4558 to 0.1334 (30) | extracted and schematic | sign-off 34ca3db | met |
+| recovery_1mhz_mismatch | -2 to 2 % | -0.4127 to 0.1927 |  |  |  | extracted and schematic | sign-off 34ca3db | met |
+| real_part_1mhz | -2 to 2 % | -0.4581 | -0.5568 | -0.332 | -0.6843 to -0.3451 (30) | extracted and schematic | sign-off 34ca3db | met |
+| real_part_1mhz_mismatch | -2 to 2 % | -0.6234 to -0.4786 |  |  |  | extracted and schematic | sign-off 34ca3db | met |
+| function_tt | -2 to 2 % | -0.06291 |  |  | -0.4558 to 0.1334 (30) | extracted and schematic | sign-off 34ca3db | met |
+| function | 190 to 210 mV | 198.8 | 198.7 | 199.3 | 191 to 205.7 (30) | extracted and schematic | sign-off 34ca3db | met |
+| supply_power | at most 14 mW | 6.561 |  |  | 6.37 to 6.998 (30) | extracted and schematic | sign-off 34ca3db | met |
+| full_scale_swing | 237.5 to 262.5 mV | 248.6 | 245.7 | 251.7 |  | extracted and schematic | sign-off 34ca3db | met |
+| no_foldback | at least 1 | 1.975 | 2.023 | 2.569 |  | extracted and schematic | sign-off 34ca3db | met |
+| wakeup | at most 100 us | 38 | 39 | 39 |  | extracted and schematic | sign-off 34ca3db | met |
+| loop_stability | at most 5 % | 8.32e-05 to 0.01408 | 0.0001294 to 0.5946 | 0.09442 to 0.1644 |  | extracted and schematic | sign-off 34ca3db | met |
+| integrator_pm | at least 60 deg | 80.69 | 82.32 | 77.64 | 80.08 to 81.12 (30) | schematic | sign-off 34ca3db | met |
+| integrator_cm_pm | at least 45 deg | 66.29 | 69.28 | 62.21 | 65.71 to 67.47 (30) | schematic | sign-off 34ca3db | met |
+| bias_startup | at most 10 us | 1.019 | 1.145 | 0.8989 |  | extracted | sign-off 34ca3db | met |
+| bias_startup_ramp | at most 10 us | 7.314 | 8.194 | 6.632 |  | extracted | sign-off 34ca3db | met |
+| powerdown_current | at most 5 uA |  |  | 2.266 |  | extracted and schematic | sign-off 34ca3db | met |
+| recovery_10mhz | -5 to 5 % | 0.07005 | 0.1882 | -0.5945 |  | model | sign-off 34ca3db | met |
+| phase_margin | at least 45 deg | 76.72 | 74.24 | 78.88 |  | model | sign-off 34ca3db | met |
+| resolution | at most 10 aF | 38.48 | 51.91 | 23.6 |  | model | sign-off 34ca3db | pending |
+| model_agreement | -1 to 1 % | 0.1161 | 0.1169 | 0.0789 |  | model | sign-off 34ca3db | met |
+| recovery_20mhz | -5 to 5 % | 0.07052 | 0.1883 | -0.593 |  | model | sign-off 34ca3db | stretch, met |
+| resolution_3af | at most 3 aF | 38.48 | 51.91 | 23.6 |  | model | sign-off 34ca3db | stretch, missed |
 <!-- tables.py end -->
 
 The project's own rows hold the findings of the design review.
@@ -75,25 +75,25 @@ The project's own rows hold the findings of the design review.
 <!-- tables.py own -->
 | Row | Limit | tt 27 C 1.80 V | ss 0 C 1.62 V | ff 85 C 1.98 V | Mismatch at tt | Netlist | Run | Status |
 |---|---|---|---|---|---|---|---|---|
-| upconv_margin | at least 0 mV | 82.32 | 56.13 | 32.98 | 42.85 to 92.43 (30) | schematic | sign-off 55efca6 | met |
-| upconv_margin_hot | at least 0 mV | 49.99 | 58.59 | 20.94 | 42.85 to 92.43 (30) | schematic | sign-off 55efca6 | met |
-| recovery_high_supply | -2 to 2 % | -0.1539 | -0.01068 | -1.121 | -0.6938 to 0.1003 (30) | extracted and schematic | sign-off 55efca6 | met |
-| recovery_hot_low_supply | -2 to 2 % | -0.501 | -0.3159 | -1.2 | -0.6938 to 0.1003 (30) | extracted and schematic | sign-off 55efca6 | met |
-| level_pm | at least 60 deg | 70.4 | 73.58 | 67.16 |  | schematic | sign-off 55efca6 | met |
-| level_gm | at least 6 dB | 12.14 | 13.56 | 11.15 |  | schematic | sign-off 55efca6 | met |
-| fbp_pole | at least 120 MHz | 167.4 | 122.8 | 256.5 |  | schematic | sign-off 55efca6 | met |
-| lo_path_lead | -0.1 to 0.1 deg | 4.122e-05 | 1.792e-05 | 0.008691 |  | schematic | sign-off 55efca6 | met |
-| upconv_h3 | at most 3 % | 3.176 | 4.481 | 1.75 | 2.911 to 3.51 (30) | schematic | sign-off 55efca6 | pending |
-| downconv_h3 | -33 to 33 % | -12.77 | -15.33 | -8.373 | -13.03 to -12.47 (30) | schematic | sign-off 55efca6 | met |
-| in_gate_match | -2 to 2 mV | 8.324e-07 | 2.187e-06 | -1.887e-06 |  | extracted | sign-off 55efca6 | met |
-| preamp_gain | 6 to 8 | 7.179 | 6.665 | 7.066 |  | extracted | sign-off 55efca6 | met |
-| bias_ramp_1us | at most 10 us | 1.689 | 1.878 | 1.41 |  | extracted | sign-off 55efca6 | met |
-| wakeup_10p | at most 100 us | 48 | 49 | 52 |  | extracted and schematic | sign-off 55efca6 | met |
-| wakeup_lo_phase | at most 100 us | 37 | 43 to 45 | 40 |  | extracted and schematic | sign-off 55efca6 | met |
-| conductance_ratio | 0.85 to 1.15 | 0.9951 | 1.131 | 0.8609 |  | extracted and schematic | sign-off 55efca6 | met |
-| conductance_wake | at most 100 us | 42 | 50 | 41 |  | extracted and schematic | sign-off 55efca6 | met |
-| ref_with_sample | 1.47 to 1.53 | 1.496 | 1.501 | 1.465 |  | extracted and schematic | sign-off 55efca6 | pending |
-| ref_release | -0.5 to 0.5 % | -0.0002857 | 0.0006266 | -0.1118 |  | extracted and schematic | sign-off 55efca6 | met |
+| upconv_margin | at least 0 mV | 81.28 | 58.96 | 31.01 | 50.46 to 89.77 (30) | schematic | sign-off 34ca3db | met |
+| upconv_margin_hot | at least 0 mV | 41.79 | 51.95 | 15.38 |  | schematic | sign-off 34ca3db | met |
+| recovery_high_supply | -2 to 2 % | -0.06812 | 0.01113 | -0.6674 |  | extracted and schematic | sign-off 34ca3db | met |
+| recovery_hot_low_supply | -2 to 2 % | -0.3549 | -0.2607 | -0.7611 |  | extracted and schematic | sign-off 34ca3db | met |
+| level_pm | at least 60 deg | 69.47 | 71.22 | 67.24 |  | schematic | sign-off 34ca3db | met |
+| level_gm | at least 6 dB | 11.7 | 12.39 | 11.12 |  | schematic | sign-off 34ca3db | met |
+| fbp_pole | at least 120 MHz | 166.7 | 125.9 | 242.3 |  | schematic | sign-off 34ca3db | met |
+| lo_path_lead | -0.1 to 0.1 deg | 4.122e-05 | 1.792e-05 | 0.008694 |  | schematic | sign-off 34ca3db | met |
+| upconv_h3 | at most 3 % | 3.098 | 4.139 | 1.91 | 2.925 to 3.292 (30) | schematic | sign-off 34ca3db | pending |
+| downconv_h3 | -33 to 33 % | -12.77 | -15.33 | -8.373 | -13.03 to -12.47 (30) | schematic | sign-off 34ca3db | met |
+| in_gate_match | -2 to 2 mV | 8.324e-07 | 2.187e-06 | -1.887e-06 |  | extracted | sign-off 34ca3db | met |
+| preamp_gain | 6 to 8 | 7.179 | 6.665 | 7.066 |  | extracted | sign-off 34ca3db | met |
+| bias_ramp_1us | at most 10 us | 1.689 | 1.878 | 1.41 |  | extracted | sign-off 34ca3db | met |
+| wakeup_10p | at most 100 us | 48 | 49 | 51 |  | extracted and schematic | sign-off 34ca3db | met |
+| wakeup_lo_phase | at most 100 us | 37 | 43 to 45 | 39 |  | extracted and schematic | sign-off 34ca3db | met |
+| conductance_ratio | 0.85 to 1.15 | 0.9988 | 1.139 | 0.8597 |  | extracted and schematic | sign-off 34ca3db | met |
+| conductance_wake | at most 100 us | 42 | 50 | 40 |  | extracted and schematic | sign-off 34ca3db | met |
+| ref_with_sample | 1.47 to 1.53 | 1.497 | 1.501 | 1.476 |  | extracted and schematic | sign-off 34ca3db | met |
+| ref_release | -0.5 to 0.5 % | 0.0004228 | 0.00165 | -0.1321 |  | extracted and schematic | sign-off 34ca3db | met |
 <!-- tables.py end -->
 
 The drawn blocks sign off on their own with `signoff run signoff/preamp.toml`
@@ -104,8 +104,8 @@ match, and their rows on the extraction): preamp_pole 132.3, 121.9 and 133.6 MHz
 
 Open rows stand in `signoff/pending` with their reasons, and the umbel run
 ends in `SIGNOFF OPEN`. The crossings of process, supply, temperature and
-passives are in `doc/crossed.rst` (at ebd7a17), and 30 mismatch samples at tt
-and ss in `doc/mismatch.rst` (at 32f8194), and the model's records in
+passives are in `doc/crossed.rst` (at 42d01c5), and 30 mismatch samples at tt
+and ss in `doc/mismatch.rst` (at 42d01c5), and the model's records in
 `doc/model.rst`. The datasheet is `doc/datasheet.rst`. The plots below are
 from `make plots`, `make model-plots` and `make layout-plots`.
 
@@ -196,11 +196,11 @@ table.
 | wakeup | 200 us |
 | conductance | 280 us |
 | refsample | 330 us |
+| model | its block decks (AC, noise and short transients) and one recovery run |
 
-`signoff run signoff/umbel.toml` took 11.3 minutes on 8 cores at revision
-051dccf (633 s for the rows and 44 s for the planted fault). Before the
-fingers were merged, `.ci/run` took 45.5 minutes on a clean clone of
-4fb0994.
+`signoff run signoff/umbel.toml` took 14.7 minutes on 8 cores at revision
+34ca3db (668 s for the rows and 213 s for the two planted faults), with the
+model bench taking about 3.5 minutes a corner. CI_TIME_LINE
 
 ## 5. Files
 
@@ -211,5 +211,6 @@ fingers were merged, `.ci/run` took 45.5 minutes on a clean clone of
 | layout/ | `draw.py` and the cell scripts that draw the preamp and bias from kit layers, and `plot.py` |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | sweeps/ | the crossed-corner configuration and `collect.py`, which tabulates the sweeps |
-| tests/ | tests of the measures, and the planted faults |
+| model/ | the loop model of errors and noise, its block decks (`model/decks/`) and its records |
+| tests/ | tests of the measures and of the model, and the planted faults |
 | doc/ | datasheet, design review, failure log, sweep tables and plots |
