@@ -200,7 +200,7 @@ table.
 
 `signoff run signoff/umbel.toml` took 14.7 minutes on 8 cores at revision
 34ca3db (668 s for the rows and 213 s for the two planted faults), with the
-model bench taking about 3.5 minutes a corner. CI_TIME_LINE
+model bench taking about 3.5 minutes a corner.
 
 ## 5. Files
 
