@@ -133,10 +133,11 @@ def table(run, kind, specs, state, revision, mismatch=None):
     for row_kind, row in specs:
         if row_kind != kind:
             continue
-        cells = [cell(values(run, row, c)) if c in row.get("corners", CORNERS) else "" for c in CORNERS]
+        found = {c: values(run, row, c) for c in CORNERS if c in row.get("corners", CORNERS)}
+        cells = [cell(found.get(c, [])) for c in CORNERS]
         status = state.get(row["name"], "not in the report")
         if row.get("stretch"):
-            status = stretch_status(row, [v for c in CORNERS if c in row.get("corners", CORNERS) for v in values(run, row, c)])
+            status = stretch_status(row, [v for corner in found.values() for v in corner])
         bench = row["figure"].split(".", 1)[0]
         source = NETLISTS.get(bench, WHOLE_LOOP)
         lines.append([row["name"], limit_text(row)] + cells + [spread(mismatch, row), source, f"sign-off {revision}", status])

@@ -12,6 +12,8 @@ from .spice import BlockError, figures, need, run, table
 # 200 kHz reaches the lower sideband of a 500 kHz excitation at 1 pF
 EXCITATIONS = [0.2e6, 0.5e6, 1e6, 2e6, 5e6, 10e6, 20e6]
 HARMONICS = [3, 5]
+DOWN_AMPLITUDE = 0.01    # differential input peak of the down-converter runs
+UP_LEVEL = 0.15          # up-converter input of the frequency runs, near 200 fF
 CURVE = re.compile(r"^curve\s+(\S+(?:\s+\S+){6})\s*$")
 
 # V-to-I and fold devices of the up-converter: their noise enters with the
@@ -32,7 +34,8 @@ def complex_pairs(real, imaginary):
 
 def device_totals(log, prefix, instance, devices, where):
     """Each listed device's integrated noise (V rms) from a noise2 'print all'."""
-    pattern = re.compile(rf"^{prefix}\.\w+\.{instance}\.(\w+)\.\w+\s*=\s*(\S+)\s*$|^{prefix}_r\.{instance}\.(\w+)\.rbody\s*=\s*(\S+)\s*$")
+    # a MOSFET's total, or the body and head parts of a res_high_po
+    pattern = re.compile(rf"^{prefix}\.\w+\.{instance}\.(\w+)\.\w+\s*=\s*(\S+)\s*$|^{prefix}_r\.{instance}\.(\w+)\.r(?:body|head)\s*=\s*(\S+)\s*$")
     found = {}
     for line in log.splitlines():
         match = pattern.match(line.strip())
@@ -82,7 +85,7 @@ def integrator(folder, band=(0.1, 50.0), tag=None):
             "offset_v": offset, "e_int_rms": noise}
 
 
-def _downconv_run(folder, frequency, harmonic=1, amplitude=0.01):
+def _downconv_run(folder, frequency, harmonic=1, amplitude=DOWN_AMPLITUDE):
     tag = f"{frequency / 1e6:g}MHz-h{harmonic}" + ("" if amplitude else "-zero")
     step = 1 / (100 * harmonic * frequency)
     window = whole_periods(8e-6, frequency)
@@ -96,12 +99,12 @@ def downconv(folder):
     gain = []
     for frequency in EXCITATIONS:
         out_i, out_q, _ = _downconv_run(folder, frequency)
-        gain.append([(out_i - offset_i) / 0.01, -(out_q - offset_q) / 0.01])
+        gain.append([(out_i - offset_i) / DOWN_AMPLITUDE, -(out_q - offset_q) / DOWN_AMPLITUDE])
     fundamental = gain[EXCITATIONS.index(1e6)][0]
     harmonics = {}
     for harmonic in HARMONICS:
         out_i, _, _ = _downconv_run(folder, 1e6, harmonic)
-        harmonics[str(harmonic)] = (out_i - offset_i) / 0.01 / fundamental
+        harmonics[str(harmonic)] = (out_i - offset_i) / DOWN_AMPLITUDE / fundamental
     return {"freq": EXCITATIONS, "d": gain, "harmonics": harmonics,
             "offset_i_v": offset_i, "offset_q_v": offset_q, "lo_gate_v": lo_gate}
 
@@ -138,14 +141,14 @@ def upconv(folder):
         step = 1 / (100 * frequency)
         tag = f"{frequency / 1e6:g}MHz"
         window = whole_periods(3e-6, frequency)
-        _, log = run("upconv.sp", folder, {"flo": frequency, "vid": 0.15, "tstep": f"{step:.4g}",
+        _, log = run("upconv.sp", folder, {"flo": frequency, "vid": UP_LEVEL, "tstep": f"{step:.4g}",
                                            "t_from": f"{window[0]:.6g}", "t_to": f"{window[1]:.6g}"}, tag)
         a1, b1, gate = need(figures(log, tag), "a1", "b1", "lo_gate_v", where=f"upconv {tag}")
         response.append([a1, -b1])
         if frequency == 1e6:
             lo_gate = gate
     return {"levels": levels, "f1": first, "f3": third, "f5": fifth, "freq": EXCITATIONS,
-            "response_vid": 0.15, "response": response, "lo_gate_v": lo_gate}
+            "response_vid": UP_LEVEL, "response": response, "lo_gate_v": lo_gate}
 
 
 def upconv_noise(folder, lo_gate, band=(0.1, 50.0), tag=""):

@@ -65,7 +65,7 @@ class Loop:
         self.vx = vx
         try:
             self._read(blocks)
-        except (KeyError, TypeError, ValueError, IndexError) as error:
+        except (KeyError, TypeError, ValueError, IndexError, readings.BadInput) as error:
             raise BlockError(f"block results incomplete or garbled: {error!r}") from None
 
     def _read(self, blocks):
@@ -82,10 +82,13 @@ class Loop:
         self.up_freq, self.u = up["freq"], pairs(up["response"]) / up["response_vid"]
         self.levels = np.array(up["levels"])
         self.f1 = pairs(up["f1"])
-        self.f_harmonic = {3: pairs(up["f3"]), 5: pairs(up["f5"])}
+        f_harmonic = {3: pairs(up["f3"]), 5: pairs(up["f5"])}
+        self.u_harmonic = {order: self.harmonic_slope(f_harmonic[order]) for order in self.d_harmonic}
         self.c_f = self.admittance("test", 1e6).imag / (2 * math.pi * 1e6)
         self.a0 = abs(self.h_int[0])
         self.k = 2 * math.pi * 1e3 * abs(interpolate(self.int_freq, self.h_int, 1e3))
+        params = readings.deck_params(RECOVERY_DECK)
+        self.timeline = readings.need(params, "t_release", "t_zero", "t_ref", "t_test", "t_avg")
 
     # --------------------------------------------------------------------------
     # Blocks at a frequency
@@ -114,17 +117,17 @@ class Loop:
         gain = -interpolate(self.int_freq, self.h_int, abs(omega) / (2 * math.pi))
         return gain if omega >= 0 else gain.conjugate()
 
-    def harmonic_slope(self, order):
+    def harmonic_slope(self, harmonic):
         """u_n / u_1 of the up-converter from the curve's slope at the 200 fF level."""
         zero = np.argmin(np.abs(self.levels))
         level = np.argmin(np.abs(np.abs(self.f1 - self.f1[zero]) - 0.2))
-        return (self.f_harmonic[order][level] - self.f_harmonic[order][zero]) / (self.f1[level] - self.f1[zero])
+        return (harmonic[level] - harmonic[zero]) / (self.f1[level] - self.f1[zero])
 
     def harmonic_factor(self, frequency):
         """c = 1 + sum over n of (d_n u_n)/(d_1 u_1) A(nf)/A(f)."""
         total = 1 + 0j
         for order, ratio in self.d_harmonic.items():
-            total += ratio * self.harmonic_slope(order) * self.preamp(order * frequency) / self.preamp(frequency)
+            total += ratio * self.u_harmonic[order] * self.preamp(order * frequency) / self.preamp(frequency)
         return total
 
     # --------------------------------------------------------------------------
@@ -180,20 +183,22 @@ class Loop:
     def transfer(self, level):
         return lagrange(self.levels, self.f1, level)
 
-    def feedback(self, z, frequency):
-        """Fundamental at fbp for the state z, both up-converters on the curve."""
-        scale = self.upconv(frequency) / self.upconv(1e6)
-        return self.harmonic_factor(frequency) * scale * (self.transfer(z.real) - 1j * self.transfer(-z.imag))
+    def feedback(self, z, scale):
+        """Fundamental at fbp for the state z, both up-converters on the 1 MHz
+        curve and scaled by the response at the excitation against 1 MHz."""
+        return scale * (self.transfer(z.real) - 1j * self.transfer(-z.imag))
 
     def steady(self, frequency, cin, current, extra=0.0):
         """State at which the integrators stand still for the input current."""
         forward = self.downconv(frequency) * self.preamp(frequency) * self.beta(frequency, cin, extra)
         drive = current / (2j * math.pi * frequency * self.c_f)
+        harmonics = self.harmonic_factor(frequency)
+        scale = harmonics * self.upconv(frequency) / self.upconv(1e6)
 
         def residual(z):
-            return forward * (drive + self.feedback(z, frequency)) + self.offset - z / self.a0
+            return forward * (drive + self.feedback(z, scale)) + self.offset - z / self.a0
 
-        z = -drive / (self.harmonic_factor(frequency) * self.upconv(frequency))
+        z = -drive / (harmonics * self.upconv(frequency))
         converged = False
         for _ in range(50):
             error = residual(z)
@@ -214,8 +219,7 @@ class Loop:
 
     def readings(self, frequency, cin, sample=None):
         """Zero, reference and test readings R = V_R + j V_I, as the recovery bench takes them."""
-        params = readings.deck_params(RECOVERY_DECK)
-        release, zero, ref, test, average = readings.need(params, "t_release", "t_zero", "t_ref", "t_test", "t_avg")
+        release, zero, ref, test, average = self.timeline
         omega = 2 * math.pi * frequency
         reference = self.admittance("on", frequency)
         sample = self.admittance("test", frequency) if sample is None else sample

@@ -4,13 +4,16 @@
 import json
 import math
 import os
-import subprocess
+import sys
 from pathlib import Path
 
 from . import blocks as block_runs
 from .loop import Clipped, Loop
 from .noise import resolution
 from .spice import BlockError
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "sweeps"))
+from collect import revision, rst  # noqa: E402
 
 LINEARITY_FF = [0, 25, 50, 100, 150, 200, 250, 300, 350, 400, 450, 500]
 FREQUENCIES = [0.5e6, 1e6, 2e6, 5e6, 10e6, 20e6]
@@ -60,21 +63,8 @@ def noise_bands(loop, folder, data):
     return rows
 
 
-def revision():
-    try:
-        done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
-        return done.stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
-
-
-def table(header, rows):
-    cells = [header] + [[str(cell) for cell in row] for row in rows]
-    widths = [max(len(row[column]) for row in cells) for column in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in cells[1:]]
-    return lines + [rule, ""]
+def rst_lines(header, rows):
+    return rst(header, [[str(cell) for cell in row] for row in rows]).split("\n") + [""]
 
 
 def write(out, folders):
@@ -106,7 +96,7 @@ def write(out, folders):
         row = [str(femtofarads)] + ["clips" if result[index][1] is None else f"{result[index][1]:.2f}" for result in results]
         row += ["" if result[index][2] is None else f"{result[index][2]:+.3f}" for result in results]
         rows.append(row)
-    text += table(header, rows)
+    text += rst_lines(header, rows)
 
     text += ["Recovery against frequency", "--------------------------", "",
              "The table gives the calibrated error of 200 fF in percent, against the",
@@ -115,7 +105,7 @@ def write(out, folders):
     grids = [recovery(loop) for *_, loop in corners]
     rows = [[f"{frequency / 1e6:g}"] + [f"{grid[index][column]:+.3f}" for grid in grids for column in range(len(CAPACITANCES))]
             for index, frequency in enumerate(FREQUENCIES)]
-    text += table(header, rows)
+    text += rst_lines(header, rows)
 
     text += ["Resolution against averaging band", "---------------------------------", "",
              "The table gives the rms resolution in aF at 1 MHz and 5 pF, line by line,",
@@ -124,5 +114,5 @@ def write(out, folders):
         bands = noise_bands(loop, folder, data)
         names = list(bands[0][1])
         text += [f"{name}:", ""]
-        text += table(["band (Hz)"] + names, [[f"0.1 to {high:g}"] + [f"{lines[key]:.2f}" for key in names] for high, lines in bands])
+        text += rst_lines(["band (Hz)"] + names, [[f"0.1 to {high:g}"] + [f"{lines[key]:.2f}" for key in names] for high, lines in bands])
     Path(out).write_text("\n".join(text))

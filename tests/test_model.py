@@ -219,6 +219,18 @@ def test_unknown_param_fails():
     assert ".param flo=2000000.0 " in text and ".include h.spice" in text
 
 
+def test_noise_totals_by_device():
+    # a MOSFET's parts are not counted again, a resistor's body and head are
+    log = ("inoise_total.m.xupi.xtla.msky130_fd_pr__nfet_01v8 = 3e-6\n"
+           "inoise_total.m.xupi.xtla.msky130_fd_pr__nfet_01v8.1overf = 2.9e-6\n"
+           "inoise_total_r.xupi.xrdeg.rbody = 3e-8\n"
+           "inoise_total_r.xupi.xrdeg.rbody_thermal = 3e-8\n"
+           "inoise_total_r.xupi.xrdeg.rhead = 4e-8\n")
+    found = blocks.device_totals(log, "inoise_total", "xupi", ("xtla", "xrdeg"), "test")
+    assert found["xtla"] == pytest.approx(9e-12, rel=1e-9)
+    assert found["xrdeg"] == pytest.approx(25e-16, rel=1e-9)
+
+
 def test_noise_totals_need_every_device():
     log = "onoise_total.m.xdut.xm_q1.msky130_fd_pr__pfet_01v8_lvt = 1e-6\n"
     with pytest.raises(BlockError):
