@@ -823,8 +823,9 @@ recorded there.
 
 ``make model-records`` runs the model bench at the three corners and writes
 ``doc/model.rst``: linearity from 0 to 500 fF, recovery from 0.5 to 20 MHz
-at 1, 5 and 10 pF, and the resolution against the averaging band.
-``make model-plots`` draws the following plots from those runs.
+at 1, 5 and 10 pF, and the resolution against the averaging band. Its runs
+were made at revision 42d01c5, with the circuits of 34ca3db.
+``make model-plots`` draws the following plots from those runs (model).
 
 .. image:: model_loop.png
 

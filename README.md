@@ -106,8 +106,10 @@ Open rows stand in `signoff/pending` with their reasons, and the umbel run
 ends in `SIGNOFF OPEN`. The crossings of process, supply, temperature and
 passives are in `doc/crossed.rst` (at 42d01c5), and 30 mismatch samples at tt
 and ss in `doc/mismatch.rst` (at 42d01c5), and the model's records in
-`doc/model.rst`. The datasheet is `doc/datasheet.rst`. The plots below are
-from `make plots`, `make model-plots` and `make layout-plots`.
+`doc/model.rst` (at 42d01c5). The datasheet is `doc/datasheet.rst`. The
+plots below are from `make plots` (recovery and wake-up at tt, preamp and
+bias extracted) and `make model-plots` (model), both at 42d01c5 with the
+circuits of 34ca3db, and from `make layout-plots` (drawn layout).
 
 ![Recovery bench](doc/recovery.png)
 
