@@ -72,9 +72,11 @@ crossed: setup layout
 
 mismatch: setup layout
 	rm -rf build/mismatch && mkdir -p build/mismatch
-	for corner in tt_027C_1v80 ss_000C_1v62; do for bench in recovery downconv integrator upconv; do \
+	for run in tt_027C_1v80:recovery tt_027C_1v80:downconv tt_027C_1v80:integrator tt_027C_1v80:upconv tt_027C_1v80:chop \
+	           ss_000C_1v62:recovery ss_000C_1v62:downconv ss_000C_1v62:integrator ss_000C_1v62:upconv; do \
+	  corner=$${run%:*}; bench=$${run#*:}; \
 	  signoff sim sweeps/crossed.toml $$bench --corner $$corner --samples 30 --schematic -j $(JOBS) --out build/mismatch/$$corner/$$bench \
-	    > build/mismatch/$$corner-$$bench.log 2>&1 || echo "failed: $$corner $$bench"; done; done
+	    > build/mismatch/$$corner-$$bench.log 2>&1 || echo "failed: $$corner $$bench"; done
 	$(PYTHON) sweeps/collect.py mismatch build/mismatch doc/mismatch.rst
 
 # model records at the three corners: linearity to 500 fF, recovery from 0.5

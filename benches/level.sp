@@ -34,8 +34,8 @@ vpki  xupi.gp xupi.gn dc {lo_step*0.085}
 *-------------------------------------------------------------------------------
 * up-converters, load and level loop
 *-------------------------------------------------------------------------------
-xupi  vdd 0 vcm_out vcm_out lo_i_p lo_i_n fbp fbn nbias pbias srcgate ready readyb upconv
-xupq  vdd 0 vcm_out vcm_out lo_q_p lo_q_n fbp fbn nbias pbias srcgate ready readyb upconv
+xupi  vdd 0 vcm_out vcm_out lo_i_p lo_i_n fbp fbn nbias pbias srcgate ready readyb vdd 0 vdd 0 upconv
+xupq  vdd 0 vcm_out vcm_out lo_q_p lo_q_n fbp fbn nbias pbias srcgate ready readyb vdd 0 vdd 0 upconv
 xnet  vdd 0 fbp fbn in sense target run                   feedback_network
 vinj  amp_in sense dc 0 ac 0
 xamp  vdd 0 amp_in target nbias pd run srcgate            level_amp

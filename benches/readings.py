@@ -131,9 +131,10 @@ def period_mean(time, values, frequency, start, stop):
     return np.trapezoid(y, t) / (end - start)
 
 
-def fundamental(time, values, frequency, start, stop):
-    """Peak phasor of the component at frequency, against cos(2 pi f t)."""
-    start, end = whole_periods(time, frequency, start, stop)
+def fundamental(time, values, frequency, start, stop, window=None):
+    """Peak phasor of the component at frequency, against cos(2 pi f t), over
+    whole periods of window (default frequency)."""
+    start, end = whole_periods(time, window or frequency, start, stop)
     t, y = _window(time, values, start, end)
     phase = 2 * math.pi * frequency * t
     real = np.trapezoid(y * np.cos(phase), t)
@@ -148,15 +149,16 @@ def calibrate(zero, reference, sample):
     return (sample - zero) / (reference - zero)
 
 
-def period_series(time, values, frequency, start):
-    """Means over consecutive whole periods from start, stamped at each period's end."""
+def period_series(time, values, frequency, start, span=1):
+    """Means over a window of span whole periods that slides by one period
+    from start, each stamped at its window's end."""
     count = math.floor((time[-1] - start) * frequency + 1e-6)
-    if count < 2:
-        raise BadInput("fewer than two whole periods after the release")
+    if count < span + 1:
+        raise BadInput(f"fewer than {span + 1} whole periods after the release")
     edges = start + np.arange(count + 1) / frequency
     integral = np.concatenate(([0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)))
     at_edges = np.interp(edges, time, integral)
-    return edges[1:], np.diff(at_edges) * frequency
+    return edges[span:], (at_edges[span:] - at_edges[:-span]) * frequency / span
 
 
 def settling(stamps, means, release, final, band=0.01):
@@ -209,8 +211,17 @@ def time_constant(stamps, means, final, upper=0.2, lower=0.02):
 # Bench figures
 # ------------------------------------------------------------------------------
 
+def chop_periods(params):
+    """LO frequency and the chop count nchop: readings average over whole
+    chop periods, nchop LO periods each, whether the chop runs or is held."""
+    frequency, count = need(params, "freq", "nchop")
+    if count < 1 or count != round(count):
+        raise BadInput(f"nchop must be a whole number of LO periods, not {count:g}")
+    return frequency, int(count)
+
+
 def reading(table, frequency, start, stop):
-    """R = V_R + j V_I, differential outputs averaged over whole LO periods."""
+    """R = V_R + j V_I, differential outputs averaged over whole periods of frequency."""
     time = column(table, "time")
     vr = column(table, "vr_p") - column(table, "vr_n")
     vi = column(table, "vi_p") - column(table, "vi_n")
@@ -219,15 +230,17 @@ def reading(table, frequency, start, stop):
 
 def recovery(table, params):
     """Calibrated recovery of two reference units through the zero, reference and test readings."""
-    frequency, zero, reference, sample, average, vdd = need(params, "freq", "t_zero", "t_ref", "t_test", "t_avg", "vdd")
+    frequency, count = chop_periods(params)
+    zero, reference, sample, average, vdd = need(params, "t_zero", "t_ref", "t_test", "t_avg", "vdd")
     time = column(table, "time")
-    readings = [reading(table, frequency, start, start + average) for start in (zero, reference, sample)]
+    chop = frequency / count
+    readings = [reading(table, chop, start, start + average) for start in (zero, reference, sample)]
     x = calibrate(*readings)
     shift = readings[2] - readings[0]
     if shift.imag == 0:
         raise BadInput("the test reading has no imaginary part over the zero reading")
-    feedback = fundamental(time, column(table, "fbp"), frequency, sample, sample + average)
-    current = period_mean(time, column(table, "isupply"), frequency, sample, sample + average)
+    feedback = fundamental(time, column(table, "fbp"), frequency, sample, sample + average, chop)
+    current = period_mean(time, column(table, "isupply"), chop, sample, sample + average)
     return {
         "cap_error_pct": 100 * (x.real - 2) / 2,
         "real_ratio_pct": 100 * shift.real / shift.imag,
@@ -242,13 +255,15 @@ def recovery(table, params):
 
 def overrange(table, params):
     """Feedback swing at full scale, and the reading at twice full scale over the one at full scale."""
-    frequency, zero, full, double, average = need(params, "freq", "t_zero", "t_full", "t_double", "t_avg")
+    frequency, count = chop_periods(params)
+    zero, full, double, average = need(params, "t_zero", "t_full", "t_double", "t_avg")
     time = column(table, "time")
-    zero_reading, full_reading, double_reading = (reading(table, frequency, start, start + average) for start in (zero, full, double))
+    chop = frequency / count
+    zero_reading, full_reading, double_reading = (reading(table, chop, start, start + average) for start in (zero, full, double))
     full_shift = full_reading - zero_reading
     if full_shift.imag == 0:
         raise BadInput("the full-scale reading has no imaginary part over the zero reading")
-    feedback = fundamental(time, column(table, "fbp"), frequency, full, full + average)
+    feedback = fundamental(time, column(table, "fbp"), frequency, full, full + average, chop)
     return {
         "fs_vfb_mv": 1e3 * abs(feedback),
         "clip_ratio": (double_reading - zero_reading).imag / full_shift.imag,
@@ -262,47 +277,50 @@ def _release(params, frequency):
     return need(params, "t_release")[0] + params.get("lo_phase", 0.0) / 360 / frequency
 
 
-def _series(time, values, frequency, release, end):
-    """Period means from release up to end."""
+def _series(time, values, frequency, count, release, end):
+    """Means over one chop period, sliding by one LO period, from release up to end."""
     keep = time <= end * (1 + 1e-12)
-    return period_series(time[keep], values[keep], frequency, release)
+    return period_series(time[keep], values[keep], frequency, release, count)
 
 
-def _settled(time, values, frequency, release, final_from, end):
-    """Final value over [final_from, end], and the settling time and overshoot of the period means."""
-    final = period_mean(time, values, frequency, final_from, end)
-    stamps, means = _series(time, values, frequency, release, end)
+def _settled(time, values, frequency, count, release, final_from, end):
+    """Final value over [final_from, end], and the settling time and overshoot of the sliding means."""
+    final = period_mean(time, values, frequency / count, final_from, end)
+    stamps, means = _series(time, values, frequency, count, release, end)
     return (final, *settling(stamps, means, release, final))
 
 
 def wakeup(table, params):
-    """Release of pd to the period-averaged V_I within 1% of final, its overshoot, and the same for V_R."""
-    frequency, final_from = need(params, "freq", "t_final")
+    """Release of pd to V_I, averaged over a chop period, within 1% of final, its overshoot, and the same for V_R."""
+    frequency, count = chop_periods(params)
+    (final_from,) = need(params, "t_final")
     release = _release(params, frequency)
     time = column(table, "time")
     end = params.get("t_mute", time[-1])
     vi = column(table, "vi_p") - column(table, "vi_n")
     vr = column(table, "vr_p") - column(table, "vr_n")
-    final_i = period_mean(time, vi, frequency, final_from, end)
-    stamps, means = _series(time, vi, frequency, release, end)
+    chop = frequency / count
+    final_i = period_mean(time, vi, chop, final_from, end)
+    stamps, means = _series(time, vi, frequency, count, release, end)
     wake_i, overshoot_i = settling(stamps, means, release, final_i)
     tau = time_constant(stamps, means, final_i)
     figures = {"wake_us": 1e6 * wake_i, "overshoot_pct": overshoot_i, "vi_final_mv": 1e3 * final_i,
-               "vr_final_mv": 1e3 * period_mean(time, vr, frequency, final_from, end),
+               "vr_final_mv": 1e3 * period_mean(time, vr, chop, final_from, end),
                "tau_us": 1e6 * tau, "fstar_khz": 1e-3 / (2 * math.pi * tau)}
     return figures
 
 
 def conductance(table, params):
     """Wake-up of both outputs with a lossy sample, and V_R over V_I after zero subtraction."""
-    frequency, zero, average = need(params, "freq", "t_zero", "t_avg")
+    frequency, count = chop_periods(params)
+    zero, average = need(params, "t_zero", "t_avg")
     time = column(table, "time")
     release = _release(params, frequency)
     final_from, end = need(params, "t_final", "t_mute")
     vr = column(table, "vr_p") - column(table, "vr_n")
     figures = wakeup(table, params)
-    final_r, wake_r, _ = _settled(time, vr, frequency, release, final_from, end)
-    zero_reading = reading(table, frequency, zero, zero + average)
+    final_r, wake_r, _ = _settled(time, vr, frequency, count, release, final_from, end)
+    zero_reading = reading(table, frequency / count, zero, zero + average)
     shift = complex(final_r, figures["vi_final_mv"] / 1e3) - zero_reading
     if shift.imag == 0:
         raise BadInput("the settled reading has no imaginary part over the zero reading")
@@ -313,9 +331,10 @@ def conductance(table, params):
 
 def refsample(table, params):
     """The reference added to 200 fF, over 200 fF alone, and the 200 fF reading after the reference is released."""
-    frequency, zero, sample, both, again, average = need(params, "freq", "t_zero", "t_sample", "t_sum", "t_again", "t_avg")
+    frequency, count = chop_periods(params)
+    zero, sample, both, again, average = need(params, "t_zero", "t_sample", "t_sum", "t_again", "t_avg")
     zero_reading, sample_reading, sum_reading, again_reading = (
-        reading(table, frequency, start, start + average) for start in (zero, sample, both, again))
+        reading(table, frequency / count, start, start + average) for start in (zero, sample, both, again))
     shift = sample_reading - zero_reading
     if shift.imag == 0:
         raise BadInput("the sample reading has no imaginary part over the zero reading")

@@ -7,7 +7,7 @@
 *-------------------------------------------------------------------------------
 * Each reading is averaged over t_avg after at least seven loop time
 * constants (2.6 us at tt and 6.5 us at ff, with 5 pF) from the event before it.
-.param vdd=1.8 cin=5p freq=1meg
+.param vdd=1.8 cin=5p freq=1meg nchop=10
 .param t_release=1u t_zero=80u t_ref=160u t_test=240u t_avg=10u
 .param vlo=0.9 alo=0.15 vxdc=0.9 axc=0.2
 
@@ -21,6 +21,7 @@ rpd   pd_s pd 50
 
 * LO
 .include lo.inc
+.include chop.inc
 
 * excitation of the on-chip reference, on from the reference reading
 vgx   gx   0  pwl(0 0 {t_zero+t_avg} 0 {t_zero+t_avg+1n} 1)
@@ -39,7 +40,7 @@ rref  ref_s ref_en 50
 *-------------------------------------------------------------------------------
 * device under test
 *-------------------------------------------------------------------------------
-xdut  vdd 0 in vx lo_i_p lo_i_n lo_q_p lo_q_n ref_en pd vi_p vi_n vr_p vr_n umbel
+xdut  vdd 0 in vx lo_i_p lo_i_n lo_q_p lo_q_n ref_en pd chop vi_p vi_n vr_p vr_n umbel
 cin   in   0  {cin}
 xcx1  vdut in sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xcx2  vdut in sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92

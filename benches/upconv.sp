@@ -3,15 +3,17 @@
 .include ../circuits/bias.spice
 .include ../circuits/upconv.spice
 .include ../circuits/feedback.spice
+.include ../circuits/chopclk.spice
 
 *-------------------------------------------------------------------------------
 * conditions
 *-------------------------------------------------------------------------------
 * vid is the differential input. The gain run takes the 200 fF level, and the
 * margin runs take the input that gives 300 fF of feedback (0.3 V at fbp).
-* pd falls at 1 us, and every figure is taken from 38 us, after ready and the
-* reset ties have let go.
-.param vdd=1.8 cin=5p freq=1meg vid=0.2
+* pd falls at 1 us, and every figure is taken over one chop period from
+* 38 us, after ready and the reset ties have let go. The chop is held unless
+* a row sets chop_on.
+.param vdd=1.8 cin=5p freq=1meg nchop=10 vid=0.2
 .param vlo=0.9 alo=0.15
 
 *-------------------------------------------------------------------------------
@@ -31,23 +33,23 @@ vip   ip_s  ip_c  {vid/2}
 vin   in_s  in_c  {-vid/2}
 rip   ip_s  inp 50
 rin   in_s  inn 50
-vlip  lip_s 0  sin({vlo} {alo} {freq} 0 0 90)
-vlin  lin_s 0  sin({vlo} {alo} {freq} 0 0 270)
-vlqp  lqp_s 0  sin({vlo} {alo} {freq} 0 0 0)
-vlqn  lqn_s 0  sin({vlo} {alo} {freq} 0 0 180)
-rlip  lip_s lo_i_p 50
-rlin  lin_s lo_i_n 50
-rlqp  lqp_s lo_q_p 50
-rlqn  lqn_s lo_q_n 50
+.include lo.inc
+.include chop.inc
+.param chop_on=0
 
 *-------------------------------------------------------------------------------
 * device under test, with the Q up-converter idle on the same load
 *-------------------------------------------------------------------------------
-xupi  vdd 0 inp inn lo_i_p lo_i_n fbp fbn nbias pbias srcgate ready readyb upconv
-xupq  vdd 0 vcm_out vcm_out lo_q_p lo_q_n fbp fbn nbias pbias srcgate ready readyb upconv
+xclk  vdd 0 chop pd cha chax chb chbx chopclk
+xupi  vdd 0 inp inn lo_i_p lo_i_n fbp fbn nbias pbias srcgate ready readyb cha chax chb chbx upconv
+xupq  vdd 0 vcm_out vcm_out lo_q_p lo_q_n fbp fbn nbias pbias srcgate ready readyb cha chax chb chbx upconv
 xfb   vdd 0 fbp fbn in nbias pd srcgate feedback
 cin   in    0  {cin}
 rdc   in    vcm_out 1g
+cwa   cha   0  20f
+cwax  chax  0  20f
+cwb   chb   0  20f
+cwbx  chbx  0  20f
 
 *-------------------------------------------------------------------------------
 * analysis
@@ -81,7 +83,7 @@ rdc   in    vcm_out 1g
 set num_threads=1
 
 * gain and harmonics at the 200 fF level
-tran 5n 44u 0 5n
+tran 5n 48u 0 5n
 linearize
 let fb = v(fbp)
 let phase = 2*pi*1e6*time
@@ -110,7 +112,7 @@ set worst = none
 foreach level $&vid300 $&vminus
   alterparam vid = $level
   reset
-  tran 5n 44u 0 5n
+  tran 5n 48u 0 5n
   let late = 10*(time lt 38u)
   let m = vecmin(abs(@m.xupi.xvia.msky130_fd_pr__nfet_01v8_lvt[vds])-abs(@m.xupi.xvia.msky130_fd_pr__nfet_01v8_lvt[vdsat])+late)
   let m_mv = m*1e3

@@ -7,7 +7,7 @@
 *-------------------------------------------------------------------------------
 * pd is released lo_phase degrees after an lo_i peak. The final value is the
 * mean from t_final to the end of the run.
-.param vdd=1.8 cin=5p freq=1meg lo_phase=0
+.param vdd=1.8 cin=5p freq=1meg nchop=10 lo_phase=0
 .param t_release=2u t_final=170u
 .param vlo=0.9 alo=0.15 vxdc=0.9 axc=0.2
 
@@ -21,6 +21,7 @@ rpd   pd_s pd 50
 
 * LO
 .include lo.inc
+.include chop.inc
 
 * excitation and electrode drive on throughout, reference switch off
 vx    vx_s 0  sin({vxdc} {axc} {freq} 0 0 90)
@@ -32,7 +33,7 @@ rref  ref_s ref_en 50
 *-------------------------------------------------------------------------------
 * device under test
 *-------------------------------------------------------------------------------
-xdut  vdd 0 in vx lo_i_p lo_i_n lo_q_p lo_q_n ref_en pd vi_p vi_n vr_p vr_n umbel
+xdut  vdd 0 in vx lo_i_p lo_i_n lo_q_p lo_q_n ref_en pd chop vi_p vi_n vr_p vr_n umbel
 cin   in   0  {cin}
 xcx1  vdut in sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xcx2  vdut in sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92

@@ -8,8 +8,9 @@
 .include upconv.spice
 .include feedback.spice
 .include refcap.spice
+.include chopclk.spice
 
-.subckt umbel vdd vss in vx lo_i_p lo_i_n lo_q_p lo_q_n ref_en pd vi_p vi_n vr_p vr_n
+.subckt umbel vdd vss in vx lo_i_p lo_i_n lo_q_p lo_q_n ref_en pd chop vi_p vi_n vr_p vr_n
 
 * bias
 xbias  vdd vss pd ready readyb nbias pbias vcm_in vcm_out                          bias
@@ -28,8 +29,9 @@ xinti  vdd vss dni_n dni_p vi_p vi_n nbias pbias vcm_out ready readyb           
 xintq  vdd vss dnq_n dnq_p vr_p vr_n nbias pbias vcm_out ready readyb              integrator
 
 * up-converters and feedback
-xupi   vdd vss vi_p vi_n lo_i_p lo_i_n fbp fbn nbias pbias srcgate ready readyb    upconv
-xupq   vdd vss vr_p vr_n lo_q_p lo_q_n fbp fbn nbias pbias srcgate ready readyb    upconv
+xclk   vdd vss chop pd cha chax chb chbx                                          chopclk
+xupi   vdd vss vi_p vi_n lo_i_p lo_i_n fbp fbn nbias pbias srcgate ready readyb cha chax chb chbx  upconv
+xupq   vdd vss vr_p vr_n lo_q_p lo_q_n fbp fbn nbias pbias srcgate ready readyb cha chax chb chbx  upconv
 xfb    vdd vss fbp fbn in nbias pd srcgate                                         feedback
 
 * wire load estimates between blocks
@@ -45,6 +47,10 @@ cw_vr_p   vr_p   vss  30f
 cw_vr_n   vr_n   vss  30f
 cw_fbp    fbp    vss  15f
 cw_fbn    fbn    vss  15f
+cw_cha    cha    vss  20f
+cw_chax   chax   vss  20f
+cw_chb    chb    vss  20f
+cw_chbx   chbx   vss  20f
 cw_nbias  nbias  vss  200f
 cw_pbias  pbias  vss  200f
 .ends umbel

@@ -1,12 +1,34 @@
 *-------------------------------------------------------------------------------
 * upconv.spice   Folded Gilbert up-converter with attenuated LO
 *-------------------------------------------------------------------------------
-.subckt upconv vdd vss inp inn lop lon outp outn nbias pbias srcgate ready readyb
+.subckt upconv vdd vss inp inn lop lon outp outn nbias pbias srcgate ready readyb cha chax chb chbx
 
 .func drain_area(w,nf)   {floor((nf+1)/2)*w/nf*0.29}
 .func source_area(w,nf)  {floor((nf+2)/2)*w/nf*0.29}
 .func drain_perim(w,nf)  {2*floor((nf+1)/2)*(w/nf+0.29)}
 .func source_perim(w,nf) {2*floor((nf+2)/2)*(w/nf+0.29)}
+
+*-------------------------------------------------------------------------------
+* Input swap CHa
+*-------------------------------------------------------------------------------
+* Transmission gates over the integrator's whole swing. Small, because the
+* pair's gates are their only load and each edge dumps their channel charge
+* on the integrator outputs.
+xaps  inp   chab   ga    vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 nf=1   ad={drain_area(4,1)}     as={source_area(4,1)}     pd={drain_perim(4,1)}     ps={source_perim(4,1)}
+xans  inp   cha    ga    vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 nf=1   ad={drain_area(2,1)}     as={source_area(2,1)}     pd={drain_perim(2,1)}     ps={source_perim(2,1)}
+xbps  inn   chab   gb    vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 nf=1   ad={drain_area(4,1)}     as={source_area(4,1)}     pd={drain_perim(4,1)}     ps={source_perim(4,1)}
+xbns  inn   cha    gb    vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 nf=1   ad={drain_area(2,1)}     as={source_area(2,1)}     pd={drain_perim(2,1)}     ps={source_perim(2,1)}
+xapx  inn   chaxb  ga    vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 nf=1   ad={drain_area(4,1)}     as={source_area(4,1)}     pd={drain_perim(4,1)}     ps={source_perim(4,1)}
+xanx  inn   chax   ga    vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 nf=1   ad={drain_area(2,1)}     as={source_area(2,1)}     pd={drain_perim(2,1)}     ps={source_perim(2,1)}
+xbpx  inp   chaxb  gb    vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 nf=1   ad={drain_area(4,1)}     as={source_area(4,1)}     pd={drain_perim(4,1)}     ps={source_perim(4,1)}
+xbnx  inp   chax   gb    vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 nf=1   ad={drain_area(2,1)}     as={source_area(2,1)}     pd={drain_perim(2,1)}     ps={source_perim(2,1)}
+
+* gate complements
+* pfets at l = 0.35 for their leakage in power-down, as in chopclk
+xiap  chab  cha    vdd   vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.35 nf=1   ad={drain_area(2,1)}     as={source_area(2,1)}     pd={drain_perim(2,1)}     ps={source_perim(2,1)}
+xian  chab  cha    vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 nf=1   ad={drain_area(0.5,1)}   as={source_area(0.5,1)}   pd={drain_perim(0.5,1)}   ps={source_perim(0.5,1)}
+xixp  chaxb chax   vdd   vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.35 nf=1   ad={drain_area(2,1)}     as={source_area(2,1)}     pd={drain_perim(2,1)}     ps={source_perim(2,1)}
+xixn  chaxb chax   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 nf=1   ad={drain_area(0.5,1)}   as={source_area(0.5,1)}   pd={drain_perim(0.5,1)}   ps={source_perim(0.5,1)}
 
 *-------------------------------------------------------------------------------
 * V-to-I
@@ -16,8 +38,8 @@
 * surplus is taken off again before the x10 mirror.
 
 * pair
-xvia  da    inp    sa    vss  sky130_fd_pr__nfet_01v8_lvt w=240  l=0.5  nf=24  ad={drain_area(240,24)}  as={source_area(240,24)}  pd={drain_perim(240,24)}  ps={source_perim(240,24)}  $ weak inversion, twice as wide to lift sa by 30 mV for the l = 4 tails
-xvib  db    inn    sb    vss  sky130_fd_pr__nfet_01v8_lvt w=240  l=0.5  nf=24  ad={drain_area(240,24)}  as={source_area(240,24)}  pd={drain_perim(240,24)}  ps={source_perim(240,24)}
+xvia  da    ga     sa    vss  sky130_fd_pr__nfet_01v8_lvt w=240  l=0.5  nf=24  ad={drain_area(240,24)}  as={source_area(240,24)}  pd={drain_perim(240,24)}  ps={source_perim(240,24)}  $ weak inversion, twice as wide to lift sa by 30 mV for the l = 4 tails
+xvib  db    gb     sb    vss  sky130_fd_pr__nfet_01v8_lvt w=240  l=0.5  nf=24  ad={drain_area(240,24)}  as={source_area(240,24)}  pd={drain_perim(240,24)}  ps={source_perim(240,24)}
 xrdeg sa    sb     vss        sky130_fd_pr__res_high_po   w=0.35 l=9.4                                                                                                        $ 9.6 kOhm, G_up near 1
 
 * tails, 120 uA each
@@ -84,14 +106,35 @@ xcc   vcas  vss               sky130_fd_pr__cap_mim_m3_1  w=9.85 l=9.85
 *-------------------------------------------------------------------------------
 * LO path
 *-------------------------------------------------------------------------------
+* LO swap CHb
+* The swap sits ahead of the attenuator, where both sides of every switch
+* are driven, and never at the quad gates, whose capacitance would carry
+* charge from gp to gn at each edge. At ss 0 C 1.62 V a pin at 0.9 V leaves
+* a standard pair nearly off (10 kOhm and more), so both devices are lvt and
+* wide, about 250 Ohm there, which holds the lag near 0.06 degree at 1 MHz.
+xcps  lop   chbb   ap    vdd  sky130_fd_pr__pfet_01v8_lvt w=80   l=0.35 nf=8   ad={drain_area(80,8)}    as={source_area(80,8)}    pd={drain_perim(80,8)}    ps={source_perim(80,8)}
+xcns  lop   chb    ap    vss  sky130_fd_pr__nfet_01v8_lvt w=40   l=0.15 nf=4   ad={drain_area(40,4)}    as={source_area(40,4)}    pd={drain_perim(40,4)}    ps={source_perim(40,4)}
+xdps  lon   chbb   an    vdd  sky130_fd_pr__pfet_01v8_lvt w=80   l=0.35 nf=8   ad={drain_area(80,8)}    as={source_area(80,8)}    pd={drain_perim(80,8)}    ps={source_perim(80,8)}
+xdns  lon   chb    an    vss  sky130_fd_pr__nfet_01v8_lvt w=40   l=0.15 nf=4   ad={drain_area(40,4)}    as={source_area(40,4)}    pd={drain_perim(40,4)}    ps={source_perim(40,4)}
+xcpx  lon   chbxb  ap    vdd  sky130_fd_pr__pfet_01v8_lvt w=80   l=0.35 nf=8   ad={drain_area(80,8)}    as={source_area(80,8)}    pd={drain_perim(80,8)}    ps={source_perim(80,8)}
+xcnx  lon   chbx   ap    vss  sky130_fd_pr__nfet_01v8_lvt w=40   l=0.15 nf=4   ad={drain_area(40,4)}    as={source_area(40,4)}    pd={drain_perim(40,4)}    ps={source_perim(40,4)}
+xdpx  lop   chbxb  an    vdd  sky130_fd_pr__pfet_01v8_lvt w=80   l=0.35 nf=8   ad={drain_area(80,8)}    as={source_area(80,8)}    pd={drain_perim(80,8)}    ps={source_perim(80,8)}
+xdnx  lop   chbx   an    vss  sky130_fd_pr__nfet_01v8_lvt w=40   l=0.15 nf=4   ad={drain_area(40,4)}    as={source_area(40,4)}    pd={drain_perim(40,4)}    ps={source_perim(40,4)}
+
+* gate complements
+xibp  chbb  chb    vdd   vdd  sky130_fd_pr__pfet_01v8     w=8    l=0.35 nf=1   ad={drain_area(8,1)}     as={source_area(8,1)}     pd={drain_perim(8,1)}     ps={source_perim(8,1)}
+xibn  chbb  chb    vss   vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 nf=1   ad={drain_area(2,1)}     as={source_area(2,1)}     pd={drain_perim(2,1)}     ps={source_perim(2,1)}
+xiyp  chbxb chbx   vdd   vdd  sky130_fd_pr__pfet_01v8     w=8    l=0.35 nf=1   ad={drain_area(8,1)}     as={source_area(8,1)}     pd={drain_perim(8,1)}     ps={source_perim(8,1)}
+xiyn  chbxb chbx   vss   vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 nf=1   ad={drain_area(2,1)}     as={source_area(2,1)}     pd={drain_perim(2,1)}     ps={source_perim(2,1)}
+
 * attenuator
 * 300 mV differential at the pins becomes about 80 mV at the quad gates. The
 * units are 2.5 times the area that ratio needs, so that the reset ties below
 * hold each gate for several LO periods: a gate released by a faster tie
 * keeps the LO's high-pass error at that instant as a DC offset, which the
 * gigaohm returns take milliseconds to remove (DR23).
-xc1p  lop   gp                sky130_fd_pr__cap_mim_m3_1  w=17.7 l=17.7
-xc1n  lon   gn                sky130_fd_pr__cap_mim_m3_1  w=17.7 l=17.7
+xc1p  ap    gp                sky130_fd_pr__cap_mim_m3_1  w=17.7 l=17.7
+xc1n  an    gn                sky130_fd_pr__cap_mim_m3_1  w=17.7 l=17.7
 xc2p  gp    vss               sky130_fd_pr__cap_mim_m3_1  w=27.6 l=27.6
 xc2n  gn    vss               sky130_fd_pr__cap_mim_m3_1  w=27.6 l=27.6
 

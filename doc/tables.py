@@ -16,8 +16,12 @@ A table stands between a begin and an end marker in each file:
 where KIND is `locked` (rows of the locked limits) or `own` (the project's
 rows). A figure is read from the `name = value` lines of each run folder.
 Status is the one that the run's report gives the row.
+
+Every figure is written in fixed notation, with the decimals that resolve
+about a thousandth of the row's limit (decimals()).
 """
 import json
+import math
 import re
 import sys
 import tomllib
@@ -84,11 +88,30 @@ def values(run, row, corner):
     return found
 
 
-def cell(found):
+def decimals(row, found=()):
+    """Decimals for a step of about a thousandth of the limit, to the nearest power of ten."""
+    scale = max(abs(row.get("min", 0)), abs(row.get("max", 0)))
+    if scale == 0:
+        # a bound at zero has no size of its own, so the row's figures set the scale
+        scale = max((abs(v) for v in found), default=0)
+    if not 0 < scale < math.inf:
+        return 3
+    return max(0, 3 - round(math.log10(scale)))
+
+
+def number(value, places):
+    if not math.isfinite(value):
+        raise ValueError(f"figure {value} is not a finite number")
+    text = f"{value:.{places}f}"
+    return text.lstrip("-") if float(text) == 0 else text
+
+
+def cell(found, places):
     if not found:
         return ""
-    low, high = min(found), max(found)
-    return f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
+    texts = [number(value, places) for value in sorted(found)]
+    low, high = texts[0], texts[-1]
+    return low if low == high else f"{low} to {high}"
 
 
 def statuses(run):
@@ -114,17 +137,17 @@ def stretch_status(row, found):
 
 
 def spread(mismatch, row):
-    """Range of the row's figure over the mismatch samples at tt, if its bench was run.
+    """The row's figure in each mismatch sample at tt, if its bench was run.
     The sweep runs each bench at its deck's own conditions, so a row with `at` gets none."""
     if mismatch is None or row.get("samples") or row.get("at"):
-        return ""
+        return []
     bench, name = row["figure"].split(".", 1)
     found = []
     for log in sorted((mismatch / CORNERS[0] / bench / "spec" / bench).glob(f"{CORNERS[0]}_sample_*/run.log")):
         value = figures(log).get(name)
         if value is not None:
             found.append(value)
-    return f"{cell(found)} ({len(found)})" if found else ""
+    return found
 
 
 def table(run, kind, specs, state, revision, mismatch=None):
@@ -134,13 +157,23 @@ def table(run, kind, specs, state, revision, mismatch=None):
         if row_kind != kind:
             continue
         found = {c: values(run, row, c) for c in CORNERS if c in row.get("corners", CORNERS)}
-        cells = [cell(found.get(c, [])) for c in CORNERS]
+        measured = [v for corner in found.values() for v in corner]
+        samples = spread(mismatch, row)
+
+        # figures
+        try:
+            places = decimals(row, measured + samples)
+            cells = [cell(found.get(c, []), places) for c in CORNERS]
+            sampled = f"{cell(samples, places)} ({len(samples)})" if samples else ""
+        except (TypeError, ValueError) as error:
+            sys.exit(f"tables.py: {row['name']}: {error}")
+
         status = state.get(row["name"], "not in the report")
         if row.get("stretch"):
-            status = stretch_status(row, [v for corner in found.values() for v in corner])
+            status = stretch_status(row, measured)
         bench = row["figure"].split(".", 1)[0]
         source = NETLISTS.get(bench, WHOLE_LOOP)
-        lines.append([row["name"], limit_text(row)] + cells + [spread(mismatch, row), source, f"sign-off {revision}", status])
+        lines.append([row["name"], limit_text(row)] + cells + [sampled, source, f"sign-off {revision}", status])
     return lines
 
 

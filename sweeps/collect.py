@@ -35,6 +35,8 @@ MISMATCH = [
     ("integrator", "reset_diff_mv",  "integrator reset (mV)",   (None, None)),
     ("upconv",     "fb_cm_mv",       "fbp/fbn midpoint (mV)",   (None, None)),
     ("upconv",     "margin_mv",      "up margin (mV)",          (0, None)),
+    ("chop",       "suppression_db", "chop suppression (dB)",   (20, None)),
+    ("chop",       "gate_pumped_mv", "gate pumping (mV)",       (-2, 2)),
 ]
 
 

@@ -140,7 +140,7 @@ def test_unsettled_series_fails():
 # whole benches from files
 # ------------------------------------------------------------------------------
 
-PARAMS = {"freq": FREQ, "t_zero": 10e-6, "t_ref": 30e-6, "t_test": 50e-6, "t_avg": 10e-6, "vdd": 1.8}
+PARAMS = {"freq": FREQ, "nchop": 1, "t_zero": 10e-6, "t_ref": 30e-6, "t_test": 50e-6, "t_avg": 10e-6, "vdd": 1.8}
 
 
 def recovery_table(vi_test, vr_test):
@@ -204,7 +204,7 @@ def test_overrange_ratio():
     vr = np.zeros_like(time)
     table = {"time": time, "vi_p": vi / 2, "vi_n": -vi / 2, "vr_p": vr, "vr_n": vr,
              "fbp": 1.2 - 0.25 * np.cos(2 * math.pi * FREQ * time + 0.1)}
-    found = readings.overrange(table, {"freq": FREQ, "t_zero": 10e-6, "t_full": 30e-6, "t_double": 50e-6, "t_avg": 10e-6})
+    found = readings.overrange(table, {"freq": FREQ, "nchop": 1, "t_zero": 10e-6, "t_full": 30e-6, "t_double": 50e-6, "t_avg": 10e-6})
     assert found["clip_ratio"] == pytest.approx(0.7 / 0.5, rel=1e-6)
     assert found["fs_vfb_mv"] == pytest.approx(250, rel=1e-4)
 
@@ -214,7 +214,7 @@ def test_release_follows_the_lo_phase():
     release = 2e-6 + 90 / 360 / FREQ
     values = 0.4 * (1 - np.exp(-np.clip(time - release, 0, None) / 5e-6))
     table = {"time": time, "vi_p": values / 2, "vi_n": -values / 2, "vr_p": 0 * time, "vr_n": 0 * time}
-    found = readings.wakeup(table, {"freq": FREQ, "t_release": 2e-6, "t_final": 60e-6, "lo_phase": 90})
+    found = readings.wakeup(table, {"freq": FREQ, "nchop": 1, "t_release": 2e-6, "t_final": 60e-6, "lo_phase": 90})
     assert found["wake_us"] == pytest.approx(5 * math.log(100), abs=1.0)
     assert found["vi_final_mv"] == pytest.approx(400, rel=1e-3)
 
@@ -228,7 +228,7 @@ def test_conductance_ratio_and_both_wake_times():
     vi = 0.01 + 0.1 * rise_i * on
     vr = -0.02 + 0.1005 * rise_r * on
     table = {"time": time, "vi_p": vi / 2, "vi_n": -vi / 2, "vr_p": vr / 2, "vr_n": -vr / 2}
-    params = {"freq": FREQ, "t_release": release, "t_final": 60e-6, "t_mute": 80e-6, "t_zero": 105e-6, "t_avg": 10e-6}
+    params = {"freq": FREQ, "nchop": 1, "t_release": release, "t_final": 60e-6, "t_mute": 80e-6, "t_zero": 105e-6, "t_avg": 10e-6}
     found = readings.conductance(table, params)
     assert found["g_ratio"] == pytest.approx(1.005, rel=1e-3)
     assert found["vi_mv"] == pytest.approx(100, rel=1e-3)
@@ -241,7 +241,7 @@ def test_reference_added_to_a_sample():
     time = timeline(80e-6)
     vi = steps(time, [(0, 0.01), (17e-6, 0.21), (37e-6, 0.31), (57e-6, 0.212)])
     table = {"time": time, "vi_p": vi / 2, "vi_n": -vi / 2, "vr_p": 0 * time, "vr_n": 0 * time}
-    params = {"freq": FREQ, "t_zero": 5e-6, "t_sample": 25e-6, "t_sum": 45e-6, "t_again": 65e-6, "t_avg": 10e-6}
+    params = {"freq": FREQ, "nchop": 1, "t_zero": 5e-6, "t_sample": 25e-6, "t_sum": 45e-6, "t_again": 65e-6, "t_avg": 10e-6}
     found = readings.refsample(table, params)
     assert found["sum_ratio"] == pytest.approx(1.5, rel=1e-6)
     assert found["release_shift_pct"] == pytest.approx(1.0, rel=1e-6)
@@ -253,7 +253,7 @@ def test_run_deck_parameters_take_effect(tmp_path):
     values = 0.4 * (1 - np.exp(-np.clip(time - release, 0, None) / 5e-6))
     write_table(tmp_path / "wakeup.dat", {"time": time, "vi_p": values / 2, "vi_n": -values / 2,
                                           "vr_p": 0 * time, "vr_n": 0 * time})
-    (tmp_path / "run.sp").write_text("* run\n.param t_final=60u\n.param lo_phase=90\n")
+    (tmp_path / "run.sp").write_text("* run\n.param t_final=60u\n.param lo_phase=90 nchop=1\n")
     found = readings.figures("wakeup", tmp_path)
     assert found["vi_final_mv"] == pytest.approx(400, rel=1e-3)
     assert found["wake_us"] == pytest.approx(5 * math.log(100), abs=1.0)
@@ -278,3 +278,66 @@ def test_time_constant_needs_settling():
     means = 0.2 * (1 - np.exp(-stamps / 50e-6))
     with pytest.raises(readings.BadInput):
         readings.time_constant(stamps, means, 0.2)
+
+
+# ------------------------------------------------------------------------------
+# chop periods
+# ------------------------------------------------------------------------------
+
+def chop_ripple(time, count, amplitude):
+    """A square wave at FREQ / count, zero mean over each chop period."""
+    return amplitude * np.sign(np.sin(2 * math.pi * FREQ / count * time + 0.1))
+
+
+def test_sliding_means_remove_the_chop_ripple():
+    time = timeline(160e-6)
+    tau, window = 8e-6, 10e-6
+    release = 10e-6
+    rise = 0.4 * (1 - np.exp(-np.clip(time - release, 0, None) / tau))
+    stamps, means = readings.period_series(time, rise + chop_ripple(time, 10, 0.02), FREQ, release, 10)
+    assert stamps[0] == pytest.approx(release + window)
+    assert stamps[1] - stamps[0] == pytest.approx(1 / FREQ)
+    wake, overshoot = readings.settling(stamps, means, release, 0.4)
+    # the window mean of the exponential is 1% off at tau ln(100 tau (e^(W/tau) - 1) / W)
+    expected = tau * math.log(100 * tau * (math.exp(window / tau) - 1) / window)
+    assert wake == pytest.approx(expected, abs=1.1e-6)
+    assert overshoot == 0
+    # one LO period of averaging leaves the ripple in, 5% of final
+    stamps, means = readings.period_series(time, rise + chop_ripple(time, 10, 0.02), FREQ, release)
+    with pytest.raises(readings.BadInput, match="still outside"):
+        readings.settling(stamps, means, release, 0.4)
+
+
+def test_wakeup_averages_over_chop_periods():
+    time = timeline(200e-6)
+    release = 2e-6
+    values = 0.4 * (1 - np.exp(-np.clip(time - release, 0, None) / 5e-6)) + chop_ripple(time, 10, 0.03)
+    table = {"time": time, "vi_p": values / 2, "vi_n": -values / 2, "vr_p": 0 * time, "vr_n": 0 * time}
+    params = {"freq": FREQ, "t_release": release, "t_final": 100e-6}
+    found = readings.wakeup(table, params | {"nchop": 10})
+    assert found["vi_final_mv"] == pytest.approx(400, rel=1e-4)
+    assert found["wake_us"] == pytest.approx(5 * math.log(100 * 5 * (math.exp(2) - 1) / 10), abs=1.1)
+    assert found["tau_us"] == pytest.approx(5, rel=0.05)
+    with pytest.raises(readings.BadInput, match="still outside"):
+        readings.wakeup(table, params | {"nchop": 1})
+
+
+def test_recovery_reads_whole_chop_periods():
+    table = recovery_table(0.214, -0.016)
+    time = table["time"]
+    ripple = chop_ripple(time, 10, 0.05)
+    table = dict(table, vi_p=table["vi_p"] + ripple / 2, vi_n=table["vi_n"] - ripple / 2,
+                 fbp=table["fbp"] + 0.05 * np.cos(2 * math.pi * 1.1 * FREQ * time))
+    found = readings.recovery(table, PARAMS | {"nchop": 10})
+    assert found["cap_error_pct"] == pytest.approx(2.0, abs=1e-3)
+    assert found["vfb_mv"] == pytest.approx(200, rel=1e-4)
+
+
+@pytest.mark.parametrize("count", [None, 0, 2.5])
+def test_missing_or_broken_chop_count_fails(count):
+    params = dict(PARAMS)
+    del params["nchop"]
+    if count is not None:
+        params["nchop"] = count
+    with pytest.raises(readings.BadInput, match="nchop"):
+        readings.recovery(recovery_table(0.214, -0.016), params)

@@ -16,11 +16,61 @@ def test_folder_suffixes_follow_the_at_table():
     assert tables.suffixes({"cin": "5p", "lo_phase": [90, 45]}) == ["_cin_5p_lo_phase_90", "_cin_5p_lo_phase_45"]
 
 
+def test_decimals_follow_the_limit():
+    assert tables.decimals({"min": -2, "max": 2}) == 3
+    assert tables.decimals({"min": 60}) == 1
+    assert tables.decimals({"min": 190, "max": 210}) == 1
+    assert tables.decimals({"min": 0.85, "max": 1.15}) == 3
+    assert tables.decimals({"max": 5}) == 2
+    assert tables.decimals({"min": -0.1, "max": 0.1}) == 4
+    assert tables.decimals({"max": 1e4}) == 0
+
+
+def test_decimals_of_a_bound_at_zero_follow_the_figures():
+    assert tables.decimals({"min": 0}, [81.28, 31.01]) == 1
+    assert tables.decimals({"min": 0}, [31.01, 81.28]) == 1
+    assert tables.decimals({"min": 0}, [-0.5, 0.02]) == 3
+    assert tables.decimals({"min": 0}, []) == 3
+
+
+def test_figures_in_fixed_notation():
+    assert tables.number(-0.06291, 3) == "-0.063"
+    assert tables.number(0.05875, 3) == "0.059"
+    assert tables.number(80.69, 1) == "80.7"
+    assert tables.number(198.8, 1) == "198.8"
+    assert tables.number(0.9988, 3) == "0.999"
+    assert tables.number(2.266, 2) == "2.27"
+    assert tables.number(12345.6, 0) == "12346"
+    assert tables.number(38, 1) == "38.0"
+
+
+def test_tiny_figures_print_as_zero():
+    assert tables.number(8.324e-07, 3) == "0.000"
+    assert tables.number(-1.887e-06, 3) == "0.000"
+    assert tables.number(4.122e-05, 4) == "0.0000"
+    assert tables.cell([0.01408, 8.32e-05], 2) == "0.00 to 0.01"
+
+
 def test_range_in_either_order():
-    assert tables.cell([2.5, -1.25]) == "-1.25 to 2.5"
-    assert tables.cell([-1.25, 2.5]) == "-1.25 to 2.5"
-    assert tables.cell([7.0]) == "7"
-    assert tables.cell([]) == ""
+    assert tables.cell([2.5, -1.25], 2) == "-1.25 to 2.50"
+    assert tables.cell([-1.25, 2.5], 2) == "-1.25 to 2.50"
+    assert tables.cell([0.0004228, -0.1321, 0.00165], 3) == "-0.132 to 0.002"
+    assert tables.cell([7.0], 1) == "7.0"
+    assert tables.cell([7.01, 6.99], 1) == "7.0"
+    assert tables.cell([], 3) == ""
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(ValueError):
+        tables.number(float("nan"), 3)
+    with pytest.raises(ValueError):
+        tables.number(float("inf"), 3)
+    with pytest.raises(TypeError):
+        tables.number("0.5", 3)
+    with pytest.raises(ValueError):
+        tables.cell([1.0, float("nan")], 3)
+    with pytest.raises(ValueError):
+        tables.cell([float("nan"), 1.0], 3)
 
 
 def test_limit_text():
@@ -65,10 +115,11 @@ def test_mismatch_spread_both_orders(tmp_path):
         (base / f"tt_027C_1v80_sample_{sample}").mkdir(parents=True)
         (base / f"tt_027C_1v80_sample_{sample}" / "run.log").write_text(f"margin_mv = {value}\n")
     row = {"figure": "upconv.margin_mv"}
-    assert tables.spread(tmp_path, row) == "13.1 to 80 (3)"
-    assert tables.spread(tmp_path, {"figure": "recovery.cap_error_pct"}) == ""
-    assert tables.spread(None, row) == ""
-    assert tables.spread(tmp_path, {"figure": "upconv.margin_mv", "at": {"temp": 85}}) == ""
+    assert sorted(tables.spread(tmp_path, row)) == [13.1, 42.5, 80.0]
+    assert tables.cell(tables.spread(tmp_path, row), 1) == "13.1 to 80.0"
+    assert tables.spread(tmp_path, {"figure": "recovery.cap_error_pct"}) == []
+    assert tables.spread(None, row) == []
+    assert tables.spread(tmp_path, {"figure": "upconv.margin_mv", "at": {"temp": 85}}) == []
 
 
 def test_stretch_status_both_orders():
@@ -77,3 +128,44 @@ def test_stretch_status_both_orders():
     assert tables.stretch_status(row, [2.5, 135.1]) == "stretch, missed"
     assert tables.stretch_status(row, [2.5, 1.0]) == "stretch, met"
     assert tables.stretch_status({"min": -5, "max": 5}, []) == "stretch, not measured"
+
+
+def run_folder(tmp_path, figures):
+    """A run whose recovery bench prints each corner's given figure line."""
+    run = tmp_path / "run"
+    for corner, line in figures.items():
+        folder = run / "spec" / "recovery" / corner
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(line + "\n")
+    (run / "report.json").write_text('{"checks": {"spec": {"items": [{"name": "recovery_1mhz", "status": "pass"}]}}}')
+    return run
+
+
+RECOVERY = [("locked", {"name": "recovery_1mhz", "figure": "recovery.cap_error_pct", "min": -2, "max": 2, "unit": "%"})]
+
+
+def test_row_puts_each_corner_in_its_column(tmp_path):
+    run = run_folder(tmp_path, {"tt_027C_1v80": "cap_error_pct = -0.06291",
+                                "ss_000C_1v62": "cap_error_pct = 0.05875",
+                                "ff_085C_1v98": "cap_error_pct = -0.6674"})
+    for sample, value in (("1", "0.1334"), ("2", "-0.4558")):
+        folder = tmp_path / "mismatch" / "tt_027C_1v80" / "recovery" / "spec" / "recovery" / f"tt_027C_1v80_sample_{sample}"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"cap_error_pct = {value}\n")
+    lines = tables.table(run, "locked", RECOVERY, tables.statuses(run), "abc1234", tmp_path / "mismatch")
+    assert lines == [["recovery_1mhz", "-2 to 2 %", "-0.063", "0.059", "-0.667", "-0.456 to 0.133 (2)",
+                      "extracted and schematic", "sign-off abc1234", "met"]]
+
+
+def test_missing_or_unreadable_figure_leaves_its_cell_empty(tmp_path):
+    run = run_folder(tmp_path, {"tt_027C_1v80": "cap_error_pct = -0.06291",
+                                "ss_000C_1v62": "cap_error_pct = 0.1.2"})
+    lines = tables.table(run, "locked", RECOVERY, tables.statuses(run), "abc1234")
+    assert lines[0][2:6] == ["-0.063", "", "", ""]
+
+
+def test_row_with_a_nan_figure_fails(tmp_path):
+    run = run_folder(tmp_path, {"tt_027C_1v80": "cap_error_pct = -0.06291",
+                                "ss_000C_1v62": "cap_error_pct = nan"})
+    with pytest.raises(SystemExit):
+        tables.table(run, "locked", RECOVERY, tables.statuses(run), "abc1234")

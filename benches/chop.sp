@@ -1,0 +1,139 @@
+* chop.sp   Up-converter chopper: offset suppression, gain and gate pumping
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../circuits/bias.spice
+.include ../circuits/upconv.spice
+.include ../circuits/feedback.spice
+.include ../circuits/chopclk.spice
+
+*-------------------------------------------------------------------------------
+* conditions
+*-------------------------------------------------------------------------------
+* The I up-converter is driven with vid around vcm_out, the Q one idles on
+* the same load, and both take their phases from chopclk. Every figure is
+* taken over one whole chop period from 38 us, after ready and the reset
+* ties have let go.
+.param vdd=1.8 cin=5p freq=1meg nchop=10 vid=0
+.param vlo=0.9 alo=0.15
+.param t_from=38u t_to=48u
+
+*-------------------------------------------------------------------------------
+* supply and bias
+*-------------------------------------------------------------------------------
+vdd   vdd   0  {vdd}
+vpd   pd_s  0  pwl(0 {vdd} 1u {vdd} 1.001u 0)
+rpd   pd_s  pd 50
+xbias vdd 0 pd ready readyb nbias pbias vcm_in vcm_out bias
+
+*-------------------------------------------------------------------------------
+* inputs
+*-------------------------------------------------------------------------------
+eip   ip_c  0  vcm_out 0 1
+ein   in_c  0  vcm_out 0 1
+vip   ip_s  ip_c  {vid/2}
+vin   in_s  in_c  {-vid/2}
+rip   ip_s  inp 50
+rin   in_s  inn 50
+.include lo.inc
+.include chop.inc
+
+*-------------------------------------------------------------------------------
+* device under test
+*-------------------------------------------------------------------------------
+xclk  vdd 0 chop pd cha chax chb chbx chopclk
+xupi  vdd 0 inp inn lo_i_p lo_i_n fbp fbn nbias pbias srcgate ready readyb cha chax chb chbx upconv
+xupq  vdd 0 vcm_out vcm_out lo_q_p lo_q_n fbp fbn nbias pbias srcgate ready readyb cha chax chb chbx upconv
+xfb   vdd 0 fbp fbn in nbias pd srcgate feedback
+cin   in    0  {cin}
+rdc   in    vcm_out 1g
+cwa   cha   0  20f
+cwax  chax  0  20f
+cwb   chb   0  20f
+cwbx  chbx  0  20f
+
+*-------------------------------------------------------------------------------
+* analysis
+*-------------------------------------------------------------------------------
+* fbp's component at the LO over the chop period: peak amplitude in mV
+.save v(fbp) v(fbn) v(xupi.gp) v(xupi.gn) v(chop) v(cha) v(chb)
+.control
+set num_threads=1
+
+* zero input, chop held and running
+alterparam vid = 0
+alterparam chop_on = 0
+reset
+tran 5n 48u 0 5n
+linearize
+let ph = 2*pi*1e6*time
+let inside = time ge 38u
+let a1 = 2*mean(v(fbp)*cos(ph)*inside)/mean(inside)
+let b1 = 2*mean(v(fbp)*sin(ph)*inside)/mean(inside)
+let held_mv = 1e3*sqrt(a1^2+b1^2)
+set held = $&held_mv
+
+alterparam chop_on = 1
+reset
+tran 5n 48u 0 5n
+meas tran cha_rise when v(cha)=0.9 rise=3
+meas tran chb_rise when v(chb)=0.9 rise=3
+meas tran pin_rise when v(chop)=0.9 rise=3
+let cha_delay_ns = 1e9*(cha_rise - pin_rise)
+let chb_delay_ns = 1e9*(chb_rise - pin_rise)
+set cha_delay = $&cha_delay_ns
+set chb_delay = $&chb_delay_ns
+linearize
+let ph = 2*pi*1e6*time
+let inside = time ge 38u
+let a1 = 2*mean(v(fbp)*cos(ph)*inside)/mean(inside)
+let b1 = 2*mean(v(fbp)*sin(ph)*inside)/mean(inside)
+let run_mv = 1e3*sqrt(a1^2+b1^2)
+let held_mv = $held
+let cha_delay_ns = $cha_delay
+let chb_delay_ns = $chb_delay
+let suppression_db = 20*log10(held_mv/run_mv)
+print held_mv run_mv suppression_db cha_delay_ns chb_delay_ns
+
+* 200 fF level, chop held, then running with the edges at the stated phase
+* and on an lo_i peak
+alterparam vid = 0.2
+alterparam chop_on = 0
+reset
+tran 5n 48u 0 5n
+linearize
+let ph = 2*pi*1e6*time
+let inside = time ge 38u
+let a1 = 2*mean(v(fbp)*cos(ph)*inside)/mean(inside)
+let b1 = 2*mean(v(fbp)*sin(ph)*inside)/mean(inside)
+let g_held = sqrt(a1^2+b1^2)/0.2
+set held = $&g_held
+let gate_held_mv = 1e3*mean((v(xupi.gp)-v(xupi.gn))*inside)/mean(inside)
+set gate_held = $&gate_held_mv
+
+alterparam chop_on = 1
+reset
+tran 5n 48u 0 5n
+linearize
+let ph = 2*pi*1e6*time
+let inside = time ge 38u
+let a1 = 2*mean(v(fbp)*cos(ph)*inside)/mean(inside)
+let b1 = 2*mean(v(fbp)*sin(ph)*inside)/mean(inside)
+let g_ratio = sqrt(a1^2+b1^2)/0.2/$held
+set ratio = $&g_ratio
+
+alterparam chop_phase = 0
+reset
+tran 5n 48u 0 5n
+linearize
+let ph = 2*pi*1e6*time
+let inside = time ge 38u
+let a1 = 2*mean(v(fbp)*cos(ph)*inside)/mean(inside)
+let b1 = 2*mean(v(fbp)*sin(ph)*inside)/mean(inside)
+let g_held = $held
+let g_ratio = $ratio
+let g_ratio_peak = sqrt(a1^2+b1^2)/0.2/g_held
+let gate_chop_mv = 1e3*mean((v(xupi.gp)-v(xupi.gn))*inside)/mean(inside)
+let gate_held_mv = $gate_held
+let gate_pumped_mv = gate_chop_mv - gate_held_mv
+print g_held g_ratio g_ratio_peak gate_held_mv gate_chop_mv gate_pumped_mv
+.endc
+.end
