@@ -42,10 +42,11 @@ The signal path is drawn below.
         └──────── C_F 200 fF ◄──── fbp ◄──── feedback (res_high_po load) ◄─────┘
                                    fbn ───► dummy 200 fF ─► vss
                         level loop: fbp/fbn midpoint ─► srcgate of both upconvs
+   chop ─► chopclk ─► CHa (V-to-I inputs) and CHb (LO to attenuator) of both upconvs
    bias: constant-gm reference, start-up, pd, ready, levels for every block
 
 The macro holds no logic beyond the transistor-level gates of ``pd``,
-``ref_en`` and ``ready``. It therefore has no synthesised netlist, no
+``ref_en``, ``ready`` and ``chopclk``. It therefore has no synthesised netlist, no
 OpenROAD flow and no logic fault.
 
 2. Pins
@@ -81,6 +82,11 @@ following table.
    * - pd
      - digital
      - 1 powers the macro down
+   * - chop
+     - digital
+     - chopper clock of the up-converters, f_mod/N with N an integer, 50%
+       duty, near 100 kHz, its edges 80 ns before a zero crossing of lo_i
+       (section 4.4); held at either level, the up-converters run unchopped
    * - vi_p, vi_n
      - analog
      - imaginary part, differential DC around 0.9 V, positive for a capacitance
@@ -124,7 +130,7 @@ and passives are run by ``make crossed`` (section 7).
 ----------------------------
 
 A measurement takes three readings R = V_R + j V_I, each averaged over whole
-LO periods after the loop has settled: the zero reading R_0 with the
+chop periods after the loop has settled: the zero reading R_0 with the
 excitation off, the reference reading R_ref with ``ref_en`` high and the
 electrode drive muted, and the sample reading R_x. The calibrated admittance
 in units of the reference is
@@ -138,8 +144,8 @@ order, and a system should do the same.
 
 1. Release ``pd`` and wait for ``ready`` and seven loop time constants
    (80 us from the release at 5 pF).
-2. With the excitation off, average V_R and V_I over 10 us of whole LO
-   periods: R_0.
+2. With the excitation off, average V_R and V_I over one or more whole chop
+   periods (10 us at 1 MHz and N = 10): R_0.
 3. Raise ``ref_en`` and switch vx on with the electrode drive muted, wait
    70 us and average again: R_ref.
 4. Lower ``ref_en``, switch the electrode drive on, wait 70 us and average
@@ -683,24 +689,49 @@ The Python package ``model/`` rebuilds the loop from block runs at one
 corner. Its bench, ``model`` in ``signoff/umbel.toml``, runs the decks of
 ``model/decks`` through the corner's header and netlist, so the preamp and
 the bias block enter as extracted, and it runs the recovery deck on the whole
-loop itself. From the block runs it takes A_pre and beta from 100 kHz to
-100 MHz with the preamp's real load, the down-converters' gain and phase
-from 0.2 to 20 MHz and their third and fifth harmonic response, the
-up-converter's fundamental at ``fbp`` over the integrator's whole swing and
-from 0.2 to 20 MHz, its harmonics, the integrator's transfer from 10 mHz
-(its DC gain and R_int C_int), the offsets, the reference path's admittance
-switched on and off, and the ``.noise`` densities of every stage.
+loop itself, with the chop running as in every whole-loop bench. From the
+block runs it takes A_pre and beta from 100 kHz to 100 MHz with the preamp's
+real load, the down-converters' gain and phase from 0.2 to 20 MHz and their
+third and fifth harmonic response, the up-converter's fundamental at
+``fbp`` over the integrator's whole swing and from 0.2 to 20 MHz, its
+harmonics, its baseband response and its gain with the chop running, the
+integrator's transfer from 10 mHz (its DC gain and R_int C_int), the
+offsets, the reference path's admittance switched on and off, and the
+``.noise`` densities of every stage.
 
 The baseband state z = V_I - j V_R obeys dz/dt = k (D A_pre V_in + o), with
-V_in = beta (I_x / (j 2 pi f C_F) + c U z). The loop product
+V_in = beta (I_x / (j 2 pi f C_F) + c g U z). The loop product
 
-   K e^(j psi) = -D A_pre beta U c
+   K e^(j psi) = -D A_pre beta U c g
 
 sets the baseband pole at -2 pi f* e^(j psi), with f* = K / (2 pi R_int C_int)
 and c = 1 + sum over n of (d_n u_n)/(d_1 u_1) A_pre(nf)/A_pre(f) for the
-harmonics of both switching functions. The phase margin is taken at the
-crossover of each sideband of the open loop, with the integrator's measured
-transfer. The three readings come from the steady state of the loop on the
+harmonics of both switching functions. U is half the difference of the
+fundamentals at +0.15 V and -0.15 V of input, so that the fundamental at
+zero input does not count as gain. The integrator's transfer is taken from
+its input pins, because D is already measured into R_int.
+
+The chop runs at f_ch = f / nchop, with ``freq`` and ``nchop`` read from the
+recovery bench, and each of its edges leaves a deficit in the envelope at
+``fbp``. The factor g is measured on the I up-converter at 1 MHz, driven
+through ``chopclk`` at the timing of ``benches/chop.inc``, as the swing
+between +0.15 V and -0.15 V of input with the chop running over the same
+swing with it held straight, each averaged over one chop period. The
+deficit is centred on a zero crossing of lo_i, where it is a gain for both
+up-converters, so g is applied to both.
+
+The phase margin is taken at the crossover of each sideband of the open
+loop, with the integrator's measured transfer and the up-converter's
+baseband response. The latter comes from an AC run with the LO held at a
+peak and carries the V-to-I's pole near 2.8 MHz, about 67 ns of delay at
+tt. f* is the crossover of a loop whose only dynamics are the integrator's.
+With the lag beyond 90 degrees at the crossover taken as a delay t, a step
+settles at the real closed-loop pole r = 2 pi f_settle, which solves
+r = w_c e^(r t) with w_c the crossover (within 0.4% of 2 pi f*) and
+lies above f*. The model prints f_settle for comparison with a settling time
+constant.
+
+The three readings come from the steady state of the loop on the
 up-converter's measured curve, with the settling that the recovery bench
 allows, and the calibration is that of section 4.1. The model's agreement
 is its calibrated capacitance at 1 MHz and 5 pF against the transistor
@@ -711,15 +742,17 @@ cells' lines are estimates from ``.noise`` with the LO held at a peak (the
 down-converter's pair, the up-converter's V-to-I) and at balance (the
 down-converter's quads, whose 1/f noise moves the switching instants and
 gives 2 I v_n / (pi A) at the output). ngspice has no periodic noise
-analysis, so these lines are estimates.
+analysis, so these lines, and the chopped line of the up-converter's
+V-to-I, are estimates.
 
 6.2 Figures at the corners
 --------------------------
 
-The following table gives the model's figures from the model bench of
-``signoff run signoff/umbel.toml`` at revision 34ca3db. The rows
-recovery_10mhz, phase_margin and model_agreement are met at every corner,
-and resolution is not (section 9).
+The following table gives the model's figures with the chop running, from
+``signoff sim signoff/umbel.toml model --corner`` at each corner on the
+circuits with the chopper, the preamp and the bias block extracted. The
+rows recovery_10mhz, phase_margin, model_agreement and resolution are met
+at every corner, and the stretch row resolution_3af is not.
 
 .. list-table::
    :header-rows: 1
@@ -729,46 +762,64 @@ and resolution is not (section 9).
      - ss 0 C 1.62 V
      - ff 85 C 1.98 V
    * - K at 1 MHz, 5 pF
-     - 1.077
-     - 1.302
-     - 0.629
+     - 1.055
+     - 1.276
+     - 0.611
+   * - chop gain g at 1 MHz
+     - 0.997
+     - 0.993
+     - 0.998
    * - psi at 1 MHz and 10 MHz (deg)
-     - 0.7, -12.5
-     - 0.2, -14.8
-     - 1.1, -10.6
+     - 0.7, -12.7
+     - -0.2, -15.7
+     - 1.1, -10.7
    * - f* at 1, 5 and 10 pF (kHz)
-     - 197, 67.0, 36.7
-     - 191, 66.1, 36.4
-     - 143, 48.8, 26.7
+     - 196, 66.7, 36.6
+     - 190, 65.8, 36.2
+     - 141, 48.2, 26.4
+   * - f_settle at 1, 5 and 10 pF (kHz)
+     - 220, 69.2, 37.3
+     - 222, 69.0, 37.1
+     - 152, 49.3, 26.8
    * - phase margin, worst over 1 to 10 pF and 0.5 to 10 MHz (deg)
-     - 76.7
-     - 74.2
-     - 78.9
+     - 71.8
+     - 66.9
+     - 75.8
    * - calibrated error of 200 fF at 1, 10 and 20 MHz (%)
-     - +0.053, +0.070, +0.071
-     - +0.176, +0.188, +0.188
-     - -0.589, -0.595, -0.593
+     - +0.053, +0.072, +0.073
+     - +0.178, +0.188, +0.187
+     - -0.593, -0.555, -0.550
    * - transistor loop at 1 MHz (%)
-     - -0.063
-     - +0.059
-     - -0.667
+     - -0.016
+     - +0.091
+     - -0.630
    * - agreement (%)
-     - +0.116
-     - +0.117
-     - +0.079
+     - +0.069
+     - +0.088
+     - +0.037
    * - resolution at 1 MHz, 5 pF, 0.1 to 50 Hz (aF)
-     - 38.5
-     - 51.9
-     - 23.6
+     - 5.90
+     - 6.51
+     - 6.45
 
 The worst phase margin falls at 10 MHz and 1 pF at every corner, where the
-preamp's and up-converter's poles and the down-converter's input path lag
-most. The calibrated error changes little with frequency, because the loop
-gain at the excitation is set by the integrators, and the model's error at
-1 MHz follows the transistors' within 0.12%. Most of the error at ff is the
-up-converter's gain per volt rising between the reference and the test
-level (doc/failures.rst 5.6), which the model carries through the measured
-transfer curve.
+preamp's and up-converter's poles, the down-converter's input path and the
+V-to-I's pole lag most. The calibrated error changes little with
+frequency, because the loop gain at the excitation is set by the
+integrators, and the model's error at 1 MHz follows the transistors' within
+0.09%. Most of the error at ff is the up-converter's gain per volt rising
+between the reference and the test level (doc/failures.rst 5.6), which the
+model carries through the measured transfer curve. The chop's edges take
+0.2 to 0.7% off K.
+
+The wake-up bench's ``fstar_khz`` is 1/(2 pi tau) of V_I's settling after
+``pd`` is released, and reads 77.1, 77.0 and 53.5 kHz at 5 pF at tt, ss
+and ff with the chop running. It is set against f_settle, not f*, because
+the loop's lag moves the settling pole 2 to 5% above the crossover. It
+still reads 8 to 12% above f_settle, because its fit spans the first few
+microseconds after ``ready``, from zero output, and that start settles
+faster than a small step in the settled loop. The chop's edges also kick
+V_I by 2 to 4 mV each, which the fit's window of one chop period smooths.
 
 6.3 Noise lines
 ---------------
@@ -799,24 +850,42 @@ runs.
      - 4.33
      - 4.95
      - 4.39
-   * - up-converter input, 1/f included
-     - 38.0
-     - 51.5
-     - 22.7
+   * - up-converter input, chopped (estimate)
+     - 1.08
+     - 1.54
+     - 0.65
    * - up-converter output, white at fbp
      - 1.33
      - 1.54
      - 1.16
    * - total
-     - 38.5
-     - 51.9
-     - 23.6
+     - 5.90
+     - 6.51
+     - 6.45
+   * - up-converter input, chop held (not in the total)
+     - 37.4
+     - 50.9
+     - 22.1
 
-Without the up-converter's input line the total would be 5.8 aF at tt. That
-line comes from the 1/f noise of the up-converter's current sources, which
-carry the DC bias of the signal path (doc/failures.rst 8.2 to 8.5). Moving
-them to l = 4 took it from 135 to 38 aF at tt; three attempts at it are
-recorded there.
+With the chop running, the V-to-I's noise and offset lie between the two
+swaps and leave at the odd harmonics k of f_ch, so the up-converter's input
+line is
+
+   e^2 = B sum over odd k of 8 / (pi^2 k^2) S(k f_ch),
+
+with B the 0.1 to 50 Hz band and 8 / (pi^2 k^2) the square wave's power in
+its k-th harmonic. S is the V-to-I's density from ``.noise`` with the LO
+held at a peak and the chop held straight, referred to the input with the
+gain at f_ch so that the V-to-I's pole filters its harmonics as it filters
+the swapped signal. S is taken for k from 1 to 31, and beyond that it is
+held at the 31st harmonic's value, which overstates the tail. At tt S falls
+from 132 nV/rtHz at 100 kHz to 66 nV/rtHz at 3.1 MHz. The line is an
+estimate, because ngspice has no periodic noise analysis.
+
+With the chop held the line comes from the 1/f noise of the up-converter's
+current sources, which carry the DC bias of the signal path
+(doc/failures.rst 8.2 to 8.5). The model prints it as
+``noise_upconv_input_held_af``, outside ``resolution_af``.
 
 6.4 Records and plots
 ---------------------
@@ -824,7 +893,8 @@ recorded there.
 ``make model-records`` runs the model bench at the three corners and writes
 ``doc/model.rst``: linearity from 0 to 500 fF, recovery from 0.5 to 20 MHz
 at 1, 5 and 10 pF, and the resolution against the averaging band. Its runs
-were made at revision 42d01c5, with the circuits of 34ca3db.
+were made at revision 42d01c5, with the circuits of 34ca3db, before the
+chopper, so their up-converter input line is the held one.
 ``make model-plots`` draws the following plots from those runs (model).
 
 .. image:: model_loop.png

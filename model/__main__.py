@@ -55,10 +55,14 @@ def figures(blocks, transistor):
     found["phase_margin_at_pf"] = cin * 1e12
     for cin in (1e-12, 5e-12, 10e-12):
         found[f"fstar_{cin * 1e12:.0f}p_khz"] = loop.fstar(1e6, cin) / 1e3
+    for cin in (1e-12, 5e-12, 10e-12):
+        found[f"fsettle_{cin * 1e12:.0f}p_khz"] = loop.settling(1e6, cin) / 1e3
     found["psi_1mhz_deg"] = loop.psi_deg(1e6, 5e-12)
     found["psi_10mhz_deg"] = loop.psi_deg(10e6, 5e-12)
     found["k_loop"] = abs(loop.product(1e6, 5e-12))
     found["harmonic_factor"] = abs(loop.harmonic_factor(1e6))
+    found["chop_gain"] = abs(loop.chop_gain)
+    found["chb_edge_deg"] = loop.chb_edge_deg
     lines = resolution(loop, blocks["downconv_noise"], blocks["upconv_noise"], blocks["integrator"], blocks["preamp"])
     for name, value in lines.items():
         found["resolution_af" if name == "total" else f"noise_{name}_af"] = value * 1e18
@@ -106,6 +110,7 @@ def main(argv):
         print(f"model: no finite value for {', '.join(unread)}", file=sys.stderr)
         return 1
     print("* The switching cells' noise lines are estimates from .noise with the LO held at a peak and at balance.")
+    print("* The chopped up-converter line is an estimate from the V-to-I's .noise density at f_ch and its odd harmonics.")
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .spice import BlockError, figures, need, run, table
+from .loop import chop_timing
+from .spice import BlockError, figures, need, raw_table, run, table
 
 # 200 kHz reaches the lower sideband of a 500 kHz excitation at 1 pF
 EXCITATIONS = [0.2e6, 0.5e6, 1e6, 2e6, 5e6, 10e6, 20e6]
@@ -15,10 +16,14 @@ HARMONICS = [3, 5]
 DOWN_AMPLITUDE = 0.01    # differential input peak of the down-converter runs
 UP_LEVEL = 0.15          # up-converter input of the frequency runs, near 200 fF
 CURVE = re.compile(r"^curve\s+(\S+(?:\s+\S+){6})\s*$")
+CHOP_HARMONICS = 16      # odd multiples of f_ch from 1 to 31, past the V-to-I's pole
+CHOP_START = 3e-6        # chopped runs are read over one chop period from here
 
-# V-to-I and fold devices of the up-converter: their noise enters with the
-# signal at the quad tails, so it is referred to the input like the signal
-UPCONV_INPUT_SIDE = ("xvia", "xvib", "xrdeg", "xtla", "xtlb", "xpda", "xpdb", "xpma", "xpmb",
+# CHa, V-to-I and fold devices of the up-converter: their noise enters with
+# the signal at the quad tails, so it is referred to the input like the
+# signal, and with the chop running it lies between the two swaps
+UPCONV_INPUT_SIDE = ("xaps", "xans", "xbps", "xbns", "xapx", "xanx", "xbpx", "xbnx",
+                     "xvia", "xvib", "xrdeg", "xtla", "xtlb", "xpda", "xpdb", "xpma", "xpmb",
                      "xsba", "xsbb", "xnda", "xndb", "xnma", "xnmb")
 DOWNCONV_QUAD = ("xm_q1", "xm_q2", "xm_q3", "xm_q4")
 
@@ -32,22 +37,50 @@ def complex_pairs(real, imaginary):
     return [[float(a), float(b)] for a, b in zip(real, imaginary)]
 
 
-def device_totals(log, prefix, instance, devices, where):
-    """Each listed device's integrated noise (V rms) from a noise2 'print all'."""
-    # a MOSFET's total, or the body and head parts of a res_high_po
-    pattern = re.compile(rf"^{prefix}\.\w+\.{instance}\.(\w+)\.\w+\s*=\s*(\S+)\s*$|^{prefix}_r\.{instance}\.(\w+)\.r(?:body|head)\s*=\s*(\S+)\s*$")
+def device_pattern(prefix, instance):
+    """A MOSFET's total noise vector, or the body and head parts of a res_high_po."""
+    return re.compile(rf"^{prefix}\.\w+\.{instance}\.(\w+)\.\w+$|^{prefix}_r\.{instance}\.(\w+)\.r(?:body|head)$")
+
+
+def device_powers(vectors, prefix, instance, devices, where):
+    """Each listed device's noise power from (name, value) pairs, V rms or V/rtHz."""
+    pattern = device_pattern(prefix, instance)
     found = {}
-    for line in log.splitlines():
-        match = pattern.match(line.strip())
+    for name, number in vectors:
+        match = pattern.match(name)
         if match:
-            device = match[1] or match[3]
-            number = float(match[2] or match[4])
+            device = match[1] or match[2]
             if device in devices:
-                found[device] = found.get(device, 0.0) + number**2
+                found[device] = found.get(device, 0.0) + np.asarray(number, dtype=float)**2
     missing = [device for device in devices if device not in found and device != "xrdeg"]
     if missing:
         raise BlockError(f"{where}: no noise total for {', '.join(missing)}")
     return found
+
+
+def device_totals(log, prefix, instance, devices, where):
+    """Each listed device's integrated noise (V rms) from a noise2 'print all'."""
+    lines = (re.match(r"^(\S+)\s*=\s*(\S+)$", line.strip()) for line in log.splitlines())
+    vectors = [(match[1], float(match[2])) for match in lines if match]
+    return {device: float(power) for device, power in device_powers(vectors, prefix, instance, devices, where).items()}
+
+
+def chop_density(vectors, chop_frequency, harmonics, where):
+    """Input-side density of the up-converter at f_ch and its odd harmonics, in V^2/Hz.
+
+    Each device's output density is referred to the input with the gain at
+    f_ch, not at each harmonic, so the V-to-I's pole filters the harmonics of
+    its noise as it filters those of the swapped signal.
+    """
+    frequency = vectors.get("frequency")
+    expected = chop_frequency * (2 * np.arange(harmonics) + 1)
+    if frequency is None or len(frequency) != harmonics or not np.allclose(frequency, expected, rtol=1e-6):
+        raise BlockError(f"{where}: the noise points are not f_ch = {chop_frequency:g} Hz and its odd harmonics")
+    if "onoise_spectrum" not in vectors or "inoise_spectrum" not in vectors:
+        raise BlockError(f"{where}: no onoise_spectrum or inoise_spectrum")
+    gain = vectors["onoise_spectrum"][0] / vectors["inoise_spectrum"][0]
+    powers = device_powers(vectors.items(), "onoise", "xupi", UPCONV_INPUT_SIDE, where)
+    return (sum(powers.values()) / gain**2).tolist()
 
 
 # ------------------------------------------------------------------------------
@@ -136,38 +169,90 @@ def upconv(folder):
         raise BlockError(f"upconv: the transfer curve has {len(levels)} levels, or they do not rise")
     if not all(np.all(np.isfinite(np.array(part))) for part in (levels, first, third, fifth)):
         raise BlockError("upconv: a level of the transfer curve is not finite")
+    # The response is the half-difference of +vid and -vid, so that the
+    # fundamental at zero input does not count as gain.
     response, lo_gate = [], None
     for frequency in EXCITATIONS:
         step = 1 / (100 * frequency)
-        tag = f"{frequency / 1e6:g}MHz"
         window = whole_periods(3e-6, frequency)
-        _, log = run("upconv.sp", folder, {"flo": frequency, "vid": UP_LEVEL, "tstep": f"{step:.4g}",
-                                           "t_from": f"{window[0]:.6g}", "t_to": f"{window[1]:.6g}"}, tag)
-        a1, b1, gate = need(figures(log, tag), "a1", "b1", "lo_gate_v", where=f"upconv {tag}")
-        response.append([a1, -b1])
-        if frequency == 1e6:
-            lo_gate = gate
+        phasors = []
+        for sign, name in ((1, "plus"), (-1, "minus")):
+            tag = f"{frequency / 1e6:g}MHz-{name}"
+            _, log = run("upconv.sp", folder, {"flo": frequency, "vid": sign * UP_LEVEL, "tstep": f"{step:.4g}",
+                                               "t_from": f"{window[0]:.6g}", "t_to": f"{window[1]:.6g}"}, tag)
+            a1, b1, gate = need(figures(log, tag), "a1", "b1", "lo_gate_v", where=f"upconv {tag}")
+            phasors.append(complex(a1, -b1))
+            if frequency == 1e6 and sign > 0:
+                lo_gate = gate
+        half = (phasors[0] - phasors[1]) / 2
+        response.append([half.real, half.imag])
     return {"levels": levels, "f1": first, "f3": third, "f5": fifth, "freq": EXCITATIONS,
             "response_vid": UP_LEVEL, "response": response, "lo_gate_v": lo_gate}
 
 
-def upconv_noise(folder, lo_gate, band=(0.1, 50.0), tag=""):
-    limits = {"f_low": band[0], "f_high": band[1]}
-    _, log = run("upconv_noise.sp", folder, {"dlo": f"{lo_gate:.4g}"} | limits, "peak" + tag)
+def upconv_noise(folder, lo_gate, chop_frequency, band=(0.1, 50.0), tag=""):
+    limits = {"f_low": band[0], "f_high": band[1], "f_chop": f"{chop_frequency:.9g}", "harmonics": CHOP_HARMONICS}
+    where, log = run("upconv_noise.sp", folder, {"dlo": f"{lo_gate:.4g}"} | limits, "peak" + tag)
     totals = device_totals(log, "inoise_total", "xupi", UPCONV_INPUT_SIDE, "upconv noise at a peak")
+    density = chop_density(raw_table(where / "upconv_chop_noise.raw"), chop_frequency, CHOP_HARMONICS,
+                           "upconv chopped noise at a peak")
+    baseband = table(where / "upconv_baseband.dat")
     _, log = run("upconv_noise.sp", folder, {"dlo": 0} | limits, "balance" + tag)
     (e_fbp,) = need(figures(log, "upconv noise at balance"), "e_fbp", where="upconv noise at balance")
     return {"e_in_rms": float(np.sqrt(sum(totals.values()))), "e_fbp": e_fbp,
+            "chop_freq": (chop_frequency * (2 * np.arange(CHOP_HARMONICS) + 1)).tolist(), "chop_density": density,
+            "baseband_freq": baseband["frequency"].tolist(), "baseband": complex_pairs(baseband["u_re"], baseband["u_im"]),
             "devices": {name: float(np.sqrt(power)) for name, power in sorted(totals.items())}}
+
+
+def chop_ratio(running, held):
+    """Chopped over held gain, from (a1, b1) of fbp at +vid and at -vid in each mode.
+
+    The difference of the two levels leaves out the V-to-I's offset, which
+    the held mode carries and the chopped one does not.
+    """
+    def swing(pair):
+        (a_plus, b_plus), (a_minus, b_minus) = pair
+        return complex(a_plus - a_minus, -(b_plus - b_minus))
+
+    if swing(held) == 0:
+        raise BlockError("upconv chop: the held runs give the same fundamental at both levels")
+    return swing(running) / swing(held)
+
+
+def upconv_chop(folder, frequency, count):
+    """Gain factor of the running chop on the I up-converter at the bench's chop timing."""
+    window = {"t_from": f"{CHOP_START:.6g}", "t_to": f"{CHOP_START + count / frequency:.6g}"}
+    fundamentals, edges = {"running": [], "held": []}, []
+    for mode, on in (("running", 1), ("held", 0)):
+        for sign, name in ((1, "plus"), (-1, "minus")):
+            tag = f"{mode}-{name}"
+            _, log = run("upconv_chop.sp", folder, {"freq": f"{frequency:.9g}", "nchop": count, "vid": sign * UP_LEVEL,
+                                                    "chop_on": on} | window, tag)
+            found = figures(log, f"upconv chop {tag}")
+            a1, b1, cha, chb = need(found, "a1", "b1", "cha_duty", "chb_duty", where=f"upconv chop {tag}")
+
+            # a swap that did not toggle, or not straight when held, gives no ratio
+            if on and not (abs(cha - 0.5) < 0.05 and abs(chb - 0.5) < 0.05):
+                raise BlockError(f"upconv chop {tag}: the swaps are straight {cha:.3f} and {chb:.3f} of the time, not half")
+            if not on and min(cha, chb) < 0.99:
+                raise BlockError(f"upconv chop {tag}: the held swaps are not straight")
+            if on:
+                edges.append(need(found, "chb_edge_deg", where=f"upconv chop {tag}")[0])
+            fundamentals[mode].append((a1, b1))
+    ratio = chop_ratio(fundamentals["running"], fundamentals["held"])
+    return {"chop_ratio": [ratio.real, ratio.imag], "chb_edge_deg": float(np.mean(edges))}
 
 
 def measure(folder):
     """Every block run of the model at the corner in the environment."""
     folder = Path(folder)
+    frequency, count = chop_timing()
     blocks = {"preamp": preamp(folder), "refcap": refcap(folder), "integrator": integrator(folder),
               "downconv": downconv(folder), "upconv": upconv(folder)}
+    blocks["upconv"] |= upconv_chop(folder, frequency, count)
     blocks["downconv_noise"] = downconv_noise(folder, blocks["downconv"]["lo_gate_v"])
-    blocks["upconv_noise"] = upconv_noise(folder, blocks["upconv"]["lo_gate_v"])
+    blocks["upconv_noise"] = upconv_noise(folder, blocks["upconv"]["lo_gate_v"], frequency / count)
     return blocks
 
 

@@ -12,6 +12,14 @@ from .spice import BlockError, readings
 RECOVERY_DECK = Path(__file__).resolve().parent.parent / "benches" / "recovery.sp"
 
 
+def chop_timing(path=RECOVERY_DECK):
+    """LO frequency and nchop of the recovery deck, whose chop rate the model takes."""
+    try:
+        return readings.chop_periods(readings.deck_params(path))
+    except readings.BadInput as error:
+        raise BlockError(f"{path}: {error}") from None
+
+
 def pairs(values):
     return np.array([complex(a, b) for a, b in values])
 
@@ -57,8 +65,9 @@ class Loop:
     z = v_I - j v_R is the integrators' state, and the up-converters put
     U z at fbp. The preamp, down-converters and integrators return
     dz/dt = k (D A V_in + o), with V_in = beta (I_x / (j w C_F) + c V_fb),
-    so the loop product P = -D A beta U c sets the baseband pole at
-    -k P = -2 pi f* e^(j psi).
+    so the loop product P = -D A beta U c g sets the baseband pole at
+    -k P = -2 pi f* e^(j psi). g is the up-converter's gain with the chop
+    running over its gain held.
     """
 
     def __init__(self, blocks, vx=0.2):
@@ -80,6 +89,17 @@ class Loop:
         self.offset = down["offset_i_v"] - 1j * down["offset_q_v"] + integ["offset_v"]
         self.lo_gate_down = down["lo_gate_v"]
         self.up_freq, self.u = up["freq"], pairs(up["response"]) / up["response_vid"]
+
+        # Only the I up-converter runs chopped in its deck. The deficit of its
+        # edges is centred on a zero crossing of lo_i, where it is a gain for
+        # both converters, so the symmetric loop takes its factor for both.
+        self.chop_gain = complex(*up["chop_ratio"])
+        self.chb_edge_deg = float(up["chb_edge_deg"])
+
+        # V-to-I's own pole, which the envelope passes at baseband
+        noise_up = blocks["upconv_noise"]
+        self.base_freq, self.u_base = noise_up["baseband_freq"], pairs(noise_up["baseband"])
+        self.u_base = self.u_base / self.u_base[0]
         self.levels = np.array(up["levels"])
         self.f1 = pairs(up["f1"])
         f_harmonic = {3: pairs(up["f3"]), 5: pairs(up["f5"])}
@@ -89,6 +109,8 @@ class Loop:
         self.k = 2 * math.pi * 1e3 * abs(interpolate(self.int_freq, self.h_int, 1e3))
         params = readings.deck_params(RECOVERY_DECK)
         self.timeline = readings.need(params, "t_release", "t_zero", "t_ref", "t_test", "t_avg")
+        frequency, count = readings.chop_periods(params)
+        self.chop_frequency = frequency / count
 
     # --------------------------------------------------------------------------
     # Blocks at a frequency
@@ -117,6 +139,11 @@ class Loop:
         gain = -interpolate(self.int_freq, self.h_int, abs(omega) / (2 * math.pi))
         return gain if omega >= 0 else gain.conjugate()
 
+    def baseband(self, omega):
+        """Up-converter's envelope response at baseband, 1 at DC."""
+        gain = interpolate(self.base_freq, self.u_base, abs(omega) / (2 * math.pi))
+        return gain if omega >= 0 else gain.conjugate()
+
     def harmonic_slope(self, harmonic):
         """u_n / u_1 of the up-converter from the curve's slope at the 200 fF level."""
         zero = np.argmin(np.abs(self.levels))
@@ -135,9 +162,9 @@ class Loop:
     # --------------------------------------------------------------------------
 
     def product(self, frequency, cin, extra=0.0):
-        """P = -D A beta U c, which is K e^(j psi)."""
+        """P = -D A beta U c g, which is K e^(j psi)."""
         return -(self.downconv(frequency) * self.preamp(frequency) * self.beta(frequency, cin, extra)
-                 * self.upconv(frequency) * self.harmonic_factor(frequency))
+                 * self.upconv(frequency) * self.harmonic_factor(frequency) * self.chop_gain)
 
     def fstar(self, frequency, cin):
         return abs(self.product(frequency, cin)) * self.k / (2 * math.pi)
@@ -146,7 +173,7 @@ class Loop:
         return math.degrees(cmath.phase(self.product(frequency, cin)))
 
     def open_loop(self, frequency, cin, omega):
-        return self.integrator(omega) * self.product(frequency + omega / (2 * math.pi), cin)
+        return self.integrator(omega) * self.baseband(omega) * self.product(frequency + omega / (2 * math.pi), cin)
 
     def crossover(self, frequency, cin, sign):
         low, high = math.log(2 * math.pi * 1e-1), math.log(2 * math.pi * 1e8)
@@ -169,12 +196,41 @@ class Loop:
         product's, so a product rotated past 90 degrees gives a negative margin
         instead of wrapping round.
         """
-        margins = []
+        return min(margin for _, margin in self.sides(frequency, cin))
+
+    def sides(self, frequency, cin):
+        """Crossover and phase margin of each sideband."""
+        found = []
         for sign in (1, -1):
             omega = self.crossover(frequency, cin, sign)
-            lag = math.degrees(cmath.phase(self.integrator(omega)) + cmath.phase(self.product(frequency + omega / (2 * math.pi), cin)))
-            margins.append(180 + sign * lag)
-        return min(margins)
+            lag = math.degrees(cmath.phase(self.integrator(omega)) + cmath.phase(self.baseband(omega))
+                               + cmath.phase(self.product(frequency + omega / (2 * math.pi), cin)))
+            found.append((omega, 180 + sign * lag))
+        return found
+
+    def settling(self, frequency, cin):
+        """Real closed-loop pole in Hz, the rate at which V_I settles after a step.
+
+        Each side's open loop is taken as w_c e^(-s t) / s, with w_c its
+        crossover and t the lag beyond the integrator's 90 degrees there, so
+        the pole solves r = w_c e^(r t). With no lag it is f*, and a lag makes
+        it faster than the crossover.
+        """
+        rates = []
+        for omega, margin in self.sides(frequency, cin):
+            crossover = abs(omega)
+            delay = math.radians(90 - margin) / crossover
+            if crossover * delay > 1 / math.e:
+                raise BlockError(f"the loop at {frequency:g} Hz and {cin:g} F lags too far for a real pole")
+            rate = crossover
+            for _ in range(1000):
+                rate, last = crossover * math.exp(rate * delay), rate
+                if abs(rate - last) < 1e-12 * crossover:
+                    break
+            else:
+                raise BlockError(f"the real pole at {frequency:g} Hz and {cin:g} F does not converge")
+            rates.append(rate)
+        return sum(rates) / len(rates) / (2 * math.pi)
 
     # --------------------------------------------------------------------------
     # Readings
@@ -192,13 +248,13 @@ class Loop:
         """State at which the integrators stand still for the input current."""
         forward = self.downconv(frequency) * self.preamp(frequency) * self.beta(frequency, cin, extra)
         drive = current / (2j * math.pi * frequency * self.c_f)
-        harmonics = self.harmonic_factor(frequency)
-        scale = harmonics * self.upconv(frequency) / self.upconv(1e6)
+        factor = self.harmonic_factor(frequency) * self.chop_gain
+        scale = factor * self.upconv(frequency) / self.upconv(1e6)
 
         def residual(z):
             return forward * (drive + self.feedback(z, scale)) + self.offset - z / self.a0
 
-        z = -drive / (harmonics * self.upconv(frequency))
+        z = -drive / (factor * self.upconv(frequency))
         converged = False
         for _ in range(50):
             error = residual(z)

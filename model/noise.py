@@ -3,7 +3,31 @@
 # ------------------------------------------------------------------------------
 import math
 
+import numpy as np
+
+from .spice import BlockError
+
 BAND = (0.1, 50.0)
+
+
+def chopped_density(frequencies, density, chop_frequency):
+    """Density that a square-wave chop at f_ch leaves at baseband, in V^2/Hz.
+
+    The V-to-I's density at each odd harmonic k of f_ch comes down with the
+    square wave's power in it, 8 / (pi^2 k^2). Beyond the last harmonic given
+    the density is taken as that harmonic's, which overstates it once the
+    V-to-I's pole filters, and keeps a white density exactly white.
+    """
+    frequencies, density = np.asarray(frequencies, dtype=float), np.asarray(density, dtype=float)
+    orders = 2 * np.arange(len(frequencies)) + 1
+    if len(frequencies) < 1 or len(density) != len(frequencies):
+        raise BlockError("the chopped density needs one value at each odd harmonic of f_ch")
+    if not np.allclose(frequencies, orders * chop_frequency, rtol=1e-6):
+        raise BlockError(f"the chopped density is not given at the odd harmonics of f_ch = {chop_frequency:g} Hz")
+    if not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise BlockError("the chopped density holds a negative or unreadable value")
+    weights = 8 / (math.pi**2 * orders**2)
+    return float(np.sum(weights * density) + (1 - np.sum(weights)) * density[-1])
 
 
 def resolution(loop, noise_down, noise_up, integrator, preamp, frequency=1e6, cin=5e-12, band=BAND):
@@ -13,7 +37,9 @@ def resolution(loop, noise_down, noise_up, integrator, preamp, frequency=1e6, ci
     the down-converter's odd harmonics, from 3f and 5f; noise at the
     down-converter outputs or the up-converter input enters at baseband.
     The switching cells' lines are estimates from .noise with the LO held
-    at a peak or at balance.
+    at a peak or at balance. The up-converter's input line is the chopped
+    one, and upconv_input_held, which the total leaves out, is the same line
+    with the chop held.
     """
     bandwidth = band[1] - band[0]
     beta = loop.beta(frequency, cin)
@@ -33,7 +59,9 @@ def resolution(loop, noise_down, noise_up, integrator, preamp, frequency=1e6, ci
 
     lines["integrator"] = integrator["e_int_rms"] / (gain_down * gain_pre) * c_total / loop.vx
     scale = loop.c_f * abs(loop.upconv(frequency) * loop.harmonic_factor(frequency)) / loop.vx
-    lines["upconv_input"] = noise_up["e_in_rms"] * scale
+    chopped = chopped_density(noise_up["chop_freq"], noise_up["chop_density"], loop.chop_frequency)
+    lines["upconv_input"] = math.sqrt(bandwidth * chopped) * scale
     lines["upconv_output"] = noise_up["e_fbp"] * math.sqrt(2 * bandwidth) * loop.c_f / loop.vx
     lines["total"] = math.sqrt(sum(value**2 for value in lines.values()))
+    lines["upconv_input_held"] = noise_up["e_in_rms"] * scale
     return lines

@@ -55,7 +55,7 @@ def noise_bands(loop, folder, data):
     for high in BANDS:
         band, tag = (0.1, high), f"-{high:g}Hz"
         down = block_runs.downconv_noise(work, data["downconv"]["lo_gate_v"], band, tag)
-        up = block_runs.upconv_noise(work, data["upconv"]["lo_gate_v"], band, tag)
+        up = block_runs.upconv_noise(work, data["upconv"]["lo_gate_v"], loop.chop_frequency, band, tag)
         integ = block_runs.integrator(work, band, f"band{tag}")
         lines = resolution(loop, down, up, integ, data["preamp"], band=band)
         rows.append((high, {name: value * 1e18 for name, value in lines.items()}))
@@ -83,7 +83,9 @@ def write(out, folders):
             "The loop model rebuilds the readings from the block runs that its bench",
             "makes at each corner, with the preamp and the bias block extracted. These",
             "records take longer than CI allows. The noise lines of the switching cells",
-            "are estimates from .noise with the LO held at a peak and at balance.", "",
+            "are estimates from .noise with the LO held at a peak and at balance, and",
+            "the up-converter's input line with the chop running is an estimate from",
+            "the V-to-I's density at the chop frequency and its odd harmonics.", "",
             "Linearity", "---------", "",
             "The table gives the calibrated reading of an ideal capacitance at 1 MHz",
             "behind 5 pF in units of the reference's admittance, with its error in",
@@ -109,7 +111,9 @@ def write(out, folders):
 
     text += ["Resolution against averaging band", "---------------------------------", "",
              "The table gives the rms resolution in aF at 1 MHz and 5 pF, line by line,",
-             "with noise integrated from 0.1 Hz to the band's upper edge.", ""]
+             "with noise integrated from 0.1 Hz to the band's upper edge. The total",
+             "is taken with the chop running, and upconv_input_held, which it leaves",
+             "out, is the up-converter's input line with the chop held.", ""]
     for name, folder, data, loop in corners:
         bands = noise_bands(loop, folder, data)
         names = list(bands[0][1])

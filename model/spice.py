@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import readings  # noqa: E402
 
 DECKS = Path(__file__).resolve().parent / "decks"
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
 FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
@@ -35,6 +36,7 @@ def compose(deck, header, netlist, params):
     text = (DECKS / deck).read_text()
     text = text.replace(".include header.spice", f".include {header}")
     text = text.replace(".include cells.spice", f".include {netlist}")
+    text = text.replace(".include chop.inc", f".include {BENCHES / 'chop.inc'}")
     for name, setting in params.items():
         pattern = re.compile(rf"^(\.param\b.*?\b{name}\s*=\s*)(\S+)", re.MULTILINE)
         text, count = pattern.subn(lambda match: match[1] + str(setting), text, count=1)
@@ -90,3 +92,25 @@ def table(path):
         return readings.read_table(path)
     except readings.BadInput as error:
         raise BlockError(str(error)) from None
+
+
+def raw_table(path):
+    """Vectors of a real ASCII rawfile written with 'write', by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise BlockError(f"no rawfile {path}")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [line.split()[1] for line in lines[start:start + count]]
+        numbers = " ".join(lines[lines.index("Values:") + 1:]).split()
+    except (StopIteration, ValueError, IndexError):
+        raise BlockError(f"{path}: not an ASCII rawfile of real vectors") from None
+
+    # each point is its index followed by one value a vector
+    if len(numbers) != points * (count + 1):
+        raise BlockError(f"{path}: {len(numbers)} numbers for {points} points of {count} vectors")
+    values = np.array([value(word, str(path)) for word in numbers]).reshape(points, count + 1)[:, 1:]
+    return {name.lower(): values[:, column] for column, name in enumerate(names)}

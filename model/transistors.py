@@ -28,10 +28,11 @@ def deck(folder):
     for pattern, setting in ((r"^\.lib .*$", f".include {header}"),
                              (r"^\.include \.\./circuits/umbel\.spice$", f".include {netlist}\n.include {top}"),
                              (r"^\.include lo\.inc$", f".include {ROOT / 'benches' / 'lo.inc'}"),
+                             (r"^\.include chop\.inc$", f".include {ROOT / 'benches' / 'chop.inc'}"),
                              (r"^(\.param .*\bvdd=)\S+", rf"\g<1>{vdd}")):
         text, count = re.subn(pattern, setting, text, count=1, flags=re.MULTILINE)
         replaced.append(count)
-    if replaced != [1, 1, 1, 1]:
+    if replaced != [1] * 5:
         raise BlockError("benches/recovery.sp no longer has the lines that the model replaces")
     return text
 

@@ -13,22 +13,25 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import blocks, spice, transistors  # noqa: E402
 from model.__main__ import agreement_pct, worst_margin  # noqa: E402
-from model.loop import Clipped, Loop  # noqa: E402
-from model.noise import resolution  # noqa: E402
+from model.loop import Clipped, Loop, chop_timing  # noqa: E402
+from model.noise import chopped_density, resolution  # noqa: E402
 from model.spice import BlockError  # noqa: E402
 
 C_UNIT = 100e-15
 C_F = 2 * C_UNIT
 C_REST = 5.8e-12
 TAU = 2.5e-6
+F_CHOP = 100e3
+HARMONICS = 2 * np.arange(16) + 1
 
 
-def synthetic(a_pre=7.0, d=4.0, d_phase_deg=0.0, d_phase_10mhz_deg=None, u=-0.5, a0=1e4, bend=0.0, reference_scale=1.0):
+def synthetic(a_pre=7.0, d=4.0, d_phase_deg=0.0, d_phase_10mhz_deg=None, u=-0.5, a0=1e4, bend=0.0, reference_scale=1.0,
+              chop_gain=1.0, delay=0.0):
     """Blocks of a loop with flat responses, beta = 1/30 at 5 pF and tau = 2.5 us."""
     freq = np.logspace(5, 8, 61)
     omega = 2 * np.pi * freq
     beta = C_F / (C_F + C_REST)
-    low = np.logspace(-2, 8, 101)
+    low = np.logspace(-2, 8, 401)
     h_int = -a0 / (1 + 1j * 2 * np.pi * low * TAU * (1 + a0))
     phases = [d_phase_deg] * len(blocks.EXCITATIONS)
     if d_phase_10mhz_deg is not None:
@@ -47,9 +50,13 @@ def synthetic(a_pre=7.0, d=4.0, d_phase_deg=0.0, d_phase_10mhz_deg=None, u=-0.5,
         "upconv": {"levels": levels.tolist(), "f1": [[v, 0.0] for v in curve],
                    "f3": [[0.0, 0.0]] * len(levels), "f5": [[0.0, 0.0]] * len(levels),
                    "freq": blocks.EXCITATIONS, "response_vid": 0.15,
-                   "response": [[u * 0.15 * (1 + bend * 0.15), 0.0]] * len(blocks.EXCITATIONS), "lo_gate_v": 0.08},
+                   "response": [[u * 0.15 * (1 + bend * 0.15), 0.0]] * len(blocks.EXCITATIONS), "lo_gate_v": 0.08,
+                   "chop_ratio": [chop_gain, 0.0], "chb_edge_deg": 90.0},
         "downconv_noise": {"e_rf": 0.0, "pair_current_a": 30e-6, "pair_gm_s": 2.5e-4, "quad_out_rms": 0.0},
-        "upconv_noise": {"e_in_rms": 0.0, "e_fbp": 0.0},
+        "upconv_noise": {"e_in_rms": 0.0, "e_fbp": 0.0,
+                         "chop_freq": (F_CHOP * HARMONICS).tolist(), "chop_density": [0.0] * len(HARMONICS),
+                         "baseband_freq": low[30:].tolist(),
+                         "baseband": [[math.cos(w * delay), -math.sin(w * delay)] for w in 2 * np.pi * low[30:]]},
     }
 
 
@@ -70,6 +77,41 @@ def test_bandwidth_scales_with_beta():
     assert loop.fstar(1e6, 10e-12) / loop.fstar(1e6, 5e-12) == pytest.approx(30 / 55, rel=1e-4)
 
 
+def test_chop_gain_scales_k_and_not_the_calibration():
+    # a 3% deficit takes K to 0.46667 x 0.97 = 0.45267 and f* to 28.82 kHz,
+    # and raises V_I by 1/0.97 while X stays 2
+    held, chopped = Loop(synthetic()), Loop(synthetic(chop_gain=0.97))
+    assert abs(chopped.product(1e6, 5e-12)) == pytest.approx(0.45267, rel=1e-4)
+    assert chopped.fstar(1e6, 5e-12) == pytest.approx(28.82e3, rel=2e-3)
+    assert chopped.fstar(1e6, 5e-12) / held.fstar(1e6, 5e-12) == pytest.approx(0.97, rel=1e-9)
+    assert chopped.readings(1e6, 5e-12)[2].imag == pytest.approx(0.4 / 0.97, rel=1e-3)
+    assert chopped.cap_error_pct(1e6, 5e-12) == pytest.approx(0.0, abs=1e-3)
+
+
+def test_chop_ratio_by_hand():
+    # held swings 0.30 - (-0.28) = 0.58, running 0.2935 - (-0.2749) = 0.5684,
+    # so g = 0.98; the offset that shifts both held levels drops out
+    held = [(0.30, 0.01), (-0.28, -0.01)]
+    running = [(0.2935, 0.0098), (-0.2749, -0.0098)]
+    ratio = blocks.chop_ratio(running, held)
+    assert ratio.real == pytest.approx(0.98, rel=1e-6)
+    assert ratio.imag == pytest.approx(0.0, abs=1e-4)
+    assert abs(blocks.chop_ratio(held, running)) == pytest.approx(1 / 0.98, rel=1e-6)
+
+
+def test_chop_ratio_keeps_a_rotation():
+    # a running fundamental that lags by b1 = a1 tan 2 degrees rotates g by -2 degrees
+    held = [(0.3, 0.0), (-0.3, 0.0)]
+    lag = math.tan(math.radians(2))
+    running = [(0.3, 0.3 * lag), (-0.3, -0.3 * lag)]
+    assert math.degrees(cmath.phase(blocks.chop_ratio(running, held))) == pytest.approx(-2.0, abs=1e-6)
+
+
+def test_chop_ratio_without_a_held_swing_fails():
+    with pytest.raises(BlockError):
+        blocks.chop_ratio([(0.3, 0.0), (-0.3, 0.0)], [(0.1, 0.0), (0.1, 0.0)])
+
+
 def test_rotation_sets_margin_both_signs():
     # psi of 30 degrees either way leaves 90 - 30 = 60 degrees
     for phase in (-30.0, 30.0):
@@ -80,6 +122,21 @@ def test_rotation_sets_margin_both_signs():
 
 def test_no_rotation_margin():
     assert Loop(synthetic()).phase_margin(1e6, 5e-12) == pytest.approx(90.0, abs=0.2)
+
+
+def test_baseband_delay_takes_margin_and_speeds_settling():
+    # 200 ns at the 29.71 kHz crossover is 2.139 degrees; the real pole
+    # solves r = w_c e^(r t), which gives 1.0389 w_c or 30.87 kHz
+    plain, late = Loop(synthetic()), Loop(synthetic(delay=200e-9))
+    assert plain.settling(1e6, 5e-12) == pytest.approx(plain.fstar(1e6, 5e-12), rel=2e-3)
+    assert plain.phase_margin(1e6, 5e-12) - late.phase_margin(1e6, 5e-12) == pytest.approx(2.139, abs=0.05)
+    assert late.settling(1e6, 5e-12) == pytest.approx(30.87e3, rel=3e-3)
+
+
+def test_settling_without_a_real_pole_fails():
+    # 3 us at 29.71 kHz is beyond 1 / (e w_c), where the real pole disappears
+    with pytest.raises(BlockError):
+        Loop(synthetic(delay=3e-6)).settling(1e6, 5e-12)
 
 
 def test_inverted_loop_has_negative_margin():
@@ -148,15 +205,81 @@ def test_agreement_both_orders():
 # ------------------------------------------------------------------------------
 
 def test_resolution_lines_by_hand():
+    # 10 uV in 49.9 Hz held, and 1 uV/rtHz white at the chop's harmonics
     data = synthetic()
     data["upconv_noise"]["e_in_rms"] = 10e-6
+    data["upconv_noise"]["chop_density"] = [1e-12] * len(HARMONICS)
     loop = Loop(data)
     lines = resolution(loop, data["downconv_noise"], data["upconv_noise"], data["integrator"], data["preamp"])
     # 4 nV x 6 pF x sqrt(2 x 49.9 Hz) / 0.2 V = 1.199 aF
     assert lines["preamp"] == pytest.approx(4e-9 * 6e-12 * math.sqrt(99.8) / 0.2, rel=1e-3)
-    # 200 fF x 0.5 x 10 uV / 0.2 V = 5 aF
-    assert lines["upconv_input"] == pytest.approx(5e-18, rel=1e-3)
+    # 200 fF x 0.5 x 10 uV / 0.2 V = 5 aF held
+    assert lines["upconv_input_held"] == pytest.approx(5e-18, rel=1e-3)
+    # 200 fF x 0.5 x 1 uV x sqrt(49.9) / 0.2 V = 3.532 aF chopped
+    assert lines["upconv_input"] == pytest.approx(3.532e-18, rel=1e-3)
     assert lines["total"] == pytest.approx(math.hypot(lines["preamp"], lines["upconv_input"]), rel=1e-9)
+
+
+def test_chopped_white_density_stays_white():
+    # weights 8 / (pi^2 k^2) over odd k sum to 1, the tail included
+    white = [4e-12] * len(HARMONICS)
+    assert chopped_density(F_CHOP * HARMONICS, white, F_CHOP) == pytest.approx(4e-12, rel=1e-12)
+
+
+def test_chopped_flicker_by_hand():
+    # S = S_w (1 + f_c / f) with f_c = f_ch: S_w (1 + (8 / pi^2) sum 1/k^3) over
+    # odd k, which is S_w (1 + 7 zeta(3) / pi^2) = 1.8526 S_w
+    density = 1e-12 * (1 + 1 / HARMONICS)
+    assert chopped_density(F_CHOP * HARMONICS, density, F_CHOP) == pytest.approx(1.8526e-12, rel=1e-3)
+
+
+def test_chopped_line_in_the_resolution():
+    # the flicker density above gives 3.532 aF x sqrt(1.8526) = 4.807 aF
+    data = synthetic()
+    data["upconv_noise"]["chop_density"] = (1e-12 * (1 + 1 / HARMONICS)).tolist()
+    loop = Loop(data)
+    lines = resolution(loop, data["downconv_noise"], data["upconv_noise"], data["integrator"], data["preamp"])
+    assert lines["upconv_input"] == pytest.approx(4.807e-18, rel=2e-3)
+
+
+def test_chopped_density_needs_the_odd_harmonics():
+    with pytest.raises(BlockError):
+        chopped_density(F_CHOP * HARMONICS, [1e-12] * len(HARMONICS), 2 * F_CHOP)
+    with pytest.raises(BlockError):
+        chopped_density(2 * F_CHOP * np.arange(1, 17), [1e-12] * 16, F_CHOP)
+    with pytest.raises(BlockError):
+        chopped_density(F_CHOP * HARMONICS, [1e-12] * 15, F_CHOP)
+    with pytest.raises(BlockError):
+        chopped_density(F_CHOP * HARMONICS, [float("nan")] * len(HARMONICS), F_CHOP)
+
+
+def test_chopped_density_from_a_rawfile(tmp_path, monkeypatch):
+    # two input-side devices of 3 and 4 uV/rtHz at fbp over a gain of 2 give
+    # 2.5 uV/rtHz at the input; an output-side device is left out
+    path = tmp_path / "noise.raw"
+    names = ["frequency", "inoise_spectrum", "onoise.m.xupi.xtla.msky130_fd_pr__nfet_01v8",
+             "onoise.m.xupi.xtla.msky130_fd_pr__nfet_01v8.1overf", "onoise_r.xupi.xrdeg.rbody",
+             "onoise.m.xupi.xqa1.msky130_fd_pr__nfet_01v8_lvt", "onoise_spectrum"]
+    frequencies = [100e3, 300e3]
+    rows = [[f, 1.0, 3e-6, 2e-6, 4e-6, 9e-6, 2.0] for f in frequencies]
+    text = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+            f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    text += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    text += ["Values:"]
+    for index, row in enumerate(rows):
+        text += [f" {index}\t{row[0]:e}"] + [f"\t{number:e}" for number in row[1:]]
+    path.write_text("\n".join(text) + "\n")
+    vectors = spice.raw_table(path)
+    assert vectors["frequency"].tolist() == frequencies
+    with pytest.raises(BlockError):
+        blocks.chop_density(vectors, F_CHOP, 2, "test")
+    monkeypatch.setattr(blocks, "UPCONV_INPUT_SIDE", ("xtla", "xrdeg"))
+    assert blocks.chop_density(vectors, F_CHOP, 2, "test") == pytest.approx([6.25e-12, 6.25e-12], rel=1e-9)
+    with pytest.raises(BlockError):
+        blocks.chop_density(vectors, 2 * F_CHOP, 2, "test")
+    path.write_text("\n".join(text[:-2]) + "\n")
+    with pytest.raises(BlockError):
+        spice.raw_table(path)
 
 
 def test_quad_line_by_hand():
@@ -237,6 +360,24 @@ def test_noise_totals_need_every_device():
         blocks.device_totals(log, "onoise_total", "xdut", blocks.DOWNCONV_QUAD, "test")
 
 
+def test_chop_frequency_from_the_deck(tmp_path):
+    deck = tmp_path / "recovery.sp"
+    deck.write_text("* deck\n.param vdd=1.8 cin=5p freq=2meg nchop=20\n")
+    frequency, count = chop_timing(deck)
+    assert frequency / count == pytest.approx(100e3, rel=1e-12)
+    deck.write_text("* deck\n.param vdd=1.8 cin=5p freq=2meg\n")
+    with pytest.raises(BlockError):
+        chop_timing(deck)
+    deck.write_text("* deck\n.param vdd=1.8 cin=5p freq=2meg nchop=2.5\n")
+    with pytest.raises(BlockError):
+        chop_timing(deck)
+
+
+def test_loop_takes_the_bench_chop_rate():
+    frequency, count = chop_timing()
+    assert Loop(synthetic()).chop_frequency == pytest.approx(frequency / count, rel=1e-12)
+
+
 def test_transistor_deck_uses_the_corner(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "/corner/header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "/corner/cells.spice")
@@ -244,9 +385,28 @@ def test_transistor_deck_uses_the_corner(tmp_path, monkeypatch):
     text = transistors.deck(tmp_path)
     assert ".include /corner/header.spice" in text and ".include /corner/cells.spice" in text
     assert "vdd=1.62" in text and ".lib " not in text
+    assert f".include {transistors.ROOT / 'benches' / 'chop.inc'}" in text
     assert ".include" not in (tmp_path / "umbel_top.spice").read_text()
     bare = tmp_path / "bare.sp"
     bare.write_text("* no lines to replace\n.end\n")
     monkeypatch.setattr(transistors, "RECOVERY_DECK", bare)
     with pytest.raises(BlockError):
         transistors.deck(tmp_path)
+
+
+def test_transistor_deck_without_the_chop_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/corner/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/corner/cells.spice")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    unchopped = tmp_path / "recovery.sp"
+    unchopped.write_text("\n".join(line for line in transistors.RECOVERY_DECK.read_text().splitlines()
+                                    if line.strip() != ".include chop.inc") + "\n")
+    monkeypatch.setattr(transistors, "RECOVERY_DECK", unchopped)
+    with pytest.raises(BlockError):
+        transistors.deck(tmp_path)
+
+
+def test_block_decks_take_the_chop_timing():
+    text = spice.compose("upconv_chop.sp", "h.spice", "c.spice", {"nchop": 10, "chop_on": 0})
+    assert f".include {spice.BENCHES / 'chop.inc'}" in text
+    assert ".param chop_on=0 " in text and "nchop=10 " in text

@@ -23,6 +23,8 @@ vrdyb  readyb 0      0
 * The 8 kOhm sources stand for the down-converter loads and are noiseless
 * here, because the down-converter's own noise run counts them. The servo
 * (1e6 s) only holds the DC point of an integrator without DC feedback.
+* The transfer is taken from the input pins, because the down-converter's
+* gain is already measured into R_int and the 8 kOhm would count twice.
 vsig   sig    0      dc 0 ac 1
 bsrv   vsrv   0      v=v(outp)-v(outn)
 rsrv   vsrv   srv    1e6
@@ -46,7 +48,7 @@ let offset = v(srv)
 echo "offset_v = $&offset"
 
 ac dec 10 10m 100meg
-let h = (v(outp) - v(outn))/v(sig)
+let h = (v(outp) - v(outn))/(v(inp) - v(inn))
 let h_re = real(h)
 let h_im = imag(h)
 set wr_singlescale

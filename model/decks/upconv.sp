@@ -44,8 +44,9 @@ rlqn  lqn_s lo_q_n 50
 *-------------------------------------------------------------------------------
 * I up-converter, the Q one idle on the same load, C_F into the input node
 *-------------------------------------------------------------------------------
-xupi  vdd 0 inp inn lo_i_p lo_i_n fbp fbn nbias pbias srcgate ready readyb upconv
-xupq  vdd 0 vcm_out vcm_out lo_q_p lo_q_n fbp fbn nbias pbias srcgate ready readyb upconv
+* chop held straight (cha = chb = vdd)
+xupi  vdd 0 inp inn lo_i_p lo_i_n fbp fbn nbias pbias srcgate ready readyb vdd 0 vdd 0 upconv
+xupq  vdd 0 vcm_out vcm_out lo_q_p lo_q_n fbp fbn nbias pbias srcgate ready readyb vdd 0 vdd 0 upconv
 xfb   vdd 0 fbp fbn in nbias pd srcgate feedback
 cin   in    0  {cin}
 rdc   in    vcm_out 1g
