@@ -9,12 +9,12 @@
 * conditions
 *-------------------------------------------------------------------------------
 * The I up-converter is driven with vid around vcm_out, the Q one idles on
-* the same load, and both take their phases from chopclk. Every figure is
-* taken over one whole chop period from 38 us, after ready and the reset
-* ties have let go.
+* the same load, and both take their phases from chopclk. The chop starts at
+* 36 us, after ready, so that the quad gates are released in the same state
+* as with the chop held, and every figure is taken over one whole chop
+* period from 48 us.
 .param vdd=1.8 cin=5p freq=1meg nchop=10 vid=0
 .param vlo=0.9 alo=0.15
-.param t_from=38u t_to=48u
 
 *-------------------------------------------------------------------------------
 * supply and bias
@@ -35,6 +35,7 @@ rip   ip_s  inp 50
 rin   in_s  inn 50
 .include lo.inc
 .include chop.inc
+.param chop_start=36u
 
 *-------------------------------------------------------------------------------
 * device under test
@@ -54,7 +55,7 @@ cwbx  chbx  0  20f
 * analysis
 *-------------------------------------------------------------------------------
 * fbp's component at the LO over the chop period: peak amplitude in mV
-.save v(fbp) v(fbn) v(xupi.gp) v(xupi.gn) v(chop) v(cha) v(chb)
+.save v(fbp) v(fbn) v(xupi.gp) v(xupi.gn)
 .control
 set num_threads=1
 
@@ -62,10 +63,10 @@ set num_threads=1
 alterparam vid = 0
 alterparam chop_on = 0
 reset
-tran 5n 48u 0 5n
+tran 5n 58u 0 5n
 linearize
 let ph = 2*pi*1e6*time
-let inside = time ge 38u
+let inside = time ge 48u
 let a1 = 2*mean(v(fbp)*cos(ph)*inside)/mean(inside)
 let b1 = 2*mean(v(fbp)*sin(ph)*inside)/mean(inside)
 let held_mv = 1e3*sqrt(a1^2+b1^2)
@@ -73,35 +74,26 @@ set held = $&held_mv
 
 alterparam chop_on = 1
 reset
-tran 5n 48u 0 5n
-meas tran cha_rise when v(cha)=0.9 rise=3
-meas tran chb_rise when v(chb)=0.9 rise=3
-meas tran pin_rise when v(chop)=0.9 rise=3
-let cha_delay_ns = 1e9*(cha_rise - pin_rise)
-let chb_delay_ns = 1e9*(chb_rise - pin_rise)
-set cha_delay = $&cha_delay_ns
-set chb_delay = $&chb_delay_ns
+tran 5n 58u 0 5n
 linearize
 let ph = 2*pi*1e6*time
-let inside = time ge 38u
+let inside = time ge 48u
 let a1 = 2*mean(v(fbp)*cos(ph)*inside)/mean(inside)
 let b1 = 2*mean(v(fbp)*sin(ph)*inside)/mean(inside)
 let run_mv = 1e3*sqrt(a1^2+b1^2)
 let held_mv = $held
-let cha_delay_ns = $cha_delay
-let chb_delay_ns = $chb_delay
 let suppression_db = 20*log10(held_mv/run_mv)
-print held_mv run_mv suppression_db cha_delay_ns chb_delay_ns
+print held_mv run_mv suppression_db
 
 * 200 fF level, chop held, then running with the edges at the stated phase
 * and on an lo_i peak
 alterparam vid = 0.2
 alterparam chop_on = 0
 reset
-tran 5n 48u 0 5n
+tran 5n 58u 0 5n
 linearize
 let ph = 2*pi*1e6*time
-let inside = time ge 38u
+let inside = time ge 48u
 let a1 = 2*mean(v(fbp)*cos(ph)*inside)/mean(inside)
 let b1 = 2*mean(v(fbp)*sin(ph)*inside)/mean(inside)
 let g_held = sqrt(a1^2+b1^2)/0.2
@@ -111,10 +103,10 @@ set gate_held = $&gate_held_mv
 
 alterparam chop_on = 1
 reset
-tran 5n 48u 0 5n
+tran 5n 58u 0 5n
 linearize
 let ph = 2*pi*1e6*time
-let inside = time ge 38u
+let inside = time ge 48u
 let a1 = 2*mean(v(fbp)*cos(ph)*inside)/mean(inside)
 let b1 = 2*mean(v(fbp)*sin(ph)*inside)/mean(inside)
 let g_ratio = sqrt(a1^2+b1^2)/0.2/$held
@@ -122,10 +114,10 @@ set ratio = $&g_ratio
 
 alterparam chop_phase = 0
 reset
-tran 5n 48u 0 5n
+tran 5n 58u 0 5n
 linearize
 let ph = 2*pi*1e6*time
-let inside = time ge 38u
+let inside = time ge 48u
 let a1 = 2*mean(v(fbp)*cos(ph)*inside)/mean(inside)
 let b1 = 2*mean(v(fbp)*sin(ph)*inside)/mean(inside)
 let g_held = $held

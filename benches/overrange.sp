@@ -5,10 +5,11 @@
 *-------------------------------------------------------------------------------
 * timeline
 *-------------------------------------------------------------------------------
-* Each reading is averaged over t_avg after at least seven loop time
-* constants (2.6 us at tt and 6.5 us at ff, with 5 pF) from the event before it.
+* Each reading is averaged over t_avg, one chop period, 40 us after the
+* event before it, which is twelve loop time constants at ff with 5 pF
+* (3.1 us) and more at tt and ss.
 .param vdd=1.8 cin=5p freq=1meg nchop=10
-.param t_release=1u t_zero=80u t_full=160u t_double=240u t_avg=10u
+.param t_release=1u t_zero=70u t_full=120u t_double=170u t_avg=10u
 .param vlo=0.9 alo=0.15 vxdc=0.9 axc=0.2
 
 *-------------------------------------------------------------------------------
@@ -51,7 +52,7 @@ xcb   vdut_b in sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 .save v(vi_p) v(vi_n) v(vr_p) v(vr_n) v(xdut.fbp)
 .control
 set num_threads=1
-tran 20n 250u 0 20n
+tran 20n 180u 0 20n
 set wr_singlescale
 set wr_vecnames
 linearize

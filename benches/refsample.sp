@@ -9,7 +9,7 @@
 * reference released again. Each reading is averaged over t_avg after at least
 * seven loop time constants from the event before it.
 .param vdd=1.8 cin=5p freq=1meg nchop=10
-.param t_release=1u t_zero=80u t_sample=160u t_sum=240u t_again=320u t_avg=10u
+.param t_release=1u t_zero=70u t_sample=120u t_sum=170u t_again=220u t_avg=10u
 .param vlo=0.9 alo=0.15 vxdc=0.9 axc=0.2
 
 *-------------------------------------------------------------------------------
@@ -48,7 +48,7 @@ xcx2  vdut in sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 .save v(vi_p) v(vi_n) v(vr_p) v(vr_n)
 .control
 set num_threads=1
-tran 20n 330u 0 20n
+tran 20n 230u 0 20n
 set wr_singlescale
 set wr_vecnames
 linearize

@@ -45,11 +45,11 @@ xrunb vdd vss run   runb         chopclk_inv
 xpha  vdd vss run   runb  cha chax   chopclk_phases
 
 * CHb delay
-* The V-to-I's pole near 2.8 MHz delays the swapped signal by about 60 ns
-* before it reaches the quad, so CHb waits as long. RC of res_high_po and
-* MIM, which track the V-to-I's own resistor and capacitance over corners.
+* The swapped signal reaches the quad only after the V-to-I's mirrors have
+* turned, so CHb's edge follows CHa's, by 13 ns at tt. RC of res_high_po and
+* MIM, which follow the passives' corners.
 xdrv  vdd vss runb  drive        chopclk_inv
-xrd   drive rc  vss              sky130_fd_pr__res_high_po   w=0.35 l=160                 $ about 165 kOhm
+xrd   drive rc  vss              sky130_fd_pr__res_high_po   w=0.35 l=32                  $ about 33 kOhm
 xcd   rc    vss                  sky130_fd_pr__cap_mim_m3_1  w=16   l=16                  $ about 0.53 pF
 xsq1  vdd vss rc    rcb          chopclk_inv
 xsq2  vdd vss rcb   late         chopclk_inv

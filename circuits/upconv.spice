@@ -62,10 +62,13 @@ xsba  na    nbias  vss   vss  sky130_fd_pr__nfet_01v8     w=80   l=4    nf=20  a
 xsbb  nb    nbias  vss   vss  sky130_fd_pr__nfet_01v8     w=80   l=4    nf=20  ad={drain_area(80,20)}   as={source_area(80,20)}   pd={drain_perim(80,20)}   ps={source_perim(80,20)}
 
 * x10 mirrors
-xnda  na    na     vss   vss  sky130_fd_pr__nfet_01v8     w=160  l=4    nf=16  ad={drain_area(160,16)}  as={source_area(160,16)}  pd={drain_perim(160,16)}  ps={source_perim(160,16)}  $ l = 4 for 1/f noise, which puts the na pole near 2.8 MHz
-xndb  nb    nb     vss   vss  sky130_fd_pr__nfet_01v8     w=160  l=4    nf=16  ad={drain_area(160,16)}  as={source_area(160,16)}  pd={drain_perim(160,16)}  ps={source_perim(160,16)}
-xnma  ta    na     vss   vss  sky130_fd_pr__nfet_01v8     w=800  l=4    nf=80  ad={drain_area(800,80)}  as={source_area(800,80)}  pd={drain_perim(800,80)}  ps={source_perim(800,80)}  m=2  $ 400 uA a tail, wide for 0.2 V tails, in two units as the model bins end at w = 1010
-xnmb  tb    nb     vss   vss  sky130_fd_pr__nfet_01v8     w=800  l=4    nf=80  ad={drain_area(800,80)}  as={source_area(800,80)}  pd={drain_perim(800,80)}  ps={source_perim(800,80)}  m=2
+* Short, because each chop edge leaves a gain deficit in fbp in proportion
+* to this node's time constant, and the Q up-converter, swapped on an LO
+* peak, loses it twice over.
+xnda  na    na     vss   vss  sky130_fd_pr__nfet_01v8     w=40   l=1    nf=4   ad={drain_area(40,4)}    as={source_area(40,4)}    pd={drain_perim(40,4)}    ps={source_perim(40,4)}    $ l = 1, because the chop moves its 1/f noise out of the band
+xndb  nb    nb     vss   vss  sky130_fd_pr__nfet_01v8     w=40   l=1    nf=4   ad={drain_area(40,4)}    as={source_area(40,4)}    pd={drain_perim(40,4)}    ps={source_perim(40,4)}
+xnma  ta    na     vss   vss  sky130_fd_pr__nfet_01v8     w=200  l=1    nf=20  ad={drain_area(200,20)}  as={source_area(200,20)}  pd={drain_perim(200,20)}  ps={source_perim(200,20)}  m=2  $ 400 uA a tail, wide for 0.2 V tails, in two units
+xnmb  tb    nb     vss   vss  sky130_fd_pr__nfet_01v8     w=200  l=1    nf=20  ad={drain_area(200,20)}  as={source_area(200,20)}  pd={drain_perim(200,20)}  ps={source_perim(200,20)}  m=2
 
 *-------------------------------------------------------------------------------
 * Quad and output

@@ -142,13 +142,13 @@ the reference reading removes gain and phase, both taken at the same corner.
 There is no trim. The recovery bench takes the readings in the following
 order, and a system should do the same.
 
-1. Release ``pd`` and wait for ``ready`` and seven loop time constants
-   (80 us from the release at 5 pF).
+1. Release ``pd`` and wait for ``ready`` and the loop to settle (70 us from
+   the release at 5 pF).
 2. With the excitation off, average V_R and V_I over one or more whole chop
    periods (10 us at 1 MHz and N = 10): R_0.
 3. Raise ``ref_en`` and switch vx on with the electrode drive muted, wait
-   70 us and average again: R_ref.
-4. Lower ``ref_en``, switch the electrode drive on, wait 70 us and average
+   40 us and average again: R_ref.
+4. Lower ``ref_en``, switch the electrode drive on, wait 40 us and average
    again: R_x.
 5. Compute X. Its real part is the capacitance in units of the reference's
    100 fF, and its imaginary part is -G / (2 pi f C_ref) for a conductance G.
@@ -210,6 +210,49 @@ factor moves by about 2 between the corners, because the up-converter's
 gain rises in the cold weak-inversion quads. Bringing f*
 down needs a larger R_int C_int, which the slow corner's wake-up at 10 pF
 and the readings' windows must absorb. This stands in ``signoff/pending``.
+
+4.4 Chopper
+-----------
+
+The up-converters sit in the feedback path behind the integrators, so their
+input-referred noise reaches the reading one to one. Their V-to-I stages are
+therefore chopped. CHa swaps the integrator outputs at the V-to-I's inputs,
+and CHb swaps the LO pins' connection to the attenuator's input capacitors.
+The signal passes both swaps and is unchanged, while the V-to-I's offset
+and 1/f noise pass CHb alone and leave ``fbp`` at f_mod +- k f_ch for odd k.
+The down-converter returns them at k f_ch, and every reading averages over
+whole chop periods, so they leave the 50 Hz band. CHb never sits at the quad
+gates, whose capacitance would carry charge from one gate to the other at
+each edge (DR25).
+
+``chopclk`` buffers the pin ``chop`` into break-before-make phases for both
+up-converters and delays CHb's edges behind CHa's by the V-to-I's own delay.
+In power-down the clock is stopped inside ``chopclk`` and every node is
+static. The pin must meet the following conditions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+   * - frequency
+     - f_ch = f_mod / N, N an integer, f_ch near 100 kHz (N = 10 at 1 MHz)
+   * - duty cycle
+     - 50%, from a synchronous division of the LO
+   * - phase
+     - every edge 20 ns +- 20 ns before a zero crossing of lo_i
+   * - held
+     - at either level the up-converters run unchopped
+
+Each edge leaves a short gain deficit in the ``fbp`` envelope, and because
+every edge falls at one phase of the LO the deficit acts on the
+fundamental. With the edges at the stated phase the deficit falls where the
+I up-converter's output crosses zero, so it is a small gain loss of the Q
+up-converter and no rotation, and calibration removes it. The phase, the
+held levels and the suppression of the up-converted offset are shown by
+the rows in the following table, from the sign-off run.
+
+CHOPTABLE
 
 5. Electrical characteristics
 =============================

@@ -228,7 +228,7 @@ Each was checked against the circuits as built.
        switch) is the next step.
      - row ``ref_release``; doc/failures.rst 6.7
 
-2. Level loop
+3. Level loop
 =============
 
 The up-converters' PMOS sources share one gate, srcgate, driven by a
@@ -303,3 +303,57 @@ Checked without a failing case: no stable wrong state with srcgate forced
 from 0 to 1.6 V at eight corners, LO at balance or at a peak and 1 or 10 pF
 of input capacitance move the phase margin by under 0.5 degree, and the fbp
 pole is unchanged by the loop.
+
+4. Chopped up-converters
+========================
+
+The up-converters are chopped to move their V-to-I's 1/f noise and offset
+away from DC. CHa swaps the V-to-I's inputs and CHb swaps the LO pins'
+connection to the attenuator's input capacitors, both from the pin
+``chop`` through the block ``chopclk``. The plan for this was read against
+the specification and the circuits as built, and two findings were fixed
+before the circuit was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR24
+     - With chop at f_mod/N every edge falls at one phase of 2 f_mod. The
+       gain deficit that each edge leaves in the fbp envelope then has a
+       line at 2 f_mod that mixes onto the fundamental. At 200 kHz and an
+       unlucky phase it adds 2.8% in quadrature, and real_part_1mhz reads
+       -3.3% at tt, which the zero reading does not remove.
+     - major
+     - Chop near 100 kHz with 50% duty, its edges placed so that the
+       deficit is centred on a zero crossing of lo_i, where the term is a
+       gain for both up-converters. The datasheet states the phase and its
+       tolerance. The deficit's centre lies about 20 ns after CHb's edge,
+       so the pin's edges lead the zero crossing by 80 ns.
+     - rows ``real_part_1mhz`` (chop running at the stated phase) and
+       ``real_part_chop_shift`` (edges 20 ns early and late), at every
+       corner
+   * - DR25
+     - CHb at the quad gates moves the gate capacitance's charge from gp
+       to gn at each edge. With the edges at one LO phase this pumps
+       gp - gn to the LO's value at the edge, and at an edge on an LO peak
+       G_up falls to 0.52 to 0.58 and fbp and fbn move 0.26 V per side at
+       200 fF.
+     - blocking
+     - CHb only swaps the LO pins' connection to the attenuator's input
+       capacitors, where both sides of every switch are driven. Its
+       switches count against the LO path's 0.1 degree at 1 MHz.
+     - bench ``chop`` with the edges on an lo_i peak: rows
+       ``chop_gate_pumping`` and ``chop_gain_peak``; row
+       ``upconv_margin_chop``; row ``lo_path_lead``
+
+Checked without a failing case: aliasing of a 50% duty chop at f_mod/N,
+the chopped residual of the up-converter line (about 0.7 aF at 100 kHz),
+and the load of CHa on the integrator outputs. The mean of gp - gn
+with the chop held already carries the residue of DR23 (6 mV at tt), so
+``chop_gate_pumping`` is the chopped mean less the held one.

@@ -397,3 +397,23 @@ whole-loop benches.
    that carry the DC bias of the signal path. Reaching 10 aF needs about
    7 uV in total, which needs that DC current kept out of the signal path or
    chopped, as the specification's later work foresees.
+
+9. Chopper
+==========
+
+9.1 Real part with the swap at the zero crossing
+   With chopclk's CHb edge on a zero crossing of lo_i, real_part_1mhz read
+   -0.90% at tt against -0.56% with the chop held, and -1.21% with the
+   edges 20 ns late (recovery bench, schematic). The swapped signal turns
+   through the V-to-I's pole after CHa's edge, so the gain deficit that
+   each edge leaves in fbp is centred about 20 ns after CHb's edge, not on
+   it. The pin's edges now lead the zero crossing by 80 ns in place of the
+   60 ns of CHb's delay alone.
+
+9.2 LO swap resistance at ss
+   CHb's first switches (nfet_01v8_lvt of w = 10 beside pfet_01v8 of
+   w = 20) made lo_path_lead -0.53 degree at ss 0 C 1.62 V against 0.1
+   degree, while tt read -0.03 degree. With the LO pins at 0.9 V both
+   devices are nearly off at that corner, 3 kOhm and 10 kOhm. Both are now
+   lvt (the pfet at its shortest length of 0.35 um) and four times wider,
+   about 250 Ohm, and lo_path_lead reads -0.059 degree at ss.

@@ -73,9 +73,10 @@ def figures(blocks, transistor):
 
 def bench():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # one ngspice run for each worker: the transistor loop and three block chains
+    with ThreadPoolExecutor(max_workers=4) as pool:
         transistor = pool.submit(transistors.recovery, folder)
-        blocks = block_runs.measure(folder)
+        blocks = block_runs.measure(folder, pool)
         transistor = transistor.result()
     block_runs.save(blocks, folder / "blocks.json")
     (folder / "transistors.json").write_text(json.dumps(transistor, indent=1))

@@ -244,15 +244,27 @@ def upconv_chop(folder, frequency, count):
     return {"chop_ratio": [ratio.real, ratio.imag], "chb_edge_deg": float(np.mean(edges))}
 
 
-def measure(folder):
-    """Every block run of the model at the corner in the environment."""
+def measure(folder, pool):
+    """Every block run of the model at the corner in the environment, in
+    three chains on pool: the converters with their noise runs, and the rest."""
     folder = Path(folder)
     frequency, count = chop_timing()
-    blocks = {"preamp": preamp(folder), "refcap": refcap(folder), "integrator": integrator(folder),
-              "downconv": downconv(folder), "upconv": upconv(folder)}
-    blocks["upconv"] |= upconv_chop(folder, frequency, count)
-    blocks["downconv_noise"] = downconv_noise(folder, blocks["downconv"]["lo_gate_v"])
-    blocks["upconv_noise"] = upconv_noise(folder, blocks["upconv"]["lo_gate_v"], frequency / count)
+
+    def down_chain():
+        found = downconv(folder)
+        return found, downconv_noise(folder, found["lo_gate_v"])
+
+    def up_chain():
+        found = upconv(folder) | upconv_chop(folder, frequency, count)
+        return found, upconv_noise(folder, found["lo_gate_v"], frequency / count)
+
+    def small_chain():
+        return {"preamp": preamp(folder), "refcap": refcap(folder), "integrator": integrator(folder)}
+
+    down, up, small = pool.submit(down_chain), pool.submit(up_chain), pool.submit(small_chain)
+    blocks = small.result()
+    blocks["downconv"], blocks["downconv_noise"] = down.result()
+    blocks["upconv"], blocks["upconv_noise"] = up.result()
     return blocks
 
 

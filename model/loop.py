@@ -55,6 +55,18 @@ def lagrange(levels, values, level):
     return total
 
 
+def lambert_w0(z):
+    """Principal branch of Lambert's W, by Halley's iteration."""
+    w = -1 + cmath.sqrt(2 * (1 + math.e * z)) if abs(z) < 3 else cmath.log(z)
+    for _ in range(100):
+        exp = cmath.exp(w)
+        residual = w * exp - z
+        if abs(residual) < 1e-14 * max(1.0, abs(z)):
+            return w
+        w -= residual / (exp * (w + 1) - (w + 2) * residual / (2 * w + 2))
+    raise BlockError(f"Lambert's W of {z:g} does not converge")
+
+
 class Clipped(BlockError):
     """A reading beyond the up-converter curve, where the integrators clip."""
 
@@ -209,28 +221,26 @@ class Loop:
         return found
 
     def settling(self, frequency, cin):
-        """Real closed-loop pole in Hz, the rate at which V_I settles after a step.
+        """Decay rate of V_I after a step, in Hz: minus the real part of the
+        dominant closed-loop pole, over 2 pi.
 
         Each side's open loop is taken as w_c e^(-s t) / s, with w_c its
         crossover and t the lag beyond the integrator's 90 degrees there, so
-        the pole solves r = w_c e^(r t). With no lag it is f*, and a lag makes
-        it faster than the crossover.
+        the pole solves s + w_c e^(-s t) = 0, whose dominant root is
+        W_0(-w_c t) / t. With no lag it is -w_c, a small lag makes it faster,
+        a large one makes it a complex pair, and a loop with no margin left
+        gives a negative rate. The slower side is returned.
         """
         rates = []
         for omega, margin in self.sides(frequency, cin):
             crossover = abs(omega)
             delay = math.radians(90 - margin) / crossover
-            if crossover * delay > 1 / math.e:
-                raise BlockError(f"the loop at {frequency:g} Hz and {cin:g} F lags too far for a real pole")
-            rate = crossover
-            for _ in range(1000):
-                rate, last = crossover * math.exp(rate * delay), rate
-                if abs(rate - last) < 1e-12 * crossover:
-                    break
+            if abs(crossover * delay) < 1e-9:
+                pole = -crossover
             else:
-                raise BlockError(f"the real pole at {frequency:g} Hz and {cin:g} F does not converge")
-            rates.append(rate)
-        return sum(rates) / len(rates) / (2 * math.pi)
+                pole = lambert_w0(-crossover * delay) / delay
+            rates.append(-pole.real)
+        return min(rates) / (2 * math.pi)
 
     # --------------------------------------------------------------------------
     # Readings

@@ -13,6 +13,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import blocks, spice, transistors  # noqa: E402
 from model.__main__ import agreement_pct, worst_margin  # noqa: E402
+from model import loop as loop_module  # noqa: E402
 from model.loop import Clipped, Loop, chop_timing  # noqa: E402
 from model.noise import chopped_density, resolution  # noqa: E402
 from model.spice import BlockError  # noqa: E402
@@ -80,7 +81,7 @@ def test_bandwidth_scales_with_beta():
 def test_chop_gain_scales_k_and_not_the_calibration():
     # a 3% deficit takes K to 0.46667 x 0.97 = 0.45267 and f* to 28.82 kHz,
     # and raises V_I by 1/0.97 while X stays 2
-    held, chopped = Loop(synthetic()), Loop(synthetic(chop_gain=0.97))
+    held, chopped = settled(Loop(synthetic())), settled(Loop(synthetic(chop_gain=0.97)))
     assert abs(chopped.product(1e6, 5e-12)) == pytest.approx(0.45267, rel=1e-4)
     assert chopped.fstar(1e6, 5e-12) == pytest.approx(28.82e3, rel=2e-3)
     assert chopped.fstar(1e6, 5e-12) / held.fstar(1e6, 5e-12) == pytest.approx(0.97, rel=1e-9)
@@ -133,10 +134,24 @@ def test_baseband_delay_takes_margin_and_speeds_settling():
     assert late.settling(1e6, 5e-12) == pytest.approx(30.87e3, rel=3e-3)
 
 
-def test_settling_without_a_real_pole_fails():
-    # 3 us at 29.71 kHz is beyond 1 / (e w_c), where the real pole disappears
-    with pytest.raises(BlockError):
-        Loop(synthetic(delay=3e-6)).settling(1e6, 5e-12)
+def test_settling_of_a_complex_pair():
+    # 3 us at 29.71 kHz is beyond 1 / (e w_c), so the pole is a complex pair;
+    # x + e^(-0.56 x) = 0 in units of w_c has its principal root at
+    # W_0(-0.56) / 0.56 = -1.281 +- 1.599j, so V_I decays at 1.281 f*
+    loop = Loop(synthetic(delay=3e-6))
+    lag = math.radians(90 - loop.phase_margin(1e6, 5e-12))
+    assert lag == pytest.approx(2 * math.pi * 29.71e3 * 3e-6, rel=0.02)
+    assert loop.settling(1e6, 5e-12) == pytest.approx(1.281 * loop.fstar(1e6, 5e-12), rel=0.02)
+
+
+def test_growing_loop_settles_at_a_negative_rate():
+    assert Loop(synthetic(u=0.5)).settling(1e6, 5e-12) < 0
+
+
+@pytest.mark.parametrize("z, expected", [(-0.3, complex(-0.48940, 0)), (-1.0, complex(-0.31813, 1.33724)),
+                                         (0.5, complex(0.35173, 0))])
+def test_lambert_w_principal_branch(z, expected):
+    assert loop_module.lambert_w0(z) == pytest.approx(expected, abs=1e-5)
 
 
 def test_inverted_loop_has_negative_margin():
@@ -158,21 +173,28 @@ def test_worst_margin_in_both_orders():
 # Readings and calibration
 # ------------------------------------------------------------------------------
 
+def settled(loop):
+    """The loop read with 200 us of settling before each reading, so that no
+    settling residue enters a calibration worked by hand."""
+    loop.timeline = [1e-6, 200e-6, 410e-6, 620e-6, 10e-6]
+    return loop
+
+
 def test_linear_loop_recovers_two_units():
-    loop = Loop(synthetic())
+    loop = settled(Loop(synthetic()))
     assert loop.cap_error_pct(1e6, 5e-12) == pytest.approx(0.0, abs=1e-3)
     assert loop.calibrated(1e6, 5e-12).imag == pytest.approx(0.0, abs=1e-5)
 
 
 def test_reference_one_percent_small_reads_one_percent_high():
-    loop = Loop(synthetic(reference_scale=1.01))
+    loop = settled(Loop(synthetic(reference_scale=1.01)))
     assert loop.cap_error_pct(1e6, 5e-12) == pytest.approx(1.0, abs=2e-3)
 
 
 def test_bent_curve_by_hand():
     # F(v) = -0.5 v (1 + 0.1 v) must give 0.1 V and 0.2 V of feedback:
     # 0.05 v^2 + 0.5 v = 0.1 and 0.2, so v = 0.19615 and 0.38516, X = 1.96360
-    loop = Loop(synthetic(bend=0.1, a0=1e6))
+    loop = settled(Loop(synthetic(bend=0.1, a0=1e6)))
     reference = (-0.5 + math.sqrt(0.25 + 0.02)) / 0.1
     test = (-0.5 + math.sqrt(0.25 + 0.04)) / 0.1
     expected = 100 * (test / reference - 2) / 2

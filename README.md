@@ -7,7 +7,10 @@ front end, and returns the real and imaginary admittance of the electrode pair
 as the DC pair V_R and V_I. The input error is amplified, down-converted in I
 and Q, integrated at DC, up-converted and fed back through C_F = 200 fF of
 MIM, so the loop gain at the excitation is set by the integrators and not by
-op-amp bandwidth. A capacitance then reads as C_x = C_F V_fb / V_x.
+op-amp bandwidth. A capacitance then reads as C_x = C_F V_fb / V_x. The
+up-converters sit in the feedback path behind the integrators, where their
+1/f noise would reach the reading one to one, so they are chopped at about
+100 kHz from the pin `chop`.
 
 ## 1. Block diagram
 
@@ -22,6 +25,7 @@ op-amp bandwidth. A capacitance then reads as C_x = C_F V_fb / V_x.
       └──────── C_F 200 fF ◄──── fbp ◄──── feedback (res_high_po load) ◄─────┘
                                  fbn ───► dummy 200 fF ─► vss
                       level loop: fbp/fbn midpoint ─► srcgate of both upconvs
+ chop ─► chopclk ─► CHa (V-to-I inputs) and CHb (LO to attenuator) of both upconvs
  bias: constant-gm reference, start-up, pd, ready, levels for every block
 ```
 
@@ -137,6 +141,7 @@ table.
 | lo_q_p, lo_q_n | analog | LO lagging vx by 90 degrees, otherwise as lo_i |
 | ref_en | digital | 1 connects the 100 fF reference between vx and in |
 | pd | digital | 1 powers the macro down |
+| chop | digital | chopper clock of the up-converters, f_mod/N with N an integer, 50% duty, near 100 kHz, edges 80 ns before a zero crossing of lo_i; held at either level, the up-converters run unchopped |
 | vi_p, vi_n | analog | imaginary part (capacitance), differential DC around 0.9 V |
 | vr_p, vr_n | analog | real part (conductance), differential DC around 0.9 V |
 
