@@ -85,8 +85,7 @@ let held_mv = $held
 let suppression_db = 20*log10(held_mv/run_mv)
 print held_mv run_mv suppression_db
 
-* 200 fF level, chop held, then running with the edges at the stated phase
-* and on an lo_i peak
+* 200 fF level, chop held, then running with the edges on an lo_i peak
 alterparam vid = 0.2
 alterparam chop_on = 0
 reset
@@ -102,16 +101,6 @@ let gate_held_mv = 1e3*mean((v(xupi.gp)-v(xupi.gn))*inside)/mean(inside)
 set gate_held = $&gate_held_mv
 
 alterparam chop_on = 1
-reset
-tran 5n 58u 0 5n
-linearize
-let ph = 2*pi*1e6*time
-let inside = time ge 48u
-let a1 = 2*mean(v(fbp)*cos(ph)*inside)/mean(inside)
-let b1 = 2*mean(v(fbp)*sin(ph)*inside)/mean(inside)
-let g_ratio = sqrt(a1^2+b1^2)/0.2/$held
-set ratio = $&g_ratio
-
 alterparam chop_phase = 0
 reset
 tran 5n 58u 0 5n
@@ -121,11 +110,10 @@ let inside = time ge 48u
 let a1 = 2*mean(v(fbp)*cos(ph)*inside)/mean(inside)
 let b1 = 2*mean(v(fbp)*sin(ph)*inside)/mean(inside)
 let g_held = $held
-let g_ratio = $ratio
 let g_ratio_peak = sqrt(a1^2+b1^2)/0.2/g_held
 let gate_chop_mv = 1e3*mean((v(xupi.gp)-v(xupi.gn))*inside)/mean(inside)
 let gate_held_mv = $gate_held
 let gate_pumped_mv = gate_chop_mv - gate_held_mv
-print g_held g_ratio g_ratio_peak gate_held_mv gate_chop_mv gate_pumped_mv
+print g_held g_ratio_peak gate_held_mv gate_chop_mv gate_pumped_mv
 .endc
 .end

@@ -50,6 +50,9 @@ xcb   vdut_b in sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 * analysis
 *-------------------------------------------------------------------------------
 .save v(vi_p) v(vi_n) v(vr_p) v(vr_n) v(xdut.fbp)
+* KLU runs this transient about 12% faster; it breaks .noise, which no
+* whole-loop deck uses.
+.options klu
 .control
 set num_threads=1
 tran 20n 180u 0 20n

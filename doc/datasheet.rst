@@ -182,7 +182,10 @@ and every AC-coupled node is tied to its level through a resistance, never
 through a hard switch. The loop then settles from zero output.
 
 The loop time constant after wake-up, taken from the settling of V_I in the
-wake-up bench at 5 pF, gives the loop bandwidth f* in the following table.
+wake-up bench, gives the loop bandwidth f* in the following table (sign-off
+run at db30420, chop running). V_I is averaged over a sliding chop period,
+which adds about 5 us to each wake-up time against the LO-period average
+used before the chopper.
 The specification's target is 20 kHz at 5 pF.
 
 .. list-table::
@@ -193,19 +196,19 @@ The specification's target is 20 kHz at 5 pF.
      - f* at 10 pF
      - Wake-up at 5 pF
    * - tt 27 C 1.80 V
-     - 75 kHz
-     - 38 kHz
-     - 38 us
+     - 72 kHz
+     - 37 kHz
+     - 44 us
    * - ss 0 C 1.62 V
-     - 81 kHz
-     - 38 kHz
-     - 39 us
+     - 72 kHz
+     - 37 kHz
+     - 47 us
    * - ff 85 C 1.98 V
      - 52 kHz
      - 28 kHz
-     - 39 us
+     - 45 us
 
-f* is 2.6 to 4.1 times the specification's 20 kHz, and the loop gain
+f* is 2.6 to 3.6 times the specification's 20 kHz, and the loop gain
 factor moves by about 2 between the corners, because the up-converter's
 gain rises in the cold weak-inversion quads. Bringing f*
 down needs a larger R_int C_int, which the slow corner's wake-up at 10 pF
@@ -249,10 +252,12 @@ every edge falls at one phase of the LO the deficit acts on the
 fundamental. With the edges at the stated phase the deficit falls where the
 I up-converter's output crosses zero, so it is a small gain loss of the Q
 up-converter and no rotation, and calibration removes it. The phase, the
-held levels and the suppression of the up-converted offset are shown by
-the rows in the following table, from the sign-off run.
-
-CHOPTABLE
+held levels, the suppression of the up-converted offset and the quad gates
+with the edges on an LO peak are held by the rows ``recovery_chop_held``,
+``recovery_chop_held_high``, ``real_part_chop_shift``,
+``chop_suppression``, ``chop_gate_pumping``, ``chop_gain_peak`` and
+``upconv_margin_chop`` of section 5.2. Every other row of section 5 is
+taken with the chop running at the stated phase.
 
 5. Electrical characteristics
 =============================
@@ -709,10 +714,11 @@ at the typical corner from the same run.
      - two-stage Miller op-amp with CMFB, R_int 500 kOhm, C_int 5 pF
      - A0 77 dB, phase margin 81 degrees, CM margin 66 degrees, 0.20 mA
    * - upconv
-     - degenerated NMOS V-to-I at three times the quad current, its current
-       sources and mirrors at l = 4 for 1/f noise, folded into an NMOS quad
-       with cascodes, LO attenuated to about 80 mV by MIM units that the
-       reset ties hold for 5 us, PMOS DC sources on the level loop
+     - degenerated NMOS V-to-I at three times the quad current between the
+       swaps CHa (its inputs) and CHb (the LO pins into the attenuator),
+       folded through an x10 mirror into an NMOS quad with cascodes, LO
+       attenuated to about 80 mV by MIM units that the reset ties hold for
+       5 us, PMOS DC sources on the level loop
      - G_up 1.23, h3 3.1%, fbp lag 0.25 degree at 1 MHz, margin 81 mV at +-300 fF
    * - feedback
      - 3.6 kOhm res_high_po loads, C_F and dummy of two MIM units each, level
@@ -721,6 +727,11 @@ at the typical corner from the same run.
    * - refcap
      - one MIM unit switched between in and vcm_in
      - switch about 1 kOhm
+   * - chopclk
+     - static CMOS: pd gate, break-before-make phases of CHa and CHb, and
+       CHb's delay from res_high_po and MIM
+     - CHb 13 ns after CHa (``signoff sim`` of the chop bench at tt, circuits
+       of db30420), static in pd
 
 6. Loop model
 =============
@@ -1019,12 +1030,17 @@ The items below are not met or not built, and stand in ``signoff/pending``.
   against the project's 3% row, since the quads were widened for linearity at
   ff. With the down-converter's h3 the product that the design review bounds
   at 1% is 0.40% and 0.63%.
-* The resolution is 38.5, 51.9 and 23.6 aF at tt, ss and ff against 10 aF
-  (model, section 6.3). The up-converters' input-referred 1/f noise makes
-  up all but 5.8 aF of it. Three attempts are recorded in
-  doc/failures.rst 8.3 to 8.5, and the row stays unmet with its best figure.
-* The loop bandwidth f* is 52 to 81 kHz at 5 pF against 20 kHz from the
-  wake-up bench (section 4.3), and 49 to 67 kHz from the model (section 6.2).
+* The loop bandwidth f* is 51.8 to 72.2 kHz at 5 pF against 20 kHz from the
+  wake-up bench (section 4.3), and 47.8 to 65.8 kHz from the model (section
+  6.2), both from the sign-off run at db30420. The bandwidth settings that bring it to 20 kHz are not built yet.
+* The model's f* and the wake-up bench's differ by 8 to 12% with the chop
+  running (72.0, 72.2 and 51.8 kHz against 65.8, 64.6 and 47.8 kHz at tt,
+  ss and ff, sign-off run at db30420). The bench fits the first microseconds after ``ready``, from zero
+  output, where the loop is not yet at its small-signal gain.
+* The 3 aF stretch row of resolution needs the baseband chopped as well. An
+  attempt that chopped the down-converters and quietened the integrator
+  reached 2.92 aF at tt and 3.46 aF at ss and was not taken
+  (doc/failures.rst 9.8).
 * The quad gates of the up-converter keep up to 19 mV of offset from the
   moment the reset ties let go at ff (DR23, mended in part); it decays over
   milliseconds.

@@ -333,11 +333,13 @@ before the circuit was drawn.
      - Chop near 100 kHz with 50% duty, its edges placed so that the
        deficit is centred on a zero crossing of lo_i, where the term is a
        gain for both up-converters. The datasheet states the phase and its
-       tolerance. The deficit's centre lies about 20 ns after CHb's edge,
-       so the pin's edges lead the zero crossing by 80 ns.
+       tolerance, 20 ns +- 20 ns before the zero crossing. The x10 mirror
+       of the V-to-I is at l = 1, which makes the deficit six times smaller
+       (doc/failures.rst 9.1 and 9.3).
      - rows ``real_part_1mhz`` (chop running at the stated phase) and
        ``real_part_chop_shift`` (edges 20 ns early and late), at every
-       corner
+       corner; row ``conductance_ratio``, which carries the Q
+       up-converter's share of the deficit
    * - DR25
      - CHb at the quad gates moves the gate capacitance's charge from gp
        to gn at each edge. With the edges at one LO phase this pumps

@@ -402,13 +402,14 @@ whole-loop benches.
 ==========
 
 9.1 Real part with the swap at the zero crossing
-   With chopclk's CHb edge on a zero crossing of lo_i, real_part_1mhz read
-   -0.90% at tt against -0.56% with the chop held, and -1.21% with the
-   edges 20 ns late (recovery bench, schematic). The swapped signal turns
-   through the V-to-I's pole after CHa's edge, so the gain deficit that
-   each edge leaves in fbp is centred about 20 ns after CHb's edge, not on
-   it. The pin's edges now lead the zero crossing by 80 ns in place of the
-   60 ns of CHb's delay alone.
+   With chopclk's CHb edge 57 ns after CHa's and on a zero crossing of lo_i,
+   real_part_1mhz read -0.90% at tt against -0.56% with the chop held, and
+   -1.21% with the edges 20 ns late (recovery bench, schematic). The
+   swapped signal turns through the V-to-I's 2.8 MHz mirror pole after
+   CHa's edge, so the gain deficit that each edge leaves in fbp was centred
+   about 20 ns after CHb's edge, not on it. The pin's edges were first moved
+   to lead the zero crossing by 80 ns. Entry 9.3 then made the deficit
+   itself six times smaller, and with it this sensitivity.
 
 9.2 LO swap resistance at ss
    CHb's first switches (nfet_01v8_lvt of w = 10 beside pfet_01v8 of
@@ -417,3 +418,84 @@ whole-loop benches.
    devices are nearly off at that corner, 3 kOhm and 10 kOhm. Both are now
    lvt (the pfet at its shortest length of 0.35 um) and four times wider,
    about 250 Ohm, and lo_path_lead reads -0.059 degree at ss.
+
+9.3 Conductance ratio at ss with the chop running
+   The first sign-off run with the chop running read conductance_ratio
+   1.165 at ss against 1.15 (1.139 with the chop held). With the edges on a
+   zero crossing of lo_i the deficit of each edge falls where the I
+   up-converter's output crosses zero and on a peak of the Q one, so the Q
+   gain alone fell by 3.0% (chop bench, g_ratio_peak 0.970 at tt) and V_R
+   read that much high. The deficit is in proportion to the time constant of
+   the V-to-I's x10 mirror, whose l = 4 devices had been chosen for their
+   1/f noise, which the chop now removes. At l = 1 and the same ratio the Q
+   gain falls by 0.46% (g_ratio_peak 0.995), CHb's delay was cut from 53 to
+   13 ns to match, and the chopped up-converter line rose from 1.08 to
+   1.41 aF at tt (resolution 5.98 aF, model bench).
+
+9.4 Power-down current of the chop gates
+   powerdown_current read 3.31 uA at ff 85 C 1.98 V against 2.27 uA before
+   the chopper, 0.65 uA of it in chopclk (measured through a series source)
+   and the rest in the up-converters' gate inverters. A pfet_01v8 at
+   l = 0.15 leaks about 57 nA/um there against 2.4 pA/um at l = 0.35. Every
+   pfet of those gates is now at l = 0.35 and twice as wide, and the run
+   reads 2.28 uA.
+
+9.5 Gate offset with the chop running from the start
+   chop_gate_pumping read -4.38 mV at ff in the first sign-off run, with the
+   held and chopped runs both carrying the offset that the reset ties leave
+   on the quad gates at ready (DR23, 19.9 mV at ff with the chop held). The
+   chop state at the moment of release decides the sign of the LO at the
+   attenuator, so the two runs started from different offsets. The chop
+   bench now holds the clock until 36 us, after ready, and measures over a
+   chop period from 48 us, so the difference is the pumping alone.
+
+9.6 Sign-off time
+   The first full sign-off run with the chopper took 59.5 minutes on 8
+   cores, against 14.7 before: twelve more recovery runs for the held and
+   shifted rows, a chop bench with five mismatch samples, and a model bench
+   of about 10 minutes whose planted fault reruns it at three corners. The
+   recovery, overrange, reference and wake-up timelines were cut by a
+   quarter to a third (each reading 40 us after its event, twelve loop time
+   constants at ff), the model's block decks now run in three parallel
+   chains beside its transistor loop, the model bench is listed first, the
+   held row runs held high at tt alone, the chop bench drops a run that no
+   row reads, and the whole-loop transient decks use KLU
+   (12% faster on the recovery bench at tt, cap_error_pct -0.0925 against
+   -0.0928). KLU stays out of every deck with .noise (entry 7.1), and out
+   of the power-down deck, whose run starts powered up from an operating
+   point: there KLU read 1.02 uA in power-down and 4951 uA running, against
+   2.28 and 5002 uA with the default solver, which points to different
+   starting states. The other whole-loop decks start in power-down. The chop
+   bench stays at a 5 ns step: at 10 ns it read 2.2 mV of fbp at the LO
+   with zero input and no mismatch, against 0.08 mV at 5 ns, which is
+   numerical. The second full run took 40 minutes for its rows.
+
+9.7 Planted faults that gave no figure
+   Both new faults first ended as errors, not as failed rows. With the chop
+   stuck the chop bench's edge-time measures had no edge to find, and with
+   the down-converter outputs crossed the model's settling figure raised an
+   error for a loop with no real pole. The bench no longer measures edge
+   times, and the settling figure is now the dominant pole of
+   s + w_c e^(-s t) = 0 through Lambert's W, which goes negative for a loop
+   that grows.
+
+9.8 Stretch attempt: baseband chop and a quieter integrator (branch baseband-chop)
+   With the up-converters chopped (before entry 9.3) the model gave 5.90,
+   6.51 and 6.45 aF at tt, ss and ff against the 3 aF stretch row, with the
+   integrator at 4.33 aF and the down-converter quad's 1/f noise at 3.45 aF
+   at tt. On the branch each down-converter got two swaps on CHa's phases,
+   one between its input coupling capacitors and the lower pair's gates and
+   one between its loads and R_int, and the integrator's op-amp got a four
+   times larger input pair (640 um2 a side), loads at l = 20 (the longest
+   the models cover) and CMFB sinks at an eighth of the load current. The
+   op-amp's input-referred noise from 0.1 to 50 Hz fell from 3.77 to
+   1.79 uV at tt, and the model took the quad line as chopped. The model
+   gave 2.92 aF at tt (quad 0.09, integrator 2.07) and 3.46 aF at ss
+   (integrator 2.42, up-converter input and output 1.54 each), so the
+   stretch row was met at tt by 0.08 aF and missed at ss. The wider pair
+   took about 12 degrees of the integrator's margin, 62.1 degrees at ff
+   against 60. recovery_1mhz read -0.061% and real_part_1mhz -0.521% at tt,
+   and powerdown_current 2.27 uA at ff. The model at ff, the other
+   whole-loop benches, mismatch and the planted faults were not run on it,
+   and it was not taken: the stretch row gates nothing, and the integrator's
+   margin at ff would be left at 2 degrees.

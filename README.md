@@ -199,11 +199,12 @@ table.
 
 | Bench | Simulated time |
 |---|---|
-| recovery, overrange | 250 us |
-| wakeup | 200 us |
-| conductance | 280 us |
-| refsample | 330 us |
-| model | its block decks (AC, noise and short transients) and one recovery run |
+| recovery, overrange | 180 us |
+| wakeup | 150 us |
+| conductance | 210 us |
+| refsample | 230 us |
+| chop | five runs of 58 us (up-converters and chopclk alone) |
+| model | its block decks (AC, noise and short transients) in three parallel chains, and one recovery run |
 
 `signoff run signoff/umbel.toml` took 14.7 minutes on 8 cores at revision
 34ca3db (668 s for the rows and 213 s for the two planted faults), with the
