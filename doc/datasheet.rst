@@ -26,7 +26,7 @@ multi-finger device by ``layout/merge.py`` and every capacitance kept. The
 other blocks are schematics carrying junction areas and wire-load estimates.
 Block-bench figures of the preamp and bias are extracted as well. Unless
 another command is named, figures come from ``signoff run
-signoff/umbel.toml`` at revision 34ca3db.
+signoff/umbel.toml`` at revision 1db8c85, with the chop running.
 
 The signal path is drawn below.
 
@@ -183,7 +183,7 @@ through a hard switch. The loop then settles from zero output.
 
 The loop time constant after wake-up, taken from the settling of V_I in the
 wake-up bench, gives the loop bandwidth f* in the following table (sign-off
-run at db30420, chop running). V_I is averaged over a sliding chop period,
+run at 1db8c85, chop running). V_I is averaged over a sliding chop period,
 which adds about 5 us to each wake-up time against the LO-period average
 used before the chopper.
 The specification's target is 20 kHz at 5 pF.
@@ -200,12 +200,12 @@ The specification's target is 20 kHz at 5 pF.
      - 37 kHz
      - 44 us
    * - ss 0 C 1.62 V
-     - 72 kHz
+     - 73 kHz
      - 37 kHz
-     - 47 us
+     - 46 us
    * - ff 85 C 1.98 V
      - 52 kHz
-     - 28 kHz
+     - 27 kHz
      - 45 us
 
 f* is 2.6 to 3.6 times the specification's 20 kHz, and the loop gain
@@ -267,12 +267,13 @@ taken with the chop running at the stated phase.
 
 The following table gives every row of the specification with the figures
 at the three locked corners, from ``signoff run signoff/umbel.toml`` at
-revision 34ca3db with the preamp and bias extracted. The tables of this
-section and of the README are written by ``doc/tables.py`` (``make tables``)
-from that run's folders. The ``_mismatch`` rows give the range over the
-run's five fixed-seed samples at tt. The column 'Mismatch at tt' gives the
-range and count of the 30 fixed-seed samples of ``make mismatch`` at
-42d01c5, the circuits of 34ca3db, for rows whose bench that sweep runs. 'Netlist'
+revision 1db8c85 (the run of ``.ci/run`` on a clean clone) with the preamp
+and bias extracted and the chop running. The tables of this section and of
+the README are written by ``doc/tables.py`` (``make tables``) from that
+run's folders. The ``_mismatch`` rows give the range over the run's five
+fixed-seed samples at tt. The column 'Mismatch at tt' gives the range and
+count of the 30 fixed-seed samples of ``make mismatch``, which has not been
+rerun since the chopper, so it is empty here (section 7). 'Netlist'
 says whether a figure comes from the extracted preamp and bias, from
 schematics, from both (the whole loop), or from the loop model.
 
@@ -292,201 +293,201 @@ schematics, from both (the whole loop), or from the loop model.
      - Status
    * - recovery_1mhz
      - -2 to 2 %
-     - -0.06291
-     - 0.05875
-     - -0.6674
-     - -0.4558 to 0.1334 (30)
+     - -0.092
+     - -0.011
+     - -0.712
+     -  
      - extracted and schematic
-     - sign-off 34ca3db
+     - sign-off 1db8c85
      - met
    * - recovery_1mhz_mismatch
      - -2 to 2 %
-     - -0.4127 to 0.1927
+     - -0.410 to 0.132
      -  
      -  
      -  
      - extracted and schematic
-     - sign-off 34ca3db
+     - sign-off 1db8c85
      - met
    * - real_part_1mhz
      - -2 to 2 %
-     - -0.4581
-     - -0.5568
-     - -0.332
-     - -0.6843 to -0.3451 (30)
+     - -0.647
+     - -1.074
+     - 0.094
+     -  
      - extracted and schematic
-     - sign-off 34ca3db
+     - sign-off 1db8c85
      - met
    * - real_part_1mhz_mismatch
      - -2 to 2 %
-     - -0.6234 to -0.4786
+     - -0.621 to -0.405
      -  
      -  
      -  
      - extracted and schematic
-     - sign-off 34ca3db
+     - sign-off 1db8c85
      - met
    * - function_tt
      - -2 to 2 %
-     - -0.06291
+     - -0.092
      -  
      -  
-     - -0.4558 to 0.1334 (30)
+     -  
      - extracted and schematic
-     - sign-off 34ca3db
+     - sign-off 1db8c85
      - met
    * - function
      - 190 to 210 mV
-     - 198.8
-     - 198.7
-     - 199.3
-     - 191 to 205.7 (30)
+     - 198.9
+     - 198.6
+     - 199.4
+     -  
      - extracted and schematic
-     - sign-off 34ca3db
+     - sign-off 1db8c85
      - met
    * - supply_power
      - at most 14 mW
-     - 6.561
+     - 6.48
      -  
      -  
-     - 6.37 to 6.998 (30)
+     -  
      - extracted and schematic
-     - sign-off 34ca3db
+     - sign-off 1db8c85
      - met
    * - full_scale_swing
      - 237.5 to 262.5 mV
-     - 248.6
+     - 248.7
      - 245.7
-     - 251.7
+     - 251.8
      -  
      - extracted and schematic
-     - sign-off 34ca3db
+     - sign-off 1db8c85
      - met
    * - no_foldback
      - at least 1
-     - 1.975
-     - 2.023
-     - 2.569
+     - 1.967
+     - 2.016
+     - 2.583
      -  
      - extracted and schematic
-     - sign-off 34ca3db
+     - sign-off 1db8c85
      - met
    * - wakeup
      - at most 100 us
-     - 38
-     - 39
-     - 39
+     - 44.0
+     - 46.0
+     - 45.0
      -  
      - extracted and schematic
-     - sign-off 34ca3db
+     - sign-off 1db8c85
      - met
    * - loop_stability
      - at most 5 %
-     - 8.32e-05 to 0.01408
-     - 0.0001294 to 0.5946
-     - 0.09442 to 0.1644
+     - 0.00 to 0.40
+     - 0.00 to 0.10
+     - 0.01 to 0.41
      -  
      - extracted and schematic
-     - sign-off 34ca3db
+     - sign-off 1db8c85
      - met
    * - integrator_pm
      - at least 60 deg
-     - 80.69
-     - 82.32
-     - 77.64
-     - 80.08 to 81.12 (30)
+     - 80.7
+     - 82.3
+     - 77.6
+     -  
      - schematic
-     - sign-off 34ca3db
+     - sign-off 1db8c85
      - met
    * - integrator_cm_pm
      - at least 45 deg
-     - 66.29
-     - 69.28
-     - 62.21
-     - 65.71 to 67.47 (30)
+     - 66.3
+     - 69.3
+     - 62.2
+     -  
      - schematic
-     - sign-off 34ca3db
+     - sign-off 1db8c85
      - met
    * - bias_startup
      - at most 10 us
-     - 1.019
-     - 1.145
-     - 0.8989
+     - 1.02
+     - 1.14
+     - 0.90
      -  
      - extracted
-     - sign-off 34ca3db
+     - sign-off 1db8c85
      - met
    * - bias_startup_ramp
      - at most 10 us
-     - 7.314
-     - 8.194
-     - 6.632
+     - 7.31
+     - 8.19
+     - 6.63
      -  
      - extracted
-     - sign-off 34ca3db
+     - sign-off 1db8c85
      - met
    * - powerdown_current
      - at most 5 uA
      -  
      -  
-     - 2.266
+     - 1.02
      -  
      - extracted and schematic
-     - sign-off 34ca3db
+     - sign-off 1db8c85
      - met
    * - recovery_10mhz
      - -5 to 5 %
-     - 0.07005
-     - 0.1882
-     - -0.5945
+     - 0.05
+     - 0.17
+     - -0.60
      -  
      - model
-     - sign-off 34ca3db
+     - sign-off 1db8c85
      - met
    * - phase_margin
      - at least 45 deg
-     - 76.72
-     - 74.24
-     - 78.88
+     - 75.4
+     - 71.3
+     - 78.0
      -  
      - model
-     - sign-off 34ca3db
+     - sign-off 1db8c85
      - met
    * - resolution
      - at most 10 aF
-     - 38.48
-     - 51.91
-     - 23.6
+     - 5.98
+     - 6.62
+     - 6.48
      -  
      - model
-     - sign-off 34ca3db
-     - pending
+     - sign-off 1db8c85
+     - met
    * - model_agreement
      - -1 to 1 %
-     - 0.1161
-     - 0.1169
-     - 0.0789
+     - 0.124
+     - 0.165
+     - 0.080
      -  
      - model
-     - sign-off 34ca3db
+     - sign-off 1db8c85
      - met
    * - recovery_20mhz
      - -5 to 5 %
-     - 0.07052
-     - 0.1883
-     - -0.593
+     - 0.05
+     - 0.16
+     - -0.59
      -  
      - model
-     - sign-off 34ca3db
+     - sign-off 1db8c85
      - stretch, met
    * - resolution_3af
      - at most 3 aF
-     - 38.48
-     - 51.91
-     - 23.6
+     - 5.976
+     - 6.620
+     - 6.479
      -  
      - model
-     - sign-off 34ca3db
+     - sign-off 1db8c85
      - stretch, missed
 
 .. tables.py end
@@ -514,174 +515,237 @@ run.
      - Status
    * - upconv_margin
      - at least 0 mV
-     - 81.28
-     - 58.96
-     - 31.01
-     - 50.46 to 89.77 (30)
+     - 79.7
+     - 58.5
+     - 29.5
+     -  
      - schematic
-     - sign-off 34ca3db
+     - sign-off 1db8c85
      - met
    * - upconv_margin_hot
      - at least 0 mV
-     - 41.79
-     - 51.95
-     - 15.38
+     - 40.3
+     - 50.5
+     - 14.0
      -  
      - schematic
-     - sign-off 34ca3db
+     - sign-off 1db8c85
      - met
    * - recovery_high_supply
      - -2 to 2 %
-     - -0.06812
-     - 0.01113
-     - -0.6674
+     - -0.061
+     - 0.003
+     - -0.712
      -  
      - extracted and schematic
-     - sign-off 34ca3db
+     - sign-off 1db8c85
      - met
    * - recovery_hot_low_supply
      - -2 to 2 %
-     - -0.3549
-     - -0.2607
-     - -0.7611
+     - -0.411
+     - -0.307
+     - -0.829
      -  
      - extracted and schematic
-     - sign-off 34ca3db
+     - sign-off 1db8c85
      - met
    * - level_pm
      - at least 60 deg
-     - 69.47
-     - 71.22
-     - 67.24
+     - 70.4
+     - 72.5
+     - 68.1
      -  
      - schematic
-     - sign-off 34ca3db
+     - sign-off 1db8c85
      - met
    * - level_gm
      - at least 6 dB
-     - 11.7
-     - 12.39
-     - 11.12
+     - 11.75
+     - 12.40
+     - 11.13
      -  
      - schematic
-     - sign-off 34ca3db
+     - sign-off 1db8c85
      - met
    * - fbp_pole
      - at least 120 MHz
-     - 166.7
+     - 166.6
      - 125.9
-     - 242.3
+     - 242.7
      -  
      - schematic
-     - sign-off 34ca3db
+     - sign-off 1db8c85
      - met
    * - lo_path_lead
      - -0.1 to 0.1 deg
-     - 4.122e-05
-     - 1.792e-05
-     - 0.008694
+     - -0.0135
+     - -0.0585
+     - 0.0011
      -  
      - schematic
-     - sign-off 34ca3db
+     - sign-off 1db8c85
      - met
    * - upconv_h3
      - at most 3 %
-     - 3.098
-     - 4.139
-     - 1.91
-     - 2.925 to 3.292 (30)
+     - 3.167
+     - 4.237
+     - 1.932
+     -  
      - schematic
-     - sign-off 34ca3db
+     - sign-off 1db8c85
      - pending
    * - downconv_h3
      - -33 to 33 %
-     - -12.77
-     - -15.33
-     - -8.373
-     - -13.03 to -12.47 (30)
+     - -12.8
+     - -15.3
+     - -8.4
+     -  
      - schematic
-     - sign-off 34ca3db
+     - sign-off 1db8c85
      - met
    * - in_gate_match
      - -2 to 2 mV
-     - 8.324e-07
-     - 2.187e-06
-     - -1.887e-06
+     - 0.000
+     - 0.000
+     - 0.000
      -  
      - extracted
-     - sign-off 34ca3db
+     - sign-off 1db8c85
      - met
    * - preamp_gain
      - 6 to 8
-     - 7.179
-     - 6.665
-     - 7.066
+     - 7.18
+     - 6.67
+     - 7.07
      -  
      - extracted
-     - sign-off 34ca3db
+     - sign-off 1db8c85
      - met
    * - bias_ramp_1us
      - at most 10 us
-     - 1.689
-     - 1.878
+     - 1.69
+     - 1.88
      - 1.41
      -  
      - extracted
-     - sign-off 34ca3db
+     - sign-off 1db8c85
      - met
    * - wakeup_10p
      - at most 100 us
-     - 48
-     - 49
-     - 51
+     - 53.0
+     - 56.0
+     - 57.0
      -  
      - extracted and schematic
-     - sign-off 34ca3db
+     - sign-off 1db8c85
      - met
    * - wakeup_lo_phase
      - at most 100 us
-     - 37
-     - 43 to 45
-     - 39
+     - 43.0
+     - 49.0 to 50.0
+     - 45.0
      -  
      - extracted and schematic
-     - sign-off 34ca3db
+     - sign-off 1db8c85
      - met
    * - conductance_ratio
      - 0.85 to 1.15
-     - 0.9988
-     - 1.139
-     - 0.8597
+     - 0.999
+     - 1.143
+     - 0.866
      -  
      - extracted and schematic
-     - sign-off 34ca3db
+     - sign-off 1db8c85
      - met
    * - conductance_wake
      - at most 100 us
-     - 42
-     - 50
-     - 40
+     - 47.0
+     - 55.0
+     - 47.0
      -  
      - extracted and schematic
-     - sign-off 34ca3db
+     - sign-off 1db8c85
      - met
    * - ref_with_sample
      - 1.47 to 1.53
-     - 1.497
-     - 1.501
-     - 1.476
+     - 1.496
+     - 1.500
+     - 1.474
      -  
      - extracted and schematic
-     - sign-off 34ca3db
+     - sign-off 1db8c85
      - met
    * - ref_release
      - -0.5 to 0.5 %
-     - 0.0004228
-     - 0.00165
-     - -0.1321
+     - 0.001
+     - -0.004
+     - -0.116
      -  
      - extracted and schematic
-     - sign-off 34ca3db
+     - sign-off 1db8c85
+     - met
+   * - recovery_chop_held
+     - -2 to 2 %
+     - -0.089
+     - 0.034
+     - -0.693
+     -  
+     - extracted and schematic
+     - sign-off 1db8c85
+     - met
+   * - recovery_chop_held_high
+     - -2 to 2 %
+     - -0.089
+     -  
+     -  
+     -  
+     - extracted and schematic
+     - sign-off 1db8c85
+     - met
+   * - real_part_chop_shift
+     - -2 to 2 %
+     - -0.690 to -0.564
+     - -1.214 to -0.932
+     - 0.041 to 0.133
+     -  
+     - extracted and schematic
+     - sign-off 1db8c85
+     - met
+   * - chop_suppression
+     - at least 20 dB
+     - 52.53 to 77.81
+     -  
+     -  
+     -  
+     - schematic
+     - sign-off 1db8c85
+     - met
+   * - chop_gate_pumping
+     - -2 to 2 mV
+     - 0.147
+     - 0.153
+     - 0.123
+     -  
+     - schematic
+     - sign-off 1db8c85
+     - met
+   * - chop_gain_peak
+     - 0.95 to 1.05
+     - 0.994
+     - 0.991
+     - 0.995
+     -  
+     - schematic
+     - sign-off 1db8c85
+     - met
+   * - upconv_margin_chop
+     - at least 0 mV
+     - 74.9
+     - 57.7
+     - 25.7
+     -  
+     - schematic
+     - sign-off 1db8c85
      - met
 
 .. tables.py end
@@ -719,11 +783,11 @@ at the typical corner from the same run.
        folded through an x10 mirror into an NMOS quad with cascodes, LO
        attenuated to about 80 mV by MIM units that the reset ties hold for
        5 us, PMOS DC sources on the level loop
-     - G_up 1.23, h3 3.1%, fbp lag 0.25 degree at 1 MHz, margin 81 mV at +-300 fF
+     - G_up 1.21, h3 3.2%, fbp lag 0.37 degree at 1 MHz, margin 80 mV at +-300 fF
    * - feedback
      - 3.6 kOhm res_high_po loads, C_F and dummy of two MIM units each, level
        loop
-     - fbp/fbn midpoint 1118 mV, crossover 9.3 MHz, phase margin 69 degrees, fbp pole 167 MHz
+     - fbp/fbn midpoint 1118 mV, crossover 9.2 MHz, phase margin 70 degrees, fbp pole 167 MHz
    * - refcap
      - one MIM unit switched between in and vcm_in
      - switch about 1 kOhm
@@ -771,19 +835,20 @@ recovery bench, and each of its edges leaves a deficit in the envelope at
 through ``chopclk`` at the timing of ``benches/chop.inc``, as the swing
 between +0.15 V and -0.15 V of input with the chop running over the same
 swing with it held straight, each averaged over one chop period. The
-deficit is centred on a zero crossing of lo_i, where it is a gain for both
-up-converters, so g is applied to both.
+deficit is centred on a zero crossing of lo_i, where it is a gain and no
+rotation, and g is applied to the loop product.
 
 The phase margin is taken at the crossover of each sideband of the open
 loop, with the integrator's measured transfer and the up-converter's
 baseband response. The latter comes from an AC run with the LO held at a
 peak and carries the V-to-I's pole near 2.8 MHz, about 67 ns of delay at
 tt. f* is the crossover of a loop whose only dynamics are the integrator's.
-With the lag beyond 90 degrees at the crossover taken as a delay t, a step
-settles at the real closed-loop pole r = 2 pi f_settle, which solves
-r = w_c e^(r t) with w_c the crossover (within 0.4% of 2 pi f*) and
-lies above f*. The model prints f_settle for comparison with a settling time
-constant.
+With the lag beyond 90 degrees at the crossover taken as a delay t, the
+closed loop's dominant pole solves s + w_c e^(-s t) = 0 with w_c the
+crossover, so s = W_0(-w_c t) / t with W_0 the principal branch of
+Lambert's W. A step then decays at f_settle = -Re(s) / (2 pi), which lies
+above f* for a small lag and goes negative for a loop with no margin. The
+model prints f_settle for comparison with a settling time constant.
 
 The three readings come from the steady state of the loop on the
 up-converter's measured curve, with the settling that the recovery bench
@@ -803,8 +868,8 @@ V-to-I, are estimates.
 --------------------------
 
 The following table gives the model's figures with the chop running, from
-``signoff sim signoff/umbel.toml model --corner`` at each corner on the
-circuits with the chopper, the preamp and the bias block extracted. The
+the model bench of ``signoff run signoff/umbel.toml`` at 1db8c85, with the
+preamp and the bias block extracted. The
 rows recovery_10mhz, phase_margin, model_agreement and resolution are met
 at every corner, and the stretch row resolution_3af is not.
 
@@ -816,64 +881,63 @@ at every corner, and the stretch row resolution_3af is not.
      - ss 0 C 1.62 V
      - ff 85 C 1.98 V
    * - K at 1 MHz, 5 pF
-     - 1.055
-     - 1.276
-     - 0.611
+     - 1.041
+     - 1.254
+     - 0.606
    * - chop gain g at 1 MHz
-     - 0.997
-     - 0.993
-     - 0.998
+     - 0.9985
+     - 0.9994
+     - 0.9999
    * - psi at 1 MHz and 10 MHz (deg)
-     - 0.7, -12.7
-     - -0.2, -15.7
-     - 1.1, -10.7
+     - 0.6, -12.7
+     - -0.1, -15.5
+     - 1.0, -10.8
    * - f* at 1, 5 and 10 pF (kHz)
-     - 196, 66.7, 36.6
-     - 190, 65.8, 36.2
-     - 141, 48.2, 26.4
+     - 193, 65.8, 36.1
+     - 187, 64.6, 35.6
+     - 140, 47.8, 26.2
    * - f_settle at 1, 5 and 10 pF (kHz)
-     - 220, 69.2, 37.3
-     - 222, 69.0, 37.1
-     - 152, 49.3, 26.8
+     - 199, 65.9, 35.9
+     - 199, 65.9, 35.9
+     - 141, 47.3, 25.9
    * - phase margin, worst over 1 to 10 pF and 0.5 to 10 MHz (deg)
-     - 71.8
-     - 66.9
-     - 75.8
+     - 75.4
+     - 71.3
+     - 78.0
    * - calibrated error of 200 fF at 1, 10 and 20 MHz (%)
-     - +0.053, +0.072, +0.073
-     - +0.178, +0.188, +0.187
-     - -0.593, -0.555, -0.550
+     - +0.032, +0.050, +0.052
+     - +0.154, +0.165, +0.165
+     - -0.632, -0.596, -0.591
    * - transistor loop at 1 MHz (%)
-     - -0.016
-     - +0.091
-     - -0.630
+     - -0.092
+     - -0.011
+     - -0.712
    * - agreement (%)
-     - +0.069
-     - +0.088
-     - +0.037
+     - +0.124
+     - +0.165
+     - +0.080
    * - resolution at 1 MHz, 5 pF, 0.1 to 50 Hz (aF)
-     - 5.90
-     - 6.51
-     - 6.45
+     - 5.98
+     - 6.62
+     - 6.48
 
 The worst phase margin falls at 10 MHz and 1 pF at every corner, where the
 preamp's and up-converter's poles, the down-converter's input path and the
 V-to-I's pole lag most. The calibrated error changes little with
 frequency, because the loop gain at the excitation is set by the
 integrators, and the model's error at 1 MHz follows the transistors' within
-0.09%. Most of the error at ff is the up-converter's gain per volt rising
+0.17%. Most of the error at ff is the up-converter's gain per volt rising
 between the reference and the test level (doc/failures.rst 5.6), which the
 model carries through the measured transfer curve. The chop's edges take
-0.2 to 0.7% off K.
+0.15% or less off K.
 
 The wake-up bench's ``fstar_khz`` is 1/(2 pi tau) of V_I's settling after
-``pd`` is released, and reads 77.1, 77.0 and 53.5 kHz at 5 pF at tt, ss
-and ff with the chop running. It is set against f_settle, not f*, because
-the loop's lag moves the settling pole 2 to 5% above the crossover. It
-still reads 8 to 12% above f_settle, because its fit spans the first few
-microseconds after ``ready``, from zero output, and that start settles
-faster than a small step in the settled loop. The chop's edges also kick
-V_I by 2 to 4 mV each, which the fit's window of one chop period smooths.
+``pd`` is released, and reads 72.4, 72.7 and 51.9 kHz at 5 pF at tt, ss
+and ff with the chop running, from the same run. It reads 9 to 10%
+above f_settle, because its fit spans the first few microseconds after
+``ready``, from zero output, and that start settles faster than a small
+step in the settled loop; at ss it moves from 53 to 72 kHz with the LO
+phase at release. The agreement stays open in ``signoff/pending``.
 
 6.3 Noise lines
 ---------------
@@ -905,21 +969,21 @@ runs.
      - 4.95
      - 4.39
    * - up-converter input, chopped (estimate)
-     - 1.08
-     - 1.54
-     - 0.65
+     - 1.41
+     - 1.93
+     - 0.87
    * - up-converter output, white at fbp
-     - 1.33
-     - 1.54
-     - 1.16
+     - 1.34
+     - 1.56
+     - 1.17
    * - total
-     - 5.90
-     - 6.51
-     - 6.45
+     - 5.98
+     - 6.62
+     - 6.48
    * - up-converter input, chop held (not in the total)
-     - 37.4
-     - 50.9
-     - 22.1
+     - 59.5
+     - 78.3
+     - 36.6
 
 With the chop running, the V-to-I's noise and offset lie between the two
 swaps and leave at the odd harmonics k of f_ch, so the up-converter's input
@@ -932,13 +996,13 @@ its k-th harmonic. S is the V-to-I's density from ``.noise`` with the LO
 held at a peak and the chop held straight, referred to the input with the
 gain at f_ch so that the V-to-I's pole filters its harmonics as it filters
 the swapped signal. S is taken for k from 1 to 31, and beyond that it is
-held at the 31st harmonic's value, which overstates the tail. At tt S falls
-from 132 nV/rtHz at 100 kHz to 66 nV/rtHz at 3.1 MHz. The line is an
+held at the 31st harmonic's value, which overstates the tail. The line is an
 estimate, because ngspice has no periodic noise analysis.
 
 With the chop held the line comes from the 1/f noise of the up-converter's
 current sources, which carry the DC bias of the signal path
-(doc/failures.rst 8.2 to 8.5). The model prints it as
+(doc/failures.rst 8.2 to 8.5), and it is larger than before the chopper
+because the x10 mirror is now at l = 1 (doc/failures.rst 9.3). The model prints it as
 ``noise_upconv_input_held_af``, outside ``resolution_af``.
 
 6.4 Records and plots
@@ -961,6 +1025,14 @@ chopper, so their up-converter input line is the held one.
 
 7. Crossings and mismatch
 =========================
+
+The tables of this section were made on the circuits of 34ca3db, before the
+chopper, and have not been rerun with the chop running. For the chopped
+circuit the sign-off run holds five fixed-seed mismatch samples of recovery
+and of the chop bench (rows ``recovery_1mhz_mismatch``,
+``real_part_1mhz_mismatch`` and ``chop_suppression``), and the supply and
+temperature crossings that the rows ``recovery_high_supply`` and
+``recovery_hot_low_supply`` reach.
 
 ``make crossed`` runs the block benches, recovery and wake-up at 10 pF at
 tt, ss, ff, sf and fs, each at 1.62 and 1.98 V and at 0 and 85 C, and at ss
@@ -1030,13 +1102,16 @@ The items below are not met or not built, and stand in ``signoff/pending``.
   against the project's 3% row, since the quads were widened for linearity at
   ff. With the down-converter's h3 the product that the design review bounds
   at 1% is 0.40% and 0.63%.
-* The loop bandwidth f* is 51.8 to 72.2 kHz at 5 pF against 20 kHz from the
+* The loop bandwidth f* is 51.9 to 72.7 kHz at 5 pF against 20 kHz from the
   wake-up bench (section 4.3), and 47.8 to 65.8 kHz from the model (section
-  6.2), both from the sign-off run at db30420. The bandwidth settings that bring it to 20 kHz are not built yet.
-* The model's f* and the wake-up bench's differ by 8 to 12% with the chop
-  running (72.0, 72.2 and 51.8 kHz against 65.8, 64.6 and 47.8 kHz at tt,
-  ss and ff, sign-off run at db30420). The bench fits the first microseconds after ``ready``, from zero
+  6.2), both from the sign-off run at 1db8c85. The bandwidth settings that bring it to 20 kHz are not built yet.
+* The model's f* and the wake-up bench's differ by 8 to 13% with the chop
+  running (72.4, 72.7 and 51.9 kHz against 65.8, 64.6 and 47.8 kHz at tt,
+  ss and ff, sign-off run at 1db8c85). The bench fits the first microseconds after ``ready``, from zero
   output, where the loop is not yet at its small-signal gain.
+* ``doc/crossed.rst``, ``doc/mismatch.rst`` and ``doc/model.rst`` come
+  from the circuits before the chopper and have not been rerun with the
+  chop running (section 7).
 * The 3 aF stretch row of resolution needs the baseband chopped as well. An
   attempt that chopped the down-converters and quietened the integrator
   reached 2.92 aF at tt and 3.46 aF at ss and was not taken

@@ -430,7 +430,10 @@ whole-loop benches.
    1/f noise, which the chop now removes. At l = 1 and the same ratio the Q
    gain falls by 0.46% (g_ratio_peak 0.995), CHb's delay was cut from 53 to
    13 ns to match, and the chopped up-converter line rose from 1.08 to
-   1.41 aF at tt (resolution 5.98 aF, model bench).
+   1.41 aF at tt (resolution 5.98 aF, model bench). conductance_ratio reads
+   1.143 at ss, and powerdown_current fell from 2.28 to 1.02 uA at ff
+   85 C, which points to the leakage of the l = 4 mirrors, 1760 um wide on
+   each side (sign-off runs at db30420 and 1db8c85).
 
 9.4 Power-down current of the chop gates
    powerdown_current read 3.31 uA at ff 85 C 1.98 V against 2.27 uA before
@@ -461,11 +464,11 @@ whole-loop benches.
    held row runs held high at tt alone, the chop bench drops a run that no
    row reads, and the whole-loop transient decks use KLU
    (12% faster on the recovery bench at tt, cap_error_pct -0.0925 against
-   -0.0928). KLU stays out of every deck with .noise (entry 7.1), and out
-   of the power-down deck, whose run starts powered up from an operating
-   point: there KLU read 1.02 uA in power-down and 4951 uA running, against
-   2.28 and 5002 uA with the default solver, which points to different
-   starting states. The other whole-loop decks start in power-down. The chop
+   -0.0928). KLU stays out of every deck with .noise (entry 7.1). It was
+   also kept out of the power-down deck after a run with KLU read 1.02 uA
+   against 2.28 uA, but that run already carried the x10 mirror of entry
+   9.3, and the sign-off runs without KLU read the same 1.02 uA, so the
+   solver was not the cause. The chop
    bench stays at a 5 ns step: at 10 ns it read 2.2 mV of fbp at the LO
    with zero input and no mismatch, against 0.08 mV at 5 ns, which is
    numerical. The second full run took 40 minutes for its rows.

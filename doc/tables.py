@@ -36,7 +36,8 @@ HEADINGS = ["Row", "Limit", "tt 27 C 1.80 V", "ss 0 C 1.62 V", "ff 85 C 1.98 V",
 
 # what each bench simulates: the drawn preamp and bias enter as extracted
 NETLISTS = {"model": "model", "preamp": "extracted", "startup": "extracted", "ramp1us": "extracted",
-            "downconv": "schematic", "integrator": "schematic", "upconv": "schematic", "level": "schematic"}
+            "downconv": "schematic", "integrator": "schematic", "upconv": "schematic", "level": "schematic",
+            "chop": "schematic"}
 WHOLE_LOOP = "extracted and schematic"
 
 
@@ -52,9 +53,10 @@ def rows(config):
 
 
 def suffixes(at):
-    """Folder suffixes of every combination of a row's `at` table, in its key order."""
+    """Folder suffixes of every combination of a row's `at` table, keys sorted
+    by name as signoff names the run folders."""
     combos = [""]
-    for key, value in (at or {}).items():
+    for key, value in sorted((at or {}).items()):
         values = value if isinstance(value, list) else [value]
         combos = [f"{c}_{key}_{v}" for c in combos for v in values]
     return combos

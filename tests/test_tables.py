@@ -14,6 +14,7 @@ def test_folder_suffixes_follow_the_at_table():
     assert tables.suffixes(None) == [""]
     assert tables.suffixes({"temp": 85, "vdd": 1.62}) == ["_temp_85_vdd_1.62"]
     assert tables.suffixes({"cin": "5p", "lo_phase": [90, 45]}) == ["_cin_5p_lo_phase_90", "_cin_5p_lo_phase_45"]
+    assert tables.suffixes({"chop_on": 0, "chop_hold": 1}) == ["_chop_hold_1_chop_on_0"]
 
 
 def test_decimals_follow_the_limit():
