@@ -85,7 +85,7 @@ following table.
    * - chop
      - digital
      - chopper clock of the up-converters, f_mod/N with N an integer, 50%
-       duty, near 100 kHz, its edges 80 ns before a zero crossing of lo_i
+       duty, near 100 kHz, its edges 20 ns +- 20 ns before a zero crossing of lo_i
        (section 4.4); held at either level, the up-converters run unchopped
    * - vi_p, vi_n
      - analog
@@ -841,8 +841,7 @@ rotation, and g is applied to the loop product.
 The phase margin is taken at the crossover of each sideband of the open
 loop, with the integrator's measured transfer and the up-converter's
 baseband response. The latter comes from an AC run with the LO held at a
-peak and carries the V-to-I's pole near 2.8 MHz, about 67 ns of delay at
-tt. f* is the crossover of a loop whose only dynamics are the integrator's.
+peak and carries the V-to-I's own poles. f* is the crossover of a loop whose only dynamics are the integrator's.
 With the lag beyond 90 degrees at the crossover taken as a delay t, the
 closed loop's dominant pole solves s + w_c e^(-s t) = 0 with w_c the
 crossover, so s = W_0(-w_c t) / t with W_0 the principal branch of

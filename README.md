@@ -154,7 +154,7 @@ table.
 | lo_q_p, lo_q_n | analog | LO lagging vx by 90 degrees, otherwise as lo_i |
 | ref_en | digital | 1 connects the 100 fF reference between vx and in |
 | pd | digital | 1 powers the macro down |
-| chop | digital | chopper clock of the up-converters, f_mod/N with N an integer, 50% duty, near 100 kHz, edges 80 ns before a zero crossing of lo_i; held at either level, the up-converters run unchopped |
+| chop | digital | chopper clock of the up-converters, f_mod/N with N an integer, 50% duty, near 100 kHz, edges 20 ns before a zero crossing of lo_i (tolerance 20 ns); held at either level, the up-converters run unchopped |
 | vi_p, vi_n | analog | imaginary part (capacitance), differential DC around 0.9 V |
 | vr_p, vr_n | analog | real part (conductance), differential DC around 0.9 V |
 
