@@ -1010,9 +1010,8 @@ because the x10 mirror is now at l = 1 (doc/failures.rst 9.3). The model prints 
 ``make model-records`` runs the model bench at the three corners and writes
 ``doc/model.rst``: linearity from 0 to 500 fF, recovery from 0.5 to 20 MHz
 at 1, 5 and 10 pF, and the resolution against the averaging band. Its runs
-were made at revision 42d01c5, with the circuits of 34ca3db, before the
-chopper, so their up-converter input line is the held one.
-``make model-plots`` draws the following plots from those runs (model).
+were made at revision 485932d with the chop running. ``make model-plots``
+draws the following plots from those runs (model).
 
 .. image:: model_loop.png
 
@@ -1108,9 +1107,9 @@ The items below are not met or not built, and stand in ``signoff/pending``.
   running (72.4, 72.7 and 51.9 kHz against 65.8, 64.6 and 47.8 kHz at tt,
   ss and ff, sign-off run at 1db8c85). The bench fits the first microseconds after ``ready``, from zero
   output, where the loop is not yet at its small-signal gain.
-* ``doc/crossed.rst``, ``doc/mismatch.rst`` and ``doc/model.rst`` come
-  from the circuits before the chopper and have not been rerun with the
-  chop running (section 7).
+* ``doc/crossed.rst`` and ``doc/mismatch.rst`` come from the circuits
+  before the chopper and have not been rerun with the chop running
+  (section 7).
 * The 3 aF stretch row of resolution needs the baseband chopped as well. An
   attempt that chopped the down-converters and quietened the integrator
   reached 2.92 aF at tt and 3.46 aF at ss and was not taken
@@ -1120,8 +1119,9 @@ The items below are not met or not built, and stand in ``signoff/pending``.
   milliseconds.
 * At ff the up-converter's gain per volt rises with the level, where its
   quads run in moderate inversion (doc/failures.rst 5.6). recovery_1mhz reads
-  -0.67% there and the reference added to 200 fF 1.476 times 200 fF alone,
-  both inside their limits. The same rise compresses the
-  reading of an ideal capacitance at ff by 1.1% at 200 fF and 3.8% at 300 fF,
-  and the integrators run out of swing at 450 fF (``doc/model.rst``). At tt
-  and ss the error stays within 0.21% to 300 fF.
+  -0.71% there and the reference added to 200 fF 1.475 times 200 fF alone
+  (sign-off run at 1db8c85), both inside their limits. The same rise
+  compresses the reading of an ideal capacitance at ff by 1.2% at 200 fF and
+  4.0% at 300 fF, and the integrators run out of swing at 450 fF
+  (``doc/model.rst`` at 485932d). At tt and ss the error stays within 0.28%
+  to 300 fF.
