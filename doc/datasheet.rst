@@ -1024,22 +1024,21 @@ draws the following plots from those runs (model).
 7. Crossings and mismatch
 =========================
 
-The tables of this section were made on the circuits of 34ca3db, before the
-chopper, and have not been rerun with the chop running. For the chopped
-circuit the sign-off run holds five fixed-seed mismatch samples of recovery
-and of the chop bench (rows ``recovery_1mhz_mismatch``,
-``real_part_1mhz_mismatch`` and ``chop_suppression``), and the supply and
-temperature crossings that the rows ``recovery_high_supply`` and
-``recovery_hot_low_supply`` reach.
-
 ``make crossed`` runs the block benches, recovery and wake-up at 10 pF at
 tt, ss, ff, sf and fs, each at 1.62 and 1.98 V and at 0 and 85 C, and at ss
 with the passives low and ff with them high, on the schematic netlists. Its
-table is ``doc/crossed.rst``, from revision 42d01c5 (the circuits of
-34ca3db), and no figure of it misses its limit: recovery of 200 fF is
--0.61% to +0.13%, the wake-up at 10 pF at most 72 us, the up-converter
-margin at least 25.6 mV, the level loop's phase margin at least 66.4
-degrees, the integrator's at least 77.6 degrees and A_pre 6.52 to 7.79.
+table is ``doc/crossed.rst``, from revision ddc2c0e with the chop running,
+and no figure of it misses its limit: recovery of 200 fF is -0.68% to
++0.11%, the real part -1.08% to +0.73%, the wake-up at 10 pF at most 78 us,
+the up-converter margin at least 24.1 mV, the level loop's phase margin at
+least 67.4 degrees, the integrator's at least 77.6 degrees and A_pre 6.52
+to 7.79.
+
+The mismatch figures below were made on the circuits of 34ca3db, before the
+chopper, and has not been rerun with the chop running. For the chopped
+circuit the sign-off run holds five fixed-seed mismatch samples of recovery
+and of the chop bench (rows ``recovery_1mhz_mismatch``,
+``real_part_1mhz_mismatch`` and ``chop_suppression``).
 
 ``make mismatch`` runs recovery and the block benches over 30 fixed-seed
 samples at tt and ss on the schematic netlists into ``doc/mismatch.rst``, at
@@ -1107,9 +1106,8 @@ The items below are not met or not built, and stand in ``signoff/pending``.
   running (72.4, 72.7 and 51.9 kHz against 65.8, 64.6 and 47.8 kHz at tt,
   ss and ff, sign-off run at 1db8c85). The bench fits the first microseconds after ``ready``, from zero
   output, where the loop is not yet at its small-signal gain.
-* ``doc/crossed.rst`` and ``doc/mismatch.rst`` come from the circuits
-  before the chopper and have not been rerun with the chop running
-  (section 7).
+* ``doc/mismatch.rst`` comes from the circuits before the chopper and has
+  not been rerun with the chop running (section 7).
 * The 3 aF stretch row of resolution needs the baseband chopped as well. An
   attempt that chopped the down-converters and quietened the integrator
   reached 2.92 aF at tt and 3.46 aF at ss and was not taken

@@ -117,11 +117,11 @@ match, and their rows on the extraction): preamp_pole 132.3, 121.9 and 133.6 MHz
 
 Open rows stand in `signoff/pending` with their reasons, and the umbel run
 ends in `SIGNOFF OPEN`. The crossings of process, supply, temperature and
-passives are in `doc/crossed.rst` (at 42d01c5), and 30 mismatch samples at tt
-and ss in `doc/mismatch.rst` (at 42d01c5), and the model's records in
-`doc/model.rst` (at 485932d, chop running). The crossings and mismatch
-tables were made on the circuits of 34ca3db, before the chopper, and have
-not been rerun with the chop running; the sign-off run's own five mismatch
+passives are in `doc/crossed.rst` (at ddc2c0e, chop running), and 30
+mismatch samples at tt and ss in `doc/mismatch.rst` (at 42d01c5), and the
+model's records in `doc/model.rst` (at 485932d, chop running). The mismatch
+table was made on the circuits of 34ca3db, before the chopper, and has not
+been rerun with the chop running; the sign-off run's own five mismatch
 samples of recovery and of the chop bench are the mismatch evidence for the
 chopped circuit. The datasheet is `doc/datasheet.rst`. The plots below are
 from `make plots` (recovery and wake-up at tt, preamp and bias extracted) at
