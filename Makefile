@@ -72,7 +72,7 @@ crossed: setup layout
 
 mismatch: setup layout
 	rm -rf build/mismatch && mkdir -p build/mismatch
-	for run in tt_027C_1v80:recovery tt_027C_1v80:downconv tt_027C_1v80:integrator tt_027C_1v80:upconv tt_027C_1v80:chop \
+	for run in tt_027C_1v80:recovery tt_027C_1v80:downconv tt_027C_1v80:integrator tt_027C_1v80:upconv tt_027C_1v80:chop tt_027C_1v80:chopgain \
 	           ss_000C_1v62:recovery ss_000C_1v62:downconv ss_000C_1v62:integrator ss_000C_1v62:upconv; do \
 	  corner=$${run%:*}; bench=$${run#*:}; \
 	  signoff sim sweeps/crossed.toml $$bench --corner $$corner --samples 30 --schematic -j $(JOBS) --out build/mismatch/$$corner/$$bench \

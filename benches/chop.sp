@@ -1,4 +1,4 @@
-* chop.sp   Up-converter chopper: offset suppression, gain and gate pumping
+* chop.sp   Up-converter chopper: suppression of fbp's offset at the LO
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/bias.spice
 .include ../circuits/upconv.spice
@@ -8,11 +8,11 @@
 *-------------------------------------------------------------------------------
 * conditions
 *-------------------------------------------------------------------------------
-* The I up-converter is driven with vid around vcm_out, the Q one idles on
-* the same load, and both take their phases from chopclk. The chop starts at
-* 36 us, after ready, so that the quad gates are released in the same state
-* as with the chop held, and every figure is taken over one whole chop
-* period from 48 us.
+* Zero input: the I up-converter's inputs sit at vcm_out, the Q one idles on
+* the same load, and both take their phases from chopclk. One run holds the
+* chop low until 48 us and then runs it: the held figure is taken over the
+* chop period from 38 us, after ready (26 to 31 us) and the reset ties, and
+* the running one over the chop period from 60 us, 12 us after the start.
 .param vdd=1.8 cin=5p freq=1meg nchop=10 vid=0
 .param vlo=0.9 alo=0.15
 
@@ -35,7 +35,7 @@ rip   ip_s  inp 50
 rin   in_s  inn 50
 .include lo.inc
 .include chop.inc
-.param chop_start=36u
+.param chop_start=48u
 
 *-------------------------------------------------------------------------------
 * device under test
@@ -54,66 +54,22 @@ cwbx  chbx  0  20f
 *-------------------------------------------------------------------------------
 * analysis
 *-------------------------------------------------------------------------------
-* fbp's component at the LO over the chop period: peak amplitude in mV
+* fbp's component at the LO over a chop period: peak amplitude in mV
 .save v(fbp) v(fbn) v(xupi.gp) v(xupi.gn)
 .control
 set num_threads=1
-
-* zero input, chop held and running
-alterparam vid = 0
-alterparam chop_on = 0
-reset
-tran 5n 58u 0 5n
+tran 5n 70u 0 5n
 linearize
 let ph = 2*pi*1e6*time
-let inside = time ge 48u
+let held = (time ge 38u) and (time lt 48u)
+let inside = time ge 60u
+let a0 = 2*mean(v(fbp)*cos(ph)*held)/mean(held)
+let b0 = 2*mean(v(fbp)*sin(ph)*held)/mean(held)
 let a1 = 2*mean(v(fbp)*cos(ph)*inside)/mean(inside)
 let b1 = 2*mean(v(fbp)*sin(ph)*inside)/mean(inside)
-let held_mv = 1e3*sqrt(a1^2+b1^2)
-set held = $&held_mv
-
-alterparam chop_on = 1
-reset
-tran 5n 58u 0 5n
-linearize
-let ph = 2*pi*1e6*time
-let inside = time ge 48u
-let a1 = 2*mean(v(fbp)*cos(ph)*inside)/mean(inside)
-let b1 = 2*mean(v(fbp)*sin(ph)*inside)/mean(inside)
+let held_mv = 1e3*sqrt(a0^2+b0^2)
 let run_mv = 1e3*sqrt(a1^2+b1^2)
-let held_mv = $held
 let suppression_db = 20*log10(held_mv/run_mv)
 print held_mv run_mv suppression_db
-
-* 200 fF level, chop held, then running with the edges on an lo_i peak
-alterparam vid = 0.2
-alterparam chop_on = 0
-reset
-tran 5n 58u 0 5n
-linearize
-let ph = 2*pi*1e6*time
-let inside = time ge 48u
-let a1 = 2*mean(v(fbp)*cos(ph)*inside)/mean(inside)
-let b1 = 2*mean(v(fbp)*sin(ph)*inside)/mean(inside)
-let g_held = sqrt(a1^2+b1^2)/0.2
-set held = $&g_held
-let gate_held_mv = 1e3*mean((v(xupi.gp)-v(xupi.gn))*inside)/mean(inside)
-set gate_held = $&gate_held_mv
-
-alterparam chop_on = 1
-alterparam chop_phase = 0
-reset
-tran 5n 58u 0 5n
-linearize
-let ph = 2*pi*1e6*time
-let inside = time ge 48u
-let a1 = 2*mean(v(fbp)*cos(ph)*inside)/mean(inside)
-let b1 = 2*mean(v(fbp)*sin(ph)*inside)/mean(inside)
-let g_held = $held
-let g_ratio_peak = sqrt(a1^2+b1^2)/0.2/g_held
-let gate_chop_mv = 1e3*mean((v(xupi.gp)-v(xupi.gn))*inside)/mean(inside)
-let gate_held_mv = $gate_held
-let gate_pumped_mv = gate_chop_mv - gate_held_mv
-print g_held g_ratio_peak gate_held_mv gate_chop_mv gate_pumped_mv
 .endc
 .end

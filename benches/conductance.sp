@@ -6,9 +6,11 @@
 * timeline
 *-------------------------------------------------------------------------------
 * The electrode drive runs from the start and is muted at t_mute for the zero
-* reading at the end. The settled reading is taken from t_final to t_mute.
+* reading at the end, 50 us later. The settled reading is taken from t_final
+* to t_mute, two chop periods that start 25 us after the wake-up of V_R
+* (55 us at ss).
 .param vdd=1.8 cin=5p freq=1meg nchop=10 lo_phase=0
-.param t_release=2u t_final=120u t_mute=150u t_zero=200u t_avg=10u rseries=800k
+.param t_release=2u t_final=80u t_mute=100u t_zero=150u t_avg=10u rseries=800k
 .param vlo=0.9 alo=0.15 vxdc=0.9 axc=0.2
 
 *-------------------------------------------------------------------------------
@@ -50,7 +52,7 @@ xcx2  vmid in sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 .options klu
 .control
 set num_threads=1
-tran 20n 210u 0 20n
+tran 20n 160u 0 20n
 set wr_singlescale
 set wr_vecnames
 linearize

@@ -6,9 +6,10 @@
 * timeline
 *-------------------------------------------------------------------------------
 * pd is released lo_phase degrees after an lo_i peak. The final value is the
-* mean from t_final to the end of the run.
+* mean from t_final to the end of the run, two chop periods that start 23 us
+* (four time constants) after the slowest wake-up, 57 us at 10 pF and ff.
 .param vdd=1.8 cin=5p freq=1meg nchop=10 lo_phase=0
-.param t_release=2u t_final=120u
+.param t_release=2u t_final=80u
 .param vlo=0.9 alo=0.15 vxdc=0.9 axc=0.2
 
 *-------------------------------------------------------------------------------
@@ -47,7 +48,7 @@ xcx2  vdut in sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 .options klu
 .control
 set num_threads=1
-tran 20n 150u 0 20n
+tran 20n 100u 0 20n
 set wr_singlescale
 set wr_vecnames
 linearize

@@ -36,7 +36,8 @@ MISMATCH = [
     ("upconv",     "fb_cm_mv",       "fbp/fbn midpoint (mV)",   (None, None)),
     ("upconv",     "margin_mv",      "up margin (mV)",          (0, None)),
     ("chop",       "suppression_db", "chop suppression (dB)",   (20, None)),
-    ("chop",       "gate_pumped_mv", "gate pumping (mV)",       (-2, 2)),
+    ("chopgain",   "gate_pumped_mv", "gate pumping (mV)",       (-2, 2)),
+    ("chopgain",   "g_ratio_peak",   "chop gain at a peak",     (0.95, 1.05)),
 ]
 
 
