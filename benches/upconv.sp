@@ -17,14 +17,6 @@
 .param vlo=0.9 alo=0.15
 
 *-------------------------------------------------------------------------------
-* supply and bias
-*-------------------------------------------------------------------------------
-vdd   vdd   0  {vdd}
-vpd   pd_s  0  pwl(0 {vdd} 1u {vdd} 1.001u 0)
-rpd   pd_s  pd 50
-xbias vdd 0 pd ready readyb nbias pbias vcm_in vcm_out bias
-
-*-------------------------------------------------------------------------------
 * inputs
 *-------------------------------------------------------------------------------
 eip   ip_c  0  vcm_out 0 1
@@ -37,19 +29,7 @@ rin   in_s  inn 50
 .include chop.inc
 .param chop_on=0
 
-*-------------------------------------------------------------------------------
-* device under test, with the Q up-converter idle on the same load
-*-------------------------------------------------------------------------------
-xclk  vdd 0 chop pd cha chax chb chbx chopclk
-xupi  vdd 0 inp inn lo_i_p lo_i_n fbp fbn nbias pbias srcgate ready readyb cha chax chb chbx upconv
-xupq  vdd 0 vcm_out vcm_out lo_q_p lo_q_n fbp fbn nbias pbias srcgate ready readyb cha chax chb chbx upconv
-xfb   vdd 0 fbp fbn in nbias pd srcgate feedback
-cin   in    0  {cin}
-rdc   in    vcm_out 1g
-cwa   cha   0  20f
-cwax  chax  0  20f
-cwb   chb   0  20f
-cwbx  chbx  0  20f
+.include upconv_dut.inc
 
 *-------------------------------------------------------------------------------
 * analysis

@@ -350,7 +350,7 @@ before the circuit was drawn.
      - CHb only swaps the LO pins' connection to the attenuator's input
        capacitors, where both sides of every switch are driven. Its
        switches count against the LO path's 0.1 degree at 1 MHz.
-     - bench ``chop`` with the edges on an lo_i peak: rows
+     - bench ``chopgain`` with the edges on an lo_i peak: rows
        ``chop_gate_pumping`` and ``chop_gain_peak``; row
        ``upconv_margin_chop``; row ``lo_path_lead``
 

@@ -449,8 +449,10 @@ whole-loop benches.
    on the quad gates at ready (DR23, 19.9 mV at ff with the chop held). The
    chop state at the moment of release decides the sign of the LO at the
    attenuator, so the two runs started from different offsets. The chop
-   bench now holds the clock until 36 us, after ready, and measures over a
-   chop period from 48 us, so the difference is the pumping alone.
+   bench now holds the clock until after ready and starts it in the run,
+   so the held and chopped figures share their release and the difference
+   is the pumping alone (36 us at first; 48 us since entry 9.9, with the
+   held figures over the chop period before the start).
 
 9.6 Sign-off time
    The first full sign-off run with the chopper took 59.5 minutes on 8

@@ -214,10 +214,10 @@ table.
 | Bench | Simulated time |
 |---|---|
 | recovery, overrange | 180 us |
-| wakeup | 150 us |
-| conductance | 210 us |
+| wakeup | 100 us |
+| conductance | 160 us |
 | refsample | 230 us |
-| chop | five runs of 58 us (up-converters and chopclk alone) |
+| chop, chopgain | one run of 70 us each, chop held to 48 us and then running (up-converters and chopclk alone) |
 | model | its block decks (AC, noise and short transients) in three parallel chains, and one recovery run |
 
 `.ci/run` on a clean clone at revision 1db8c85 took 40.8 minutes on 8 cores,
