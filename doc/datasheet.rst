@@ -26,7 +26,7 @@ multi-finger device by ``layout/merge.py`` and every capacitance kept. The
 other blocks are schematics carrying junction areas and wire-load estimates.
 Block-bench figures of the preamp and bias are extracted as well. Unless
 another command is named, figures come from ``signoff run
-signoff/umbel.toml`` at revision 1db8c85, with the chop running.
+signoff/umbel.toml`` at revision 6451d3e, with the chop running.
 
 The signal path is drawn below.
 
@@ -183,7 +183,7 @@ through a hard switch. The loop then settles from zero output.
 
 The loop time constant after wake-up, taken from the settling of V_I in the
 wake-up bench, gives the loop bandwidth f* in the following table (sign-off
-run at 1db8c85, chop running). V_I is averaged over a sliding chop period,
+run at 6451d3e, chop running). V_I is averaged over a sliding chop period,
 which adds about 5 us to each wake-up time against the LO-period average
 used before the chopper.
 The specification's target is 20 kHz at 5 pF.
@@ -267,13 +267,14 @@ taken with the chop running at the stated phase.
 
 The following table gives every row of the specification with the figures
 at the three locked corners, from ``signoff run signoff/umbel.toml`` at
-revision 1db8c85 (the run of ``.ci/run`` on a clean clone) with the preamp
+revision 6451d3e (the run of ``.ci/run`` on a clean clone) with the preamp
 and bias extracted and the chop running. The tables of this section and of
 the README are written by ``doc/tables.py`` (``make tables``) from that
 run's folders. The ``_mismatch`` rows give the range over the run's five
 fixed-seed samples at tt. The column 'Mismatch at tt' gives the range and
-count of the 30 fixed-seed samples of ``make mismatch``, which has not been
-rerun since the chopper, so it is empty here (section 7). 'Netlist'
+count of the 30 fixed-seed samples of ``make mismatch`` with the chop
+running (section 7), for the rows whose bench that sweep runs at the row's
+own conditions. 'Netlist'
 says whether a figure comes from the extracted preamp and bias, from
 schematics, from both (the whole loop), or from the loop model.
 
@@ -296,9 +297,9 @@ schematics, from both (the whole loop), or from the loop model.
      - -0.092
      - -0.011
      - -0.712
-     -  
+     - -0.489 to 0.258 (30)
      - extracted and schematic
-     - sign-off 1db8c85
+     - sign-off 6451d3e
      - met
    * - recovery_1mhz_mismatch
      - -2 to 2 %
@@ -307,16 +308,16 @@ schematics, from both (the whole loop), or from the loop model.
      -  
      -  
      - extracted and schematic
-     - sign-off 1db8c85
+     - sign-off 6451d3e
      - met
    * - real_part_1mhz
      - -2 to 2 %
      - -0.647
      - -1.074
      - 0.094
-     -  
+     - -0.842 to 0.576 (30)
      - extracted and schematic
-     - sign-off 1db8c85
+     - sign-off 6451d3e
      - met
    * - real_part_1mhz_mismatch
      - -2 to 2 %
@@ -325,34 +326,34 @@ schematics, from both (the whole loop), or from the loop model.
      -  
      -  
      - extracted and schematic
-     - sign-off 1db8c85
+     - sign-off 6451d3e
      - met
    * - function_tt
      - -2 to 2 %
      - -0.092
      -  
      -  
-     -  
+     - -0.489 to 0.258 (30)
      - extracted and schematic
-     - sign-off 1db8c85
+     - sign-off 6451d3e
      - met
    * - function
      - 190 to 210 mV
      - 198.9
      - 198.6
      - 199.4
-     -  
+     - 191.0 to 205.3 (30)
      - extracted and schematic
-     - sign-off 1db8c85
+     - sign-off 6451d3e
      - met
    * - supply_power
      - at most 14 mW
      - 6.48
      -  
      -  
-     -  
+     - 6.29 to 6.91 (30)
      - extracted and schematic
-     - sign-off 1db8c85
+     - sign-off 6451d3e
      - met
    * - full_scale_swing
      - 237.5 to 262.5 mV
@@ -361,7 +362,7 @@ schematics, from both (the whole loop), or from the loop model.
      - 251.8
      -  
      - extracted and schematic
-     - sign-off 1db8c85
+     - sign-off 6451d3e
      - met
    * - no_foldback
      - at least 1
@@ -370,7 +371,7 @@ schematics, from both (the whole loop), or from the loop model.
      - 2.583
      -  
      - extracted and schematic
-     - sign-off 1db8c85
+     - sign-off 6451d3e
      - met
    * - wakeup
      - at most 100 us
@@ -379,34 +380,34 @@ schematics, from both (the whole loop), or from the loop model.
      - 45.0
      -  
      - extracted and schematic
-     - sign-off 1db8c85
+     - sign-off 6451d3e
      - met
    * - loop_stability
      - at most 5 %
      - 0.00 to 0.40
-     - 0.00 to 0.10
-     - 0.01 to 0.41
+     - 0.00 to 0.11
+     - 0.00 to 0.37
      -  
      - extracted and schematic
-     - sign-off 1db8c85
+     - sign-off 6451d3e
      - met
    * - integrator_pm
      - at least 60 deg
      - 80.7
      - 82.3
      - 77.6
-     -  
+     - 80.1 to 81.1 (30)
      - schematic
-     - sign-off 1db8c85
+     - sign-off 6451d3e
      - met
    * - integrator_cm_pm
      - at least 45 deg
      - 66.3
      - 69.3
      - 62.2
-     -  
+     - 65.7 to 67.5 (30)
      - schematic
-     - sign-off 1db8c85
+     - sign-off 6451d3e
      - met
    * - bias_startup
      - at most 10 us
@@ -415,7 +416,7 @@ schematics, from both (the whole loop), or from the loop model.
      - 0.90
      -  
      - extracted
-     - sign-off 1db8c85
+     - sign-off 6451d3e
      - met
    * - bias_startup_ramp
      - at most 10 us
@@ -424,7 +425,7 @@ schematics, from both (the whole loop), or from the loop model.
      - 6.63
      -  
      - extracted
-     - sign-off 1db8c85
+     - sign-off 6451d3e
      - met
    * - powerdown_current
      - at most 5 uA
@@ -433,7 +434,7 @@ schematics, from both (the whole loop), or from the loop model.
      - 1.02
      -  
      - extracted and schematic
-     - sign-off 1db8c85
+     - sign-off 6451d3e
      - met
    * - recovery_10mhz
      - -5 to 5 %
@@ -442,7 +443,7 @@ schematics, from both (the whole loop), or from the loop model.
      - -0.60
      -  
      - model
-     - sign-off 1db8c85
+     - sign-off 6451d3e
      - met
    * - phase_margin
      - at least 45 deg
@@ -451,7 +452,7 @@ schematics, from both (the whole loop), or from the loop model.
      - 78.0
      -  
      - model
-     - sign-off 1db8c85
+     - sign-off 6451d3e
      - met
    * - resolution
      - at most 10 aF
@@ -460,7 +461,7 @@ schematics, from both (the whole loop), or from the loop model.
      - 6.48
      -  
      - model
-     - sign-off 1db8c85
+     - sign-off 6451d3e
      - met
    * - model_agreement
      - -1 to 1 %
@@ -469,7 +470,7 @@ schematics, from both (the whole loop), or from the loop model.
      - 0.080
      -  
      - model
-     - sign-off 1db8c85
+     - sign-off 6451d3e
      - met
    * - recovery_20mhz
      - -5 to 5 %
@@ -478,7 +479,7 @@ schematics, from both (the whole loop), or from the loop model.
      - -0.59
      -  
      - model
-     - sign-off 1db8c85
+     - sign-off 6451d3e
      - stretch, met
    * - resolution_3af
      - at most 3 aF
@@ -487,7 +488,7 @@ schematics, from both (the whole loop), or from the loop model.
      - 6.479
      -  
      - model
-     - sign-off 1db8c85
+     - sign-off 6451d3e
      - stretch, missed
 
 .. tables.py end
@@ -518,9 +519,9 @@ run.
      - 79.7
      - 58.5
      - 29.5
-     -  
+     - 56.4 to 87.0 (30)
      - schematic
-     - sign-off 1db8c85
+     - sign-off 6451d3e
      - met
    * - upconv_margin_hot
      - at least 0 mV
@@ -529,7 +530,7 @@ run.
      - 14.0
      -  
      - schematic
-     - sign-off 1db8c85
+     - sign-off 6451d3e
      - met
    * - recovery_high_supply
      - -2 to 2 %
@@ -538,7 +539,7 @@ run.
      - -0.712
      -  
      - extracted and schematic
-     - sign-off 1db8c85
+     - sign-off 6451d3e
      - met
    * - recovery_hot_low_supply
      - -2 to 2 %
@@ -547,7 +548,7 @@ run.
      - -0.829
      -  
      - extracted and schematic
-     - sign-off 1db8c85
+     - sign-off 6451d3e
      - met
    * - level_pm
      - at least 60 deg
@@ -556,7 +557,7 @@ run.
      - 68.1
      -  
      - schematic
-     - sign-off 1db8c85
+     - sign-off 6451d3e
      - met
    * - level_gm
      - at least 6 dB
@@ -565,7 +566,7 @@ run.
      - 11.13
      -  
      - schematic
-     - sign-off 1db8c85
+     - sign-off 6451d3e
      - met
    * - fbp_pole
      - at least 120 MHz
@@ -574,7 +575,7 @@ run.
      - 242.7
      -  
      - schematic
-     - sign-off 1db8c85
+     - sign-off 6451d3e
      - met
    * - lo_path_lead
      - -0.1 to 0.1 deg
@@ -583,25 +584,34 @@ run.
      - 0.0011
      -  
      - schematic
-     - sign-off 1db8c85
+     - sign-off 6451d3e
      - met
    * - upconv_h3
      - at most 3 %
      - 3.167
      - 4.237
-     - 1.932
-     -  
+     - 1.936
+     - 3.007 to 3.304 (30)
      - schematic
-     - sign-off 1db8c85
+     - sign-off 6451d3e
      - pending
    * - downconv_h3
      - -33 to 33 %
      - -12.8
      - -15.3
      - -8.4
-     -  
+     - -13.0 to -12.5 (30)
      - schematic
-     - sign-off 1db8c85
+     - sign-off 6451d3e
+     - met
+   * - downconv_gain
+     - 2.96 to 4.44
+     - 3.70
+     - 3.55
+     - 3.68
+     - 3.61 to 3.81 (30)
+     - schematic
+     - sign-off 6451d3e
      - met
    * - in_gate_match
      - -2 to 2 mV
@@ -610,7 +620,7 @@ run.
      - 0.000
      -  
      - extracted
-     - sign-off 1db8c85
+     - sign-off 6451d3e
      - met
    * - preamp_gain
      - 6 to 8
@@ -619,7 +629,7 @@ run.
      - 7.07
      -  
      - extracted
-     - sign-off 1db8c85
+     - sign-off 6451d3e
      - met
    * - bias_ramp_1us
      - at most 10 us
@@ -628,7 +638,7 @@ run.
      - 1.41
      -  
      - extracted
-     - sign-off 1db8c85
+     - sign-off 6451d3e
      - met
    * - wakeup_10p
      - at most 100 us
@@ -637,7 +647,7 @@ run.
      - 57.0
      -  
      - extracted and schematic
-     - sign-off 1db8c85
+     - sign-off 6451d3e
      - met
    * - wakeup_lo_phase
      - at most 100 us
@@ -646,16 +656,16 @@ run.
      - 45.0
      -  
      - extracted and schematic
-     - sign-off 1db8c85
+     - sign-off 6451d3e
      - met
    * - conductance_ratio
      - 0.85 to 1.15
-     - 0.999
+     - 1.000
      - 1.143
      - 0.866
      -  
      - extracted and schematic
-     - sign-off 1db8c85
+     - sign-off 6451d3e
      - met
    * - conductance_wake
      - at most 100 us
@@ -664,7 +674,7 @@ run.
      - 47.0
      -  
      - extracted and schematic
-     - sign-off 1db8c85
+     - sign-off 6451d3e
      - met
    * - ref_with_sample
      - 1.47 to 1.53
@@ -673,7 +683,7 @@ run.
      - 1.474
      -  
      - extracted and schematic
-     - sign-off 1db8c85
+     - sign-off 6451d3e
      - met
    * - ref_release
      - -0.5 to 0.5 %
@@ -682,7 +692,7 @@ run.
      - -0.116
      -  
      - extracted and schematic
-     - sign-off 1db8c85
+     - sign-off 6451d3e
      - met
    * - recovery_chop_held
      - -2 to 2 %
@@ -691,7 +701,7 @@ run.
      - -0.693
      -  
      - extracted and schematic
-     - sign-off 1db8c85
+     - sign-off 6451d3e
      - met
    * - recovery_chop_held_high
      - -2 to 2 %
@@ -700,7 +710,7 @@ run.
      -  
      -  
      - extracted and schematic
-     - sign-off 1db8c85
+     - sign-off 6451d3e
      - met
    * - real_part_chop_shift
      - -2 to 2 %
@@ -709,34 +719,34 @@ run.
      - 0.041 to 0.133
      -  
      - extracted and schematic
-     - sign-off 1db8c85
+     - sign-off 6451d3e
      - met
    * - chop_suppression
      - at least 20 dB
-     - 52.53 to 77.81
+     - 28.03 to 68.25
      -  
      -  
      -  
      - schematic
-     - sign-off 1db8c85
+     - sign-off 6451d3e
      - met
    * - chop_gate_pumping
      - -2 to 2 mV
-     - 0.147
-     - 0.153
-     - 0.123
-     -  
+     - 0.078
+     - 0.156
+     - -0.656
+     - 0.043 to 0.168 (30)
      - schematic
-     - sign-off 1db8c85
+     - sign-off 6451d3e
      - met
    * - chop_gain_peak
      - 0.95 to 1.05
-     - 0.994
-     - 0.991
      - 0.995
-     -  
+     - 0.991
+     - 0.996
+     - 0.994 to 0.995 (30)
      - schematic
-     - sign-off 1db8c85
+     - sign-off 6451d3e
      - met
    * - upconv_margin_chop
      - at least 0 mV
@@ -745,7 +755,7 @@ run.
      - 25.7
      -  
      - schematic
-     - sign-off 1db8c85
+     - sign-off 6451d3e
      - met
 
 .. tables.py end
@@ -867,7 +877,7 @@ V-to-I, are estimates.
 --------------------------
 
 The following table gives the model's figures with the chop running, from
-the model bench of ``signoff run signoff/umbel.toml`` at 1db8c85, with the
+the model bench of ``signoff run signoff/umbel.toml`` at 6451d3e, with the
 preamp and the bias block extracted. The
 rows recovery_10mhz, phase_margin, model_agreement and resolution are met
 at every corner, and the stretch row resolution_3af is not.
@@ -931,7 +941,7 @@ model carries through the measured transfer curve. The chop's edges take
 0.15% or less off K.
 
 The wake-up bench's ``fstar_khz`` is 1/(2 pi tau) of V_I's settling after
-``pd`` is released, and reads 72.4, 72.7 and 51.9 kHz at 5 pF at tt, ss
+``pd`` is released, and reads 72.4, 72.8 and 51.6 kHz at 5 pF at tt, ss
 and ff with the chop running, from the same run. It reads 9 to 10%
 above f_settle, because its fit spans the first few microseconds after
 ``ready``, from zero output, and that start settles faster than a small
@@ -1032,22 +1042,27 @@ and no figure of it misses its limit: recovery of 200 fF is -0.68% to
 +0.11%, the real part -1.08% to +0.73%, the wake-up at 10 pF at most 78 us,
 the up-converter margin at least 24.1 mV, the level loop's phase margin at
 least 67.4 degrees, the integrator's at least 77.6 degrees and A_pre 6.52
-to 7.79.
-
-The mismatch figures below were made on the circuits of 34ca3db, before the
-chopper, and has not been rerun with the chop running. For the chopped
-circuit the sign-off run holds five fixed-seed mismatch samples of recovery
-and of the chop bench (rows ``recovery_1mhz_mismatch``,
-``real_part_1mhz_mismatch`` and ``chop_suppression``).
+to 7.79. The wake-up deck has since taken its final value from 80 us
+rather than 120 us; read that way, the 15 wake-up runs of the sign-off
+run at ef95b96, cut at 100 us, gave the same wake-up times to the
+microsecond.
 
 ``make mismatch`` runs recovery and the block benches over 30 fixed-seed
-samples at tt and ss on the schematic netlists into ``doc/mismatch.rst``, at
-revision 42d01c5 (the circuits of 34ca3db). Recovery of 200 fF spreads by a
-sigma of 0.14% and stays within -0.46% to +0.25%, inside the 1% design
-target. The real part stays within -0.68% to -0.42%. The down-converter
-offset has a sigma of 2.6 mV, the integrator reset a sigma of 2.0 mV and
-the fbp/fbn midpoint a sigma of 7 mV, and the up-converter margin is at
-least 45.5 mV. No sample misses a limit.
+samples at tt and ss on the schematic netlists, with the chop running in
+recovery, into ``doc/mismatch.rst``. Its runs were made on the circuits of
+9959056, which are those of this revision; the chopgain runs were made on
+the deck of 6451d3e, which takes the gain from the change of fbp between
++200 and -200 fF, and 6451d3e otherwise only moves the up-converter
+benches' common netlist into ``benches/upconv_dut.inc`` (the held
+up-converter run at tt reads the same figures to ten digits). Recovery of
+200 fF spreads by a sigma of 0.17% and stays within -0.49% to +0.33%,
+inside the 1% design target, and the real part within -1.18% to +0.58%.
+The chop suppresses fbp's component at the LO by 31.3 to 87.3 dB with zero
+input, the gate pumping stays within 0.04 to 0.17 mV, and the chopped gain
+with the edges on an lo_i peak is 0.994 to 0.995 of the held gain. The
+down-converter offset has a sigma of 2.3 to 2.6 mV, the integrator reset a sigma
+of 1.5 mV at tt and 2.0 mV at ss, the fbp/fbn midpoint a sigma of 6 mV,
+and the up-converter margin is at least 46.5 mV. No sample misses a limit.
 
 8. Layout
 =========
@@ -1099,15 +1114,13 @@ The items below are not met or not built, and stand in ``signoff/pending``.
   against the project's 3% row, since the quads were widened for linearity at
   ff. With the down-converter's h3 the product that the design review bounds
   at 1% is 0.40% and 0.63%.
-* The loop bandwidth f* is 51.9 to 72.7 kHz at 5 pF against 20 kHz from the
+* The loop bandwidth f* is 51.6 to 72.8 kHz at 5 pF against 20 kHz from the
   wake-up bench (section 4.3), and 47.8 to 65.8 kHz from the model (section
-  6.2), both from the sign-off run at 1db8c85. The bandwidth settings that bring it to 20 kHz are not built yet.
+  6.2), both from the sign-off run at 6451d3e. The bandwidth settings that bring it to 20 kHz are not built yet.
 * The model's f* and the wake-up bench's differ by 8 to 13% with the chop
-  running (72.4, 72.7 and 51.9 kHz against 65.8, 64.6 and 47.8 kHz at tt,
-  ss and ff, sign-off run at 1db8c85). The bench fits the first microseconds after ``ready``, from zero
+  running (72.4, 72.8 and 51.6 kHz against 65.8, 64.6 and 47.8 kHz at tt,
+  ss and ff, sign-off run at 6451d3e). The bench fits the first microseconds after ``ready``, from zero
   output, where the loop is not yet at its small-signal gain.
-* ``doc/mismatch.rst`` comes from the circuits before the chopper and has
-  not been rerun with the chop running (section 7).
 * The 3 aF stretch row of resolution needs the baseband chopped as well. An
   attempt that chopped the down-converters and quietened the integrator
   reached 2.92 aF at tt and 3.46 aF at ss and was not taken
@@ -1118,7 +1131,7 @@ The items below are not met or not built, and stand in ``signoff/pending``.
 * At ff the up-converter's gain per volt rises with the level, where its
   quads run in moderate inversion (doc/failures.rst 5.6). recovery_1mhz reads
   -0.71% there and the reference added to 200 fF 1.475 times 200 fF alone
-  (sign-off run at 1db8c85), both inside their limits. The same rise
+  (sign-off run at 6451d3e), both inside their limits. The same rise
   compresses the reading of an ideal capacitance at ff by 1.2% at 200 fF and
   4.0% at 300 fF, and the integrators run out of swing at 450 fF
   (``doc/model.rst`` at 485932d). At tt and ss the error stays within 0.28%

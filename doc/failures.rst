@@ -504,3 +504,52 @@ whole-loop benches.
    whole-loop benches, mismatch and the planted faults were not run on it,
    and it was not taken: the stretch row gates nothing, and the integrator's
    margin at ff would be left at 2 degrees.
+
+9.9 Sign-off time over the 30 minutes aimed at
+   The clean-clone ``.ci/run`` at ef95b96 took 33.2 minutes: 1283 s of rows
+   and 589 s of planted faults. Its runs added up to 2696 s for 24 recovery
+   runs, 1739 s for 15 wake-up runs, 1234 s for the model at three corners,
+   1180 s for 9 up-converter runs and 1155 s for 8 chop runs, most of them
+   beside seven others. Of the faults, the crossed down-converter reran the
+   model bench (232 to 361 s a corner) and the stuck chop reran the five
+   chop samples two at a time, four runs of 58 us each. Four changes cut
+   it:
+
+   - The chop bench became two decks, ``chop`` (zero input) and
+     ``chopgain`` (200 fF), each one run that holds the chop until after
+     ready and then runs it, with the held figures read over the chop
+     period before the start. At tt the held fbp at the LO read 0.0772 mV
+     as before, and g_ratio_peak 0.9940 as before.
+   - The wake-up and conductance decks take their final values from 80 us
+     and end 20 us later (the conductance zero reading 50 us after the
+     mute, as before). Read that way, the 15 wake-up and 3 conductance runs
+     of ef95b96 gave the same wake-up times to the microsecond, f* within
+     0.6% and g_ratio within 0.0001.
+   - The power-down deck uses KLU: ipd_ua 1.022 uA at ff against
+     1.017 uA with the default solver.
+   - The crossed down-converter is caught by a row of its own bench,
+     downconv_gain (G_down -3.70 at tt with the fault, against the row's
+     2.96 to 4.44), in under a minute a corner.
+
+   The clean-clone ``.ci/run`` at 6451d3e then took 22.1 minutes: 1033 s of
+   rows and 164 s of faults. Its chop suppression over the five samples
+   read 53.5, 68.3, 60.2, 51.7 and 28.0 dB, against 67.4, 77.8, 61.6, 52.5
+   and 55.7 dB with the start at 36 us: the held offsets are within 1%
+   (0.41 mV in the fifth sample), and the running residual rose to 0.004 to
+   0.016 mV. In a separate 100 us run of one mismatch draw the residual over
+   four successive chop periods read 0.020, 0.010, 0.034 and 0.019 mV, with
+   no trend, and over the 30 samples of ``make mismatch`` it does not follow
+   the held offset (0.0001 to 0.037 mV for 0.3 to 16.7 mV), so it is
+   neither a start that decays nor the offset left unchopped. Its cause was
+   not isolated; the row holds with 8 dB to spare.
+
+9.10 Chop gain under mismatch read the held offset
+   The first ``make mismatch`` run with the chop running read
+   chop_gain_peak 0.938 to 1.040 over 30 samples at tt, against 0.95 to
+   1.05, while the nominal read 0.994. The gain with the chop held was
+   taken from fbp's component at the LO at +200 fF alone, and with
+   mismatch that component carries the up-converter's offset at the LO
+   (held_mv up to 16.7 mV over the same samples, against 242 mV of
+   signal), which the chop removes. The chopgain deck now takes both gains
+   from the change of that component between +200 and -200 fF, and the
+   same 30 samples read 0.994 to 0.995.

@@ -33,12 +33,12 @@ up-converters sit in the feedback path behind the integrators, where their
 
 The locked rows of the specification and the project's own rows are judged by
 `signoff run signoff/umbel.toml`. The figures below come from such a run at
-revision 1db8c85, with the chop running, and `make tables` (`doc/tables.py`)
+revision 6451d3e, with the chop running, and `make tables` (`doc/tables.py`)
 writes them from its run folders. The column 'Mismatch at tt' gives the
-range over the 30 fixed-seed samples of `make mismatch` where that sweep
-has been run on the present circuits; it has not been rerun since the
-chopper, so the column is empty, and the `_mismatch` rows and
-`chop_suppression` give the range of the sign-off run's own five samples.
+range over the 30 fixed-seed samples of `make mismatch` (chop running)
+where that sweep runs the row's bench at the row's own conditions; the
+`_mismatch` rows and `chop_suppression` give the range of the sign-off
+run's own five samples.
 'Netlist' says whether
 a figure comes from the extracted preamp and bias, from schematics, from both
 (the whole loop), or from the loop model. The preamp and the bias block are drawn, and every bench
@@ -52,28 +52,28 @@ estimates from `.noise`.
 <!-- tables.py locked -->
 | Row | Limit | tt 27 C 1.80 V | ss 0 C 1.62 V | ff 85 C 1.98 V | Mismatch at tt | Netlist | Run | Status |
 |---|---|---|---|---|---|---|---|---|
-| recovery_1mhz | -2 to 2 % | -0.092 | -0.011 | -0.712 |  | extracted and schematic | sign-off 1db8c85 | met |
-| recovery_1mhz_mismatch | -2 to 2 % | -0.410 to 0.132 |  |  |  | extracted and schematic | sign-off 1db8c85 | met |
-| real_part_1mhz | -2 to 2 % | -0.647 | -1.074 | 0.094 |  | extracted and schematic | sign-off 1db8c85 | met |
-| real_part_1mhz_mismatch | -2 to 2 % | -0.621 to -0.405 |  |  |  | extracted and schematic | sign-off 1db8c85 | met |
-| function_tt | -2 to 2 % | -0.092 |  |  |  | extracted and schematic | sign-off 1db8c85 | met |
-| function | 190 to 210 mV | 198.9 | 198.6 | 199.4 |  | extracted and schematic | sign-off 1db8c85 | met |
-| supply_power | at most 14 mW | 6.48 |  |  |  | extracted and schematic | sign-off 1db8c85 | met |
-| full_scale_swing | 237.5 to 262.5 mV | 248.7 | 245.7 | 251.8 |  | extracted and schematic | sign-off 1db8c85 | met |
-| no_foldback | at least 1 | 1.967 | 2.016 | 2.583 |  | extracted and schematic | sign-off 1db8c85 | met |
-| wakeup | at most 100 us | 44.0 | 46.0 | 45.0 |  | extracted and schematic | sign-off 1db8c85 | met |
-| loop_stability | at most 5 % | 0.00 to 0.40 | 0.00 to 0.10 | 0.01 to 0.41 |  | extracted and schematic | sign-off 1db8c85 | met |
-| integrator_pm | at least 60 deg | 80.7 | 82.3 | 77.6 |  | schematic | sign-off 1db8c85 | met |
-| integrator_cm_pm | at least 45 deg | 66.3 | 69.3 | 62.2 |  | schematic | sign-off 1db8c85 | met |
-| bias_startup | at most 10 us | 1.02 | 1.14 | 0.90 |  | extracted | sign-off 1db8c85 | met |
-| bias_startup_ramp | at most 10 us | 7.31 | 8.19 | 6.63 |  | extracted | sign-off 1db8c85 | met |
-| powerdown_current | at most 5 uA |  |  | 1.02 |  | extracted and schematic | sign-off 1db8c85 | met |
-| recovery_10mhz | -5 to 5 % | 0.05 | 0.17 | -0.60 |  | model | sign-off 1db8c85 | met |
-| phase_margin | at least 45 deg | 75.4 | 71.3 | 78.0 |  | model | sign-off 1db8c85 | met |
-| resolution | at most 10 aF | 5.98 | 6.62 | 6.48 |  | model | sign-off 1db8c85 | met |
-| model_agreement | -1 to 1 % | 0.124 | 0.165 | 0.080 |  | model | sign-off 1db8c85 | met |
-| recovery_20mhz | -5 to 5 % | 0.05 | 0.16 | -0.59 |  | model | sign-off 1db8c85 | stretch, met |
-| resolution_3af | at most 3 aF | 5.976 | 6.620 | 6.479 |  | model | sign-off 1db8c85 | stretch, missed |
+| recovery_1mhz | -2 to 2 % | -0.092 | -0.011 | -0.712 | -0.489 to 0.258 (30) | extracted and schematic | sign-off 6451d3e | met |
+| recovery_1mhz_mismatch | -2 to 2 % | -0.410 to 0.132 |  |  |  | extracted and schematic | sign-off 6451d3e | met |
+| real_part_1mhz | -2 to 2 % | -0.647 | -1.074 | 0.094 | -0.842 to 0.576 (30) | extracted and schematic | sign-off 6451d3e | met |
+| real_part_1mhz_mismatch | -2 to 2 % | -0.621 to -0.405 |  |  |  | extracted and schematic | sign-off 6451d3e | met |
+| function_tt | -2 to 2 % | -0.092 |  |  | -0.489 to 0.258 (30) | extracted and schematic | sign-off 6451d3e | met |
+| function | 190 to 210 mV | 198.9 | 198.6 | 199.4 | 191.0 to 205.3 (30) | extracted and schematic | sign-off 6451d3e | met |
+| supply_power | at most 14 mW | 6.48 |  |  | 6.29 to 6.91 (30) | extracted and schematic | sign-off 6451d3e | met |
+| full_scale_swing | 237.5 to 262.5 mV | 248.7 | 245.7 | 251.8 |  | extracted and schematic | sign-off 6451d3e | met |
+| no_foldback | at least 1 | 1.967 | 2.016 | 2.583 |  | extracted and schematic | sign-off 6451d3e | met |
+| wakeup | at most 100 us | 44.0 | 46.0 | 45.0 |  | extracted and schematic | sign-off 6451d3e | met |
+| loop_stability | at most 5 % | 0.00 to 0.40 | 0.00 to 0.11 | 0.00 to 0.37 |  | extracted and schematic | sign-off 6451d3e | met |
+| integrator_pm | at least 60 deg | 80.7 | 82.3 | 77.6 | 80.1 to 81.1 (30) | schematic | sign-off 6451d3e | met |
+| integrator_cm_pm | at least 45 deg | 66.3 | 69.3 | 62.2 | 65.7 to 67.5 (30) | schematic | sign-off 6451d3e | met |
+| bias_startup | at most 10 us | 1.02 | 1.14 | 0.90 |  | extracted | sign-off 6451d3e | met |
+| bias_startup_ramp | at most 10 us | 7.31 | 8.19 | 6.63 |  | extracted | sign-off 6451d3e | met |
+| powerdown_current | at most 5 uA |  |  | 1.02 |  | extracted and schematic | sign-off 6451d3e | met |
+| recovery_10mhz | -5 to 5 % | 0.05 | 0.17 | -0.60 |  | model | sign-off 6451d3e | met |
+| phase_margin | at least 45 deg | 75.4 | 71.3 | 78.0 |  | model | sign-off 6451d3e | met |
+| resolution | at most 10 aF | 5.98 | 6.62 | 6.48 |  | model | sign-off 6451d3e | met |
+| model_agreement | -1 to 1 % | 0.124 | 0.165 | 0.080 |  | model | sign-off 6451d3e | met |
+| recovery_20mhz | -5 to 5 % | 0.05 | 0.16 | -0.59 |  | model | sign-off 6451d3e | stretch, met |
+| resolution_3af | at most 3 aF | 5.976 | 6.620 | 6.479 |  | model | sign-off 6451d3e | stretch, missed |
 <!-- tables.py end -->
 
 The project's own rows hold the findings of the design review.
@@ -81,32 +81,33 @@ The project's own rows hold the findings of the design review.
 <!-- tables.py own -->
 | Row | Limit | tt 27 C 1.80 V | ss 0 C 1.62 V | ff 85 C 1.98 V | Mismatch at tt | Netlist | Run | Status |
 |---|---|---|---|---|---|---|---|---|
-| upconv_margin | at least 0 mV | 79.7 | 58.5 | 29.5 |  | schematic | sign-off 1db8c85 | met |
-| upconv_margin_hot | at least 0 mV | 40.3 | 50.5 | 14.0 |  | schematic | sign-off 1db8c85 | met |
-| recovery_high_supply | -2 to 2 % | -0.061 | 0.003 | -0.712 |  | extracted and schematic | sign-off 1db8c85 | met |
-| recovery_hot_low_supply | -2 to 2 % | -0.411 | -0.307 | -0.829 |  | extracted and schematic | sign-off 1db8c85 | met |
-| level_pm | at least 60 deg | 70.4 | 72.5 | 68.1 |  | schematic | sign-off 1db8c85 | met |
-| level_gm | at least 6 dB | 11.75 | 12.40 | 11.13 |  | schematic | sign-off 1db8c85 | met |
-| fbp_pole | at least 120 MHz | 166.6 | 125.9 | 242.7 |  | schematic | sign-off 1db8c85 | met |
-| lo_path_lead | -0.1 to 0.1 deg | -0.0135 | -0.0585 | 0.0011 |  | schematic | sign-off 1db8c85 | met |
-| upconv_h3 | at most 3 % | 3.167 | 4.237 | 1.932 |  | schematic | sign-off 1db8c85 | pending |
-| downconv_h3 | -33 to 33 % | -12.8 | -15.3 | -8.4 |  | schematic | sign-off 1db8c85 | met |
-| in_gate_match | -2 to 2 mV | 0.000 | 0.000 | 0.000 |  | extracted | sign-off 1db8c85 | met |
-| preamp_gain | 6 to 8 | 7.18 | 6.67 | 7.07 |  | extracted | sign-off 1db8c85 | met |
-| bias_ramp_1us | at most 10 us | 1.69 | 1.88 | 1.41 |  | extracted | sign-off 1db8c85 | met |
-| wakeup_10p | at most 100 us | 53.0 | 56.0 | 57.0 |  | extracted and schematic | sign-off 1db8c85 | met |
-| wakeup_lo_phase | at most 100 us | 43.0 | 49.0 to 50.0 | 45.0 |  | extracted and schematic | sign-off 1db8c85 | met |
-| conductance_ratio | 0.85 to 1.15 | 0.999 | 1.143 | 0.866 |  | extracted and schematic | sign-off 1db8c85 | met |
-| conductance_wake | at most 100 us | 47.0 | 55.0 | 47.0 |  | extracted and schematic | sign-off 1db8c85 | met |
-| ref_with_sample | 1.47 to 1.53 | 1.496 | 1.500 | 1.474 |  | extracted and schematic | sign-off 1db8c85 | met |
-| ref_release | -0.5 to 0.5 % | 0.001 | -0.004 | -0.116 |  | extracted and schematic | sign-off 1db8c85 | met |
-| recovery_chop_held | -2 to 2 % | -0.089 | 0.034 | -0.693 |  | extracted and schematic | sign-off 1db8c85 | met |
-| recovery_chop_held_high | -2 to 2 % | -0.089 |  |  |  | extracted and schematic | sign-off 1db8c85 | met |
-| real_part_chop_shift | -2 to 2 % | -0.690 to -0.564 | -1.214 to -0.932 | 0.041 to 0.133 |  | extracted and schematic | sign-off 1db8c85 | met |
-| chop_suppression | at least 20 dB | 52.53 to 77.81 |  |  |  | schematic | sign-off 1db8c85 | met |
-| chop_gate_pumping | -2 to 2 mV | 0.147 | 0.153 | 0.123 |  | schematic | sign-off 1db8c85 | met |
-| chop_gain_peak | 0.95 to 1.05 | 0.994 | 0.991 | 0.995 |  | schematic | sign-off 1db8c85 | met |
-| upconv_margin_chop | at least 0 mV | 74.9 | 57.7 | 25.7 |  | schematic | sign-off 1db8c85 | met |
+| upconv_margin | at least 0 mV | 79.7 | 58.5 | 29.5 | 56.4 to 87.0 (30) | schematic | sign-off 6451d3e | met |
+| upconv_margin_hot | at least 0 mV | 40.3 | 50.5 | 14.0 |  | schematic | sign-off 6451d3e | met |
+| recovery_high_supply | -2 to 2 % | -0.061 | 0.003 | -0.712 |  | extracted and schematic | sign-off 6451d3e | met |
+| recovery_hot_low_supply | -2 to 2 % | -0.411 | -0.307 | -0.829 |  | extracted and schematic | sign-off 6451d3e | met |
+| level_pm | at least 60 deg | 70.4 | 72.5 | 68.1 |  | schematic | sign-off 6451d3e | met |
+| level_gm | at least 6 dB | 11.75 | 12.40 | 11.13 |  | schematic | sign-off 6451d3e | met |
+| fbp_pole | at least 120 MHz | 166.6 | 125.9 | 242.7 |  | schematic | sign-off 6451d3e | met |
+| lo_path_lead | -0.1 to 0.1 deg | -0.0135 | -0.0585 | 0.0011 |  | schematic | sign-off 6451d3e | met |
+| upconv_h3 | at most 3 % | 3.167 | 4.237 | 1.936 | 3.007 to 3.304 (30) | schematic | sign-off 6451d3e | pending |
+| downconv_h3 | -33 to 33 % | -12.8 | -15.3 | -8.4 | -13.0 to -12.5 (30) | schematic | sign-off 6451d3e | met |
+| downconv_gain | 2.96 to 4.44 | 3.70 | 3.55 | 3.68 | 3.61 to 3.81 (30) | schematic | sign-off 6451d3e | met |
+| in_gate_match | -2 to 2 mV | 0.000 | 0.000 | 0.000 |  | extracted | sign-off 6451d3e | met |
+| preamp_gain | 6 to 8 | 7.18 | 6.67 | 7.07 |  | extracted | sign-off 6451d3e | met |
+| bias_ramp_1us | at most 10 us | 1.69 | 1.88 | 1.41 |  | extracted | sign-off 6451d3e | met |
+| wakeup_10p | at most 100 us | 53.0 | 56.0 | 57.0 |  | extracted and schematic | sign-off 6451d3e | met |
+| wakeup_lo_phase | at most 100 us | 43.0 | 49.0 to 50.0 | 45.0 |  | extracted and schematic | sign-off 6451d3e | met |
+| conductance_ratio | 0.85 to 1.15 | 1.000 | 1.143 | 0.866 |  | extracted and schematic | sign-off 6451d3e | met |
+| conductance_wake | at most 100 us | 47.0 | 55.0 | 47.0 |  | extracted and schematic | sign-off 6451d3e | met |
+| ref_with_sample | 1.47 to 1.53 | 1.496 | 1.500 | 1.474 |  | extracted and schematic | sign-off 6451d3e | met |
+| ref_release | -0.5 to 0.5 % | 0.001 | -0.004 | -0.116 |  | extracted and schematic | sign-off 6451d3e | met |
+| recovery_chop_held | -2 to 2 % | -0.089 | 0.034 | -0.693 |  | extracted and schematic | sign-off 6451d3e | met |
+| recovery_chop_held_high | -2 to 2 % | -0.089 |  |  |  | extracted and schematic | sign-off 6451d3e | met |
+| real_part_chop_shift | -2 to 2 % | -0.690 to -0.564 | -1.214 to -0.932 | 0.041 to 0.133 |  | extracted and schematic | sign-off 6451d3e | met |
+| chop_suppression | at least 20 dB | 28.03 to 68.25 |  |  |  | schematic | sign-off 6451d3e | met |
+| chop_gate_pumping | -2 to 2 mV | 0.078 | 0.156 | -0.656 | 0.043 to 0.168 (30) | schematic | sign-off 6451d3e | met |
+| chop_gain_peak | 0.95 to 1.05 | 0.995 | 0.991 | 0.996 | 0.994 to 0.995 (30) | schematic | sign-off 6451d3e | met |
+| upconv_margin_chop | at least 0 mV | 74.9 | 57.7 | 25.7 |  | schematic | sign-off 6451d3e | met |
 <!-- tables.py end -->
 
 The drawn blocks sign off on their own with `signoff run signoff/preamp.toml`
@@ -117,15 +118,13 @@ match, and their rows on the extraction): preamp_pole 132.3, 121.9 and 133.6 MHz
 
 Open rows stand in `signoff/pending` with their reasons, and the umbel run
 ends in `SIGNOFF OPEN`. The crossings of process, supply, temperature and
-passives are in `doc/crossed.rst` (at ddc2c0e, chop running), and 30
-mismatch samples at tt and ss in `doc/mismatch.rst` (at 42d01c5), and the
-model's records in `doc/model.rst` (at 485932d, chop running). The mismatch
-table was made on the circuits of 34ca3db, before the chopper, and has not
-been rerun with the chop running; the sign-off run's own five mismatch
-samples of recovery and of the chop bench are the mismatch evidence for the
-chopped circuit. The datasheet is `doc/datasheet.rst`. The plots below are
-from `make plots` (recovery and wake-up at tt, preamp and bias extracted) at
-42d01c5 with the circuits of 34ca3db, before the chopper, from
+passives are in `doc/crossed.rst` (at ddc2c0e, chop running), 30
+mismatch samples at tt and ss in `doc/mismatch.rst` (runs at 9959056 and,
+for chopgain, on the deck of 6451d3e, chop running; datasheet section 7),
+and the model's records in `doc/model.rst` (at 485932d, chop running).
+The datasheet is `doc/datasheet.rst`. The plots below are from
+`make plots` (recovery and wake-up at tt, preamp and bias extracted, chop
+running) at 6451d3e, from
 `make model-plots` (model) at 485932d, and from `make layout-plots` (drawn
 layout).
 
@@ -220,12 +219,10 @@ table.
 | chop, chopgain | one run of 70 us each, chop held to 48 us and then running (up-converters and chopclk alone) |
 | model | its block decks (AC, noise and short transients) in three parallel chains, and one recovery run |
 
-`.ci/run` on a clean clone at revision 1db8c85 took 40.8 minutes on 8 cores,
-of which `signoff run signoff/umbel.toml` took 1777 s for the rows and 557 s
-for the three planted faults. That is over the 30 minutes aimed at: the
-chopper's rows added twelve whole-loop runs and the chop bench's mismatch
-samples, against which the shorter timelines, KLU and the parallel model
-bench won back part (doc/failures.rst 9.6).
+`.ci/run` on a clean clone at revision 6451d3e, with an empty HOME, took
+22.1 minutes on 8 cores, of which `signoff run signoff/umbel.toml` took
+1033 s for the rows and 164 s for the three planted faults
+(doc/failures.rst 9.9).
 
 ## 5. Files
 
