@@ -10,7 +10,7 @@
 *-------------------------------------------------------------------------------
 * Zero input: the I up-converter's inputs sit at vcm_out, the Q one idles on
 * the same load, and both take their phases from chopclk. One run holds the
-* chop low until 48 us and then runs it: the held figure is taken over the
+* chop low until its first edge at 49.2 us: the held figure is taken over the
 * chop period from 38 us, after ready (26 to 31 us) and the reset ties, and
 * the running one over the chop period from 60 us, 12 us after the start.
 .param vdd=1.8 cin=5p freq=1meg nchop=10 vid=0
@@ -35,7 +35,7 @@ rin   in_s  inn 50
 * analysis
 *-------------------------------------------------------------------------------
 * fbp's component at the LO over a chop period: peak amplitude in mV
-.save v(fbp) v(fbn) v(xupi.gp) v(xupi.gn)
+.save v(fbp)
 .control
 set num_threads=1
 tran 5n 70u 0 5n

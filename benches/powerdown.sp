@@ -40,9 +40,6 @@ xcx2  vdut in sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 *-------------------------------------------------------------------------------
 * Whole LO periods, so the displacement current of the couplings averages out.
 bsup  isup 0  v = -i(vdd)*1e6
-* KLU runs this transient about 15% faster (136 s against 160 s at ff alone)
-* and read the same ipd_ua, 1.022 uA at ff, as the default solver.
-.options klu
 .tran 10n 62u 0 10n
 .meas tran ion_ua  avg v(isup) from=30u to=38u
 .meas tran ipd_ua  avg v(isup) from={t_off+20u} to={t_off+22u}

@@ -512,7 +512,7 @@ whole-loop benches.
    1180 s for 9 up-converter runs and 1155 s for 8 chop runs, most of them
    beside seven others. Of the faults, the crossed down-converter reran the
    model bench (232 to 361 s a corner) and the stuck chop reran the five
-   chop samples two at a time, four runs of 58 us each. Four changes cut
+   chop samples two at a time, four runs of 58 us each. Three changes cut
    it:
 
    - The chop bench became two decks, ``chop`` (zero input) and
@@ -525,14 +525,15 @@ whole-loop benches.
      mute, as before). Read that way, the 15 wake-up and 3 conductance runs
      of ef95b96 gave the same wake-up times to the microsecond, f* within
      0.6% and g_ratio within 0.0001.
-   - The power-down deck uses KLU: ipd_ua 1.022 uA at ff against
-     1.017 uA with the default solver.
    - The crossed down-converter is caught by a row of its own bench,
      downconv_gain (G_down -3.70 at tt with the fault, against the row's
      2.96 to 4.44), in under a minute a corner.
 
-   The clean-clone ``.ci/run`` at 6451d3e then took 22.1 minutes: 1033 s of
-   rows and 164 s of faults. Its chop suppression over the five samples
+   KLU was also tried on the power-down deck and taken back: at ff, each
+   beside one or two other runs, it ran in 136 s against 129 s with the
+   default solver (ipd_ua 1.022 against 1.021 uA), so it saved nothing. The clean-clone ``.ci/run`` at 6451d3e,
+   which still carried it, then took 22.1 minutes: 1033 s of rows and 164 s
+   of faults. Its chop suppression over the five samples
    read 53.5, 68.3, 60.2, 51.7 and 28.0 dB, against 67.4, 77.8, 61.6, 52.5
    and 55.7 dB with the start at 36 us: the held offsets are within 1%
    (0.41 mV in the fifth sample), and the running residual rose to 0.004 to
