@@ -544,6 +544,14 @@ whole-loop benches.
    neither a start that decays nor the offset left unchopped. Its cause was
    not isolated; the row holds with 8 dB to spare.
 
+   A second clean-clone run at 6dec809 (the power-down deck back on the
+   default solver, the chop deck saving fbp alone) took 27.9 minutes:
+   1380 s of rows and 165 s of faults. Every bench ran slower than at
+   6451d3e, by about a third for most and about twice for the chop samples,
+   with no other job on the machine, so the machine's own speed moves the
+   total by about a quarter, and the 30 minutes are met with little to
+   spare on a slow day.
+
 9.10 Chop gain under mismatch read the held offset
    The first ``make mismatch`` run with the chop running read
    chop_gain_peak 0.938 to 1.040 over 30 samples at tt, against 0.95 to

@@ -221,8 +221,9 @@ table.
 
 `.ci/run` on a clean clone at revision 6451d3e, with an empty HOME, took
 22.1 minutes on 8 cores, of which `signoff run signoff/umbel.toml` took
-1033 s for the rows and 164 s for the three planted faults
-(doc/failures.rst 9.9).
+1033 s for the rows and 164 s for the three planted faults. The same on
+6dec809 took 27.9 minutes (1380 s and 165 s), with every bench slower by a
+third or more and no other job on the machine (doc/failures.rst 9.9).
 
 ## 5. Files
 
