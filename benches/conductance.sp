@@ -9,7 +9,9 @@
 * reading at the end, 50 us later. The settled reading is taken from t_final
 * to t_mute, two chop periods that start 25 us after the wake-up of V_R
 * (55 us at ss).
-.param vdd=1.8 cin=5p freq=1meg nchop=10 lo_phase=0
+* The loop runs in the specification's bandwidth setting (00), which it
+* enters from the fast start at the bias block's delay after ready.
+.param vdd=1.8 cin=5p freq=1meg nchop=10 lo_phase=0 bw1=0 bw0=0
 .param t_release=2u t_final=80u t_mute=100u t_zero=150u t_avg=10u rseries=800k
 .param vlo=0.9 alo=0.15 vxdc=0.9 axc=0.2
 
@@ -24,6 +26,7 @@ rpd   pd_s pd 50
 * LO
 .include lo.inc
 .include chop.inc
+.include setting.inc
 
 * excitation on throughout, electrode drive muted at t_mute, reference switch off
 vx    vx_s 0  sin({vxdc} {axc} {freq} 0 0 90)
@@ -37,7 +40,7 @@ rref  ref_s ref_en 50
 *-------------------------------------------------------------------------------
 * device under test
 *-------------------------------------------------------------------------------
-xdut  vdd 0 in vx lo_i_p lo_i_n lo_q_p lo_q_n ref_en pd chop vi_p vi_n vr_p vr_n umbel
+xdut  vdd 0 in vx lo_i_p lo_i_n lo_q_p lo_q_n ref_en pd chop bw1 bw0 vi_p vi_n vr_p vr_n umbel
 cin   in   0  {cin}
 rser  vdut vmid {rseries}
 xcx1  vmid in sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92

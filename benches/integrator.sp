@@ -2,7 +2,9 @@ Integrator testbench
 *-------------------------------------------------------------------------------
 * integrator.sp   Integrator loop margins, gain and reset release
 *-------------------------------------------------------------------------------
-.param vdd=1.8
+* The fast bandwidth setting (01) has the shortest input string, so the
+* most feedback at the amplifier's crossover.
+.param vdd=1.8 bw1=0 bw0=1
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/bias.spice
 .include ../circuits/integrator.spice
@@ -15,6 +17,8 @@ vddr   vddr   0      {vdd}
 vddl   vddl   0      {vdd}
 
 vpd    pd     0      0
+vbw1   bw1    0      {bw1*vdd}
+vbw0   bw0    0      {bw0*vdd}
 xbias  vdd 0 pd bias_ready bias_readyb nbias pbias vcm_in vcm_out bias
 
 
@@ -35,7 +39,7 @@ rrdyb  rdyb_s readyb 50
 *-------------------------------------------------------------------------------
 * Integrator in reset and release
 *-------------------------------------------------------------------------------
-xdut   vddr 0 inp inn outp outn nbias pbias vcm_out ready readyb integrator
+xdut   vddr 0 inp inn outp outn nbias pbias vcm_out ready readyb bw1 bw0 0 integrator
 
 * up-converter pair gate (w = 240) and wire
 clp    outp   0      250f
@@ -51,7 +55,8 @@ cln    outn   0      250f
 * through this point. The gain is taken with a third probe at the amplifier
 * inputs, where the gates draw no current.
 xamp   vddl 0 gpa gna lopa lona cms nbias pbias vcm_out vddl 0 integrator_amp
-xnet   vddl 0 linp linn gp gn lop lon cms vddl 0 integrator_network
+xnet   vddl 0 linp linn gp gn lop lon cms vddl 0 lfast lmid lslow integrator_network
+xsel   vddl 0 bw1 bw0 0 lfast lmid lslow integrator_setting
 
 clop   lop    0      250f
 clon   lon    0      250f

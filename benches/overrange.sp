@@ -8,7 +8,9 @@
 * Each reading is averaged over t_avg, one chop period, 40 us after the
 * event before it, which is twelve loop time constants at ff with 5 pF
 * (3.1 us) and more at tt and ss.
-.param vdd=1.8 cin=5p freq=1meg nchop=10
+* Static accuracy does not depend on the bandwidth setting, so the loop runs
+* in the fast one (01).
+.param vdd=1.8 cin=5p freq=1meg nchop=10 bw1=0 bw0=1
 .param t_release=1u t_zero=70u t_full=120u t_double=170u t_avg=10u
 .param vlo=0.9 alo=0.15 vxdc=0.9 axc=0.2
 
@@ -23,6 +25,7 @@ rpd   pd_s pd 50
 * LO
 .include lo.inc
 .include chop.inc
+.include setting.inc
 
 * reference excitation on throughout, reference switch off
 vx    vx_s 0  sin({vxdc} {axc} {freq} 0 0 90)
@@ -41,7 +44,7 @@ rvb   vb_s vdut_b 50
 *-------------------------------------------------------------------------------
 * device under test
 *-------------------------------------------------------------------------------
-xdut  vdd 0 in vx lo_i_p lo_i_n lo_q_p lo_q_n ref_en pd chop vi_p vi_n vr_p vr_n umbel
+xdut  vdd 0 in vx lo_i_p lo_i_n lo_q_p lo_q_n ref_en pd chop bw1 bw0 vi_p vi_n vr_p vr_n umbel
 cin   in   0  {cin}
 xca   vdut_a in sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcb   vdut_b in sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03

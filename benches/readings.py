@@ -342,7 +342,51 @@ def refsample(table, params):
             "release_shift_pct": 100 * (again_reading - sample_reading).imag / shift.imag}
 
 
-BENCHES = {"recovery": recovery, "overrange": overrange, "wakeup": wakeup, "conductance": conductance, "refsample": refsample}
+def rising_edge(time, values, after, level):
+    """First time after a given time at which values rise through level."""
+    keep = time > after
+    t, y = time[keep], values[keep]
+    above = y >= level
+    if len(y) == 0 or above[0]:
+        raise BadInput(f"the signal is not below {level:g} after {after:g} s")
+    rises = np.nonzero(above)[0]
+    if len(rises) == 0:
+        raise BadInput(f"the signal never rises through {level:g} after {after:g} s")
+    k = rises[0]
+    return float(t[k - 1] + (level - y[k - 1]) * (t[k] - t[k - 1]) / (y[k] - y[k - 1]))
+
+
+def bandwidth(table, params):
+    """f* from the settling of V_I after a reference step in the selected
+    setting, and the shift of V_I and V_R where the setting changes, in percent
+    of the reference step."""
+    frequency, count = chop_periods(params)
+    release, edge, vdd = need(params, "t_release", "t_edge", "vdd")
+    time = column(table, "time")
+    vi = column(table, "vi_p") - column(table, "vi_n")
+    vr = column(table, "vr_p") - column(table, "vr_n")
+    period = count / frequency
+    change = rising_edge(time, column(table, "bwrun"), release, vdd / 2)
+    if change + 2 * period > edge:
+        raise BadInput(f"the setting changes at {change:g} s, less than two chop periods before the step at {edge:g} s")
+
+    before = period_mean(time, vi, 1 / period, edge - period, edge)
+    final = period_mean(time, vi, 1 / period, time[-1] - 2 * period, time[-1])
+    step = final - before
+    if step == 0:
+        raise BadInput("the reference step leaves V_I where it was")
+    stamps, means = _series(time, vi, frequency, count, edge, time[-1])
+    tau = time_constant(stamps, means - before, step)
+
+    def shift(values):
+        return period_mean(time, values, 1 / period, change, change + period) - \
+            period_mean(time, values, 1 / period, change - period, change)
+
+    return {"fstar_khz": 1e-3 / (2 * math.pi * tau), "tau_us": 1e6 * tau, "change_us": 1e6 * (change - release),
+            "step_mv": 1e3 * step, "shift_i_pct": 100 * shift(vi) / step, "shift_r_pct": 100 * shift(vr) / step}
+
+
+BENCHES = {"bandwidth": bandwidth, "recovery": recovery, "overrange": overrange, "wakeup": wakeup, "conductance": conductance, "refsample": refsample}
 
 
 def figures(bench, folder):

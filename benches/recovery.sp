@@ -5,11 +5,13 @@
 *-------------------------------------------------------------------------------
 * timeline
 *-------------------------------------------------------------------------------
-* Each reading is averaged over t_avg, one chop period, 40 us after the
-* event before it, which is twelve loop time constants at ff with 5 pF
-* (3.1 us) and more at tt and ss.
-.param vdd=1.8 cin=5p freq=1meg nchop=10
-.param t_release=1u t_zero=70u t_ref=120u t_test=170u t_avg=10u
+* Each reading is averaged over t_avg, one chop period, 30 us after the
+* event before it, which is nine loop time constants at ff with 5 pF
+* (3.3 us) and more at tt and ss.
+* Static accuracy does not depend on the bandwidth setting, so the loop runs
+* in the fast one (01).
+.param vdd=1.8 cin=5p freq=1meg nchop=10 bw1=0 bw0=1 idc=0
+.param t_release=1u t_zero=60u t_ref=100u t_test=140u t_avg=10u
 .param vlo=0.9 alo=0.15 vxdc=0.9 axc=0.2
 
 *-------------------------------------------------------------------------------
@@ -23,6 +25,8 @@ rpd   pd_s pd 50
 * LO
 .include lo.inc
 .include chop.inc
+.include setting.inc
+.include leak.inc
 
 * excitation of the on-chip reference, on from the reference reading
 vgx   gx   0  pwl(0 0 {t_zero+t_avg} 0 {t_zero+t_avg+1n} 1)
@@ -41,7 +45,7 @@ rref  ref_s ref_en 50
 *-------------------------------------------------------------------------------
 * device under test
 *-------------------------------------------------------------------------------
-xdut  vdd 0 in vx lo_i_p lo_i_n lo_q_p lo_q_n ref_en pd chop vi_p vi_n vr_p vr_n umbel
+xdut  vdd 0 in vx lo_i_p lo_i_n lo_q_p lo_q_n ref_en pd chop bw1 bw0 vi_p vi_n vr_p vr_n umbel
 cin   in   0  {cin}
 xcx1  vdut in sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xcx2  vdut in sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
@@ -55,7 +59,7 @@ xcx2  vdut in sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 .options klu
 .control
 set num_threads=1
-tran 20n 180u 0 20n
+tran 20n 150u 0 20n
 set wr_singlescale
 set wr_vecnames
 linearize

@@ -8,7 +8,9 @@
 * pd is released lo_phase degrees after an lo_i peak. The final value is the
 * mean from t_final to the end of the run, two chop periods that start 23 us
 * (four time constants) after the slowest wake-up, 57 us at 10 pF and ff.
-.param vdd=1.8 cin=5p freq=1meg nchop=10 lo_phase=0
+* The loop runs in the specification's bandwidth setting (00), which it
+* enters from the fast start at the bias block's delay after ready.
+.param vdd=1.8 cin=5p freq=1meg nchop=10 lo_phase=0 bw1=0 bw0=0 idc=0
 .param t_release=2u t_final=80u
 .param vlo=0.9 alo=0.15 vxdc=0.9 axc=0.2
 
@@ -23,6 +25,8 @@ rpd   pd_s pd 50
 * LO
 .include lo.inc
 .include chop.inc
+.include setting.inc
+.include leak.inc
 
 * excitation and electrode drive on throughout, reference switch off
 vx    vx_s 0  sin({vxdc} {axc} {freq} 0 0 90)
@@ -34,7 +38,7 @@ rref  ref_s ref_en 50
 *-------------------------------------------------------------------------------
 * device under test
 *-------------------------------------------------------------------------------
-xdut  vdd 0 in vx lo_i_p lo_i_n lo_q_p lo_q_n ref_en pd chop vi_p vi_n vr_p vr_n umbel
+xdut  vdd 0 in vx lo_i_p lo_i_n lo_q_p lo_q_n ref_en pd chop bw1 bw0 vi_p vi_n vr_p vr_n umbel
 cin   in   0  {cin}
 xcx1  vdut in sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xcx2  vdut in sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92

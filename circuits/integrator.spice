@@ -67,7 +67,7 @@ xm23 o1p     ready   o1n     vdd     sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35 
 *-------------------------------------------------------------------------------
 * The amplifier and this network are separate subcircuits so that a testbench
 * can break both loops at the amplifier outputs.
-.subckt integrator_network vdd vss inp inn gp gn outp outn cms ready readyb
+.subckt integrator_network vdd vss inp inn gp gn outp outn cms ready readyb fast mid slow
 
 * junctions from the finger count
 .func drain_area(w,nf)   {floor((nf+1)/2)*w/nf*0.29}
@@ -75,17 +75,57 @@ xm23 o1p     ready   o1n     vdd     sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35 
 .func drain_perim(w,nf)  {2*floor((nf+1)/2)*(w/nf+0.29)}
 .func source_perim(w,nf) {2*floor((nf+2)/2)*(w/nf+0.29)}
 
-* R_int, five units of 100 kOhm
+* R_int, five units of 100 kOhm for the fast setting
 xr1  inp     tp1     vss             sky130_fd_pr__res_high_po   w=0.35  l=99.5
 xr2  tp1     tp2     vss             sky130_fd_pr__res_high_po   w=0.35  l=99.5
 xr3  tp2     tp3     vss             sky130_fd_pr__res_high_po   w=0.35  l=99.5
 xr4  tp3     tp4     vss             sky130_fd_pr__res_high_po   w=0.35  l=99.5
-xr5  tp4     gp      vss             sky130_fd_pr__res_high_po   w=0.35  l=99.5
+xr5  tp4     tp5     vss             sky130_fd_pr__res_high_po   w=0.35  l=99.5
 xr6  inn     tn1     vss             sky130_fd_pr__res_high_po   w=0.35  l=99.5
 xr7  tn1     tn2     vss             sky130_fd_pr__res_high_po   w=0.35  l=99.5
 xr8  tn2     tn3     vss             sky130_fd_pr__res_high_po   w=0.35  l=99.5
 xr9  tn3     tn4     vss             sky130_fd_pr__res_high_po   w=0.35  l=99.5
-xr10 tn4     gn      vss             sky130_fd_pr__res_high_po   w=0.35  l=99.5
+xr10 tn4     tn5     vss             sky130_fd_pr__res_high_po   w=0.35  l=99.5
+
+* 1.2 MOhm more for the middle setting
+xr13 tp5     tp6     vss             sky130_fd_pr__res_high_po   w=0.35  l=592                                                 $ 0.59 MOhm each, f* 3.4 times lower in all
+xr14 tp6     tp7     vss             sky130_fd_pr__res_high_po   w=0.35  l=592
+xr15 tn5     tn6     vss             sky130_fd_pr__res_high_po   w=0.35  l=592
+xr16 tn6     tn7     vss             sky130_fd_pr__res_high_po   w=0.35  l=592
+
+* 5 MOhm more for the slow setting
+xr17 tp7     tp8     vss             sky130_fd_pr__res_high_po   w=0.35  l=502                                                 $ 0.5 MOhm each, 6.7 MOhm in all
+xr18 tp8     tp9     vss             sky130_fd_pr__res_high_po   w=0.35  l=502
+xr19 tp9     tp10    vss             sky130_fd_pr__res_high_po   w=0.35  l=502
+xr20 tp10    tp11    vss             sky130_fd_pr__res_high_po   w=0.35  l=502
+xr21 tp11    tp12    vss             sky130_fd_pr__res_high_po   w=0.35  l=502
+xr22 tp12    tp13    vss             sky130_fd_pr__res_high_po   w=0.35  l=502
+xr23 tp13    tp14    vss             sky130_fd_pr__res_high_po   w=0.35  l=502
+xr24 tp14    tp15    vss             sky130_fd_pr__res_high_po   w=0.35  l=502
+xr25 tp15    tp16    vss             sky130_fd_pr__res_high_po   w=0.35  l=502
+xr26 tp16    tp17    vss             sky130_fd_pr__res_high_po   w=0.35  l=502
+xr27 tn7     tn8     vss             sky130_fd_pr__res_high_po   w=0.35  l=502
+xr28 tn8     tn9     vss             sky130_fd_pr__res_high_po   w=0.35  l=502
+xr29 tn9     tn10    vss             sky130_fd_pr__res_high_po   w=0.35  l=502
+xr30 tn10    tn11    vss             sky130_fd_pr__res_high_po   w=0.35  l=502
+xr31 tn11    tn12    vss             sky130_fd_pr__res_high_po   w=0.35  l=502
+xr32 tn12    tn13    vss             sky130_fd_pr__res_high_po   w=0.35  l=502
+xr33 tn13    tn14    vss             sky130_fd_pr__res_high_po   w=0.35  l=502
+xr34 tn14    tn15    vss             sky130_fd_pr__res_high_po   w=0.35  l=502
+xr35 tn15    tn16    vss             sky130_fd_pr__res_high_po   w=0.35  l=502
+xr36 tn16    tn17    vss             sky130_fd_pr__res_high_po   w=0.35  l=502
+
+* setting switches
+* Each string ends on the amplifier input through its own switch, so the
+* switches sit at the virtual ground and carry no swing, and the strings
+* beyond the selected tap hang from it without a current. Exactly one of
+* fast, mid and slow is high.
+xm9  tp5     fast    gp      vss     sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15           ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}          $ 3 kOhm at ss, 0.6% of the fast string
+xm10 tn5     fast    gn      vss     sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15           ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
+xm11 tp7     mid     gp      vss     sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15           ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
+xm12 tn7     mid     gn      vss     sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15           ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
+xm13 tp17    slow    gp      vss     sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15           ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
+xm14 tn17    slow    gn      vss     sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15           ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
 
 * C_int, 10 units of 0.5 pF
 xc1  gp      outp                    sky130_fd_pr__cap_mim_m3_1  w=15.7  l=15.7      m=10
@@ -116,9 +156,45 @@ xm8  outp    ready   outn    vdd     sky130_fd_pr__pfet_01v8_lvt w=16    l=0.35 
 .ends integrator_network
 
 *-------------------------------------------------------------------------------
+* Setting decoder
+*-------------------------------------------------------------------------------
+* bwrunb holds the fast setting from power-down until the bias block's delay
+* after ready has passed. 11 selects the slow string, as 10 does.
+.subckt integrator_setting vdd vss bw1 bw0 bwrunb fast mid slow
+
+* junctions from the finger count
+.func drain_area(w,nf)   {floor((nf+1)/2)*w/nf*0.29}
+.func source_area(w,nf)  {floor((nf+2)/2)*w/nf*0.29}
+.func drain_perim(w,nf)  {2*floor((nf+1)/2)*(w/nf+0.29)}
+.func source_perim(w,nf) {2*floor((nf+2)/2)*(w/nf+0.29)}
+
+* mid = bwrun and not bw1 and not bw0
+xm1  mid_a   bwrunb  vdd     vdd     sky130_fd_pr__pfet_01v8     w=1.5   l=0.15           ad={drain_area(1.5,1)} as={source_area(1.5,1)} pd={drain_perim(1.5,1)} ps={source_perim(1.5,1)}
+xm2  mid_b   bw1     mid_a   vdd     sky130_fd_pr__pfet_01v8     w=1.5   l=0.15           ad={drain_area(1.5,1)} as={source_area(1.5,1)} pd={drain_perim(1.5,1)} ps={source_perim(1.5,1)}
+xm3  mid     bw0     mid_b   vdd     sky130_fd_pr__pfet_01v8     w=1.5   l=0.15           ad={drain_area(1.5,1)} as={source_area(1.5,1)} pd={drain_perim(1.5,1)} ps={source_perim(1.5,1)}
+xm4  mid     bwrunb  vss     vss     sky130_fd_pr__nfet_01v8     w=0.42  l=0.15           ad={drain_area(0.42,1)} as={source_area(0.42,1)} pd={drain_perim(0.42,1)} ps={source_perim(0.42,1)}
+xm5  mid     bw1     vss     vss     sky130_fd_pr__nfet_01v8     w=0.42  l=0.15           ad={drain_area(0.42,1)} as={source_area(0.42,1)} pd={drain_perim(0.42,1)} ps={source_perim(0.42,1)}
+xm6  mid     bw0     vss     vss     sky130_fd_pr__nfet_01v8     w=0.42  l=0.15           ad={drain_area(0.42,1)} as={source_area(0.42,1)} pd={drain_perim(0.42,1)} ps={source_perim(0.42,1)}
+
+* slow = bwrun and bw1
+xm7  bw1b    bw1     vdd     vdd     sky130_fd_pr__pfet_01v8     w=1     l=0.15           ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
+xm8  bw1b    bw1     vss     vss     sky130_fd_pr__nfet_01v8     w=0.42  l=0.15           ad={drain_area(0.42,1)} as={source_area(0.42,1)} pd={drain_perim(0.42,1)} ps={source_perim(0.42,1)}
+xm9  slow_a  bwrunb  vdd     vdd     sky130_fd_pr__pfet_01v8     w=1     l=0.15           ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
+xm10 slow    bw1b    slow_a  vdd     sky130_fd_pr__pfet_01v8     w=1     l=0.15           ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
+xm11 slow    bwrunb  vss     vss     sky130_fd_pr__nfet_01v8     w=0.42  l=0.15           ad={drain_area(0.42,1)} as={source_area(0.42,1)} pd={drain_perim(0.42,1)} ps={source_perim(0.42,1)}
+xm12 slow    bw1b    vss     vss     sky130_fd_pr__nfet_01v8     w=0.42  l=0.15           ad={drain_area(0.42,1)} as={source_area(0.42,1)} pd={drain_perim(0.42,1)} ps={source_perim(0.42,1)}
+
+* fast = neither
+xm13 fast_a  mid     vdd     vdd     sky130_fd_pr__pfet_01v8     w=1     l=0.15           ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
+xm14 fast    slow    fast_a  vdd     sky130_fd_pr__pfet_01v8     w=1     l=0.15           ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
+xm15 fast    mid     vss     vss     sky130_fd_pr__nfet_01v8     w=0.42  l=0.15           ad={drain_area(0.42,1)} as={source_area(0.42,1)} pd={drain_perim(0.42,1)} ps={source_perim(0.42,1)}
+xm16 fast    slow    vss     vss     sky130_fd_pr__nfet_01v8     w=0.42  l=0.15           ad={drain_area(0.42,1)} as={source_area(0.42,1)} pd={drain_perim(0.42,1)} ps={source_perim(0.42,1)}
+.ends integrator_setting
+
+*-------------------------------------------------------------------------------
 * Integrator
 *-------------------------------------------------------------------------------
-.subckt integrator vdd vss inp inn outp outn nbias pbias vcm_out ready readyb
+.subckt integrator vdd vss inp inn outp outn nbias pbias vcm_out ready readyb bw1 bw0 bwrunb
 
 * junctions from the finger count
 .func drain_area(w,nf)   {floor((nf+1)/2)*w/nf*0.29}
@@ -126,5 +202,6 @@ xm8  outp    ready   outn    vdd     sky130_fd_pr__pfet_01v8_lvt w=16    l=0.35 
 .func drain_perim(w,nf)  {2*floor((nf+1)/2)*(w/nf+0.29)}
 .func source_perim(w,nf) {2*floor((nf+2)/2)*(w/nf+0.29)}
 xamp vdd vss gp gn outp outn cms nbias pbias vcm_out ready readyb integrator_amp
-xnet vdd vss inp inn gp gn outp outn cms ready readyb integrator_network
+xnet vdd vss inp inn gp gn outp outn cms ready readyb fast mid slow integrator_network
+xsel vdd vss bw1 bw0 bwrunb fast mid slow integrator_setting
 .ends integrator

@@ -10,10 +10,10 @@
 .include refcap.spice
 .include chopclk.spice
 
-.subckt umbel vdd vss in vx lo_i_p lo_i_n lo_q_p lo_q_n ref_en pd chop vi_p vi_n vr_p vr_n
+.subckt umbel vdd vss in vx lo_i_p lo_i_n lo_q_p lo_q_n ref_en pd chop bw1 bw0 vi_p vi_n vr_p vr_n
 
 * bias
-xbias  vdd vss pd ready readyb nbias pbias vcm_in vcm_out                          bias
+xbias  vdd vss pd ready readyb nbias pbias vcm_in vcm_out bwrun bwrunb             bias
 
 * front end
 xpre   vdd vss in pre_p pre_n nbias pbias vcm_in ready readyb                      preamp
@@ -25,8 +25,8 @@ xdnq   vdd vss pre_p pre_n lo_q_p lo_q_n dnq_p dnq_n nbias pbias ready readyb   
 
 * integrators
 * Inputs crossed, so that the outputs integrate up for a positive error.
-xinti  vdd vss dni_n dni_p vi_p vi_n nbias pbias vcm_out ready readyb              integrator
-xintq  vdd vss dnq_n dnq_p vr_p vr_n nbias pbias vcm_out ready readyb              integrator
+xinti  vdd vss dni_n dni_p vi_p vi_n nbias pbias vcm_out ready readyb bw1 bw0 bwrunb  integrator
+xintq  vdd vss dnq_n dnq_p vr_p vr_n nbias pbias vcm_out ready readyb bw1 bw0 bwrunb  integrator
 
 * up-converters and feedback
 xclk   vdd vss chop pd cha chax chb chbx                                          chopclk

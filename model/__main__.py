@@ -17,9 +17,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import blocks as block_runs
+from .blocks import SETTINGS
 from . import records, transistors
 from .loop import Loop
-from .noise import resolution
+from .noise import current_density, resolution
 from .spice import BlockError
 
 CAPACITANCES = [1e-12, 2e-12, 5e-12, 10e-12]
@@ -42,30 +43,58 @@ def worst_margin(loop, frequencies, capacitances):
     return worst
 
 
+def setting_loops(blocks):
+    """The loop in each bandwidth setting; blocks["integrator"] is the 00 run."""
+    loops = {}
+    for setting in SETTINGS:
+        name = "integrator" if setting == "00" else f"integrator_{setting}"
+        if name not in blocks:
+            raise BlockError(f"no integrator run in bandwidth setting {setting}")
+        loops[setting] = Loop(blocks | {"integrator": blocks[name]})
+    return loops
+
+
 def figures(blocks, transistor):
-    loop = Loop(blocks)
+    loops = setting_loops(blocks)
+
+    # the transistor loop and the accuracy rows run in the fast setting
+    loop = loops["01"]
     found = {
         "cap_error_1mhz_pct": loop.cap_error_pct(1e6, 5e-12),
         "cap_error_10mhz_pct": loop.cap_error_pct(10e6, 5e-12),
         "cap_error_20mhz_pct": loop.cap_error_pct(20e6, 5e-12),
     }
-    margin, frequency, cin = worst_margin(loop, MARGIN_FREQUENCIES, CAPACITANCES)
+    worst = min((worst_margin(each, MARGIN_FREQUENCIES, CAPACITANCES) + (setting,) for setting, each in loops.items()),
+                key=lambda item: item[0])
+    margin, frequency, cin, setting = worst
     found["phase_margin_deg"] = margin
     found["phase_margin_at_mhz"] = frequency / 1e6
     found["phase_margin_at_pf"] = cin * 1e12
-    for cin in (1e-12, 5e-12, 10e-12):
-        found[f"fstar_{cin * 1e12:.0f}p_khz"] = loop.fstar(1e6, cin) / 1e3
+    found["phase_margin_setting"] = int(setting, 2)
+    for setting, each in loops.items():
+        for cin in (1e-12, 5e-12, 10e-12):
+            found[f"fstar_{setting}_{cin * 1e12:.0f}p_khz"] = each.fstar(1e6, cin) / 1e3
     for cin in (1e-12, 5e-12, 10e-12):
         found[f"fsettle_{cin * 1e12:.0f}p_khz"] = loop.settling(1e6, cin) / 1e3
+    for frequency in (0.5e6, 1e6, 10e6):
+        found[f"dcloop_noise_{frequency / 1e6:g}mhz_fa".replace(".", "p")] = \
+            current_density(blocks["dcloop_noise"], frequency) * 1e15
     found["psi_1mhz_deg"] = loop.psi_deg(1e6, 5e-12)
     found["psi_10mhz_deg"] = loop.psi_deg(10e6, 5e-12)
     found["k_loop"] = abs(loop.product(1e6, 5e-12))
     found["harmonic_factor"] = abs(loop.harmonic_factor(1e6))
     found["chop_gain"] = abs(loop.chop_gain)
     found["chb_edge_deg"] = loop.chb_edge_deg
-    lines = resolution(loop, blocks["downconv_noise"], blocks["upconv_noise"], blocks["integrator"], blocks["preamp"])
-    for name, value in lines.items():
-        found["resolution_af" if name == "total" else f"noise_{name}_af"] = value * 1e18
+    # resolution in the specification's setting, and its total in the others
+    for setting, each in loops.items():
+        name = "integrator" if setting == "00" else f"integrator_{setting}"
+        lines = resolution(each, blocks["downconv_noise"], blocks["upconv_noise"], blocks[name], blocks["preamp"],
+                           blocks["dcloop_noise"])
+        if setting == "00":
+            for line, value in lines.items():
+                found["resolution_af" if line == "total" else f"noise_{line}_af"] = value * 1e18
+        else:
+            found[f"resolution_{setting}_af"] = lines["total"] * 1e18
     found["transistor_cap_error_pct"] = transistor["cap_error_pct"]
     found["agreement_pct"] = agreement_pct(found["cap_error_1mhz_pct"], transistor["cap_error_pct"])
     return found

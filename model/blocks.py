@@ -2,6 +2,7 @@
 # blocks.py   Block figures for the loop model, from the block decks
 # ------------------------------------------------------------------------------
 import json
+import math
 import re
 from pathlib import Path
 
@@ -26,6 +27,13 @@ UPCONV_INPUT_SIDE = ("xaps", "xans", "xbps", "xbns", "xapx", "xanx", "xbpx", "xb
                      "xvia", "xvib", "xrdeg", "xtla", "xtlb", "xpda", "xpdb", "xpma", "xpmb",
                      "xsba", "xsbb", "xnda", "xndb", "xnma", "xnmb")
 DOWNCONV_QUAD = ("xm_q1", "xm_q2", "xm_q3", "xm_q4")
+
+# R_dc's sections in circuits/dcloop.spice
+RDC_SECTIONS = tuple(f"xr{index}" for index in range(1, 21))
+
+# bandwidth settings, bw1 bw0: the specification's, the fast and the slow
+# (11 selects the same string as 10)
+SETTINGS = ("00", "01", "10")
 
 
 def whole_periods(start, frequency, least=2e-6):
@@ -90,9 +98,17 @@ def chop_density(vectors, chop_frequency, harmonics, where):
 def preamp(folder):
     where, log = run("preamp.sp", folder)
     found = figures(log, "preamp")
-    ready, en = need(found, "ready_v", "en_in", where="preamp")
+    ready, gain = need(found, "ready_v", "a_mag", where="preamp")
     if ready < 1.0:
         raise BlockError(f"preamp: ready is {ready} V at the operating point")
+
+    # R_dc's noise is the model's dcloop line, so it leaves the preamp's
+    vectors = raw_table(where / "preamp_noise.raw")
+    if "onoise_spectrum" not in vectors:
+        raise BlockError("preamp: no onoise_spectrum in preamp_noise.raw")
+    sections = device_powers(((name, values[0]) for name, values in vectors.items()), "onoise", "xrdc",
+                             RDC_SECTIONS, "preamp")
+    en = math.sqrt(vectors["onoise_spectrum"][0]**2 - sum(sections.values())) / gain
     ac = table(where / "preamp_ac.dat")
     return {"freq": ac["frequency"].tolist(),
             "a": complex_pairs(ac["a_re"], ac["a_im"]),
@@ -109,13 +125,27 @@ def refcap(folder):
             "y_test": complex_pairs(ac["y_test_re"], ac["y_test_im"])}
 
 
-def integrator(folder, band=(0.1, 50.0), tag=None):
-    where, log = run("integrator.sp", folder, {"f_low": band[0], "f_high": band[1]}, tag)
+def integrator(folder, band=(0.1, 50.0), tag=None, setting="00"):
+    """Integrator response and noise in a bandwidth setting, bw1 bw0 as a string."""
+    if setting not in SETTINGS:
+        raise BlockError(f"integrator: no bandwidth setting {setting!r}")
+    bw1, bw0 = (int(bit) for bit in setting)
+    params = {"f_low": band[0], "f_high": band[1], "bw1": bw1, "bw0": bw0}
+    where, log = run("integrator.sp", folder, params, tag or f"bw{setting}")
     found = figures(log, "integrator")
     offset, noise = need(found, "offset_v", "e_int_rms", where="integrator")
     ac = table(where / "integrator_ac.dat")
     return {"freq": ac["frequency"].tolist(), "h": complex_pairs(ac["h_re"], ac["h_im"]),
             "offset_v": offset, "e_int_rms": noise}
+
+
+def dcloop_noise(folder):
+    """Noise current density of R_dc into in held at AC ground, in A/rtHz against frequency."""
+    where, _ = run("dcloop_noise.sp", folder)
+    found = table(where / "dcloop_noise.dat")
+    if "frequency" not in found or "i_n" not in found:
+        raise BlockError("dcloop_noise: no frequency or i_n column")
+    return {"freq": found["frequency"].tolist(), "i_n": found["i_n"].tolist()}
 
 
 def _downconv_run(folder, frequency, harmonic=1, amplitude=DOWN_AMPLITUDE):
@@ -259,7 +289,10 @@ def measure(folder, pool):
         return found, upconv_noise(folder, found["lo_gate_v"], frequency / count)
 
     def small_chain():
-        return {"preamp": preamp(folder), "refcap": refcap(folder), "integrator": integrator(folder)}
+        found = {"preamp": preamp(folder), "refcap": refcap(folder), "dcloop_noise": dcloop_noise(folder)}
+        for setting in SETTINGS:
+            found["integrator" if setting == "00" else f"integrator_{setting}"] = integrator(folder, setting=setting)
+        return found
 
     down, up, small = pool.submit(down_chain), pool.submit(up_chain), pool.submit(small_chain)
     blocks = small.result()

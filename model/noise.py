@@ -30,7 +30,19 @@ def chopped_density(frequencies, density, chop_frequency):
     return float(np.sum(weights * density) + (1 - np.sum(weights)) * density[-1])
 
 
-def resolution(loop, noise_down, noise_up, integrator, preamp, frequency=1e6, cin=5e-12, band=BAND):
+def current_density(block, frequency):
+    """R_dc's noise current into in at frequency, interpolated between the run's points, in A/rtHz."""
+    frequencies, density = np.asarray(block["freq"], dtype=float), np.asarray(block["i_n"], dtype=float)
+    if len(frequencies) < 2 or len(density) != len(frequencies) or np.any(np.diff(frequencies) <= 0):
+        raise BlockError("the R_dc noise run gives no rising frequency axis")
+    if not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise BlockError("the R_dc noise density holds a negative or unreadable value")
+    if not frequencies[0] <= frequency <= frequencies[-1]:
+        raise BlockError(f"the R_dc noise run does not reach {frequency:g} Hz")
+    return float(np.interp(frequency, frequencies, density))
+
+
+def resolution(loop, noise_down, noise_up, integrator, preamp, dcloop, frequency=1e6, cin=5e-12, band=BAND):
     """rms capacitance of one reading, by line, in F.
 
     White noise at the input node folds in from both sidebands and, through
@@ -51,6 +63,13 @@ def resolution(loop, noise_down, noise_up, integrator, preamp, frequency=1e6, ci
 
     lines = {}
     lines["preamp"] = preamp["en_in"] * white
+
+    # R_dc's current at in is e = i / (w C_tot) there, at each harmonic the
+    # down-converter folds in
+    orders = {1: 1.0} | {int(n): ratio for n, ratio in loop.d_harmonic.items()}
+    folded = sum((ratio * current_density(dcloop, n * frequency) / (2 * math.pi * n * frequency))**2
+                 for n, ratio in orders.items())
+    lines["dcloop"] = math.sqrt(2 * bandwidth * folded) / loop.vx
     lines["downconv_pair"] = noise_down["e_rf"] / gain_pre * white
 
     # quad 1/f: 2 I v_n / (pi A) in operation against gm v_n at balance

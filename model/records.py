@@ -57,7 +57,7 @@ def noise_bands(loop, folder, data):
         down = block_runs.downconv_noise(work, data["downconv"]["lo_gate_v"], band, tag)
         up = block_runs.upconv_noise(work, data["upconv"]["lo_gate_v"], loop.chop_frequency, band, tag)
         integ = block_runs.integrator(work, band, f"band{tag}")
-        lines = resolution(loop, down, up, integ, data["preamp"], band=band)
+        lines = resolution(loop, down, up, integ, data["preamp"], data["dcloop_noise"], band=band)
         rows.append((high, {name: value * 1e18 for name, value in lines.items()}))
     (folder / "noise_bands.json").write_text(json.dumps(rows, indent=1))
     return rows

@@ -53,6 +53,7 @@ def synthetic(a_pre=7.0, d=4.0, d_phase_deg=0.0, d_phase_10mhz_deg=None, u=-0.5,
                    "freq": blocks.EXCITATIONS, "response_vid": 0.15,
                    "response": [[u * 0.15 * (1 + bend * 0.15), 0.0]] * len(blocks.EXCITATIONS), "lo_gate_v": 0.08,
                    "chop_ratio": [chop_gain, 0.0], "chb_edge_deg": 90.0},
+        "dcloop_noise": {"freq": freq.tolist(), "i_n": [0.0] * len(freq)},
         "downconv_noise": {"e_rf": 0.0, "pair_current_a": 30e-6, "pair_gm_s": 2.5e-4, "quad_out_rms": 0.0},
         "upconv_noise": {"e_in_rms": 0.0, "e_fbp": 0.0,
                          "chop_freq": (F_CHOP * HARMONICS).tolist(), "chop_density": [0.0] * len(HARMONICS),
@@ -203,9 +204,10 @@ def test_bent_curve_by_hand():
 
 
 def test_readings_sign():
-    # a capacitance reads with V_I positive and V_R near zero
+    # a capacitance reads with V_I positive and V_R near zero; the synthetic
+    # loop (f* 30 kHz) is still 0.1% short after the bench's 30 us
     zero, reference, test = Loop(synthetic()).readings(1e6, 5e-12)
-    assert test.imag == pytest.approx(0.2 / 0.5, rel=1e-3)
+    assert test.imag == pytest.approx(0.2 / 0.5, rel=2e-3)
     assert abs(test.real) < 1e-4
 
 
@@ -232,7 +234,8 @@ def test_resolution_lines_by_hand():
     data["upconv_noise"]["e_in_rms"] = 10e-6
     data["upconv_noise"]["chop_density"] = [1e-12] * len(HARMONICS)
     loop = Loop(data)
-    lines = resolution(loop, data["downconv_noise"], data["upconv_noise"], data["integrator"], data["preamp"])
+    lines = resolution(loop, data["downconv_noise"], data["upconv_noise"], data["integrator"], data["preamp"],
+                       data["dcloop_noise"])
     # 4 nV x 6 pF x sqrt(2 x 49.9 Hz) / 0.2 V = 1.199 aF
     assert lines["preamp"] == pytest.approx(4e-9 * 6e-12 * math.sqrt(99.8) / 0.2, rel=1e-3)
     # 200 fF x 0.5 x 10 uV / 0.2 V = 5 aF held
@@ -240,6 +243,32 @@ def test_resolution_lines_by_hand():
     # 200 fF x 0.5 x 1 uV x sqrt(49.9) / 0.2 V = 3.532 aF chopped
     assert lines["upconv_input"] == pytest.approx(3.532e-18, rel=1e-3)
     assert lines["total"] == pytest.approx(math.hypot(lines["preamp"], lines["upconv_input"]), rel=1e-9)
+
+
+@pytest.mark.parametrize("third", [0.0, -0.15])
+def test_dcloop_line_by_hand(third):
+    # 100 fA/rtHz x sqrt(2 x 49.9 Hz) / (2 pi 1 MHz x 0.2 V) = 0.795 aF, and
+    # the third harmonic adds (0.15 / 3)^2 of its power
+    data = synthetic()
+    data["dcloop_noise"]["i_n"] = [100e-15] * len(data["dcloop_noise"]["freq"])
+    data["downconv"]["harmonics"]["3"] = third
+    loop = Loop(data)
+    lines = resolution(loop, data["downconv_noise"], data["upconv_noise"], data["integrator"], data["preamp"],
+                       data["dcloop_noise"])
+    expected = 100e-15 * math.sqrt(99.8) / (2 * math.pi * 1e6 * 0.2) * math.sqrt(1 + (third / 3)**2)
+    assert lines["dcloop"] == pytest.approx(expected, rel=1e-3)
+    assert expected == pytest.approx(0.795e-18 * math.sqrt(1 + (third / 3)**2), rel=2e-3)
+
+
+def test_dcloop_density_must_cover_the_harmonics():
+    data = synthetic()
+    loop = Loop(data)
+    short = {"freq": [1e5, 2e6], "i_n": [1e-13, 1e-13]}
+    with pytest.raises(BlockError, match="does not reach"):
+        resolution(loop, data["downconv_noise"], data["upconv_noise"], data["integrator"], data["preamp"], short)
+    garbled = {"freq": [1e5, 1e8], "i_n": [1e-13, float("nan")]}
+    with pytest.raises(BlockError, match="unreadable"):
+        resolution(loop, data["downconv_noise"], data["upconv_noise"], data["integrator"], data["preamp"], garbled)
 
 
 def test_chopped_white_density_stays_white():
@@ -260,7 +289,8 @@ def test_chopped_line_in_the_resolution():
     data = synthetic()
     data["upconv_noise"]["chop_density"] = (1e-12 * (1 + 1 / HARMONICS)).tolist()
     loop = Loop(data)
-    lines = resolution(loop, data["downconv_noise"], data["upconv_noise"], data["integrator"], data["preamp"])
+    lines = resolution(loop, data["downconv_noise"], data["upconv_noise"], data["integrator"], data["preamp"],
+                       data["dcloop_noise"])
     assert lines["upconv_input"] == pytest.approx(4.807e-18, rel=2e-3)
 
 
@@ -310,7 +340,8 @@ def test_quad_line_by_hand():
     data = synthetic()
     data["downconv_noise"]["quad_out_rms"] = 10e-6
     loop = Loop(data)
-    lines = resolution(loop, data["downconv_noise"], data["upconv_noise"], data["integrator"], data["preamp"])
+    lines = resolution(loop, data["downconv_noise"], data["upconv_noise"], data["integrator"], data["preamp"],
+                       data["dcloop_noise"])
     expected = 10e-6 * 60e-6 / (math.pi * 0.28 * 2.5e-4) / 28 * 6e-12 / 0.2
     assert lines["downconv_quad"] == pytest.approx(expected, rel=1e-3)
 

@@ -5,7 +5,7 @@ Integrator response and noise for the loop model
 .include header.spice
 .include cells.spice
 
-.param f_low=0.1 f_high=50
+.param f_low=0.1 f_high=50 bw1=0 bw0=0
 .csparam f_low={f_low} f_high={f_high}
 
 *-------------------------------------------------------------------------------
@@ -13,6 +13,8 @@ Integrator response and noise for the loop model
 *-------------------------------------------------------------------------------
 vdd    vdd    0      {vdd}
 vpd    pd     0      0
+vbw1   bw1    0      {bw1*vdd}
+vbw0   bw0    0      {bw0*vdd}
 xbias  vdd 0 pd bias_ready bias_readyb nbias pbias vcm_in vcm_out bias
 vrdy   ready  0      {vdd}
 vrdyb  readyb 0      0
@@ -34,7 +36,7 @@ bin    in_s   0      v=0.45-0.5*v(sig)-0.5*v(srv)
 rip    ip_s   inp    8k noisy=0
 rin    in_s   inn    8k noisy=0
 
-xdut   vdd 0 inp inn outp outn nbias pbias vcm_out ready readyb integrator
+xdut   vdd 0 inp inn outp outn nbias pbias vcm_out ready readyb bw1 bw0 0 integrator
 clp    outp   0      250f
 cln    outn   0      250f
 

@@ -30,6 +30,11 @@ xref     vdd 0 vx in vcm_in 0 refcap
 xcx1     vx       in       sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xcx2     vx       in       sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
+* R_dc of the DC loop, its far end on the integrator output, which holds
+* in's level and is quiet at these frequencies
+erdc     rdc_far  0        vcm_in   0        1
+xrdc     rdc_far in 0 dcloop_rdc
+
 *-------------------------------------------------------------------------------
 * preamp and its load, the two down-converters with the LO at rest
 *-------------------------------------------------------------------------------
@@ -50,7 +55,8 @@ rdqn     dcq_n    vg       500k
 * analysis
 *-------------------------------------------------------------------------------
 * A_pre = (pre_p - pre_n)/in and beta = in/fb, from 100 kHz to 100 MHz for
-* the harmonics of the 20 MHz excitation; the noise is referred to in.
+* the harmonics of the 20 MHz excitation; the noise is referred to in, and
+* the model takes R_dc's share out of it into a line of its own.
 .control
 set num_threads=1
 op
@@ -71,9 +77,12 @@ wrdata preamp_ac.dat a_re a_im beta_re beta_im
 let amag = mag(a)
 meas ac a_mag find amag at=$&fnoise
 set a_mag = $&a_mag
-noise v(pre_p,pre_n) vfb lin 1 $&fnoise $&fnoise
+echo "a_mag = $a_mag"
+noise v(pre_p,pre_n) vfb lin 1 $&fnoise $&fnoise 1
 setplot noise1
 let en = onoise_spectrum/$a_mag
-echo "en_in = $&en"
+echo "en_in_all = $&en"
+set filetype=ascii
+write preamp_noise.raw
 .endc
 .end
