@@ -14,7 +14,7 @@ Down-converter testbench
 *-------------------------------------------------------------------------------
 vdd      vdd      0        {vdd}
 vpd      pd       0        0
-xbias    vdd 0 pd bias_ready bias_readyb nbias pbias vcm_in vcm_out bias
+xbias    vdd 0 pd bias_ready bias_readyb nbias pbias vcm_in vcm_out bwrun bwrunb bias
 
 * ready
 vready   ready_s  0        pwl(0 0      {trdy} 0      {trdy+1n} {vdd})

@@ -15,7 +15,7 @@ vddr   vddr   0      {vdd}
 vddl   vddl   0      {vdd}
 
 vpd    pd     0      0
-xbias  vdd 0 pd bias_ready bias_readyb nbias pbias vcm_in vcm_out bias
+xbias  vdd 0 pd bias_ready bias_readyb nbias pbias vcm_in vcm_out bwrun bwrunb bias
 
 
 *-------------------------------------------------------------------------------

@@ -22,7 +22,7 @@ vdd   vdd   0  {vdd}
 vpd   pd    0  0
 vrd   ready 0  {vdd}
 vrdb  readyb 0 0
-xbias vdd 0 pd bias_ready bias_readyb nbias pbias vcm_in vcm_out bias
+xbias vdd 0 pd bias_ready bias_readyb nbias pbias vcm_in vcm_out bwrun bwrunb bias
 
 * LO pins
 vlip  lo_i_p 0 dc {vlo}

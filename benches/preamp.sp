@@ -19,7 +19,7 @@ vddpre   vddpre   0        {vdd}
 
 vpd      pd_s     0        0
 rpd      pd_s     pd       50
-xbias    vdd 0 pd ready readyb nbias pbias vcm_in vcm_out bias
+xbias    vdd 0 pd ready readyb nbias pbias vcm_in vcm_out bwrun bwrunb bias
 
 *-------------------------------------------------------------------------------
 * Input node

@@ -13,7 +13,7 @@ vidd   vdd    vddb   0
 vpd    pdsrc  0      0
 rpd    pdsrc  pd     50
 
-xbias  vddb 0 pd ready readyb nbias pbias vcm_in vcm_out bias
+xbias  vddb 0 pd ready readyb nbias pbias vcm_in vcm_out bwrun bwrunb bias
 
 *-------------------------------------------------------------------------------
 * Loads

@@ -11,7 +11,7 @@
 vdd   vdd   0  {vdd}
 vpd   pd_s  0  pwl(0 {vdd} 1u {vdd} 1.001u 0)
 rpd   pd_s  pd 50
-xbias vdd 0 pd ready readyb nbias pbias vcm_in vcm_out bias
+xbias vdd 0 pd ready readyb nbias pbias vcm_in vcm_out bwrun bwrunb bias
 
 * device under test, with 20 fF of wiring on each chop phase
 xclk  vdd 0 chop pd cha chax chb chbx chopclk

@@ -1,7 +1,7 @@
 *-------------------------------------------------------------------------------
 * bias.spice   Constant-gm reference with start-up and ready delay
 *-------------------------------------------------------------------------------
-.subckt bias vdd vss pd ready readyb nbias pbias vcm_in vcm_out
+.subckt bias vdd vss pd ready readyb nbias pbias vcm_in vcm_out bwrun bwrunb
 
 * junctions from finger geometry, sources on the outer strips
 .func drain_area(w,nf)   {floor((nf+1)/2)*w/nf*0.29}
@@ -174,4 +174,47 @@ xrbp   readyb       done         vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w
 xrbn   readyb       done         vss          vss  sky130_fd_pr__nfet_01v8     w=4    l=0.15       ad={drain_area(4,1)} as={source_area(4,1)} pd={drain_perim(4,1)} ps={source_perim(4,1)}
 xrdp   ready        doneb        vdd          vdd  sky130_fd_pr__pfet_01v8     w=8    l=0.5        ad={drain_area(8,1)} as={source_area(8,1)} pd={drain_perim(8,1)} ps={source_perim(8,1)}  $ long channel, low leakage in pd
 xrdn   ready        doneb        vss          vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.15       ad={drain_area(4,1)} as={source_area(4,1)} pd={drain_perim(4,1)} ps={source_perim(4,1)}
+
+*-------------------------------------------------------------------------------
+* Fast-start timer
+*-------------------------------------------------------------------------------
+* The ramp is held at zero until ready and trips when it reaches the V_GS of
+* xdet at a refgate current. Charging current and threshold then both follow
+* a V_GS, so the delay moves mainly with the R and C corners. The reset and
+* pull-up on timer_ramp and detect are standard and longer than minimum,
+* because their leakage at ff 85 C shortened the delay by a fifth.
+
+* ramp
+xswb   timer_head   doneb        vdd          vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5        ad={drain_area(0.42,1)} as={source_area(0.42,1)} pd={drain_perim(0.42,1)} ps={source_perim(0.42,1)}
+xmb    timer_ramp   refgate      timer_head   vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=20         ad={drain_area(2,1)} as={source_area(2,1)} pd={drain_perim(2,1)} ps={source_perim(2,1)}  $ 0.06 uA at tt
+xcb    timer_ramp   vss                            sky130_fd_pr__cap_mim_m3_1  w=59   l=50                                                  $ bwrun 63 us after ready at tt
+xbrst  timer_ramp   doneb        vss          vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5        ad={drain_area(0.42,1)} as={source_area(0.42,1)} pd={drain_perim(0.42,1)} ps={source_perim(0.42,1)}
+
+* threshold
+xswd   detect_head  doneb        vdd          vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5        ad={drain_area(0.42,1)} as={source_area(0.42,1)} pd={drain_perim(0.42,1)} ps={source_perim(0.42,1)}
+xmd    detect       refgate      detect_head  vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=20         ad={drain_area(2,1)} as={source_area(2,1)} pd={drain_perim(2,1)} ps={source_perim(2,1)}
+xdet   detect       timer_ramp   vss          vss  sky130_fd_pr__nfet_01v8     w=0.42 l=9          ad={drain_area(0.42,1)} as={source_area(0.42,1)} pd={drain_perim(0.42,1)} ps={source_perim(0.42,1)}  $ trips near 0.65 V at tt
+xdup   detect       done         vdd          vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=1          ad={drain_area(0.42,1)} as={source_area(0.42,1)} pd={drain_perim(0.42,1)} ps={source_perim(0.42,1)}
+
+* Schmitt trigger
+xbtp1  timer_p      detect       vdd          vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.5        ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
+xbtp2  timer_trip   detect       timer_p      vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.5        ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
+xbtp3  timer_p      timer_trip   vss          vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5        ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
+xbtn1  timer_n      detect       vss          vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5        ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
+xbtn2  timer_trip   detect       timer_n      vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5        ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
+xbtn3  timer_n      timer_trip   vdd          vss  sky130_fd_pr__nfet_01v8     w=1    l=0.5        ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
+
+* gate with pd
+xbnp1  timer_doneb  timer_trip   vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35       ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
+xbnp2  timer_doneb  pdb          vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35       ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
+xbnn1  timer_doneb  timer_trip   timer_mid    vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
+xbnn2  timer_mid    pdb          vss          vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
+xi2p   timer_done   timer_doneb  vdd          vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.35       ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
+xi2n   timer_done   timer_doneb  vss          vss  sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.15       ad={drain_area(0.5,1)} as={source_area(0.5,1)} pd={drain_perim(0.5,1)} ps={source_perim(0.5,1)}
+
+* drivers
+xwbp   bwrunb       timer_done   vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35       ad={drain_area(2,1)} as={source_area(2,1)} pd={drain_perim(2,1)} ps={source_perim(2,1)}
+xwbn   bwrunb       timer_done   vss          vss  sky130_fd_pr__nfet_01v8     w=1    l=0.5        ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
+xwrp   bwrun        timer_doneb  vdd          vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5        ad={drain_area(2,1)} as={source_area(2,1)} pd={drain_perim(2,1)} ps={source_perim(2,1)}
+xwrn   bwrun        timer_doneb  vss          vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15       ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
 .ends bias

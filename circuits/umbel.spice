@@ -13,7 +13,7 @@
 .subckt umbel vdd vss in vx lo_i_p lo_i_n lo_q_p lo_q_n ref_en pd chop vi_p vi_n vr_p vr_n
 
 * bias
-xbias  vdd vss pd ready readyb nbias pbias vcm_in vcm_out                          bias
+xbias  vdd vss pd ready readyb nbias pbias vcm_in vcm_out bwrun bwrunb             bias
 
 * front end
 xpre   vdd vss in pre_p pre_n nbias pbias vcm_in ready readyb                      preamp

@@ -13,7 +13,7 @@ Down-converter noise for the loop model
 *-------------------------------------------------------------------------------
 vdd      vdd      0        {vdd}
 vpd      pd       0        0
-xbias    vdd 0 pd bias_ready bias_readyb nbias pbias vcm_in vcm_out bias
+xbias    vdd 0 pd bias_ready bias_readyb nbias pbias vcm_in vcm_out bwrun bwrunb bias
 vready   ready    0        {vdd}
 vreadyb  readyb   0        0
 

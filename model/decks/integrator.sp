@@ -13,7 +13,7 @@ Integrator response and noise for the loop model
 *-------------------------------------------------------------------------------
 vdd    vdd    0      {vdd}
 vpd    pd     0      0
-xbias  vdd 0 pd bias_ready bias_readyb nbias pbias vcm_in vcm_out bias
+xbias  vdd 0 pd bias_ready bias_readyb nbias pbias vcm_in vcm_out bwrun bwrunb bias
 vrdy   ready  0      {vdd}
 vrdyb  readyb 0      0
 

@@ -13,7 +13,7 @@ Preamp response, feedback factor and noise for the loop model
 *-------------------------------------------------------------------------------
 vdd      vdd      0        {vdd}
 vpd      pd       0        0
-xbias    vdd 0 pd ready readyb nbias pbias vcm_in vcm_out bias
+xbias    vdd 0 pd ready readyb nbias pbias vcm_in vcm_out bwrun bwrunb bias
 
 *-------------------------------------------------------------------------------
 * input node as in the macro

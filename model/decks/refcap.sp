@@ -10,7 +10,7 @@ Reference and test admittances for the loop model
 *-------------------------------------------------------------------------------
 vdd      vdd      0        {vdd}
 vpd      pd       0        0
-xbias    vdd 0 pd ready readyb nbias pbias vcm_in vcm_out bias
+xbias    vdd 0 pd ready readyb nbias pbias vcm_in vcm_out bwrun bwrunb bias
 ein      hold     0        vcm_in 0 1
 vsref    hold     in_r     dc 0
 vsoff    hold     in_o     dc 0

@@ -15,7 +15,7 @@ Up-converter transfer curve and response for the loop model
 *-------------------------------------------------------------------------------
 vdd   vdd   0  {vdd}
 vpd   pd    0  0
-xbias vdd 0 pd bias_ready bias_readyb nbias pbias vcm_in vcm_out bias
+xbias vdd 0 pd bias_ready bias_readyb nbias pbias vcm_in vcm_out bwrun bwrunb bias
 
 * ready held high from the start, so that the operating point is the running one
 vready   ready    0        {vdd}
