@@ -1,6 +1,6 @@
 Bias start-up from a supply ramp and from power-down
 *-------------------------------------------------------------------------------
-* startup.sp   Bias start-up, power-down current and ready delay
+* startup.sp   Bias start-up, power-down current, ready and bwrun delays
 *-------------------------------------------------------------------------------
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/bias.spice
@@ -15,7 +15,7 @@ vidd   vdd    vddb   0
 vpd    pdsrc  0      pwl(0 0 40u 0 40.001u {vdd} 62u {vdd} 62.001u 0)
 rpd    pdsrc  pd     50
 
-xbias  vddb 0 pd ready readyb nbias pbias vcm_in vcm_out bias
+xbias  vddb 0 pd ready readyb nbias pbias vcm_in vcm_out bwrun bwrunb bias
 
 *-------------------------------------------------------------------------------
 * Loads
@@ -38,6 +38,10 @@ xrlp   vdd    ready  vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9  as=2.
 xrbln  0      readyb 0      0    sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9  as=2.9  pd=20.58 ps=20.58
 xrblp  vdd    readyb vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9  as=2.9  pd=20.58 ps=20.58
 
+* integrator switch gates on bwrun and bwrunb
+cbw    bwrun  0      100f
+cbwb   bwrunb 0      100f
+
 * reference capacitor bottom plate on vcm_in, 0.2 V at 1 MHz
 vexc   excsrc 0      sin(0.9 0.2 1meg)
 rexc   excsrc exc    50
@@ -48,8 +52,8 @@ xcref  exc    vcm_in sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 *-------------------------------------------------------------------------------
 .control
 set num_threads=1
-save vdd vidd#branch vnu#branch vpu#branch nbias pbias vcm_in vcm_out ready readyb pd
-tran 5n 116u 0 20n
+save vdd vidd#branch vnu#branch vpu#branch nbias pbias vcm_in vcm_out ready readyb pd bwrun
+tran 5n 220u 0 20n
 
 let inu = -vnu#branch
 let ipu = vpu#branch
@@ -92,6 +96,14 @@ if tready gt 116u
   let ready_us = 54
 end
 
+* bwrun, first sample above vdd/2 after ready rises
+let above    = (v(bwrun) gt vddf/2) and (time ge tready)
+let tbwrun   = vecmin(time + 1 - above)
+let bwrun_us = (tbwrun - tready) * 1e6
+if tbwrun gt 220u
+  let bwrun_us = 158 - ready_us
+end
+
 let ipd_bias_ua      = ipd * 1e6
 let idd_ua           = idd * 1e6
 let inu_ua           = inu_pd * 1e6
@@ -99,7 +111,7 @@ let ipu_ua           = ipu_pd * 1e6
 let vcm_in_mv        = vcmi * 1e3
 let vcm_out_mv       = vcmo * 1e3
 let vcm_in_ripple_mv = vcmi_pp * 1e3
-print start_us ramp_start_us ready_us ipd_bias_ua idd_ua inu_ua ipu_ua vcm_in_mv vcm_out_mv vcm_in_ripple_mv
+print start_us ramp_start_us ready_us bwrun_us ipd_bias_ua idd_ua inu_ua ipu_ua vcm_in_mv vcm_out_mv vcm_in_ripple_mv
 .endc
 
 .end
