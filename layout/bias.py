@@ -9,7 +9,7 @@ import klayout.db as db
 from kit import Kit
 
 SCHEMATIC = Path(__file__).resolve().parent.parent / "circuits" / "bias.spice"
-PORTS = ["vdd", "vss", "pd", "ready", "readyb", "nbias", "pbias", "vcm_in", "vcm_out"]
+PORTS = ["vdd", "vss", "pd", "ready", "readyb", "nbias", "pbias", "vcm_in", "vcm_out", "bwrun", "bwrunb"]
 
 #-------------------------------------------------------------------------------
 # Placement
@@ -19,10 +19,11 @@ PORTS = ["vdd", "vss", "pd", "ready", "readyb", "nbias", "pbias", "vcm_in", "vcm
 PMOS_ROW = [
     "dummy", "xm2a", "xm2b", "xm2c", "xm2d", "xm1", "xm2e", "xm2f", "xm2g", "xm2h", "dummy",
     "xmn1", "xmn2", "xma", "xmn3", "xmn4", "xmt",
-    "xmq", "xmv", "xmr",
-    "xsw1", "xsw2", "xswn", "xswa", "xswq", "xswv", "xswt", "xswr", "xkhd", "xkup",
+    "xmq", "xmv", "xmr", "xmb", "xmd",
+    "xsw1", "xsw2", "xswn", "xswa", "xswq", "xswv", "xswt", "xswr", "xswb", "xswd", "xkhd", "xkup",
     "xdp1", "xdp2", "xdp3", "xdp4", "xclp", "xclpg", "xpdbp", "xpdip",
     "xstp1", "xstp2", "xstp3", "xnrp1", "xnrp2", "xi1p", "xrbp", "xrdp",
+    "xdup", "xbtp1", "xbtp2", "xbtp3", "xbnp1", "xbnp2", "xi2p", "xwbp", "xwrp",
 ]
 NMOS_ROW = [
     "xsp1", "xsp2", "xm3", "xm4", "xsp3", "xsp4",
@@ -31,6 +32,7 @@ NMOS_ROW = [
     "xksn", "xkrst", "xms", "xhng", "xhfol", "xhramp",
     "xmgs", "xmfol", "xrrst", "xpdbn", "xpdin",
     "xstn1", "xstn2", "xstn3", "xnrn1", "xnrn2", "xi1n", "xrbn", "xrdn",
+    "xbrst", "xdet", "xbtn1", "xbtn2", "xbtn3", "xbnn1", "xbnn2", "xi2n", "xwbn", "xwrn",
 ]
 # series chains of upright resistors, each split into equal segments
 CHAINS = [
@@ -39,9 +41,10 @@ CHAINS = [
     [(f"xrv{i}", 1) for i in range(1, 10)],
     [("xrf1", 8), ("xrf2", 8)],
 ]
-CAPACITORS = ["xcvi", "xcvo1", "xcvo2", "xcr"]
+CAPACITORS = ["xcvi", "xcvo1", "xcvo2", "xcr", "xcb"]
 LOGIC = {"pd", "pdb", "pd_buf", "kick", "kick_head", "late", "schmitt_p", "schmitt_n", "nor_mid",
-         "done", "doneb", "ready", "readyb"}
+         "done", "doneb", "ready", "readyb", "timer_p", "timer_n", "timer_trip", "timer_mid",
+         "timer_doneb", "timer_done", "bwrun", "bwrunb"}
 DUMMY = dict(model="sky130_fd_pr__pfet_01v8_lvt", w=32, l=4, nf=4, m=1, nodes=["vdd"] * 4)
 
 # geometry, nm
