@@ -187,7 +187,7 @@ xrdn   ready        doneb        vss          vss  sky130_fd_pr__nfet_01v8_lvt w
 * ramp
 xswb   timer_head   doneb        vdd          vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5        ad={drain_area(0.42,1)} as={source_area(0.42,1)} pd={drain_perim(0.42,1)} ps={source_perim(0.42,1)}
 xmb    timer_ramp   refgate      timer_head   vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=20         ad={drain_area(2,1)} as={source_area(2,1)} pd={drain_perim(2,1)} ps={source_perim(2,1)}  $ 0.06 uA at tt
-xcb    timer_ramp   vss                            sky130_fd_pr__cap_mim_m3_1  w=59   l=50                                                  $ bwrun 63 us after ready at tt
+xcb    timer_ramp   vss                            sky130_fd_pr__cap_mim_m3_1  w=54   l=50                                                  $ bwrun 63 us after ready at tt
 xbrst  timer_ramp   doneb        vss          vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5        ad={drain_area(0.42,1)} as={source_area(0.42,1)} pd={drain_perim(0.42,1)} ps={source_perim(0.42,1)}
 
 * threshold
