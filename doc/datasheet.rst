@@ -181,6 +181,15 @@ bias starts within about 1 us, and ``ready`` rises 25 to 30 us later. While
 and every AC-coupled node is tied to its level through a resistance, never
 through a hard switch. The loop then settles from zero output.
 
+A second timer in the bias block raises ``bwrun`` (and lowers ``bwrunb``) a
+fixed delay after ``ready``, and holds it low in power-down. The delay is
+64 us at tt on the extracted netlist, 50 us at ff and 80 us at ss. Over the
+process, supply and temperature crossings with typical passives it stays
+within 3% of tt on the schematic, because both the charging current and the
+trip point follow a V_GS. The extremes come from the res_high_po and MIM
+corners, whose product sets the delay. ``bwrun`` is meant to hold the loop in its fast bandwidth
+setting until then, and is not yet wired to the integrators.
+
 The loop time constant after wake-up, taken from the settling of V_I in the
 wake-up bench, gives the loop bandwidth f* in the following table (sign-off
 run at 6451d3e, chop running). V_I is averaged over a sliding chop period,
@@ -774,9 +783,10 @@ at the typical corner from the same run.
      - Function
      - Figures at tt
    * - bias
-     - constant-gm core of pfet_01v8_lvt, start-up, pd, ready, vcm_in and
-       vcm_out
-     - 0.13 mA, start 1.0 us, ready after 28 us, vcm_in 701 mV (extracted)
+     - constant-gm core of pfet_01v8_lvt, start-up, pd, ready, bwrun, vcm_in
+       and vcm_out
+     - 0.13 mA, start 1.0 us, ready after 28 us, bwrun 64 us after ready,
+       vcm_in 701 mV (extracted)
    * - preamp
      - PMOS lvt pair with cascodes and res_high_po loads, 1.3 GOhm returns,
        9.1 pF on the second gate
@@ -1072,7 +1082,7 @@ layers and checked by ``signoff run signoff/preamp.toml`` and
 ``signoff run signoff/bias.toml``: zero DRC errors in KLayout and in Magic,
 an LVS match, and their own rows on the extracted netlist. The figures are
 in the following table, from ``signoff run signoff/preamp.toml`` at 7921a7a
-and ``signoff run signoff/bias.toml`` at 051dccf.
+and ``signoff run signoff/bias.toml`` at 569ed19.
 
 .. list-table::
    :header-rows: 1
@@ -1086,10 +1096,10 @@ and ``signoff run signoff/bias.toml`` at 051dccf.
      - 46 / 338 fingers, merged into 24 devices for the loop benches
      - preamp_pole 132.3 / 121.9 / 133.6 MHz (at least 100)
    * - bias
-     - 481.1 x 117.1 um
-     - separate matched units; 184 fingers, merged into 60 devices;
-       463 wiring capacitors
-     - bias_startup 1.01 / 1.15 / 0.90 us (at most 10)
+     - 553.6 x 126.7 um
+     - separate matched units; 207 fingers, merged into 83 devices;
+       700 wiring capacitors
+     - bias_startup 1.05 / 1.20 / 0.92 us (at most 10)
 
 Each configuration carries a planted layout or circuit fault: two fingers of
 the preamp's common-centroid pair on the wrong gate (caught by LVS), and the
