@@ -15,7 +15,7 @@ vdd    vdd    0      {vdd}
 vpd    pd     0      0
 vbw1   bw1    0      {bw1*vdd}
 vbw0   bw0    0      {bw0*vdd}
-xbias  vdd 0 pd bias_ready bias_readyb nbias pbias vcm_in vcm_out bias
+xbias  vdd 0 pd bias_ready bias_readyb nbias pbias vcm_in vcm_out bwrun bwrunb bias
 vrdy   ready  0      {vdd}
 vrdyb  readyb 0      0
 
