@@ -5,13 +5,13 @@
 *-------------------------------------------------------------------------------
 * timeline
 *-------------------------------------------------------------------------------
-* The macro wakes up in the fast setting and enters the selected one (00
-* here) at the bias block's delay after ready, which must come before t_edge.
-* The reference is switched on at t_edge with no sample present, and f* is
-* taken from the settling of V_I. The final value is the mean of the last two
-* chop periods.
+* The macro wakes up in the fast setting with the reference on and no sample,
+* and enters the selected one (00 here) at the bias block's delay after
+* ready, which must come before t_edge. The reference is switched off at
+* t_edge, and f* is taken from the settling of V_I. The final value is the
+* mean of the last two chop periods.
 .param vdd=1.8 cin=5p freq=1meg nchop=10 bw1=0 bw0=0
-.param t_release=2u t_edge=130u t_end=210u
+.param t_release=2u t_edge=150u t_end=230u
 .param vlo=0.9 alo=0.15 vxdc=0.9 axc=0.2
 .csparam t_end={t_end}
 
@@ -28,10 +28,10 @@ rpd   pd_s pd 50
 .include chop.inc
 .include setting.inc
 
-* excitation on throughout, reference switched on at t_edge
+* excitation on throughout, reference on until t_edge
 vx    vx_s 0  sin({vxdc} {axc} {freq} 0 0 90)
 rvx   vx_s vx 50
-vref  ref_s 0 pwl(0 0 {t_edge} 0 {t_edge+1n} {vdd})
+vref  ref_s 0 pwl(0 {vdd} {t_edge} {vdd} {t_edge+1n} 0)
 rref  ref_s ref_en 50
 
 *-------------------------------------------------------------------------------

@@ -12,7 +12,7 @@
 * The loop runs in the specification's bandwidth setting (00), which it
 * enters from the fast start at the bias block's delay after ready.
 .param vdd=1.8 cin=5p freq=1meg nchop=10 lo_phase=0 bw1=0 bw0=0
-.param t_release=2u t_final=80u t_mute=100u t_zero=150u t_avg=10u rseries=800k
+.param t_release=2u t_final=100u t_mute=120u t_zero=170u t_avg=10u rseries=800k
 .param vlo=0.9 alo=0.15 vxdc=0.9 axc=0.2
 
 *-------------------------------------------------------------------------------
@@ -55,7 +55,7 @@ xcx2  vmid in sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 .options klu
 .control
 set num_threads=1
-tran 20n 160u 0 20n
+tran 20n 180u 0 20n
 set wr_singlescale
 set wr_vecnames
 linearize

@@ -17,13 +17,9 @@ vddr   vddr   0      {vdd}
 vddl   vddl   0      {vdd}
 
 vpd    pd     0      0
-<<<<<<< HEAD
 vbw1   bw1    0      {bw1*vdd}
 vbw0   bw0    0      {bw0*vdd}
-xbias  vdd 0 pd bias_ready bias_readyb nbias pbias vcm_in vcm_out bias
-=======
 xbias  vdd 0 pd bias_ready bias_readyb nbias pbias vcm_in vcm_out bwrun bwrunb bias
->>>>>>> fastbias
 
 
 *-------------------------------------------------------------------------------

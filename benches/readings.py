@@ -357,9 +357,9 @@ def rising_edge(time, values, after, level):
 
 
 def bandwidth(table, params):
-    """f* from the settling of V_I after a reference step in the selected
-    setting, and the shift of V_I and V_R where the setting changes, in percent
-    of the reference step."""
+    """f* from the settling of V_I after the reference is switched off in the
+    selected setting, and the shift of V_I and V_R where the setting changes
+    with the reference on, in percent of the reference reading."""
     frequency, count = chop_periods(params)
     release, edge, vdd = need(params, "t_release", "t_edge", "vdd")
     time = column(table, "time")
@@ -382,8 +382,9 @@ def bandwidth(table, params):
         return period_mean(time, values, 1 / period, change, change + period) - \
             period_mean(time, values, 1 / period, change - period, change)
 
+    # the reference reading is V_I with the reference on less V_I with it off
     return {"fstar_khz": 1e-3 / (2 * math.pi * tau), "tau_us": 1e6 * tau, "change_us": 1e6 * (change - release),
-            "step_mv": 1e3 * step, "shift_i_pct": 100 * shift(vi) / step, "shift_r_pct": 100 * shift(vr) / step}
+            "reference_mv": -1e3 * step, "shift_i_pct": -100 * shift(vi) / step, "shift_r_pct": -100 * shift(vr) / step}
 
 
 BENCHES = {"bandwidth": bandwidth, "recovery": recovery, "overrange": overrange, "wakeup": wakeup, "conductance": conductance, "refsample": refsample}

@@ -11,7 +11,7 @@
 * Static accuracy does not depend on the bandwidth setting, so the loop runs
 * in the fast one (01).
 .param vdd=1.8 cin=5p freq=1meg nchop=10 bw1=0 bw0=1 idc=0
-.param t_release=1u t_zero=60u t_ref=100u t_test=140u t_avg=10u
+.param t_release=1u t_zero=70u t_ref=110u t_test=150u t_avg=10u
 .param vlo=0.9 alo=0.15 vxdc=0.9 axc=0.2
 
 *-------------------------------------------------------------------------------
@@ -59,7 +59,7 @@ xcx2  vdut in sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 .options klu
 .control
 set num_threads=1
-tran 20n 150u 0 20n
+tran 20n 160u 0 20n
 set wr_singlescale
 set wr_vecnames
 linearize

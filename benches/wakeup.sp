@@ -11,7 +11,7 @@
 * The loop runs in the specification's bandwidth setting (00), which it
 * enters from the fast start at the bias block's delay after ready.
 .param vdd=1.8 cin=5p freq=1meg nchop=10 lo_phase=0 bw1=0 bw0=0 idc=0
-.param t_release=2u t_final=80u
+.param t_release=2u t_final=100u
 .param vlo=0.9 alo=0.15 vxdc=0.9 axc=0.2
 
 *-------------------------------------------------------------------------------
@@ -52,7 +52,7 @@ xcx2  vdut in sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 .options klu
 .control
 set num_threads=1
-tran 20n 100u 0 20n
+tran 20n 120u 0 20n
 set wr_singlescale
 set wr_vecnames
 linearize

@@ -350,12 +350,13 @@ def test_missing_or_broken_chop_count_fails(count):
 BANDWIDTH = {"freq": FREQ, "nchop": 10, "t_release": 2e-6, "t_edge": 60e-6, "vdd": 1.8}
 
 
-def bandwidth_table(tau, step=0.08, change=30e-6, shift=0.0, stop=160e-6):
-    """V_I with a chop ripple, a shift where bwrun rises and an exponential step at t_edge."""
+def bandwidth_table(tau, reading=0.08, change=30e-6, shift=0.0, stop=160e-6):
+    """V_I with a chop ripple, a shift where bwrun rises, and the reading
+    falling away exponentially from t_edge."""
     time = np.arange(0, stop + 10e-9, 10e-9)
     edge = BANDWIDTH["t_edge"]
     chop = 0.002 * np.sign(np.sin(2 * math.pi * FREQ / 10 * time + 0.1))
-    settle = np.where(time >= edge, step * (1 - np.exp(-(time - edge) / tau)), 0.0)
+    settle = np.where(time >= edge, reading * np.exp(-(time - edge) / tau), reading)
     vi = 0.01 + chop + settle + np.where(time >= change, shift, 0.0)
     return {"time": time, "vi_p": vi / 2, "vi_n": -vi / 2, "vr_p": 0 * time, "vr_n": 0 * time,
             "bwrun": np.where(time >= change, 1.8, 0.0)}
@@ -365,7 +366,7 @@ def bandwidth_table(tau, step=0.08, change=30e-6, shift=0.0, stop=160e-6):
 def test_bandwidth_known_answer(fstar):
     found = readings.bandwidth(bandwidth_table(1 / (2 * math.pi * fstar)), BANDWIDTH)
     assert found["fstar_khz"] == pytest.approx(fstar / 1e3, rel=0.03)
-    assert found["step_mv"] == pytest.approx(80, rel=0.01)
+    assert found["reference_mv"] == pytest.approx(80, rel=0.01)
     assert found["change_us"] == pytest.approx(28, abs=0.02)
 
 
@@ -376,10 +377,11 @@ def test_bandwidth_shift_at_the_setting_change(sign):
     assert found["shift_r_pct"] == pytest.approx(0.0, abs=1e-9)
 
 
-def test_bandwidth_of_a_falling_step():
-    found = readings.bandwidth(bandwidth_table(8e-6, step=-0.05), BANDWIDTH)
+def test_bandwidth_of_a_negative_reading():
+    found = readings.bandwidth(bandwidth_table(8e-6, reading=-0.05, shift=0.0005), BANDWIDTH)
     assert found["fstar_khz"] == pytest.approx(1e-3 / (2 * math.pi * 8e-6), rel=0.03)
-    assert found["step_mv"] == pytest.approx(-50, rel=0.01)
+    assert found["reference_mv"] == pytest.approx(-50, rel=0.01)
+    assert found["shift_i_pct"] == pytest.approx(-1.0, abs=0.01)
 
 
 def test_bandwidth_needs_the_change_before_the_step():
