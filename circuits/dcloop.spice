@@ -1,0 +1,130 @@
+*-------------------------------------------------------------------------------
+* dcloop.spice   DC servo returning the electrode leak to in
+*-------------------------------------------------------------------------------
+
+*-------------------------------------------------------------------------------
+* Operational amplifier
+*-------------------------------------------------------------------------------
+.subckt dcloop_amp vdd vss vn vp out nbias pbias
+
+* junctions from the finger count
+.func drain_area(w,nf)   {floor((nf+1)/2)*w/nf*0.29}
+.func source_area(w,nf)  {floor((nf+2)/2)*w/nf*0.29}
+.func drain_perim(w,nf)  {2*floor((nf+1)/2)*(w/nf+0.29)}
+.func source_perim(w,nf) {2*floor((nf+2)/2)*(w/nf+0.29)}
+
+* tail
+xm1  tail    pbias   vdd     vdd     sky130_fd_pr__pfet_01v8     w=4     l=1              ad={drain_area(4,1)} as={source_area(4,1)} pd={drain_perim(4,1)} ps={source_perim(4,1)}              $ 5 uA
+* input pair
+xm2  d1      vn      tail    vdd     sky130_fd_pr__pfet_01v8_lvt w=20    l=2    nf=2      ad={drain_area(20,2)} as={source_area(20,2)} pd={drain_perim(20,2)} ps={source_perim(20,2)}     $ inputs near 0.5 V; 40 um2 each against offset
+xm3  o1      vp      tail    vdd     sky130_fd_pr__pfet_01v8_lvt w=20    l=2    nf=2      ad={drain_area(20,2)} as={source_area(20,2)} pd={drain_perim(20,2)} ps={source_perim(20,2)}
+
+* mirror load
+xm4  d1      d1      vss     vss     sky130_fd_pr__nfet_01v8     w=4     l=4              ad={drain_area(4,1)} as={source_area(4,1)} pd={drain_perim(4,1)} ps={source_perim(4,1)}
+xm5  o1      d1      vss     vss     sky130_fd_pr__nfet_01v8     w=4     l=4              ad={drain_area(4,1)} as={source_area(4,1)} pd={drain_perim(4,1)} ps={source_perim(4,1)}
+
+* output stage
+xm6  out     o1      vss     vss     sky130_fd_pr__nfet_01v8     w=8     l=4    nf=2      ad={drain_area(8,2)} as={source_area(8,2)} pd={drain_perim(8,2)} ps={source_perim(8,2)}          $ twice the load density at twice its current, no systematic offset
+xm7  out     pbias   vdd     vdd     sky130_fd_pr__pfet_01v8     w=4     l=1              ad={drain_area(4,1)} as={source_area(4,1)} pd={drain_perim(4,1)} ps={source_perim(4,1)}              $ 5 uA
+
+* Miller compensation
+xrc  o1      zc      vss             sky130_fd_pr__res_high_po   w=0.35  l=15                                                  $ 15 kOhm, about 1/gm of xm6
+xcc  zc      out                     sky130_fd_pr__cap_mim_m3_1  w=32    l=32                                                  $ 2 pF, crossover near 4 MHz
+
+* power-down clamp
+* With both mirrors off the gate of xm6 would float and could pull out, and
+* in through R_dc, towards vss. A ratioed inverter on nbias goes high in
+* power-down and holds that gate low, so out floats and in stays on its tie.
+xm8  pdet    nbias   pdm     vdd     sky130_fd_pr__pfet_01v8     w=0.42  l=20             ad={drain_area(0.42,1)} as={source_area(0.42,1)} pd={drain_perim(0.42,1)} ps={source_perim(0.42,1)}  $ two in series, under 0.3 uA when running
+xm11 pdm     nbias   vdd     vdd     sky130_fd_pr__pfet_01v8     w=0.42  l=20             ad={drain_area(0.42,1)} as={source_area(0.42,1)} pd={drain_perim(0.42,1)} ps={source_perim(0.42,1)}
+xm9  pdet    nbias   vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=1              ad={drain_area(2,1)} as={source_area(2,1)} pd={drain_perim(2,1)} ps={source_perim(2,1)}              $ 5 uA of pull-down, wins by far
+xm10 o1      pdet    vss     vss     sky130_fd_pr__nfet_01v8     w=0.42  l=0.5            ad={drain_area(0.42,1)} as={source_area(0.42,1)} pd={drain_perim(0.42,1)} ps={source_perim(0.42,1)}
+.ends dcloop_amp
+
+*-------------------------------------------------------------------------------
+* Input resistor, integrating capacitor and common-mode reference
+*-------------------------------------------------------------------------------
+* Only pre_p is integrated. The non-inverting input follows the common mode
+* of pre_p and pre_n, which holds no part of the difference, so the follower
+* path adds no proportional gain to the loop.
+.subckt dcloop_network vss pre_p pre_n vn vp out readyb
+
+* junctions from the finger count
+.func drain_area(w,nf)   {floor((nf+1)/2)*w/nf*0.29}
+.func source_area(w,nf)  {floor((nf+2)/2)*w/nf*0.29}
+.func drain_perim(w,nf)  {2*floor((nf+1)/2)*(w/nf+0.29)}
+.func source_perim(w,nf) {2*floor((nf+2)/2)*(w/nf+0.29)}
+
+* reset segment of R_int
+xra   pre_p  ta      vss             sky130_fd_pr__res_high_po   w=0.35  l=8.5                                                 $ 9 kOhm, 0.5 us with C_int and the preamp load
+
+* run segment of R_int, ten units of 1 MOhm
+xrb1  ta     tb1     vss             sky130_fd_pr__res_high_po   w=0.35  l=1027                                                $ 0.41 ms with C_int, loop phase margin over 60 degrees
+xrb2  tb1    tb2     vss             sky130_fd_pr__res_high_po   w=0.35  l=1027
+xrb3  tb2    tb3     vss             sky130_fd_pr__res_high_po   w=0.35  l=1027
+xrb4  tb3    tb4     vss             sky130_fd_pr__res_high_po   w=0.35  l=1027
+xrb5  tb4    tb5     vss             sky130_fd_pr__res_high_po   w=0.35  l=1027
+xrb6  tb5    tb6     vss             sky130_fd_pr__res_high_po   w=0.35  l=1027
+xrb7  tb6    tb7     vss             sky130_fd_pr__res_high_po   w=0.35  l=1027
+xrb8  tb7    tb8     vss             sky130_fd_pr__res_high_po   w=0.35  l=1027
+xrb9  tb8    tb9     vss             sky130_fd_pr__res_high_po   w=0.35  l=1027
+xrb10 tb9    vn      vss             sky130_fd_pr__res_high_po   w=0.35  l=1027
+
+* The run segment is bypassed in reset by a switch on its virtual-ground end.
+* Both of its terminals sit at vn, so it carries no swing and opening it at
+* ready leaves the charge on C_int as it was.
+xsi   ta     readyb  vn      vss     sky130_fd_pr__nfet_01v8     w=4     l=0.15           ad={drain_area(4,1)} as={source_area(4,1)} pd={drain_perim(4,1)} ps={source_perim(4,1)}             $ under 1 kOhm at ss
+
+* C_int with its damping resistor
+* The zero gives the reset loop its damping at 10 pF. In run it leaves a
+* proportional gain of only 2.6e-3.
+xrz   vn     zi      vss             sky130_fd_pr__res_high_po   w=0.35  l=26.9                                                $ 27 kOhm, 1.1 us with C_int
+xci   zi     out                     sky130_fd_pr__cap_mim_m3_1  w=50    l=50        m=8                                       $ 40 pF
+
+* common-mode reference
+xcp   pre_p  cm      vss             sky130_fd_pr__res_high_po   w=0.35  l=513                                                 $ 500 kOhm a side, 0.5% of preamp gain
+xcn   pre_n  cm      vss             sky130_fd_pr__res_high_po   w=0.35  l=513
+xfb1  cm     fb1     vss             sky130_fd_pr__res_high_po   w=0.35  l=1027                                                $ 3.4 us in run, 0.2 us in reset
+xfb2  fb1    fb2     vss             sky130_fd_pr__res_high_po   w=0.35  l=1027
+xfb3  fb2    fb3     vss             sky130_fd_pr__res_high_po   w=0.35  l=1027
+xfb4  fb3    vp      vss             sky130_fd_pr__res_high_po   w=0.35  l=1027
+xsf   cm     readyb  vp      vss     sky130_fd_pr__nfet_01v8     w=1     l=0.15           ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
+xcf   vp     vss                     sky130_fd_pr__cap_mim_m3_1  w=20    l=20                                                  $ 0.8 pF
+.ends dcloop_network
+
+*-------------------------------------------------------------------------------
+* R_dc
+*-------------------------------------------------------------------------------
+* Twenty sections of 250 kOhm along one 5 mm strip. The poly capacitance
+* makes it a distributed line, which sets its noise current into in at 1 MHz.
+.subckt dcloop_rdc drive in vss
+xr1  drive   r1      vss             sky130_fd_pr__res_high_po   w=0.35  l=256                                                 $ 5.0 MOhm in all, +-0.5 V for +-100 nA
+xr2  r1      r2      vss             sky130_fd_pr__res_high_po   w=0.35  l=256
+xr3  r2      r3      vss             sky130_fd_pr__res_high_po   w=0.35  l=256
+xr4  r3      r4      vss             sky130_fd_pr__res_high_po   w=0.35  l=256
+xr5  r4      r5      vss             sky130_fd_pr__res_high_po   w=0.35  l=256
+xr6  r5      r6      vss             sky130_fd_pr__res_high_po   w=0.35  l=256
+xr7  r6      r7      vss             sky130_fd_pr__res_high_po   w=0.35  l=256
+xr8  r7      r8      vss             sky130_fd_pr__res_high_po   w=0.35  l=256
+xr9  r8      r9      vss             sky130_fd_pr__res_high_po   w=0.35  l=256
+xr10 r9      r10     vss             sky130_fd_pr__res_high_po   w=0.35  l=256
+xr11 r10     r11     vss             sky130_fd_pr__res_high_po   w=0.35  l=256
+xr12 r11     r12     vss             sky130_fd_pr__res_high_po   w=0.35  l=256
+xr13 r12     r13     vss             sky130_fd_pr__res_high_po   w=0.35  l=256
+xr14 r13     r14     vss             sky130_fd_pr__res_high_po   w=0.35  l=256
+xr15 r14     r15     vss             sky130_fd_pr__res_high_po   w=0.35  l=256
+xr16 r15     r16     vss             sky130_fd_pr__res_high_po   w=0.35  l=256
+xr17 r16     r17     vss             sky130_fd_pr__res_high_po   w=0.35  l=256
+xr18 r17     r18     vss             sky130_fd_pr__res_high_po   w=0.35  l=256
+xr19 r18     r19     vss             sky130_fd_pr__res_high_po   w=0.35  l=256
+xr20 r19     in      vss             sky130_fd_pr__res_high_po   w=0.35  l=256
+.ends dcloop_rdc
+
+*-------------------------------------------------------------------------------
+* DC loop
+*-------------------------------------------------------------------------------
+.subckt dcloop vdd vss in pre_p pre_n nbias pbias vcm_in ready readyb
+xamp vdd vss vn vp out nbias pbias                                                 dcloop_amp
+xnet vss pre_p pre_n vn vp out readyb                                              dcloop_network
+xrdc out in vss                                                                    dcloop_rdc
+.ends dcloop
