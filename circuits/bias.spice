@@ -150,7 +150,7 @@ xcvo2  vcm_out      vss                            sky130_fd_pr__cap_mim_m3_1  w
 * ramp
 xswr   ramp_head    pd_buf       vdd          vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15       ad={drain_area(0.42,1)} as={source_area(0.42,1)} pd={drain_perim(0.42,1)} ps={source_perim(0.42,1)}
 xmr    ramp         refgate      ramp_head    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=10         ad={drain_area(2,1)} as={source_area(2,1)} pd={drain_perim(2,1)} ps={source_perim(2,1)}  $ 0.12 uA at tt
-xcr    ramp         vss                            sky130_fd_pr__cap_mim_m3_1  w=35   l=35                                                  $ ready 26 us after pd falls at tt
+xcr    ramp         vss                            sky130_fd_pr__cap_mim_m3_1  w=43   l=43                                                  $ ready 39 us after pd falls at tt
 xrrst  ramp         pd_buf       vss          vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15       ad={drain_area(0.42,1)} as={source_area(0.42,1)} pd={drain_perim(0.42,1)} ps={source_perim(0.42,1)}
 
 * Schmitt trigger
