@@ -52,7 +52,8 @@ cwn      pre_n    0        30f
 * double injection of Middlebrook. C_int stays on the amplifier side, so the
 * integrator keeps its own loop, and the outer loop stays closed at DC.
 xamp     vddl 0 vn vp aout nbias pbias                         dcloop_amp
-xnet     0 sense_p sense_n vn vp aout readyb                   dcloop_network
+xnet     0 sense_p sense_n vn vp aout ready readyb             dcloop_network
+xnul     vddl 0 in vcm_in vn pbias ready readyb                dcloop_null
 xrdc     rd in 0                                               dcloop_rdc
 vbrk     rd       aout     dc 0 ac 0
 ibrk     0        rd       dc 0 ac 0

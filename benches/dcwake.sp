@@ -8,9 +8,10 @@ DC loop wake-up testbench
 .include ../circuits/refcap.spice
 .include ../circuits/dcloop.spice
 
-* vos is placed in series with the pre_p sense input, in volts at that input
+* vos is placed in series with the pre_p sense input and vnull in series with
+* the vcm_in input of the DC loop, which sets the reset null, both in volts
 .param vdd=1.8
-.param cin=5p idc=100n vos=0
+.param cin=5p idc=100n vos=0 vnull=0
 .param t_release=2u t_stop=70u
 .csparam t_release={t_release} t_stop={t_stop}
 
@@ -47,7 +48,8 @@ cwp      pre_p    0        30f
 cwn      pre_n    0        30f
 
 vos      sense_p  pre_p    {vos}
-xdcl     vdd 0 in sense_p pre_n nbias pbias vcm_in ready readyb dcloop
+vnull    null_ref vcm_in   {vnull}
+xdcl     vdd 0 in sense_p pre_n nbias pbias null_ref ready readyb dcloop
 
 *-------------------------------------------------------------------------------
 * Analysis

@@ -47,7 +47,7 @@ xm10 o1      pdet    vss     vss     sky130_fd_pr__nfet_01v8     w=0.42  l=0.5  
 * Only pre_p is integrated. The non-inverting input follows the common mode
 * of pre_p and pre_n, which holds no part of the difference, so the follower
 * path adds no proportional gain to the loop.
-.subckt dcloop_network vss pre_p pre_n vn vp out readyb
+.subckt dcloop_network vss pre_p pre_n vn vp out ready readyb
 
 * junctions from the finger count
 .func drain_area(w,nf)   {floor((nf+1)/2)*w/nf*0.29}
@@ -55,11 +55,8 @@ xm10 o1      pdet    vss     vss     sky130_fd_pr__nfet_01v8     w=0.42  l=0.5  
 .func drain_perim(w,nf)  {2*floor((nf+1)/2)*(w/nf+0.29)}
 .func source_perim(w,nf) {2*floor((nf+2)/2)*(w/nf+0.29)}
 
-* reset segment of R_int
-xra   pre_p  ta      vss             sky130_fd_pr__res_high_po   w=0.35  l=8.5                                                 $ 9 kOhm, 0.5 us with C_int and the preamp load
-
-* run segment of R_int, ten units of 1 MOhm
-xrb1  ta     tb1     vss             sky130_fd_pr__res_high_po   w=0.35  l=1027                                                $ 0.41 ms with C_int, loop phase margin over 60 degrees
+* R_int, ten units of 1 MOhm
+xrb1  pre_p  tb1     vss             sky130_fd_pr__res_high_po   w=0.35  l=1027                                                $ 0.40 ms with C_int, loop phase margin over 60 degrees
 xrb2  tb1    tb2     vss             sky130_fd_pr__res_high_po   w=0.35  l=1027
 xrb3  tb2    tb3     vss             sky130_fd_pr__res_high_po   w=0.35  l=1027
 xrb4  tb3    tb4     vss             sky130_fd_pr__res_high_po   w=0.35  l=1027
@@ -68,17 +65,20 @@ xrb6  tb5    tb6     vss             sky130_fd_pr__res_high_po   w=0.35  l=1027
 xrb7  tb6    tb7     vss             sky130_fd_pr__res_high_po   w=0.35  l=1027
 xrb8  tb7    tb8     vss             sky130_fd_pr__res_high_po   w=0.35  l=1027
 xrb9  tb8    tb9     vss             sky130_fd_pr__res_high_po   w=0.35  l=1027
-xrb10 tb9    vn      vss             sky130_fd_pr__res_high_po   w=0.35  l=1027
+xrb10 tb9    tb10    vss             sky130_fd_pr__res_high_po   w=0.35  l=1027
 
-* The run segment is bypassed in reset by a switch on its virtual-ground end.
-* Both of its terminals sit at vn, so it carries no swing and opening it at
-* ready leaves the charge on C_int as it was.
-xsi   ta     readyb  vn      vss     sky130_fd_pr__nfet_01v8     w=4     l=0.15           ad={drain_area(4,1)} as={source_area(4,1)} pd={drain_perim(4,1)} ps={source_perim(4,1)}             $ under 1 kOhm at ss
+* R_int is cut from vn in reset by a switch at its virtual-ground end. The
+* open end sits at pre_p, within a few mV of vn, so closing the switch at
+* ready moves almost no charge onto C_int.
+xsr   tb10   ready   vn      vss     sky130_fd_pr__nfet_01v8     w=1     l=0.15           ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
 
-* C_int with its damping resistor
-* The zero gives the reset loop its damping at 10 pF. In run it leaves a
-* proportional gain of only 2.6e-3.
-xrz   vn     zi      vss             sky130_fd_pr__res_high_po   w=0.35  l=26.9                                                $ 27 kOhm, 1.1 us with C_int
+* C_int with its damping resistors
+* The reset segment of the damping is shorted in run. It carries only the
+* null current, which is zero once the leak is acquired, so the short
+* closes with no voltage across it.
+xrr   vn     zr      vss             sky130_fd_pr__res_high_po   w=0.35  l=61.5                                             $ 60 kOhm, reset zero near the in pole at 10 pF
+xsz   zr     ready   vn      vss     sky130_fd_pr__nfet_01v8     w=1     l=0.15           ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
+xrz   zr     zi      vss             sky130_fd_pr__res_high_po   w=0.35  l=26.9                                                $ 27 kOhm, proportional gain of 2.6e-3 in run
 xci   zi     out                     sky130_fd_pr__cap_mim_m3_1  w=50    l=50        m=8                                       $ 40 pF
 
 * common-mode reference
@@ -91,6 +91,58 @@ xfb4  fb3    vp      vss             sky130_fd_pr__res_high_po   w=0.35  l=1027
 xsf   cm     readyb  vp      vss     sky130_fd_pr__nfet_01v8     w=1     l=0.15           ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
 xcf   vp     vss                     sky130_fd_pr__cap_mim_m3_1  w=20    l=20                                                  $ 0.8 pF
 .ends dcloop_network
+
+*-------------------------------------------------------------------------------
+* Reset transconductor
+*-------------------------------------------------------------------------------
+* In reset the integrator is fed from in against vcm_in, so the loop nulls the
+* drop across the tie of in itself and the tie opens at ready carrying no
+* current. The lag of in_ref behind vcm_in then plays no part.
+.subckt dcloop_null vdd vss in vcm_in sum pbias ready readyb
+
+* junctions from the finger count
+.func drain_area(w,nf)   {floor((nf+1)/2)*w/nf*0.29}
+.func source_area(w,nf)  {floor((nf+2)/2)*w/nf*0.29}
+.func drain_perim(w,nf)  {2*floor((nf+1)/2)*(w/nf+0.29)}
+.func source_perim(w,nf) {2*floor((nf+2)/2)*(w/nf+0.29)}
+
+* tail, cut in run
+* The head switch opens about 0.2 us after ready, when the input and output
+* switches are already open. Cut at once, the tail would leave the mirror
+* sinking from vn for the edge time and move the charge on C_int.
+xrd  ready   hold    vss             sky130_fd_pr__res_high_po   w=0.35  l=513                                                 $ 0.5 MOhm
+xcd  hold    vss                     sky130_fd_pr__cap_mim_m3_1  w=14    l=14                                                  $ 0.4 pF
+xm1  head    hold    vdd     vdd     sky130_fd_pr__pfet_01v8     w=16    l=0.15           ad={drain_area(16,1)} as={source_area(16,1)} pd={drain_perim(16,1)} ps={source_perim(16,1)}
+xm2  tail    pbias   head    vdd     sky130_fd_pr__pfet_01v8     w=64   l=1    nf=16     ad={drain_area(64,16)} as={source_area(64,16)} pd={drain_perim(64,16)} ps={source_perim(64,16)}   $ 80 uA in reset only
+
+* input switches
+* The pair leaves in at ready, before its tail is cut, so the channel charge
+* released by the pair stays on its own gate and in sees only one small
+* junction in run. The switch on vcm_in is its matched copy.
+xm12 in      readyb  gin     vss     sky130_fd_pr__nfet_01v8     w=0.42  l=0.15           ad={drain_area(0.42,1)} as={source_area(0.42,1)} pd={drain_perim(0.42,1)} ps={source_perim(0.42,1)}
+xm13 vcm_in  readyb  gref    vss     sky130_fd_pr__nfet_01v8     w=0.42  l=0.15           ad={drain_area(0.42,1)} as={source_area(0.42,1)} pd={drain_perim(0.42,1)} ps={source_perim(0.42,1)}
+
+* input pair
+xm3  pa      gin     tail    vdd     sky130_fd_pr__pfet_01v8_lvt w=40   l=0.35               ad={drain_area(40,1)} as={source_area(40,1)} pd={drain_perim(40,1)} ps={source_perim(40,1)}
+xm4  pb      gref    tail    vdd     sky130_fd_pr__pfet_01v8_lvt w=40   l=0.35               ad={drain_area(40,1)} as={source_area(40,1)} pd={drain_perim(40,1)} ps={source_perim(40,1)}
+
+* cascodes
+* The output sits at vn and the mirror input near one V_GS. Cascodes on both
+* sides reduce the offset that this difference leaves in the null, and the
+* mirror width puts V_GS near vn at tt. No cascode gate is placed on vn,
+* because the gate charge released when the tail is cut would land on C_int.
+xm5  da      na      pa      tail    sky130_fd_pr__pfet_01v8_lvt w=32   l=1                ad={drain_area(32,1)} as={source_area(32,1)} pd={drain_perim(32,1)} ps={source_perim(32,1)}
+xm6  db      na      pb      tail    sky130_fd_pr__pfet_01v8_lvt w=32   l=1                ad={drain_area(32,1)} as={source_area(32,1)} pd={drain_perim(32,1)} ps={source_perim(32,1)}
+xm7  da      vcm_in  na      vss     sky130_fd_pr__nfet_01v8_lvt w=128  l=2                ad={drain_area(128,1)} as={source_area(128,1)} pd={drain_perim(128,1)} ps={source_perim(128,1)}
+xm8  db      vcm_in  nb      vss     sky130_fd_pr__nfet_01v8_lvt w=128  l=2                ad={drain_area(128,1)} as={source_area(128,1)} pd={drain_perim(128,1)} ps={source_perim(128,1)}
+
+* mirror
+xm9  na      da      vss     vss     sky130_fd_pr__nfet_01v8_lvt w=96     l=4              ad={drain_area(96,1)} as={source_area(96,1)} pd={drain_perim(96,1)} ps={source_perim(96,1)}
+xm10 nb      da      vss     vss     sky130_fd_pr__nfet_01v8_lvt w=96     l=4              ad={drain_area(96,1)} as={source_area(96,1)} pd={drain_perim(96,1)} ps={source_perim(96,1)}
+
+* output switch at the virtual ground
+xm11 db      readyb  sum     vss     sky130_fd_pr__nfet_01v8     w=0.42  l=0.15           ad={drain_area(0.42,1)} as={source_area(0.42,1)} pd={drain_perim(0.42,1)} ps={source_perim(0.42,1)}
+.ends dcloop_null
 
 *-------------------------------------------------------------------------------
 * R_dc
@@ -125,6 +177,7 @@ xr20 r19     in      vss             sky130_fd_pr__res_high_po   w=0.35  l=256
 *-------------------------------------------------------------------------------
 .subckt dcloop vdd vss in pre_p pre_n nbias pbias vcm_in ready readyb
 xamp vdd vss vn vp out nbias pbias                                                 dcloop_amp
-xnet vss pre_p pre_n vn vp out readyb                                              dcloop_network
+xnet vss pre_p pre_n vn vp out ready readyb                                        dcloop_network
+xnul vdd vss in vcm_in vn pbias ready readyb                                       dcloop_null
 xrdc out in vss                                                                    dcloop_rdc
 .ends dcloop
