@@ -9,6 +9,7 @@
 .include feedback.spice
 .include refcap.spice
 .include chopclk.spice
+.include dcloop.spice
 
 .subckt umbel vdd vss in vx lo_i_p lo_i_n lo_q_p lo_q_n ref_en pd chop bw1 bw0 vi_p vi_n vr_p vr_n
 
@@ -18,6 +19,7 @@ xbias  vdd vss pd ready readyb nbias pbias vcm_in vcm_out bwrun bwrunb          
 * front end
 xpre   vdd vss in pre_p pre_n nbias pbias vcm_in ready readyb                      preamp
 xref   vdd vss vx in vcm_in ref_en                                                 refcap
+xdcl   vdd vss in pre_p pre_n nbias pbias vcm_in ready readyb                      dcloop
 
 * down-converters
 xdni   vdd vss pre_p pre_n lo_i_p lo_i_n dni_p dni_n nbias pbias ready readyb      downconv
