@@ -20,7 +20,7 @@ vddl     vddl     0        {vdd}
 
 vpd      pd_s     0        0
 rpd      pd_s     pd       50
-xbias    vdd 0 pd bias_ready bias_readyb nbias pbias vcm_in vcm_out bias
+xbias    vdd 0 pd bias_ready bias_readyb nbias pbias vcm_in vcm_out bwrun bwrunb bias
 
 * run mode, the ties open
 vrdy     ready    0        {vdd}

@@ -22,7 +22,7 @@ vdd      vdd      0        {vdd}
 
 vpd      pd_s     0        pwl(0 {vdd} {t_release} {vdd} {t_release+1n} 0)
 rpd      pd_s     pd       50
-xbias    vdd 0 pd ready readyb nbias pbias vcm_in vcm_out bias
+xbias    vdd 0 pd ready readyb nbias pbias vcm_in vcm_out bwrun bwrunb bias
 
 *-------------------------------------------------------------------------------
 * Input node
