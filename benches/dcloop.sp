@@ -112,6 +112,8 @@ set ydc_plot = $curplot
 alter @vdrv[acmag]=0
 
 * loop at 1, 5 and 10 pF, voltage then current injection
+* A loop held at a rail has no crossover, and then no margin is printed.
+set crossed = 1
 foreach cval 1p 5p 10p
   alter cin c=$cval
   alter @vbrk[acmag]=1
@@ -127,13 +129,18 @@ foreach cval 1p 5p 10p
   let loop = (tv*ti-1)/(tv+ti+2)
   let loop_db = db(loop)
   let loop_ph = 180/pi*cph(loop)
-  meas ac ugf when loop_db=0 fall=last
-  meas ac ph_ugf find loop_ph at=$&ugf
   alter @ibrk[acmag]=0
-  let pm = 180+ph_ugf
-  let ugf_hz = ugf
-  set pm_$cval = $&pm
-  set ugf_$cval = $&ugf_hz
+  let loop_top = vecmax(loop_db)
+  if loop_top > 0
+    meas ac ugf when loop_db=0 fall=last
+    meas ac ph_ugf find loop_ph at=$&ugf
+    let pm = 180+ph_ugf
+    let ugf_hz = ugf
+    set pm_$cval = $&pm
+    set ugf_$cval = $&ugf_hz
+  else
+    set crossed = 0
+  end
 end
 
 * transconductance from pre_p - pre_n to the current into in
@@ -150,9 +157,6 @@ let gm_1meg_ps = 1e12*gm_1meg
 let gm_rel = db(gm_1meg/gm_dc)
 set gm_1meg_ps = $&gm_1meg_ps
 set gm_rel_db  = $&gm_rel
-compose pm_all values $pm_1p $pm_5p $pm_10p
-let pm_low = minimum(pm_all)
-set pm_worst   = $&pm_low
 
 * R_dc noise current into in
 * A noise run with a save list saves nothing, so every vector is saved for
@@ -169,12 +173,18 @@ let n2 = 1e15*onoise_spectrum
 set rdc_noise_10m = $&n2
 
 if $ready_ok > 0.5
-  echo "dcloop_pm_deg = $pm_worst"
-  echo "dcloop_pm_1p_deg = $pm_1p"
-  echo "dcloop_pm_5p_deg = $pm_5p"
-  echo "dcloop_pm_10p_deg = $pm_10p"
-  echo "dcloop_ugf_1p_hz = $ugf_1p"
-  echo "dcloop_ugf_10p_hz = $ugf_10p"
+  if $crossed > 0.5
+    compose pm_all values $pm_1p $pm_5p $pm_10p
+    let pm_low = vecmin(pm_all)
+    echo "dcloop_pm_deg = $&pm_low"
+    echo "dcloop_pm_1p_deg = $pm_1p"
+    echo "dcloop_pm_5p_deg = $pm_5p"
+    echo "dcloop_pm_10p_deg = $pm_10p"
+    echo "dcloop_ugf_1p_hz = $ugf_1p"
+    echo "dcloop_ugf_10p_hz = $ugf_10p"
+  else
+    echo "the loop gain stays under 1 at some cin: no margin"
+  end
   echo "dcloop_range_p_mv = $range_p_mv"
   echo "dcloop_range_n_mv = $range_n_mv"
   echo "dcloop_drive_p_v = $drive_p_v"
