@@ -42,11 +42,13 @@ The signal path is drawn below.
         └──────── C_F 200 fF ◄──── fbp ◄──── feedback (res_high_po load) ◄─────┘
                                    fbn ───► dummy 200 fF ─► vss
                         level loop: fbp/fbn midpoint ─► srcgate of both upconvs
+   in ◄── R_dc 5 MOhm ◄── dcloop ◄── pre_p - pre_n at DC (in - vcm_in while ready is low)
    chop ─► chopclk ─► CHa (V-to-I inputs) and CHb (LO to attenuator) of both upconvs
-   bias: constant-gm reference, start-up, pd, ready, levels for every block
+   bw1, bw0 ─► R_int string of both integrators, fast string until bwrun
+   bias: constant-gm reference, start-up, pd, ready, bwrun, levels for every block
 
 The macro holds no logic beyond the transistor-level gates of ``pd``,
-``ref_en``, ``ready`` and ``chopclk``. It therefore has no synthesised netlist, no
+``ref_en``, ``ready``, ``bwrun``, the bandwidth decoders and ``chopclk``. It therefore has no synthesised netlist, no
 OpenROAD flow and no logic fault.
 
 2. Pins
@@ -66,7 +68,8 @@ following table.
      - 1.62 V to 1.98 V, 0 V and substrate
    * - in
      - analog
-     - sense electrode, virtual ground at 0.70 V
+     - sense electrode, virtual ground at 0.70 V, DC current up to 100 nA
+       of either sign (section 4.6)
    * - vx
      - analog
      - excitation of the on-chip reference, 0.2 V peak sine
@@ -87,6 +90,10 @@ following table.
      - chopper clock of the up-converters, f_mod/N with N an integer, 50%
        duty, near 100 kHz, its edges 20 ns +- 20 ns before a zero crossing of lo_i
        (section 4.4); held at either level, the up-converters run unchopped
+   * - bw1, bw0
+     - digital, static
+     - loop bandwidth setting: 00 the specification's 20 kHz at 5 pF, 01
+       fast, 10 and 11 narrow (section 4.5)
    * - vi_p, vi_n
      - analog
      - imaginary part, differential DC around 0.9 V, positive for a capacitance
@@ -176,52 +183,31 @@ and the ``fbp`` pole stays at 126 MHz or above.
 With ``pd`` high the bias core stops, every mirror gate is clamped to its off
 rail by a standard-threshold device, the level loop's target string is open
 and ``srcgate`` is pulled to vdd, and ``ready`` is low. When ``pd`` falls the
-bias starts within about 1 us, and ``ready`` rises 25 to 30 us later. While
+bias starts within about 1 us, and ``ready`` rises @READY@ later. While
 ``ready`` is low the integrators hold their outputs and their inputs shorted,
-and every AC-coupled node is tied to its level through a resistance, never
-through a hard switch. The loop then settles from zero output.
+every AC-coupled node is tied to its level through a resistance, never
+through a hard switch, and the DC loop acquires any DC current into ``in``
+against the tie of ``in`` (section 4.6). The ready delay is long enough for
+vcm_in and the preamp's second gate to settle, because the tie of ``in``
+must carry no current when it opens. The loop then settles from zero
+output in the fast bandwidth setting.
 
 A second timer in the bias block raises ``bwrun`` (and lowers ``bwrunb``) a
-fixed delay after ``ready``, and holds it low in power-down. The delay is
-64 us at tt on the extracted netlist, 50 us at ff and 80 us at ss. Over the
-process, supply and temperature crossings with typical passives it stays
-within 3% of tt on the schematic, because both the charging current and the
-trip point follow a V_GS. The extremes come from the res_high_po and MIM
-corners, whose product sets the delay. ``bwrun`` is meant to hold the loop in its fast bandwidth
-setting until then, and is not yet wired to the integrators.
+fixed delay after ``ready``, and holds it low in power-down. Until then both
+integrators run in the fast setting 01, and from then on in the setting of
+``bw1`` and ``bw0`` (section 4.5). The delay is @BWRUN@ at tt, ss and ff
+(row ``fast_start_delay``). Over the process, supply and temperature
+crossings with typical passives it stays within 3% of tt on the schematic,
+because both the charging current and the trip point follow a V_GS, and
+the res_high_po and MIM corners, whose product sets it, move it by -24%
+to +27%.
 
-The loop time constant after wake-up, taken from the settling of V_I in the
-wake-up bench, gives the loop bandwidth f* in the following table (sign-off
-run at 6451d3e, chop running). V_I is averaged over a sliding chop period,
-which adds about 5 us to each wake-up time against the LO-period average
-used before the chopper.
-The specification's target is 20 kHz at 5 pF.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - f* at 5 pF
-     - f* at 10 pF
-     - Wake-up at 5 pF
-   * - tt 27 C 1.80 V
-     - 72 kHz
-     - 37 kHz
-     - 44 us
-   * - ss 0 C 1.62 V
-     - 73 kHz
-     - 37 kHz
-     - 46 us
-   * - ff 85 C 1.98 V
-     - 52 kHz
-     - 27 kHz
-     - 45 us
-
-f* is 2.6 to 3.6 times the specification's 20 kHz, and the loop gain
-factor moves by about 2 between the corners, because the up-converter's
-gain rises in the cold weak-inversion quads. Bringing f*
-down needs a larger R_int C_int, which the slow corner's wake-up at 10 pF
-and the readings' windows must absorb. This stands in ``signoff/pending``.
+The wake-up rows run in the specification's setting 00 and pass through
+the fast start, and their figures are given in section 5.1. The fast
+setting's f* after wake-up, from a fit to V_I's settling in the wake-up
+bench, reads @FSTAR_WAKE@ at 5 pF at tt, ss and ff (@CIRUN@). V_I is
+averaged over a sliding chop period, which adds about 5 us to each wake-up
+time against an LO-period average.
 
 4.4 Chopper
 -----------
@@ -267,6 +253,97 @@ with the edges on an LO peak are held by the rows ``recovery_chop_held``,
 ``chop_suppression``, ``chop_gate_pumping``, ``chop_gain_peak`` and
 ``upconv_margin_chop`` of section 5.2. Every other row of section 5 is
 taken with the chop running at the stated phase.
+
+4.5 Bandwidth settings
+----------------------
+
+The loop bandwidth f* = K / (2 pi R_int C_int) is set by R_int, which is
+three strings in each half of each integrator. The pins ``bw1`` and ``bw0``
+select the string, and its own switch connects its end to the amplifier
+input, where it carries no swing. The strings beyond the selected tap hang
+from the virtual ground without a current, and one switch is always on. The
+settings are given in the following table as f* at 1, 5 and 10 pF from the
+loop model (@MODELRUN@), each as the lowest and highest over tt, ss and ff
+with tt in parentheses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bw1 bw0
+     - R_int
+     - f* at 1 pF (kHz)
+     - f* at 5 pF (kHz)
+     - f* at 10 pF (kHz)
+     - Use
+@SETTINGS@
+
+Changing the setting leaves the charge on C_int, so the outputs keep their
+value and only their rate changes. With the chop running the integrator
+outputs carry a sawtooth at twice the chop frequency, from the gain deficit
+of each chop edge, and its mean over a chop period moves when its slope
+changes. At the change from the fast start the outputs therefore move by up
+to about 1% of the reading, by an amount that depends on where in the chop
+period the change falls, and the loop takes that back with the selected
+setting's time constant. With the chop held they move by 0.01%. The rows
+``setting_change_vi`` and ``setting_change_vr`` hold the move within the 1%
+band of the wake-up rows.
+
+Every wake-up starts in the fast setting 01. The bias block raises ``bwrun``
+a fixed delay after ``ready`` (section 4.3), and only then does the
+selected setting take over, so the wake-up at 10 pF keeps the fast
+setting's time constant. The wake-up and stability rows run in 00. The
+rows of static accuracy run in 01, because the integrator's DC gain does
+not depend on the setting, and each deck says which setting it uses. The
+row ``loop_bandwidth`` takes f* in 00 at 5 pF from the settling of V_I after
+the reference is switched off (bench ``bandwidth``).
+
+Resolution depends on the setting through R_int's own noise, which grows
+with its value. The model gives @RESOLUTION_SETTINGS@.
+
+4.6 DC input current
+--------------------
+
+The preamp returns ``in`` to vcm_in through about 1.3 GOhm, so a DC current
+into ``in`` from a leaky electrode or the pad's protection would move it off
+the preamp's second gate and saturate the preamp. The block ``dcloop``
+removes that current. It integrates the preamp's output difference on a
+Miller integrator of 40 pF and returns a current to ``in`` through R_dc,
+5 MOhm of res_high_po drawn as twenty sections, from the integrator's
+output. The loop's gain at the excitation is small, its far end is quiet
+behind C_int, and it draws no current in power-down, where it leaves ``in``
+on its tie.
+
+Its loop integrates into R_dc and the capacitance on ``in``, so it cannot
+settle faster than 1 / (2 R_dc C_in) after ``ready``. It therefore
+acquires the current in reset. While ``ready`` is low, a transconductor of
+its own drives the integrator to null the drop across the tie of ``in``,
+so that the tie carries no current when it opens, and at ``ready`` the
+integrator changes to its run input without a step. The acquisition is
+sensitive to offset: each millivolt left across the tie at ``ready`` is
+3.3 nA that the run loop must take back, and moves ``in`` by about 13 mV
+at 1 pF 20 us later.
+
+The macro works with the DC current into ``in`` given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - DC current into in, either sign
+     - up to 100 nA
+   * - in against the second gate in run, at 100 nA
+     - @RANGE@
+   * - phase margin of the loop, 1 to 10 pF
+     - @DCPM@
+
+The system's electrode drive must keep the DC current within that range.
+With a sample of DC conductance G between the excitation electrode and
+``in``, the drive's DC level V_drive must satisfy
+G |V_drive - 0.70 V| <= 100 nA, so a sample of 1 uS allows 0.1 V of
+difference and a perfectly blocking electrode any level. Leakage of the
+pad's protection at 85 C counts against the same 100 nA.
 
 5. Electrical characteristics
 =============================

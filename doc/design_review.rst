@@ -353,6 +353,47 @@ before the circuit was drawn.
      - bench ``chopgain`` with the edges on an lo_i peak: rows
        ``chop_gate_pumping`` and ``chop_gain_peak``; row
        ``upconv_margin_chop``; row ``lo_path_lead``
+   * - DR26
+     - In the 20 kHz setting f* falls 3.4 to 3.8 times, so wakeup_10p would
+       take 112 to 123 us at ff and up to 190 us at the worst crossing.
+     - major
+     - Every wake-up starts in the fast setting 01. The bias block raises
+       ``bwrun`` a fixed delay after ``ready`` (64 us at tt, a V_GS over
+       R charging MIM to a V_GS), and only then does the selected setting
+       take over.
+     - rows ``wakeup``, ``loop_stability``, ``wakeup_10p``,
+       ``wakeup_lo_phase`` and ``conductance_wake`` in 00 at every corner;
+       row ``fast_start_delay`` (bench ``startup``); rows
+       ``loop_bandwidth``, ``setting_change_vi`` and ``setting_change_vr``
+       (bench ``bandwidth``); ``make crossed`` at 10 pF
+   * - DR27
+     - The DC loop integrates into R_dc and the node capacitance, so no pole
+       decays faster than 1/(2 R_dc C_node), 64 us at 5 MOhm and 5 pF.
+       Released at ``ready`` with 100 nA flowing, ``in`` would move 0.25 to
+       0.36 V and still be 0.2 V off 100 us after ``pd`` falls.
+     - major
+     - The loop acquires the current in reset, nulling the drop across the
+       tie of ``in`` at a high gain, and changes to its run input at
+       ``ready`` without disturbing its integrator. ``ready`` comes 39 us
+       after ``pd`` falls at tt, once vcm_in and the second gate have
+       settled.
+     - bench ``dcwake``: row ``dc_current_in_gate`` (+-10 nA and +-100 nA
+       at 1, 5 and 10 pF); rows ``recovery_dc_current`` and
+       ``wakeup_dc_current``; bench ``dcloop``: rows ``dcloop_pm``,
+       ``dcloop_in_gate``, ``dc_current_range_pos`` and
+       ``dc_current_range_neg``
+   * - DR28
+     - R_dc of 5 MOhm is a 5 mm strip whose near end is at the virtual
+       ground. At 1 MHz it is a distributed line and its noise current is
+       sqrt(4kT Re Y_in), not the lumped 57 fA/rtHz of the budget.
+     - minor
+     - The block budget is 110 fA/rtHz at 1 MHz and 85 C as drawn. R_dc is
+       drawn as twenty sections, and the model's dcloop line comes from
+       .noise of those sections, with R_dc's share taken out of the
+       preamp's line.
+     - model bench: ``dcloop_noise_0p5mhz_fa``, ``dcloop_noise_1mhz_fa``,
+       ``dcloop_noise_10mhz_fa`` and ``noise_dcloop_af`` in the row
+       ``resolution``
 
 Checked without a failing case: aliasing of a 50% duty chop at f_mod/N,
 the chopped residual of the up-converter line (about 0.7 aF at 100 kHz),

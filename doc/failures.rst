@@ -562,3 +562,47 @@ whole-loop benches.
    signal), which the chop removes. The chopgain deck now takes both gains
    from the change of that component between +200 and -200 fF, and the
    same 30 samples read 0.994 to 0.995.
+
+10. Bandwidth settings and DC input current
+===========================================
+
+10.1 Unacquired tie current after ready
+   The first DC loop nulled the preamp's output difference in reset, as in
+   run, and missed in_gate within 5 mV 20 us after ready by 33 to 96 mV at
+   1 pF and 5 to 30 mV at 5 pF (bench ``dcwake``, ready 26 us after pd).
+   Whatever voltage the tie of ``in`` carries when it opens becomes a
+   current of 3.3 nA per mV that the run loop, with its 1.3 kHz crossover,
+   takes back only slowly, so 1 mV at ready moves ``in`` by about 24 mV at
+   1 pF 20 us later. Two things left that voltage: vcm_in still rose by 0.1
+   to 0.4 mV/us at ready, because the second gate's 9.1 pF charges through
+   its tie from vcm_in's 66 kOhm, and the second gate lags vcm_in by its
+   tie's 2.7 us where ``in`` at 1 pF lags by 0.8 us; and the null itself
+   stood 0.4 mV off.
+
+   Attempt 1, the loop as described: 33 to 96 mV at 1 pF.
+   Attempt 2, ready moved to 39 us at tt (the ready ramp's MIM from 35 to
+   43 um square): -6.1 mV at tt, -15.9 mV at ss and -2.8 mV at ff at 1 pF,
+   -4.8 mV at ss at 5 pF.
+   Attempt 3, with ready at 39 us, a transconductor of the loop's own nulls
+   ``in`` against vcm_in in reset, so the second gate's lag no longer
+   matters: within 0.9 mV at tt and 4.3 mV at ss, but 23 to 52 mV at ff,
+   where the integrator's summing node sits at 0.65 V against 0.51 V at tt
+   and the transconductor's mirror left 3.9 mV in the null.
+   Each mV of offset left in the reset null still moves ``in`` by about
+   13 mV at 1 pF, so the acquisition depends on a null offset well under
+   0.3 mV; under mismatch that holds only with a trimmed or auto-zeroed null.
+
+10.2 Setting change with the chop running
+   The bandwidth bench first switched the reference on after the change
+   to 00, with no reading present at the change, and read a shift of 0.004%.
+   The wake-up bench at 10 pF then showed V_I falling by 1 mV (0.6% of
+   200 fF) where ``bwrun`` rose at tt. With the reference on across the
+   change the bench reads -0.84% on V_I and +0.90% on V_R at tt, 0.14% at
+   ss and -0.73% at ff, and -0.01% with the chop held. The integrator
+   outputs carry a sawtooth at twice the chop frequency from the gain
+   deficit of each chop edge, its size set by f*, and when the slope changes
+   mid-period the sawtooth's mean moves by up to half its height times
+   (1 - R_01/R_00). The loop takes it back with the 00 time constant. The
+   bench now keeps the reference on across the change, and the rows hold
+   the move within the wake-up rows' 1% band. Timing the change to the
+   middle of a chop half-period would remove it.

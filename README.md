@@ -10,7 +10,9 @@ MIM, so the loop gain at the excitation is set by the integrators and not by
 op-amp bandwidth. A capacitance then reads as C_x = C_F V_fb / V_x. The
 up-converters sit in the feedback path behind the integrators, where their
 1/f noise would reach the reading one to one, so they are chopped at about
-100 kHz from the pin `chop`.
+100 kHz from the pin `chop`. The pins `bw1` and `bw0` set the loop bandwidth
+(20 kHz at 5 pF in 00), every wake-up starting in the fast setting, and a DC
+servo returns up to 100 nA of electrode leakage to the sense electrode.
 
 ## 1. Block diagram
 
@@ -25,8 +27,10 @@ up-converters sit in the feedback path behind the integrators, where their
       └──────── C_F 200 fF ◄──── fbp ◄──── feedback (res_high_po load) ◄─────┘
                                  fbn ───► dummy 200 fF ─► vss
                       level loop: fbp/fbn midpoint ─► srcgate of both upconvs
+ in ◄── R_dc 5 MOhm ◄── dcloop ◄── pre_p - pre_n at DC (in - vcm_in while ready is low)
  chop ─► chopclk ─► CHa (V-to-I inputs) and CHb (LO to attenuator) of both upconvs
- bias: constant-gm reference, start-up, pd, ready, levels for every block
+ bw1, bw0 ─► R_int string of both integrators, fast string until bwrun
+ bias: constant-gm reference, start-up, pd, ready, bwrun, levels for every block
 ```
 
 ## 2. Results
@@ -150,11 +154,17 @@ table.
 | vdd, vss | supply | 1.62 V to 1.98 V, 0 V and substrate |
 | in | analog | sense electrode, virtual ground at 0.70 V |
 | vx | analog | excitation of the on-chip reference, 0.2 V peak sine |
+| in | analog | sense electrode, virtual ground at 0.70 V, DC current up to 100 nA of either sign |
+| vx | analog | excitation of the on-chip reference, 0.2 V peak sine |
 | lo_i_p, lo_i_n | analog | LO in phase with vx, 300 mV differential peak, AC-coupled inside |
 | lo_q_p, lo_q_n | analog | LO lagging vx by 90 degrees, otherwise as lo_i |
 | ref_en | digital | 1 connects the 100 fF reference between vx and in |
 | pd | digital | 1 powers the macro down |
 | chop | digital | chopper clock of the up-converters, f_mod/N with N an integer, 50% duty, near 100 kHz, edges 20 ns before a zero crossing of lo_i (tolerance 20 ns); held at either level, the up-converters run unchopped |
+| ref_en | digital | 1 connects the 100 fF reference between vx and in |
+| pd | digital | 1 powers the macro down |
+| chop | digital | chopper clock of the up-converters, f_mod/N near 100 kHz, 50% duty |
+| bw1, bw0 | digital, static | loop bandwidth: 00 the specification's 20 kHz at 5 pF, 01 fast, 10 and 11 narrow |
 | vi_p, vi_n | analog | imaginary part (capacitance), differential DC around 0.9 V |
 | vr_p, vr_n | analog | real part (conductance), differential DC around 0.9 V |
 
