@@ -56,7 +56,7 @@ xdcl     vdd 0 in sense_p pre_n nbias pbias null_ref ready readyb dcloop
 *-------------------------------------------------------------------------------
 .control
 set num_threads=1
-save v(vdd) v(in) v(xpre.in_ref) v(ready) v(xdcl.out)
+save v(vdd) v(in) v(vcm_in) v(xpre.in_ref) v(ready) v(xdcl.out)
 tran 20n $&t_stop 0 100n
 
 let gate = 1000*(v(in)-v(xpre.in_ref))
@@ -65,11 +65,15 @@ meas tran vsup find v(vdd) at=1u
 let half = 0.5*vsup
 meas tran t_ready when v(ready)=$&half rise=1
 let t_check = t_ready+20u
+let t_null = t_ready-0.2u
 meas tran gate_ready find gate at=$&t_ready
+let null = 1000*(v(in)-v(vcm_in))
+meas tran null_end find null at=$&t_null
 meas tran gate_end find gate at=$&t_check
 meas tran gate_peak max gate_abs from=$&t_ready to=$&t_check
 let t_ready_us = 1e6*(t_ready-t_release)
 echo "ready_us = $&t_ready_us"
+echo "null_mv = $&null_end"
 echo "in_gate_ready_mv = $&gate_ready"
 echo "in_gate_mv = $&gate_end"
 echo "in_gate_peak_mv = $&gate_peak"
