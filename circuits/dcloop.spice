@@ -123,22 +123,41 @@ xm12 in      readyb  gin     vss     sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 
 xm13 vcm_in  readyb  gref    vss     sky130_fd_pr__nfet_01v8     w=0.42  l=0.15           ad={drain_area(0.42,1)} as={source_area(0.42,1)} pd={drain_perim(0.42,1)} ps={source_perim(0.42,1)}
 
 * input pair
-xm3  pa      gin     tail    vdd     sky130_fd_pr__pfet_01v8_lvt w=40   l=0.35               ad={drain_area(40,1)} as={source_area(40,1)} pd={drain_perim(40,1)} ps={source_perim(40,1)}
-xm4  pb      gref    tail    vdd     sky130_fd_pr__pfet_01v8_lvt w=40   l=0.35               ad={drain_area(40,1)} as={source_area(40,1)} pd={drain_perim(40,1)} ps={source_perim(40,1)}
-
-* cascodes
-* The output sits at vn and the mirror input near one V_GS. Cascodes on both
-* sides reduce the offset that this difference leaves in the null, and the
-* mirror width puts V_GS near vn at tt. No cascode gate is placed on vn,
-* because the gate charge released when the tail is cut would land on C_int.
-xm5  da      na      pa      tail    sky130_fd_pr__pfet_01v8_lvt w=32   l=1                ad={drain_area(32,1)} as={source_area(32,1)} pd={drain_perim(32,1)} ps={source_perim(32,1)}
-xm6  db      na      pb      tail    sky130_fd_pr__pfet_01v8_lvt w=32   l=1                ad={drain_area(32,1)} as={source_area(32,1)} pd={drain_perim(32,1)} ps={source_perim(32,1)}
-xm7  da      vcm_in  na      vss     sky130_fd_pr__nfet_01v8_lvt w=128  l=2                ad={drain_area(128,1)} as={source_area(128,1)} pd={drain_perim(128,1)} ps={source_perim(128,1)}
-xm8  db      vcm_in  nb      vss     sky130_fd_pr__nfet_01v8_lvt w=128  l=2                ad={drain_area(128,1)} as={source_area(128,1)} pd={drain_perim(128,1)} ps={source_perim(128,1)}
+xm3  da      gin     tail    vdd     sky130_fd_pr__pfet_01v8_lvt w=40    l=0.35           ad={drain_area(40,1)} as={source_area(40,1)} pd={drain_perim(40,1)} ps={source_perim(40,1)}
+xm4  db      gref    tail    vdd     sky130_fd_pr__pfet_01v8_lvt w=40    l=0.35           ad={drain_area(40,1)} as={source_area(40,1)} pd={drain_perim(40,1)} ps={source_perim(40,1)}
 
 * mirror
-xm9  na      da      vss     vss     sky130_fd_pr__nfet_01v8_lvt w=96     l=4              ad={drain_area(96,1)} as={source_area(96,1)} pd={drain_perim(96,1)} ps={source_perim(96,1)}
-xm10 nb      da      vss     vss     sky130_fd_pr__nfet_01v8_lvt w=96     l=4              ad={drain_area(96,1)} as={source_area(96,1)} pd={drain_perim(96,1)} ps={source_perim(96,1)}
+* The mirror gate is driven by the equalizer below rather than by a diode, so
+* da is held at db, which the output switch ties to vn. Pair and mirror then
+* see the same voltages on both sides at any level of vn and leave no
+* systematic offset in the null.
+xm9  da      mg      vss     vss     sky130_fd_pr__nfet_01v8_lvt w=96    l=4              ad={drain_area(96,1)} as={source_area(96,1)} pd={drain_perim(96,1)} ps={source_perim(96,1)}
+xm10 db      mg      vss     vss     sky130_fd_pr__nfet_01v8_lvt w=96    l=4              ad={drain_area(96,1)} as={source_area(96,1)} pd={drain_perim(96,1)} ps={source_perim(96,1)}
+
+* drain equalizer
+* The db input is taken through a low-pass filter. Taken directly, a rise of
+* vn would pull mg down faster than the loop on da can follow, and the output
+* would load the summing node with a negative conductance.
+xrf  db      dbf     vss             sky130_fd_pr__res_high_po   w=0.35  l=513                                                 $ 0.5 MOhm
+xcf  dbf     vss                     sky130_fd_pr__cap_mim_m3_1  w=22    l=22                                                  $ 1 pF, 0.3 MHz
+xm5  etail   pbias   head    vdd     sky130_fd_pr__pfet_01v8     w=4     l=1              ad={drain_area(4,1)} as={source_area(4,1)} pd={drain_perim(4,1)} ps={source_perim(4,1)}              $ 5 uA in reset only
+xm6  ed      da      etail   vdd     sky130_fd_pr__pfet_01v8_lvt w=4     l=1              ad={drain_area(4,1)} as={source_area(4,1)} pd={drain_perim(4,1)} ps={source_perim(4,1)}
+xm7  mg      dbf     etail   vdd     sky130_fd_pr__pfet_01v8_lvt w=4     l=1              ad={drain_area(4,1)} as={source_area(4,1)} pd={drain_perim(4,1)} ps={source_perim(4,1)}
+xm8  ed      ed      vss     vss     sky130_fd_pr__nfet_01v8_lvt w=6     l=4              ad={drain_area(6,1)} as={source_area(6,1)} pd={drain_perim(6,1)} ps={source_perim(6,1)}              $ mirror density, ed sits at mg
+xm14 mg      ed      vss     vss     sky130_fd_pr__nfet_01v8_lvt w=6     l=4              ad={drain_area(6,1)} as={source_area(6,1)} pd={drain_perim(6,1)} ps={source_perim(6,1)}
+xcc  mg      da                      sky130_fd_pr__cap_mim_m3_1  w=32    l=32                                                  $ 2 pF, splits the mg and da poles
+
+* equalizer limits
+* The equalizer is blind when da and db rise above its input range, and the
+* mirror would then stay off. The follower on da lifts mg out of that state
+* and is cut off in normal operation, where da sits less than a threshold
+* above mg.
+xm15 head    da      mg      vss     sky130_fd_pr__nfet_01v8     w=0.42  l=1              ad={drain_area(0.42,1)} as={source_area(0.42,1)} pd={drain_perim(0.42,1)} ps={source_perim(0.42,1)}
+* In acquisition the integrator saturates and the null pulls vn low. The
+* equalizer would then raise mg until the mirror sinks the whole tail at
+* almost no V_DS and winds vn down to vss. The diode holds mg within one
+* threshold of db, so vn is released sooner. It is off in normal operation.
+xm16 mg      mg      db      vss     sky130_fd_pr__nfet_01v8_lvt w=1     l=0.5            ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
 
 * output switch at the virtual ground
 xm11 db      readyb  sum     vss     sky130_fd_pr__nfet_01v8     w=0.42  l=0.15           ad={drain_area(0.42,1)} as={source_area(0.42,1)} pd={drain_perim(0.42,1)} ps={source_perim(0.42,1)}
