@@ -10,7 +10,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup test layout layout-plots recovery bench signoff tables crossed mismatch model-records plots model-plots lock clean
+.PHONY: setup test layout layout-plots recovery bench signoff tables crossed crossed-wakeup mismatch model-records plots model-plots lock clean
 
 setup: $(VENV)/.done
 
@@ -69,6 +69,14 @@ crossed: setup layout
 	    signoff sim sweeps/crossed.toml $$1 --corner $$0 --samples 0 --schematic $$at --out build/crossed/$$0/$$1 \
 	    > build/crossed/$$0-$$1.log 2>&1 || echo "failed: $$0 $$1"'
 	$(PYTHON) sweeps/collect.py crossed build/crossed doc/crossed.rst
+
+# the wake-up at 10 pF alone over the same crossings, through the fast start
+crossed-wakeup: setup layout
+	rm -rf build/crossed_wakeup && mkdir -p build/crossed_wakeup
+	for corner in $(CROSSED_CORNERS); do echo $$corner; done | \
+	  xargs -P $(JOBS) -n 1 sh -c 'signoff sim sweeps/crossed.toml wakeup --corner $$0 --samples 0 --schematic --at cin=10p \
+	    --out build/crossed_wakeup/$$0/wakeup > build/crossed_wakeup/$$0-wakeup.log 2>&1 || echo "failed: $$0 wakeup"'
+	$(PYTHON) sweeps/collect.py crossed build/crossed_wakeup doc/crossed_wakeup.rst wakeup
 
 mismatch: setup layout
 	rm -rf build/mismatch && mkdir -p build/mismatch

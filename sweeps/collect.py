@@ -3,8 +3,10 @@
 #-------------------------------------------------------------------------------
 """Gathers the figures that `signoff sim` printed into an RST table.
 
-    python3 sweeps/collect.py crossed build/crossed doc/crossed.rst
+    python3 sweeps/collect.py crossed build/crossed doc/crossed.rst [BENCH...]
     python3 sweeps/collect.py mismatch build/mismatch doc/mismatch.rst
+
+Benches named after the crossed table's output keep only their columns.
 """
 import math
 import re
@@ -77,13 +79,16 @@ def runs(root, bench):
     return {log.parent.name: log for log in sorted(Path(root).glob(f"*/spec/{bench}/*/run.log"))}
 
 
-def crossed(root):
+def crossed(root, benches=()):
+    columns = [c for c in CROSSED if not benches or c[0] in benches]
+    if not columns:
+        sys.exit(f"collect.py: no crossed column for {', '.join(benches)}")
     corners = sorted({p.name for p in Path(root).iterdir() if p.is_dir()})
-    header = ["corner"] + [c[2] for c in CROSSED]
+    header = ["corner"] + [c[2] for c in columns]
     rows = []
     for corner in corners:
         row = [corner]
-        for bench, name, _, limit in CROSSED:
+        for bench, name, _, limit in columns:
             logs = {f: log for f, log in runs(Path(root) / corner, bench).items() if f.startswith(corner)}
             if bench == "wakeup":
                 logs = {f: log for f, log in logs.items() if "cin_10p" in f}
@@ -140,12 +145,12 @@ def revision():
 
 
 def main(argv):
-    if len(argv) != 4 or argv[1] not in ("crossed", "mismatch"):
+    if len(argv) < 4 or argv[1] not in ("crossed", "mismatch") or (argv[1] == "mismatch" and len(argv) > 4):
         sys.exit(__doc__)
-    kind, root, out = argv[1], argv[2], argv[3]
+    kind, root, out, benches = argv[1], argv[2], argv[3], argv[4:]
     if not Path(root).is_dir():
         sys.exit(f"collect.py: no run folder {root}")
-    header, rows = crossed(root) if kind == "crossed" else mismatch(root)
+    header, rows = crossed(root, benches) if kind == "crossed" else mismatch(root)
     if not rows:
         sys.exit(f"collect.py: no runs below {root}")
     title = "Crossed corners" if kind == "crossed" else "Mismatch"

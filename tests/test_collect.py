@@ -2,6 +2,8 @@
 # test_collect.py   Tables of the crossed and mismatch runs
 #-------------------------------------------------------------------------------
 import sys
+
+import pytest
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "sweeps"))
@@ -35,6 +37,15 @@ def test_crossed_takes_wakeup_at_10p(tmp_path):
     row = dict(zip(header, rows[0]))
     assert row["wake-up 10 pF (us)"] == "**120**"
     assert row["recovery (%)"] == "no result"
+
+
+def test_crossed_keeps_the_named_benches(tmp_path):
+    write_log(tmp_path, "ff_085C_1v98", "wakeup", "ff_085C_1v98_cin_10p", "wake_us = 70\n")
+    header, rows = collect.crossed(tmp_path, ["wakeup"])
+    assert header == ["corner", "wake-up 10 pF (us)"]
+    assert rows == [["ff_085C_1v98", "70"]]
+    with pytest.raises(SystemExit):
+        collect.crossed(tmp_path, ["nothing"])
 
 
 def test_mismatch_counts_missing_as_failing(tmp_path):
