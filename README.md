@@ -211,9 +211,9 @@ run the long sweeps and records that stay out of CI (`doc/crossed.rst`,
 plots from the last `make model-records`.
 
 The whole-loop benches run on one ngspice thread. Magic extracts the drawn
-preamp and bias finger by finger (338 and 184 transistors), and
+preamp and bias finger by finger (338 and 207 transistors), and
 `make layout` merges the fingers that share all four nets into one
-multi-finger device (`layout/merge.py`, 24 and 60 devices), keeping every
+multi-finger device (`layout/merge.py`, 24 and 83 devices), keeping every
 capacitance; the whole-loop benches simulate that netlist. A recovery run at
 tt then takes about 130 s of CPU against 72 s on the schematics and 5 minutes
 on the unmerged extraction, and reads the same recovery error at tt within
