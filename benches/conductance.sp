@@ -7,8 +7,8 @@
 *-------------------------------------------------------------------------------
 * The electrode drive runs from the start and is muted at t_mute for the zero
 * reading at the end, 50 us later. The settled reading is taken from t_final
-* to t_mute, two chop periods that start 25 us after the wake-up of V_R
-* (55 us at ss).
+* to t_mute, two chop periods that start 39 us after the wake-up of V_R
+* (61 us at ss).
 * The loop runs in the specification's bandwidth setting (00), which it
 * enters from the fast start at the bias block's delay after ready.
 .param vdd=1.8 cin=5p freq=1meg nchop=10 lo_phase=0 bw1=0 bw0=0

@@ -6,8 +6,8 @@
 * timeline
 *-------------------------------------------------------------------------------
 * pd is released lo_phase degrees after an lo_i peak. The final value is the
-* mean from t_final to the end of the run, two chop periods that start 23 us
-* (four time constants) after the slowest wake-up, 57 us at 10 pF and ff.
+* mean from t_final to the end of the run, two chop periods that start 30 us
+* after the slowest wake-up, 70 us at 10 pF and ss.
 * The loop runs in the specification's bandwidth setting (00), which it
 * enters from the fast start at the bias block's delay after ready.
 .param vdd=1.8 cin=5p freq=1meg nchop=10 lo_phase=0 bw1=0 bw0=0 idc=0
