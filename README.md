@@ -222,10 +222,13 @@ table.
 
 | Bench | Simulated time |
 |---|---|
-| recovery, overrange | 180 us |
-| wakeup | 100 us |
-| conductance | 160 us |
+| recovery | 160 us, readings 40 us apart |
+| overrange | 180 us |
+| wakeup | 120 us, final value from 100 us |
+| conductance | 180 us |
 | refsample | 230 us |
+| bandwidth | 230 us, the reference switched off at 150 us, after the change to 00 |
+| dcwake | 70 us, without LO or excitation (bias, preamp and DC loop alone) |
 | chop, chopgain | one run of 70 us each, chop held to 48 us and then running (up-converters and chopclk alone) |
 | model | its block decks (AC, noise and short transients) in three parallel chains, and one recovery run |
 
