@@ -588,9 +588,22 @@ whole-loop benches.
    matters: within 0.9 mV at tt and 4.3 mV at ss, but 23 to 52 mV at ff,
    where the integrator's summing node sits at 0.65 V against 0.51 V at tt
    and the transconductor's mirror left 3.9 mV in the null.
+   Attempt 4 (taken): the transconductor's mirror gate is driven by a small
+   amplifier that holds the mirror's input drain at its output drain, which
+   sits at the summing node, so the null no longer depends on that node's
+   level. The null left at ready is -0.10 to 0.33 mV over the 36 cases, and
+   in_gate 20 us after ready is within 1.4, 4.0 and 0.6 mV at tt, ss and ff
+   (schematic runs of ``dcwake``; the sign-off figures are in section 5.2
+   of the datasheet).
    Each mV of offset left in the reset null still moves ``in`` by about
-   13 mV at 1 pF, so the acquisition depends on a null offset well under
-   0.3 mV; under mismatch that holds only with a trimmed or auto-zeroed null.
+   13 mV at 1 pF, so under mismatch the acquisition holds only with a null
+   offset well under 0.3 mV, which a trimmed or auto-zeroed null would give.
+   Moving ready later also costs wake-up time, most at the crossing with
+   resistors and MIM high, where ready already came 44 us after pd. A stiffer
+   vcm_in (a string of four times the current) settles within 0.02 mV by
+   25 us in a schematic run and would let ready return to 26 us, but it moved
+   vcm_in by -30 mV at ff and +7 mV at ss against today's levels, so it was
+   not taken without a retrim of the level string.
 
 10.2 Setting change with the chop running
    The bandwidth bench first switched the reference on after the change
