@@ -910,9 +910,11 @@ real load, the down-converters' gain and phase from 0.2 to 20 MHz and their
 third and fifth harmonic response, the up-converter's fundamental at
 ``fbp`` over the integrator's whole swing and from 0.2 to 20 MHz, its
 harmonics, its baseband response and its gain with the chop running, the
-integrator's transfer from 10 mHz (its DC gain and R_int C_int), the
-offsets, the reference path's admittance switched on and off, and the
-``.noise`` densities of every stage.
+integrator's transfer from 10 mHz (its DC gain and R_int C_int) in each
+bandwidth setting, the offsets, the reference path's admittance switched on
+and off, and the ``.noise`` densities of every stage. The preamp's input
+node carries R_dc of the DC loop as drawn, so beta includes its
+capacitance.
 
 The baseband state z = V_I - j V_R obeys dz/dt = k (D A_pre V_in + o), with
 V_in = beta (I_x / (j 2 pi f C_F) + c g U z). The loop product
@@ -952,7 +954,19 @@ allows, and the calibration is that of section 4.1. The model's agreement
 is its calibrated capacitance at 1 MHz and 5 pF against the transistor
 loop's at the same corner.
 
-The resolution is the sum of the noise lines of section 6.3. The switching
+The loop is rebuilt in the settings 00, 01 and 10 (11 selects the same
+string as 10). The accuracy figures and the agreement come from 01, in which
+the whole-loop benches run, f* is printed for each setting, the phase
+margin is the worst over the three, and the resolution is that of 00, the
+specification's setting, with the totals of 01 and 10 printed beside it.
+
+The resolution is the sum of the noise lines of section 6.3. R_dc's line
+comes from ``.noise`` of its twenty sections with ``in`` at AC ground
+(``model/decks/dcloop_noise.sp``). A current i_n at ``in`` stands for a
+voltage i_n / (2 pi f C_tot) there, so its line is
+i_n sqrt(2B) / (2 pi f V_x), with the down-converter's third and fifth
+harmonics folding in i_n at 3f and 5f, and R_dc's share is taken out of the
+preamp's line, whose run carries R_dc on its input node. The switching
 cells' lines are estimates from ``.noise`` with the LO held at a peak (the
 down-converter's pair, the up-converter's V-to-I) and at balance (the
 down-converter's quads, whose 1/f noise moves the switching instants and
