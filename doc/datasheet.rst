@@ -872,8 +872,11 @@ at the typical corner from the same run.
      - AC-coupled PMOS lvt Gilbert cell on the full LO
      - G_down 3.70, h3 -12.8%, h5 0.33%, 0.23 mA
    * - integrator
-     - two-stage Miller op-amp with CMFB, R_int 500 kOhm, C_int 5 pF
-     - A0 77 dB, phase margin 81 degrees, CM margin 66 degrees, 0.20 mA
+     - two-stage Miller op-amp with CMFB, C_int 5 pF, R_int 0.5, 1.7 or
+       6.7 MOhm by ``bw1``, ``bw0`` and ``bwrun``, switched at the amplifier
+       inputs
+     - A0 77 dB, phase margin 81 degrees in each setting, CM margin 66
+       degrees, 0.20 mA
    * - upconv
      - degenerated NMOS V-to-I at three times the quad current between the
        swaps CHa (its inputs) and CHb (the LO pins into the attenuator),
@@ -888,6 +891,11 @@ at the typical corner from the same run.
    * - refcap
      - one MIM unit switched between in and vcm_in
      - switch about 1 kOhm
+   * - dcloop
+     - Miller integrator of 40 pF on a two-stage op-amp, fed from pre_p
+       against the preamp's common mode in run and from a transconductor
+       nulling the tie of ``in`` in reset; R_dc 5 MOhm in twenty sections
+     - @DCLOOP_BLOCK@
    * - chopclk
      - static CMOS: pd gate, break-before-make phases of CHa and CHb, and
        CHb's delay from res_high_po and MIM
