@@ -11,7 +11,7 @@
 * Zero input: the I up-converter's inputs sit at vcm_out, the Q one idles on
 * the same load, and both take their phases from chopclk. One run holds the
 * chop low until its first edge at 49.2 us: the held figure is taken over the
-* chop period from 38 us, after ready (26 to 31 us) and the reset ties, and
+* chop period from 38 us, after ready (27 us) and the reset ties, and
 * the running one over the chop period from 60 us, 12 us after the start.
 .param vdd=1.8 cin=5p freq=1meg nchop=10 vid=0
 .param vlo=0.9 alo=0.15

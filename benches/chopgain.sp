@@ -13,7 +13,7 @@
 * between the two signs over 0.4 V, so that an offset of the up-converter
 * at the LO, which the chop removes, does not enter it. One run holds the
 * chop low until 62 us and then runs it with its edges on an lo_i peak:
-*   38-48 us  held, +vid (after ready, 26 to 31 us, and the reset ties)
+*   38-48 us  held, +vid (after ready at 27 us and the reset ties)
 *   52-62 us  held, -vid (vid steps at 48 us)
 *   74-84 us  chop running, -vid (12 us after the start)
 *   88-98 us  chop running, +vid (vid steps at 84 us)

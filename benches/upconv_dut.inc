@@ -2,7 +2,10 @@
 * upconv_dut.inc   Both up-converters, chopclk and the feedback block on bias
 *-------------------------------------------------------------------------------
 * Shared by the up-converter and chopper benches. pd falls at 1 us and ready
-* rises 26 to 31 us later. The I up-converter takes inp and inn from the
+* rises at 27 us from a source of its own. The bias block's own ready comes
+* 34 to 47 us after pd, later than these blocks need, because the DC loop
+* waits for vcm_in, and the up-converters only need the levels settled and
+* their reset ties released. The I up-converter takes inp and inn from the
 * deck, the Q one idles at vcm_out on the same fbp/fbn load, and both take
 * their phases from chopclk, whose pin chop comes from chop.inc. The deck
 * sets vdd.
@@ -11,7 +14,9 @@
 vdd   vdd   0  {vdd}
 vpd   pd_s  0  pwl(0 {vdd} 1u {vdd} 1.001u 0)
 rpd   pd_s  pd 50
-xbias vdd 0 pd ready readyb nbias pbias vcm_in vcm_out bwrun bwrunb bias
+xbias vdd 0 pd bias_ready bias_readyb nbias pbias vcm_in vcm_out bwrun bwrunb bias
+vrdy  ready  0 pwl(0 0 27u 0 27.001u {vdd})
+vrdyb readyb 0 pwl(0 {vdd} 27u {vdd} 27.001u 0)
 
 * device under test, with 20 fF of wiring on each chop phase
 xclk  vdd 0 chop pd cha chax chb chbx chopclk

@@ -123,8 +123,8 @@ xm12 in      readyb  gin     vss     sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 
 xm13 vcm_in  readyb  gref    vss     sky130_fd_pr__nfet_01v8     w=0.42  l=0.15           ad={drain_area(0.42,1)} as={source_area(0.42,1)} pd={drain_perim(0.42,1)} ps={source_perim(0.42,1)}
 
 * input pair
-xm3  da      gin     tail    vdd     sky130_fd_pr__pfet_01v8_lvt w=40    l=0.35           ad={drain_area(40,1)} as={source_area(40,1)} pd={drain_perim(40,1)} ps={source_perim(40,1)}
-xm4  db      gref    tail    vdd     sky130_fd_pr__pfet_01v8_lvt w=40    l=0.35           ad={drain_area(40,1)} as={source_area(40,1)} pd={drain_perim(40,1)} ps={source_perim(40,1)}
+xm3  da      gin     tail    vdd     sky130_fd_pr__pfet_01v8_lvt w=160   l=1.4  nf=8      ad={drain_area(160,8)} as={source_area(160,8)} pd={drain_perim(160,8)} ps={source_perim(160,8)}   $ 224 um2 each, each mV of offset here is 13 mV at in after ready
+xm4  db      gref    tail    vdd     sky130_fd_pr__pfet_01v8_lvt w=160   l=1.4  nf=8      ad={drain_area(160,8)} as={source_area(160,8)} pd={drain_perim(160,8)} ps={source_perim(160,8)}
 
 * mirror
 * The mirror gate is driven by the equalizer below rather than by a diode, so
