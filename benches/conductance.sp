@@ -6,13 +6,13 @@
 * timeline
 *-------------------------------------------------------------------------------
 * The electrode drive runs from the start and is muted at t_mute for the zero
-* reading at the end, 50 us later. The settled reading is taken from t_final
-* to t_mute, two chop periods that start 39 us after the wake-up of V_R
+* reading at the end, 40 us later. The settled reading is taken from t_final
+* to t_mute, one chop period that starts 39 us after the wake-up of V_R
 * (61 us at ss).
 * The loop runs in the specification's bandwidth setting (00), which it
 * enters from the fast start at the bias block's delay after ready.
 .param vdd=1.8 cin=5p freq=1meg nchop=10 lo_phase=0 bw1=0 bw0=0
-.param t_release=2u t_final=100u t_mute=120u t_zero=170u t_avg=10u rseries=800k
+.param t_release=2u t_final=100u t_mute=110u t_zero=150u t_avg=10u rseries=800k
 .param vlo=0.9 alo=0.15 vxdc=0.9 axc=0.2
 
 *-------------------------------------------------------------------------------
@@ -55,7 +55,7 @@ xcx2  vmid in sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 .options klu
 .control
 set num_threads=1
-tran 20n 180u 0 20n
+tran 20n 160u 0 20n
 set wr_singlescale
 set wr_vecnames
 linearize

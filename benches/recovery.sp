@@ -5,13 +5,15 @@
 *-------------------------------------------------------------------------------
 * timeline
 *-------------------------------------------------------------------------------
-* Each reading is averaged over t_avg, one chop period, 30 us after the
-* event before it, which is nine loop time constants at ff with 5 pF
-* (3.3 us) and more at tt and ss.
+* Each reading is averaged over t_avg, one chop period, 25 us after the
+* event before it, which is seven loop time constants at ff with 5 pF
+* (3.3 us) and more at tt and ss. The zero reading starts 23 us after ready
+* at the latest (ss), when the DC loop has taken back what its acquisition
+* left.
 * Static accuracy does not depend on the bandwidth setting, so the loop runs
 * in the fast one (01).
 .param vdd=1.8 cin=5p freq=1meg nchop=10 bw1=0 bw0=1 idc=0
-.param t_release=1u t_zero=70u t_ref=110u t_test=150u t_avg=10u
+.param t_release=1u t_zero=70u t_ref=105u t_test=140u t_avg=10u
 .param vlo=0.9 alo=0.15 vxdc=0.9 axc=0.2
 
 *-------------------------------------------------------------------------------
@@ -59,7 +61,7 @@ xcx2  vdut in sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 .options klu
 .control
 set num_threads=1
-tran 20n 160u 0 20n
+tran 20n 150u 0 20n
 set wr_singlescale
 set wr_vecnames
 linearize

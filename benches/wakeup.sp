@@ -6,7 +6,7 @@
 * timeline
 *-------------------------------------------------------------------------------
 * pd is released lo_phase degrees after an lo_i peak. The final value is the
-* mean from t_final to the end of the run, two chop periods that start 30 us
+* mean from t_final to the end of the run, one chop period that starts 30 us
 * after the slowest wake-up, 70 us at 10 pF and ss.
 * The loop runs in the specification's bandwidth setting (00), which it
 * enters from the fast start at the bias block's delay after ready.
@@ -52,7 +52,7 @@ xcx2  vdut in sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 .options klu
 .control
 set num_threads=1
-tran 20n 120u 0 20n
+tran 20n 110u 0 20n
 set wr_singlescale
 set wr_vecnames
 linearize

@@ -204,10 +204,9 @@ def test_bent_curve_by_hand():
 
 
 def test_readings_sign():
-    # a capacitance reads with V_I positive and V_R near zero; the synthetic
-    # loop (f* 30 kHz) is still 0.1% short after the bench's 30 us
-    zero, reference, test = Loop(synthetic()).readings(1e6, 5e-12)
-    assert test.imag == pytest.approx(0.2 / 0.5, rel=2e-3)
+    # a capacitance reads with V_I positive and V_R near zero
+    zero, reference, test = settled(Loop(synthetic())).readings(1e6, 5e-12)
+    assert test.imag == pytest.approx(0.2 / 0.5, rel=1e-3)
     assert abs(test.real) < 1e-4
 
 

@@ -222,10 +222,10 @@ table.
 
 | Bench | Simulated time |
 |---|---|
-| recovery | 160 us, readings 40 us apart |
+| recovery | 150 us, readings 35 us apart |
 | overrange | 180 us |
-| wakeup | 120 us, final value from 100 us |
-| conductance | 180 us |
+| wakeup | 110 us, final value from 100 us |
+| conductance | 160 us |
 | refsample | 230 us |
 | bandwidth | 230 us, the reference switched off at 150 us, after the change to 00 |
 | dcwake | 70 us, without LO or excitation (bias, preamp and DC loop alone) |
