@@ -619,3 +619,37 @@ whole-loop benches.
    bench now keeps the reference on across the change, and the rows hold
    the move within the wake-up rows' 1% band. Timing the change to the
    middle of a chop half-period would remove it.
+
+10.3 Recovery under mismatch after the DC loop
+   The clean-clone run at f5abb03 failed recovery_1mhz_mismatch (2.96% and
+   -2.04% in samples 3 and 1) and real_part_1mhz_mismatch (2.54% in sample
+   3), which read -0.41 to +0.13% before the DC loop. In sample 3 V_I rose to
+   20 mV between ready and the zero reading and was still 2 mV off in it:
+   the reset transconductor's random offset left a few nA unacquired, ``in``
+   drifted tens of mV after ready, and the preamp's output moved with it
+   while the run loop took it back. Its input pair was 40/0.35 um a side;
+   at 160/1.4 um (16 times the area, a quarter of the offset) the five
+   samples read -0.77 to +0.44% and -0.90 to +0.05% with the readings 40 us
+   apart, and -1.10 to +0.68% with them 35 us apart and the zero reading
+   5 us earlier, so the zero reading stays at 70 us.
+
+10.4 Up-converter benches inside the later ready
+   The same run read chop_gate_pumping -2.56 mV at tt, against 0.04 to
+   0.17 mV before: the chop benches take their held window from 38 us, which
+   the later ready (39 us at tt) now overlapped. The up-converter benches
+   now release the blocks with a ready of their own at 27 us, as the bias
+   block gave it before, and the row reads 0.09 mV at tt.
+
+10.5 Sign-off time with the new rows
+   The clean-clone ``.ci/run`` at f5abb03 took 41.2 minutes, of which the
+   umbel rows took 2014 s and its four faults 284 s (some of its last
+   minutes shared the machine with other runs). The whole-loop decks run
+   27% slower per simulated microsecond than at 6451d3e: a run without the
+   DC loop took 112 s against 126 s with it, and the rest is the integrator
+   strings, decoders and the bias timer. Cutting the R_int strings and the
+   DC loop's resistors to fewer, longer sections changed nothing (144 s
+   against 145 s for three wake-up runs). The new rows add 6 recovery, 6
+   wake-up, 3 bandwidth (230 us each, because ``bwrun`` comes 127 us after
+   pd at ss) and 36 short runs. The recovery readings now stand 35 us apart
+   and the wake-up and conductance decks keep one chop period of final
+   value, which takes about a tenth off those benches.
