@@ -26,7 +26,7 @@ multi-finger device by ``layout/merge.py`` and every capacitance kept. The
 other blocks are schematics carrying junction areas and wire-load estimates.
 Block-bench figures of the preamp and bias are extracted as well. Unless
 another command is named, figures come from ``signoff run
-signoff/umbel.toml`` at revision 6451d3e, with the chop running.
+signoff/umbel.toml`` at revision 8b8ba96, with the chop running.
 
 The signal path is drawn below.
 
@@ -183,7 +183,7 @@ and the ``fbp`` pole stays at 126 MHz or above.
 With ``pd`` high the bias core stops, every mirror gate is clamped to its off
 rail by a standard-threshold device, the level loop's target string is open
 and ``srcgate`` is pulled to vdd, and ``ready`` is low. When ``pd`` falls the
-bias starts within about 1 us, and ``ready`` rises @READY@ later. While
+bias starts within about 1 us, and ``ready`` rises 37 to 45 us (42 us at tt, extracted) later. While
 ``ready`` is low the integrators hold their outputs and their inputs shorted,
 every AC-coupled node is tied to its level through a resistance, never
 through a hard switch, and the DC loop acquires any DC current into ``in``
@@ -195,7 +195,7 @@ output in the fast bandwidth setting.
 A second timer in the bias block raises ``bwrun`` (and lowers ``bwrunb``) a
 fixed delay after ``ready``, and holds it low in power-down. Until then both
 integrators run in the fast setting 01, and from then on in the setting of
-``bw1`` and ``bw0`` (section 4.5). The delay is @BWRUN@ at tt, ss and ff
+``bw1`` and ``bw0`` (section 4.5). The delay is 64, 80 and 50 us at tt, ss and ff
 (row ``fast_start_delay``). Over the process, supply and temperature
 crossings with typical passives it stays within 3% of tt on the schematic,
 because both the charging current and the trip point follow a V_GS, and
@@ -205,7 +205,7 @@ to +27%.
 The wake-up rows run in the specification's setting 00 and pass through
 the fast start, and their figures are given in section 5.1. The fast
 setting's f* after wake-up, from a fit to V_I's settling in the wake-up
-bench, reads @FSTAR_WAKE@ at 5 pF at tt, ss and ff (@CIRUN@). V_I is
+bench, reads 84.9, 63.9 and 55.6 kHz at 5 pF at tt, ss and ff (sign-off run at 8b8ba96). V_I is
 averaged over a sliding chop period, which adds about 5 us to each wake-up
 time against an LO-period average.
 
@@ -263,7 +263,7 @@ select the string, and its own switch connects its end to the amplifier
 input, where it carries no swing. The strings beyond the selected tap hang
 from the virtual ground without a current, and one switch is always on. The
 settings are given in the following table as f* at 1, 5 and 10 pF from the
-loop model (@MODELRUN@), each as the lowest and highest over tt, ss and ff
+loop model (sign-off run at 8b8ba96), each as the lowest and highest over tt, ss and ff
 with tt in parentheses.
 
 .. list-table::
@@ -275,7 +275,24 @@ with tt in parentheses.
      - f* at 5 pF (kHz)
      - f* at 10 pF (kHz)
      - Use
-@SETTINGS@
+   * - 00
+     - 1.7 MOhm
+     - 41 to 56 (56)
+     - 14.2 to 19.4 (19.4)
+     - 7.8 to 10.7 (10.7)
+     - the specification's setting, in which the wake-up and stability rows run
+   * - 01
+     - 0.5 MOhm
+     - 137 to 188 (188)
+     - 47 to 65 (65)
+     - 26 to 36 (36)
+     - fast tracking of short transits, and every wake-up until ``bwrun``
+   * - 10, 11
+     - 6.7 MOhm
+     - 10.3 to 14.1 (14.1)
+     - 3.6 to 4.9 (4.9)
+     - 2.0 to 2.7 (2.7)
+     - narrow, for spectroscopy; 11 selects the same string, because a narrower one would double the strings' area
 
 Changing the setting leaves the charge on C_int, so the outputs keep their
 value and only their rate changes. With the chop running the integrator
@@ -298,7 +315,7 @@ row ``loop_bandwidth`` takes f* in 00 at 5 pF from the settling of V_I after
 the reference is switched off (bench ``bandwidth``).
 
 Resolution depends on the setting through R_int's own noise, which grows
-with its value. The model gives @RESOLUTION_SETTINGS@.
+with its value. The model gives 6.37, 7.09 and 6.84 aF at tt, ss and ff in 00, 6.08, 6.76 and 6.54 aF in 01, and 7.25, 8.09 and 7.77 aF in 10 (sign-off run at 8b8ba96).
 
 4.6 DC input current
 --------------------
@@ -334,9 +351,9 @@ table.
    * - DC current into in, either sign
      - up to 100 nA
    * - in against the second gate in run, at 100 nA
-     - @RANGE@
+     - -0.01 to +0.04 mV (bench ``dcloop``, sign-off run at 8b8ba96)
    * - phase margin of the loop, 1 to 10 pF
-     - @DCPM@
+     - 64.8 degrees or more (66.8, 70.5 and 64.8 at tt, ss and ff)
 
 The system's electrode drive must keep the DC current within that range.
 With a sample of DC conductance G between the excitation electrode and
@@ -353,14 +370,12 @@ pad's protection at 85 C counts against the same 100 nA.
 
 The following table gives every row of the specification with the figures
 at the three locked corners, from ``signoff run signoff/umbel.toml`` at
-revision 6451d3e (the run of ``.ci/run`` on a clean clone) with the preamp
+revision 8b8ba96 (the run of ``.ci/run`` on a clean clone) with the preamp
 and bias extracted and the chop running. The tables of this section and of
-the README are written by ``doc/tables.py`` (``make tables``) from that
-run's folders. The ``_mismatch`` rows give the range over the run's five
-fixed-seed samples at tt. The column 'Mismatch at tt' gives the range and
-count of the 30 fixed-seed samples of ``make mismatch`` with the chop
-running (section 7), for the rows whose bench that sweep runs at the row's
-own conditions. 'Netlist'
+the README are written by ``doc/tables.py`` from that run's folders. The
+``_mismatch`` rows give the range over the run's five fixed-seed samples at
+tt. The column 'Mismatch at tt' is empty, because ``make mismatch`` was not
+rerun on this revision (section 7). 'Netlist'
 says whether a figure comes from the extracted preamp and bias, from
 schematics, from both (the whole loop), or from the loop model.
 
@@ -380,66 +395,66 @@ schematics, from both (the whole loop), or from the loop model.
      - Status
    * - recovery_1mhz
      - -2 to 2 %
-     - -0.092
-     - -0.011
-     - -0.712
-     - -0.489 to 0.258 (30)
+     - -0.066
+     - -0.055
+     - -0.682
+     -  
      - extracted and schematic
-     - sign-off 6451d3e
+     - sign-off 8b8ba96
      - met
    * - recovery_1mhz_mismatch
      - -2 to 2 %
-     - -0.410 to 0.132
+     - -0.732 to 0.434
      -  
      -  
      -  
      - extracted and schematic
-     - sign-off 6451d3e
+     - sign-off 8b8ba96
      - met
    * - real_part_1mhz
      - -2 to 2 %
-     - -0.647
-     - -1.074
-     - 0.094
-     - -0.842 to 0.576 (30)
+     - -0.201
+     - -1.165
+     - -0.597
+     -  
      - extracted and schematic
-     - sign-off 6451d3e
+     - sign-off 8b8ba96
      - met
    * - real_part_1mhz_mismatch
      - -2 to 2 %
-     - -0.621 to -0.405
+     - -0.899 to 0.047
      -  
      -  
      -  
      - extracted and schematic
-     - sign-off 6451d3e
+     - sign-off 8b8ba96
      - met
    * - function_tt
      - -2 to 2 %
-     - -0.092
+     - -0.066
      -  
      -  
-     - -0.489 to 0.258 (30)
+     -  
      - extracted and schematic
-     - sign-off 6451d3e
+     - sign-off 8b8ba96
      - met
    * - function
      - 190 to 210 mV
      - 198.9
      - 198.6
-     - 199.4
-     - 191.0 to 205.3 (30)
+     - 199.3
+     -  
      - extracted and schematic
-     - sign-off 6451d3e
+     - sign-off 8b8ba96
      - met
    * - supply_power
      - at most 14 mW
-     - 6.48
+     - 6.50
      -  
      -  
-     - 6.29 to 6.91 (30)
+     -  
      - extracted and schematic
-     - sign-off 6451d3e
+     - sign-off 8b8ba96
      - met
    * - full_scale_swing
      - 237.5 to 262.5 mV
@@ -448,70 +463,70 @@ schematics, from both (the whole loop), or from the loop model.
      - 251.8
      -  
      - extracted and schematic
-     - sign-off 6451d3e
+     - sign-off 8b8ba96
      - met
    * - no_foldback
      - at least 1
-     - 1.967
-     - 2.016
-     - 2.583
+     - 1.991
+     - 2.015
+     - 2.426
      -  
      - extracted and schematic
-     - sign-off 6451d3e
+     - sign-off 8b8ba96
      - met
    * - wakeup
      - at most 100 us
-     - 44.0
-     - 46.0
-     - 45.0
+     - 57.0
+     - 63.0
+     - 56.0
      -  
      - extracted and schematic
-     - sign-off 6451d3e
+     - sign-off 8b8ba96
      - met
    * - loop_stability
      - at most 5 %
-     - 0.00 to 0.40
-     - 0.00 to 0.11
-     - 0.00 to 0.37
+     - 0.03 to 3.71
+     - 0.00
+     - 0.00 to 0.25
      -  
      - extracted and schematic
-     - sign-off 6451d3e
+     - sign-off 8b8ba96
      - met
    * - integrator_pm
      - at least 60 deg
      - 80.7
      - 82.3
-     - 77.6
-     - 80.1 to 81.1 (30)
+     - 77.7
+     -  
      - schematic
-     - sign-off 6451d3e
+     - sign-off 8b8ba96
      - met
    * - integrator_cm_pm
      - at least 45 deg
      - 66.3
-     - 69.3
+     - 69.2
      - 62.2
-     - 65.7 to 67.5 (30)
+     -  
      - schematic
-     - sign-off 6451d3e
+     - sign-off 8b8ba96
      - met
    * - bias_startup
      - at most 10 us
-     - 1.02
-     - 1.14
-     - 0.90
+     - 1.06
+     - 1.20
+     - 0.91
      -  
      - extracted
-     - sign-off 6451d3e
+     - sign-off 8b8ba96
      - met
    * - bias_startup_ramp
      - at most 10 us
-     - 7.31
+     - 7.33
      - 8.19
      - 6.63
      -  
      - extracted
-     - sign-off 6451d3e
+     - sign-off 8b8ba96
      - met
    * - powerdown_current
      - at most 5 uA
@@ -520,61 +535,61 @@ schematics, from both (the whole loop), or from the loop model.
      - 1.02
      -  
      - extracted and schematic
-     - sign-off 6451d3e
+     - sign-off 8b8ba96
      - met
    * - recovery_10mhz
-     - -5 to 5 %
-     - 0.05
-     - 0.17
-     - -0.60
-     -  
-     - model
-     - sign-off 6451d3e
-     - met
-   * - phase_margin
-     - at least 45 deg
-     - 75.4
-     - 71.3
-     - 78.0
-     -  
-     - model
-     - sign-off 6451d3e
-     - met
-   * - resolution
-     - at most 10 aF
-     - 5.98
-     - 6.62
-     - 6.48
-     -  
-     - model
-     - sign-off 6451d3e
-     - met
-   * - model_agreement
-     - -1 to 1 %
-     - 0.124
-     - 0.165
-     - 0.080
-     -  
-     - model
-     - sign-off 6451d3e
-     - met
-   * - recovery_20mhz
      - -5 to 5 %
      - 0.05
      - 0.16
      - -0.59
      -  
      - model
-     - sign-off 6451d3e
+     - sign-off 8b8ba96
+     - met
+   * - phase_margin
+     - at least 45 deg
+     - 75.9
+     - 71.7
+     - 78.5
+     -  
+     - model
+     - sign-off 8b8ba96
+     - met
+   * - resolution
+     - at most 10 aF
+     - 6.37
+     - 7.09
+     - 6.84
+     -  
+     - model
+     - sign-off 8b8ba96
+     - met
+   * - model_agreement
+     - -1 to 1 %
+     - 0.098
+     - 0.211
+     - 0.061
+     -  
+     - model
+     - sign-off 8b8ba96
+     - met
+   * - recovery_20mhz
+     - -5 to 5 %
+     - 0.05
+     - 0.17
+     - -0.61
+     -  
+     - model
+     - sign-off 8b8ba96
      - stretch, met
    * - resolution_3af
      - at most 3 aF
-     - 5.976
-     - 6.620
-     - 6.479
+     - 6.368
+     - 7.087
+     - 6.841
      -  
      - model
-     - sign-off 6451d3e
+     - sign-off 8b8ba96
      - stretch, missed
 
 .. tables.py end
@@ -602,39 +617,39 @@ run.
      - Status
    * - upconv_margin
      - at least 0 mV
-     - 79.7
-     - 58.5
-     - 29.5
-     - 56.4 to 87.0 (30)
+     - 79.6
+     - 59.8
+     - 30.4
+     -  
      - schematic
-     - sign-off 6451d3e
+     - sign-off 8b8ba96
      - met
    * - upconv_margin_hot
      - at least 0 mV
-     - 40.3
+     - 40.1
      - 50.5
      - 14.0
      -  
      - schematic
-     - sign-off 6451d3e
+     - sign-off 8b8ba96
      - met
    * - recovery_high_supply
      - -2 to 2 %
-     - -0.061
-     - 0.003
-     - -0.712
+     - -0.075
+     - 0.068
+     - -0.682
      -  
      - extracted and schematic
-     - sign-off 6451d3e
+     - sign-off 8b8ba96
      - met
    * - recovery_hot_low_supply
      - -2 to 2 %
-     - -0.411
-     - -0.307
-     - -0.829
+     - -0.369
+     - -0.299
+     - -0.730
      -  
      - extracted and schematic
-     - sign-off 6451d3e
+     - sign-off 8b8ba96
      - met
    * - level_pm
      - at least 60 deg
@@ -643,7 +658,7 @@ run.
      - 68.1
      -  
      - schematic
-     - sign-off 6451d3e
+     - sign-off 8b8ba96
      - met
    * - level_gm
      - at least 6 dB
@@ -652,7 +667,7 @@ run.
      - 11.13
      -  
      - schematic
-     - sign-off 6451d3e
+     - sign-off 8b8ba96
      - met
    * - fbp_pole
      - at least 120 MHz
@@ -661,7 +676,7 @@ run.
      - 242.7
      -  
      - schematic
-     - sign-off 6451d3e
+     - sign-off 8b8ba96
      - met
    * - lo_path_lead
      - -0.1 to 0.1 deg
@@ -670,34 +685,34 @@ run.
      - 0.0011
      -  
      - schematic
-     - sign-off 6451d3e
+     - sign-off 8b8ba96
      - met
    * - upconv_h3
      - at most 3 %
-     - 3.167
-     - 4.237
-     - 1.936
-     - 3.007 to 3.304 (30)
+     - 3.149
+     - 4.232
+     - 1.704
+     -  
      - schematic
-     - sign-off 6451d3e
+     - sign-off 8b8ba96
      - pending
    * - downconv_h3
      - -33 to 33 %
      - -12.8
      - -15.3
      - -8.4
-     - -13.0 to -12.5 (30)
+     -  
      - schematic
-     - sign-off 6451d3e
+     - sign-off 8b8ba96
      - met
    * - downconv_gain
      - 2.96 to 4.44
      - 3.70
      - 3.55
      - 3.68
-     - 3.61 to 3.81 (30)
+     -  
      - schematic
-     - sign-off 6451d3e
+     - sign-off 8b8ba96
      - met
    * - in_gate_match
      - -2 to 2 mV
@@ -706,7 +721,7 @@ run.
      - 0.000
      -  
      - extracted
-     - sign-off 6451d3e
+     - sign-off 8b8ba96
      - met
    * - preamp_gain
      - 6 to 8
@@ -715,133 +730,232 @@ run.
      - 7.07
      -  
      - extracted
-     - sign-off 6451d3e
+     - sign-off 8b8ba96
      - met
    * - bias_ramp_1us
      - at most 10 us
-     - 1.69
+     - 1.71
      - 1.88
-     - 1.41
+     - 1.45
      -  
      - extracted
-     - sign-off 6451d3e
+     - sign-off 8b8ba96
      - met
    * - wakeup_10p
      - at most 100 us
-     - 53.0
-     - 56.0
-     - 57.0
+     - 67.0
+     - 72.0
+     - 68.0
      -  
      - extracted and schematic
-     - sign-off 6451d3e
+     - sign-off 8b8ba96
      - met
    * - wakeup_lo_phase
      - at most 100 us
-     - 43.0
-     - 49.0 to 50.0
-     - 45.0
+     - 58.0 to 65.0
+     - 61.0
+     - 57.0 to 58.0
      -  
      - extracted and schematic
-     - sign-off 6451d3e
+     - sign-off 8b8ba96
      - met
    * - conductance_ratio
      - 0.85 to 1.15
-     - 1.000
-     - 1.143
-     - 0.866
+     - 0.992
+     - 1.144
+     - 0.867
      -  
      - extracted and schematic
-     - sign-off 6451d3e
+     - sign-off 8b8ba96
      - met
    * - conductance_wake
      - at most 100 us
-     - 47.0
+     - 58.0
+     - 68.0
      - 55.0
-     - 47.0
      -  
      - extracted and schematic
-     - sign-off 6451d3e
+     - sign-off 8b8ba96
      - met
    * - ref_with_sample
      - 1.47 to 1.53
-     - 1.496
+     - 1.497
      - 1.500
-     - 1.474
+     - 1.475
      -  
      - extracted and schematic
-     - sign-off 6451d3e
+     - sign-off 8b8ba96
      - met
    * - ref_release
      - -0.5 to 0.5 %
-     - 0.001
-     - -0.004
-     - -0.116
+     - -0.003
+     - -0.002
+     - 0.033
      -  
      - extracted and schematic
-     - sign-off 6451d3e
+     - sign-off 8b8ba96
      - met
    * - recovery_chop_held
      - -2 to 2 %
-     - -0.089
-     - 0.034
-     - -0.693
+     - -0.059
+     - -0.029
+     - -0.627
      -  
      - extracted and schematic
-     - sign-off 6451d3e
+     - sign-off 8b8ba96
      - met
    * - recovery_chop_held_high
      - -2 to 2 %
-     - -0.089
+     - -0.064
      -  
      -  
      -  
      - extracted and schematic
-     - sign-off 6451d3e
+     - sign-off 8b8ba96
      - met
    * - real_part_chop_shift
      - -2 to 2 %
-     - -0.690 to -0.564
-     - -1.214 to -0.932
-     - 0.041 to 0.133
+     - -0.290 to -0.126
+     - -1.290 to -1.021
+     - -0.637 to -0.512
      -  
      - extracted and schematic
-     - sign-off 6451d3e
+     - sign-off 8b8ba96
      - met
    * - chop_suppression
      - at least 20 dB
-     - 28.03 to 68.25
+     - 47.16 to 64.78
      -  
      -  
      -  
      - schematic
-     - sign-off 6451d3e
+     - sign-off 8b8ba96
      - met
    * - chop_gate_pumping
      - -2 to 2 mV
-     - 0.078
-     - 0.156
-     - -0.656
-     - 0.043 to 0.168 (30)
+     - 0.086
+     - 0.157
+     - -0.137
+     -  
      - schematic
-     - sign-off 6451d3e
+     - sign-off 8b8ba96
      - met
    * - chop_gain_peak
      - 0.95 to 1.05
      - 0.995
      - 0.991
-     - 0.996
-     - 0.994 to 0.995 (30)
+     - 0.995
+     -  
      - schematic
-     - sign-off 6451d3e
+     - sign-off 8b8ba96
      - met
    * - upconv_margin_chop
      - at least 0 mV
-     - 74.9
-     - 57.7
-     - 25.7
+     - 75.1
+     - 59.0
+     - 25.5
      -  
      - schematic
-     - sign-off 6451d3e
+     - sign-off 8b8ba96
+     - met
+   * - loop_bandwidth
+     - 12 to 30 kHz
+     - 20.71
+     - 20.58
+     - 15.44
+     -  
+     - extracted and schematic
+     - sign-off 8b8ba96
+     - met
+   * - setting_change_vi
+     - -1 to 1 %
+     - -0.849
+     - 0.146
+     - -0.732
+     -  
+     - extracted and schematic
+     - sign-off 8b8ba96
+     - met
+   * - setting_change_vr
+     - -1 to 1 %
+     - 0.895
+     - 0.086
+     - -0.488
+     -  
+     - extracted and schematic
+     - sign-off 8b8ba96
+     - met
+   * - fast_start_delay
+     - 45 to 90 us
+     - 63.8
+     - 79.9
+     - 49.6
+     -  
+     - extracted
+     - sign-off 8b8ba96
+     - met
+   * - dcloop_pm
+     - at least 60 deg
+     - 66.8
+     - 70.5
+     - 64.8
+     -  
+     - extracted and schematic
+     - sign-off 8b8ba96
+     - met
+   * - dcloop_in_gate
+     - -2 to 2 mV
+     - 0.011
+     - 0.010
+     - 0.020
+     -  
+     - extracted and schematic
+     - sign-off 8b8ba96
+     - met
+   * - dc_current_range_pos
+     - -5 to 5 mV
+     - 0.03
+     - 0.04
+     - 0.04
+     -  
+     - extracted and schematic
+     - sign-off 8b8ba96
+     - met
+   * - dc_current_range_neg
+     - -5 to 5 mV
+     - 0.00
+     - -0.01
+     - 0.01
+     -  
+     - extracted and schematic
+     - sign-off 8b8ba96
+     - met
+   * - dc_current_in_gate
+     - -5 to 5 mV
+     - 0.00 to 0.43
+     - 0.52 to 2.29
+     - -0.11 to 0.13
+     -  
+     - extracted and schematic
+     - sign-off 8b8ba96
+     - met
+   * - recovery_dc_current
+     - -2 to 2 %
+     - -0.066 to -0.064
+     - -0.080 to -0.064
+     - -0.680
+     -  
+     - extracted and schematic
+     - sign-off 8b8ba96
+     - met
+   * - wakeup_dc_current
+     - at most 100 us
+     - 57.0
+     - 63.0
+     - 56.0 to 57.0
+     -  
+     - extracted and schematic
+     - sign-off 8b8ba96
      - met
 
 .. tables.py end
@@ -862,7 +976,7 @@ at the typical corner from the same run.
    * - bias
      - constant-gm core of pfet_01v8_lvt, start-up, pd, ready, bwrun, vcm_in
        and vcm_out
-     - 0.13 mA, start 1.0 us, ready after 28 us, bwrun 64 us after ready,
+     - 0.13 mA, start 1.0 us, ready after 42 us, bwrun 64 us after ready,
        vcm_in 701 mV (extracted)
    * - preamp
      - PMOS lvt pair with cascodes and res_high_po loads, 1.3 GOhm returns,
@@ -895,7 +1009,7 @@ at the typical corner from the same run.
      - Miller integrator of 40 pF on a two-stage op-amp, fed from pre_p
        against the preamp's common mode in run and from a transconductor
        nulling the tie of ``in`` in reset; R_dc 5 MOhm in twenty sections
-     - @DCLOOP_BLOCK@
+     - 11.6 uA, phase margin 85.7, 76.3 and 66.8 degrees at 1, 5 and 10 pF, R_dc noise 75 fA/rtHz at 1 MHz at ff 85 C
    * - chopclk
      - static CMOS: pd gate, break-before-make phases of CHa and CHb, and
        CHb's delay from res_high_po and MIM
@@ -986,7 +1100,7 @@ V-to-I, are estimates.
 --------------------------
 
 The following table gives the model's figures with the chop running, from
-the model bench of ``signoff run signoff/umbel.toml`` at 6451d3e, with the
+the model bench of ``signoff run signoff/umbel.toml`` at 8b8ba96, with the
 preamp and the bias block extracted. The
 rows recovery_10mhz, phase_margin, model_agreement and resolution are met
 at every corner, and the stretch row resolution_3af is not.
@@ -999,63 +1113,78 @@ at every corner, and the stretch row resolution_3af is not.
      - ss 0 C 1.62 V
      - ff 85 C 1.98 V
    * - K at 1 MHz, 5 pF
-     - 1.041
-     - 1.254
-     - 0.606
+     - 1.031
+     - 1.238
+     - 0.603
    * - chop gain g at 1 MHz
-     - 0.9985
+     - 0.9998
      - 0.9994
      - 0.9999
    * - psi at 1 MHz and 10 MHz (deg)
-     - 0.6, -12.7
-     - -0.1, -15.5
-     - 1.0, -10.8
-   * - f* at 1, 5 and 10 pF (kHz)
-     - 193, 65.8, 36.1
-     - 187, 64.6, 35.6
-     - 140, 47.8, 26.2
-   * - f_settle at 1, 5 and 10 pF (kHz)
-     - 199, 65.9, 35.9
-     - 199, 65.9, 35.9
-     - 141, 47.3, 25.9
-   * - phase margin, worst over 1 to 10 pF and 0.5 to 10 MHz (deg)
-     - 75.4
-     - 71.3
-     - 78.0
+     - 1.1, -12.6
+     - 0.3, -15.3
+     - 1.5, -10.7
+   * - f* in 00 at 1, 5 and 10 pF (kHz)
+     - 56.0, 19.4, 10.7
+     - 53.8, 19.0, 10.5
+     - 41.0, 14.2, 7.8
+   * - f* in 01 at 1, 5 and 10 pF (kHz)
+     - 187.8, 65.1, 35.8
+     - 180.1, 63.6, 35.1
+     - 137.3, 47.5, 26.1
+   * - f* in 10 at 1, 5 and 10 pF (kHz)
+     - 14.1, 4.9, 2.7
+     - 13.5, 4.8, 2.6
+     - 10.3, 3.6, 2.0
+   * - f_settle in 01 at 1, 5 and 10 pF (kHz)
+     - 188.8, 64.7, 35.5
+     - 188.0, 64.6, 35.5
+     - 135.4, 46.7, 25.6
+   * - phase margin, worst over the settings, 1 to 10 pF and 0.5 to 10 MHz (deg)
+     - 75.9
+     - 71.7
+     - 78.5
    * - calibrated error of 200 fF at 1, 10 and 20 MHz (%)
-     - +0.032, +0.050, +0.052
-     - +0.154, +0.165, +0.165
-     - -0.632, -0.596, -0.591
+     - +0.032, +0.050, +0.051
+     - +0.155, +0.164, +0.167
+     - -0.621, -0.595, -0.615
    * - transistor loop at 1 MHz (%)
-     - -0.092
-     - -0.011
-     - -0.712
+     - -0.066
+     - -0.055
+     - -0.682
    * - agreement (%)
-     - +0.124
-     - +0.165
-     - +0.080
-   * - resolution at 1 MHz, 5 pF, 0.1 to 50 Hz (aF)
-     - 5.98
-     - 6.62
-     - 6.48
+     - +0.098
+     - +0.211
+     - +0.061
+   * - R_dc noise at 0.5, 1 and 10 MHz (fA/rtHz)
+     - 62, 71, 131
+     - 59, 71, 128
+     - 68, 75, 138
+   * - resolution in 00 at 1 MHz, 5 pF, 0.1 to 50 Hz (aF)
+     - 6.37
+     - 7.09
+     - 6.84
 
-The worst phase margin falls at 10 MHz and 1 pF at every corner, where the
-preamp's and up-converter's poles, the down-converter's input path and the
-V-to-I's pole lag most. The calibrated error changes little with
-frequency, because the loop gain at the excitation is set by the
-integrators, and the model's error at 1 MHz follows the transistors' within
-0.17%. Most of the error at ff is the up-converter's gain per volt rising
-between the reference and the test level (doc/failures.rst 5.6), which the
-model carries through the measured transfer curve. The chop's edges take
-0.15% or less off K.
+The worst phase margin falls at 10 MHz and 1 pF in the fast setting at
+every corner, where the preamp's and up-converter's poles, the
+down-converter's input path and the V-to-I's pole lag most; the slower
+settings cross over lower and keep more margin. The calibrated error
+changes little with frequency, because the loop gain at the excitation is
+set by the integrators, and the model's error at 1 MHz follows the
+transistors' within 0.21%. Most of the error at ff is the up-converter's
+gain per volt rising between the reference and the test level
+(doc/failures.rst 5.6), which the model carries through the measured
+transfer curve. The chop's edges take 0.07% or less off K.
 
-The wake-up bench's ``fstar_khz`` is 1/(2 pi tau) of V_I's settling after
-``pd`` is released, and reads 72.4, 72.8 and 51.6 kHz at 5 pF at tt, ss
-and ff with the chop running, from the same run. It reads 9 to 10%
-above f_settle, because its fit spans the first few microseconds after
-``ready``, from zero output, and that start settles faster than a small
-step in the settled loop; at ss it moves from 53 to 72 kHz with the LO
-phase at release. The agreement stays open in ``signoff/pending``.
+The row ``loop_bandwidth`` reads f* in 00 at 5 pF from a small step in the
+settled loop as 20.7, 20.6 and 15.4 kHz at tt, ss and ff, against the
+model's 19.4, 19.0 and 14.2 kHz. The wake-up bench's ``fstar_khz`` is
+1/(2 pi tau) of V_I's settling after ``pd`` is released, in the fast start,
+and reads 84.9, 63.9 and 55.6 kHz at 5 pF against the model's 65.1, 63.6
+and 47.5 kHz in 01, from the same run. Its fit spans the first
+microseconds after ``ready``, from zero output, where the DC loop also
+settles what its acquisition left. The agreement stays open in
+``signoff/pending``.
 
 6.3 Noise lines
 ---------------
@@ -1071,21 +1200,25 @@ runs.
      - ss
      - ff
    * - preamp, white at the excitation
-     - 1.02
-     - 1.05
-     - 1.07
+     - 1.15
+     - 1.27
+     - 1.09
+   * - R_dc of the DC loop, from its twenty sections
+     - 0.57
+     - 0.56
+     - 0.60
    * - down-converter pair, over A_pre
      - 0.49
-     - 0.48
-     - 0.58
+     - 0.49
+     - 0.59
    * - down-converter quads, 1/f through 2 I / (pi A)
-     - 3.45
-     - 3.45
-     - 4.37
-   * - integrator, over A_pre G_down
-     - 4.33
-     - 4.95
-     - 4.39
+     - 3.49
+     - 3.49
+     - 4.40
+   * - integrator in 00, over A_pre G_down
+     - 4.76
+     - 5.45
+     - 4.84
    * - up-converter input, chopped (estimate)
      - 1.41
      - 1.93
@@ -1095,9 +1228,9 @@ runs.
      - 1.56
      - 1.17
    * - total
-     - 5.98
-     - 6.62
-     - 6.48
+     - 6.37
+     - 7.09
+     - 6.84
    * - up-converter input, chop held (not in the total)
      - 59.5
      - 78.3
@@ -1151,15 +1284,24 @@ and no figure of it misses its limit: recovery of 200 fF is -0.68% to
 +0.11%, the real part -1.08% to +0.73%, the wake-up at 10 pF at most 78 us,
 the up-converter margin at least 24.1 mV, the level loop's phase margin at
 least 67.4 degrees, the integrator's at least 77.6 degrees and A_pre 6.52
-to 7.79. The wake-up deck has since taken its final value from 80 us
-rather than 120 us; read that way, the 15 wake-up runs of the sign-off
-run at ef95b96, cut at 100 us, gave the same wake-up times to the
-microsecond.
+to 7.79. Those runs predate the bandwidth settings, the fast start, the
+later ready and the DC loop, and were not repeated.
+
+``make crossed-wakeup`` runs the wake-up at 10 pF alone over the same
+crossings, in the specification's setting 00 with the fast start, the
+later ready and the DC loop, into ``doc/crossed_wakeup.rst`` (revision
+5645fde, whose circuits differ from this revision's only in the DC loop's
+reset transconductor pair). Every crossing wakes within 100 us: 44 us at ss
+with the passives low and 98 us at ff 85 C 1.98 V with them high, where
+ready itself comes 66 us after ``pd`` because the ready delay follows the
+resistor and MIM corners.
 
 ``make mismatch`` runs recovery and the block benches over 30 fixed-seed
 samples at tt and ss on the schematic netlists, with the chop running in
 recovery, into ``doc/mismatch.rst``. Its runs were made on the circuits of
-9959056, which are those of this revision; the chopgain runs were made on
+9959056, before the bandwidth settings and the DC loop, and were not
+repeated on this revision, whose own five recovery samples are in section
+5.1; the chopgain runs were made on
 the deck of 6451d3e, which takes the gain from the change of fbp between
 +200 and -200 fF, and 6451d3e otherwise only moves the up-converter
 benches' common netlist into ``benches/upconv_dut.inc`` (the held
@@ -1217,30 +1359,40 @@ row with the reference device in the middle. The pictures are made by
 9. Open items of this revision
 ==============================
 
-The items below are not met or not built, and stand in ``signoff/pending``.
+The items below are not met or not built, and stand in ``signoff/pending``,
+or are limits of this revision that its rows do not show.
 
-* The up-converter's third harmonic is 3.10% at tt and 4.14% at ss
+* The up-converter's third harmonic is 3.15% at tt and 4.23% at ss
   against the project's 3% row, since the quads were widened for linearity at
   ff. With the down-converter's h3 the product that the design review bounds
-  at 1% is 0.40% and 0.63%.
-* The loop bandwidth f* is 51.6 to 72.8 kHz at 5 pF against 20 kHz from the
-  wake-up bench (section 4.3), and 47.8 to 65.8 kHz from the model (section
-  6.2), both from the sign-off run at 6451d3e. The bandwidth settings that bring it to 20 kHz are not built yet.
-* The model's f* and the wake-up bench's differ by 8 to 13% with the chop
-  running (72.4, 72.8 and 51.6 kHz against 65.8, 64.6 and 47.8 kHz at tt,
-  ss and ff, sign-off run at 6451d3e). The bench fits the first microseconds after ``ready``, from zero
-  output, where the loop is not yet at its small-signal gain.
+  at 1% is 0.40% and 0.65% (sign-off run at 8b8ba96).
+* The wake-up bench's f* of the fast start and the model's differ by up to
+  30% at tt (section 6.2).
+* The clean-clone ``.ci/run`` took 42.3 minutes at 8b8ba96, against the 30
+  aimed at (doc/failures.rst 10.5).
 * The 3 aF stretch row of resolution needs the baseband chopped as well. An
   attempt that chopped the down-converters and quietened the integrator
   reached 2.92 aF at tt and 3.46 aF at ss and was not taken
   (doc/failures.rst 9.8).
+* The change from the fast start moves the outputs by up to about 1% of the
+  reading with the chop running (section 4.5), because it falls at an
+  arbitrary point of the chop period. Timing it to the middle of a chop
+  half-period would remove it.
+* The DC loop's acquisition depends on the offset of its reset
+  transconductor: each mV left in the null moves ``in`` by about 13 mV at
+  1 pF 20 us after ``ready``. The five mismatch samples of the recovery
+  rows read -1.10 to +0.68% with readings 35 us apart in a separate run
+  (doc/failures.rst 10.3), inside their limits, and ``make mismatch`` was
+  not rerun.
+* At ff 85 C 1.98 V with resistors and MIM high the wake-up at 10 pF takes
+  98 us against 100 us (section 7), because the ready delay follows the
+  resistor and MIM corners.
 * The quad gates of the up-converter keep up to 19 mV of offset from the
   moment the reset ties let go at ff (DR23, mended in part); it decays over
   milliseconds.
 * At ff the up-converter's gain per volt rises with the level, where its
   quads run in moderate inversion (doc/failures.rst 5.6). recovery_1mhz reads
-  -0.71% there and the reference added to 200 fF 1.475 times 200 fF alone
-  (sign-off run at 6451d3e), both inside their limits. The same rise
+  -0.68% there (sign-off run at 8b8ba96), inside its limit. The same rise
   compresses the reading of an ideal capacitance at ff by 1.2% at 200 fF and
   4.0% at 300 fF, and the integrators run out of swing at 450 fF
   (``doc/model.rst`` at 485932d). At tt and ss the error stays within 0.28%

@@ -37,12 +37,13 @@ servo returns up to 100 nA of electrode leakage to the sense electrode.
 
 The locked rows of the specification and the project's own rows are judged by
 `signoff run signoff/umbel.toml`. The figures below come from such a run at
-revision 6451d3e, with the chop running, and `make tables` (`doc/tables.py`)
-writes them from its run folders. The column 'Mismatch at tt' gives the
-range over the 30 fixed-seed samples of `make mismatch` (chop running)
-where that sweep runs the row's bench at the row's own conditions; the
-`_mismatch` rows and `chop_suppression` give the range of the sign-off
-run's own five samples.
+revision 8b8ba96, with the chop running, and `doc/tables.py` writes them
+from its run folders. The wake-up and stability rows run in the
+specification's bandwidth setting 00 through the fast start, and the rows
+of static accuracy in the fast setting 01, each deck naming its setting.
+`make mismatch` was not rerun on this revision, so the column 'Mismatch at
+tt' is empty; the `_mismatch` rows and `chop_suppression` give the range of
+the sign-off run's own five samples.
 'Netlist' says whether
 a figure comes from the extracted preamp and bias, from schematics, from both
 (the whole loop), or from the loop model. The preamp and the bias block are drawn, and every bench
@@ -56,28 +57,28 @@ estimates from `.noise`.
 <!-- tables.py locked -->
 | Row | Limit | tt 27 C 1.80 V | ss 0 C 1.62 V | ff 85 C 1.98 V | Mismatch at tt | Netlist | Run | Status |
 |---|---|---|---|---|---|---|---|---|
-| recovery_1mhz | -2 to 2 % | -0.092 | -0.011 | -0.712 | -0.489 to 0.258 (30) | extracted and schematic | sign-off 6451d3e | met |
-| recovery_1mhz_mismatch | -2 to 2 % | -0.410 to 0.132 |  |  |  | extracted and schematic | sign-off 6451d3e | met |
-| real_part_1mhz | -2 to 2 % | -0.647 | -1.074 | 0.094 | -0.842 to 0.576 (30) | extracted and schematic | sign-off 6451d3e | met |
-| real_part_1mhz_mismatch | -2 to 2 % | -0.621 to -0.405 |  |  |  | extracted and schematic | sign-off 6451d3e | met |
-| function_tt | -2 to 2 % | -0.092 |  |  | -0.489 to 0.258 (30) | extracted and schematic | sign-off 6451d3e | met |
-| function | 190 to 210 mV | 198.9 | 198.6 | 199.4 | 191.0 to 205.3 (30) | extracted and schematic | sign-off 6451d3e | met |
-| supply_power | at most 14 mW | 6.48 |  |  | 6.29 to 6.91 (30) | extracted and schematic | sign-off 6451d3e | met |
-| full_scale_swing | 237.5 to 262.5 mV | 248.7 | 245.7 | 251.8 |  | extracted and schematic | sign-off 6451d3e | met |
-| no_foldback | at least 1 | 1.967 | 2.016 | 2.583 |  | extracted and schematic | sign-off 6451d3e | met |
-| wakeup | at most 100 us | 44.0 | 46.0 | 45.0 |  | extracted and schematic | sign-off 6451d3e | met |
-| loop_stability | at most 5 % | 0.00 to 0.40 | 0.00 to 0.11 | 0.00 to 0.37 |  | extracted and schematic | sign-off 6451d3e | met |
-| integrator_pm | at least 60 deg | 80.7 | 82.3 | 77.6 | 80.1 to 81.1 (30) | schematic | sign-off 6451d3e | met |
-| integrator_cm_pm | at least 45 deg | 66.3 | 69.3 | 62.2 | 65.7 to 67.5 (30) | schematic | sign-off 6451d3e | met |
-| bias_startup | at most 10 us | 1.02 | 1.14 | 0.90 |  | extracted | sign-off 6451d3e | met |
-| bias_startup_ramp | at most 10 us | 7.31 | 8.19 | 6.63 |  | extracted | sign-off 6451d3e | met |
-| powerdown_current | at most 5 uA |  |  | 1.02 |  | extracted and schematic | sign-off 6451d3e | met |
-| recovery_10mhz | -5 to 5 % | 0.05 | 0.17 | -0.60 |  | model | sign-off 6451d3e | met |
-| phase_margin | at least 45 deg | 75.4 | 71.3 | 78.0 |  | model | sign-off 6451d3e | met |
-| resolution | at most 10 aF | 5.98 | 6.62 | 6.48 |  | model | sign-off 6451d3e | met |
-| model_agreement | -1 to 1 % | 0.124 | 0.165 | 0.080 |  | model | sign-off 6451d3e | met |
-| recovery_20mhz | -5 to 5 % | 0.05 | 0.16 | -0.59 |  | model | sign-off 6451d3e | stretch, met |
-| resolution_3af | at most 3 aF | 5.976 | 6.620 | 6.479 |  | model | sign-off 6451d3e | stretch, missed |
+| recovery_1mhz | -2 to 2 % | -0.066 | -0.055 | -0.682 |  | extracted and schematic | sign-off 8b8ba96 | met |
+| recovery_1mhz_mismatch | -2 to 2 % | -0.732 to 0.434 |  |  |  | extracted and schematic | sign-off 8b8ba96 | met |
+| real_part_1mhz | -2 to 2 % | -0.201 | -1.165 | -0.597 |  | extracted and schematic | sign-off 8b8ba96 | met |
+| real_part_1mhz_mismatch | -2 to 2 % | -0.899 to 0.047 |  |  |  | extracted and schematic | sign-off 8b8ba96 | met |
+| function_tt | -2 to 2 % | -0.066 |  |  |  | extracted and schematic | sign-off 8b8ba96 | met |
+| function | 190 to 210 mV | 198.9 | 198.6 | 199.3 |  | extracted and schematic | sign-off 8b8ba96 | met |
+| supply_power | at most 14 mW | 6.50 |  |  |  | extracted and schematic | sign-off 8b8ba96 | met |
+| full_scale_swing | 237.5 to 262.5 mV | 248.7 | 245.7 | 251.8 |  | extracted and schematic | sign-off 8b8ba96 | met |
+| no_foldback | at least 1 | 1.991 | 2.015 | 2.426 |  | extracted and schematic | sign-off 8b8ba96 | met |
+| wakeup | at most 100 us | 57.0 | 63.0 | 56.0 |  | extracted and schematic | sign-off 8b8ba96 | met |
+| loop_stability | at most 5 % | 0.03 to 3.71 | 0.00 | 0.00 to 0.25 |  | extracted and schematic | sign-off 8b8ba96 | met |
+| integrator_pm | at least 60 deg | 80.7 | 82.3 | 77.7 |  | schematic | sign-off 8b8ba96 | met |
+| integrator_cm_pm | at least 45 deg | 66.3 | 69.2 | 62.2 |  | schematic | sign-off 8b8ba96 | met |
+| bias_startup | at most 10 us | 1.06 | 1.20 | 0.91 |  | extracted | sign-off 8b8ba96 | met |
+| bias_startup_ramp | at most 10 us | 7.33 | 8.19 | 6.63 |  | extracted | sign-off 8b8ba96 | met |
+| powerdown_current | at most 5 uA |  |  | 1.02 |  | extracted and schematic | sign-off 8b8ba96 | met |
+| recovery_10mhz | -5 to 5 % | 0.05 | 0.16 | -0.59 |  | model | sign-off 8b8ba96 | met |
+| phase_margin | at least 45 deg | 75.9 | 71.7 | 78.5 |  | model | sign-off 8b8ba96 | met |
+| resolution | at most 10 aF | 6.37 | 7.09 | 6.84 |  | model | sign-off 8b8ba96 | met |
+| model_agreement | -1 to 1 % | 0.098 | 0.211 | 0.061 |  | model | sign-off 8b8ba96 | met |
+| recovery_20mhz | -5 to 5 % | 0.05 | 0.17 | -0.61 |  | model | sign-off 8b8ba96 | stretch, met |
+| resolution_3af | at most 3 aF | 6.368 | 7.087 | 6.841 |  | model | sign-off 8b8ba96 | stretch, missed |
 <!-- tables.py end -->
 
 The project's own rows hold the findings of the design review.
@@ -85,46 +86,60 @@ The project's own rows hold the findings of the design review.
 <!-- tables.py own -->
 | Row | Limit | tt 27 C 1.80 V | ss 0 C 1.62 V | ff 85 C 1.98 V | Mismatch at tt | Netlist | Run | Status |
 |---|---|---|---|---|---|---|---|---|
-| upconv_margin | at least 0 mV | 79.7 | 58.5 | 29.5 | 56.4 to 87.0 (30) | schematic | sign-off 6451d3e | met |
-| upconv_margin_hot | at least 0 mV | 40.3 | 50.5 | 14.0 |  | schematic | sign-off 6451d3e | met |
-| recovery_high_supply | -2 to 2 % | -0.061 | 0.003 | -0.712 |  | extracted and schematic | sign-off 6451d3e | met |
-| recovery_hot_low_supply | -2 to 2 % | -0.411 | -0.307 | -0.829 |  | extracted and schematic | sign-off 6451d3e | met |
-| level_pm | at least 60 deg | 70.4 | 72.5 | 68.1 |  | schematic | sign-off 6451d3e | met |
-| level_gm | at least 6 dB | 11.75 | 12.40 | 11.13 |  | schematic | sign-off 6451d3e | met |
-| fbp_pole | at least 120 MHz | 166.6 | 125.9 | 242.7 |  | schematic | sign-off 6451d3e | met |
-| lo_path_lead | -0.1 to 0.1 deg | -0.0135 | -0.0585 | 0.0011 |  | schematic | sign-off 6451d3e | met |
-| upconv_h3 | at most 3 % | 3.167 | 4.237 | 1.936 | 3.007 to 3.304 (30) | schematic | sign-off 6451d3e | pending |
-| downconv_h3 | -33 to 33 % | -12.8 | -15.3 | -8.4 | -13.0 to -12.5 (30) | schematic | sign-off 6451d3e | met |
-| downconv_gain | 2.96 to 4.44 | 3.70 | 3.55 | 3.68 | 3.61 to 3.81 (30) | schematic | sign-off 6451d3e | met |
-| in_gate_match | -2 to 2 mV | 0.000 | 0.000 | 0.000 |  | extracted | sign-off 6451d3e | met |
-| preamp_gain | 6 to 8 | 7.18 | 6.67 | 7.07 |  | extracted | sign-off 6451d3e | met |
-| bias_ramp_1us | at most 10 us | 1.69 | 1.88 | 1.41 |  | extracted | sign-off 6451d3e | met |
-| wakeup_10p | at most 100 us | 53.0 | 56.0 | 57.0 |  | extracted and schematic | sign-off 6451d3e | met |
-| wakeup_lo_phase | at most 100 us | 43.0 | 49.0 to 50.0 | 45.0 |  | extracted and schematic | sign-off 6451d3e | met |
-| conductance_ratio | 0.85 to 1.15 | 1.000 | 1.143 | 0.866 |  | extracted and schematic | sign-off 6451d3e | met |
-| conductance_wake | at most 100 us | 47.0 | 55.0 | 47.0 |  | extracted and schematic | sign-off 6451d3e | met |
-| ref_with_sample | 1.47 to 1.53 | 1.496 | 1.500 | 1.474 |  | extracted and schematic | sign-off 6451d3e | met |
-| ref_release | -0.5 to 0.5 % | 0.001 | -0.004 | -0.116 |  | extracted and schematic | sign-off 6451d3e | met |
-| recovery_chop_held | -2 to 2 % | -0.089 | 0.034 | -0.693 |  | extracted and schematic | sign-off 6451d3e | met |
-| recovery_chop_held_high | -2 to 2 % | -0.089 |  |  |  | extracted and schematic | sign-off 6451d3e | met |
-| real_part_chop_shift | -2 to 2 % | -0.690 to -0.564 | -1.214 to -0.932 | 0.041 to 0.133 |  | extracted and schematic | sign-off 6451d3e | met |
-| chop_suppression | at least 20 dB | 28.03 to 68.25 |  |  |  | schematic | sign-off 6451d3e | met |
-| chop_gate_pumping | -2 to 2 mV | 0.078 | 0.156 | -0.656 | 0.043 to 0.168 (30) | schematic | sign-off 6451d3e | met |
-| chop_gain_peak | 0.95 to 1.05 | 0.995 | 0.991 | 0.996 | 0.994 to 0.995 (30) | schematic | sign-off 6451d3e | met |
-| upconv_margin_chop | at least 0 mV | 74.9 | 57.7 | 25.7 |  | schematic | sign-off 6451d3e | met |
+| upconv_margin | at least 0 mV | 79.6 | 59.8 | 30.4 |  | schematic | sign-off 8b8ba96 | met |
+| upconv_margin_hot | at least 0 mV | 40.1 | 50.5 | 14.0 |  | schematic | sign-off 8b8ba96 | met |
+| recovery_high_supply | -2 to 2 % | -0.075 | 0.068 | -0.682 |  | extracted and schematic | sign-off 8b8ba96 | met |
+| recovery_hot_low_supply | -2 to 2 % | -0.369 | -0.299 | -0.730 |  | extracted and schematic | sign-off 8b8ba96 | met |
+| level_pm | at least 60 deg | 70.4 | 72.5 | 68.1 |  | schematic | sign-off 8b8ba96 | met |
+| level_gm | at least 6 dB | 11.75 | 12.40 | 11.13 |  | schematic | sign-off 8b8ba96 | met |
+| fbp_pole | at least 120 MHz | 166.6 | 125.9 | 242.7 |  | schematic | sign-off 8b8ba96 | met |
+| lo_path_lead | -0.1 to 0.1 deg | -0.0135 | -0.0585 | 0.0011 |  | schematic | sign-off 8b8ba96 | met |
+| upconv_h3 | at most 3 % | 3.149 | 4.232 | 1.704 |  | schematic | sign-off 8b8ba96 | pending |
+| downconv_h3 | -33 to 33 % | -12.8 | -15.3 | -8.4 |  | schematic | sign-off 8b8ba96 | met |
+| downconv_gain | 2.96 to 4.44 | 3.70 | 3.55 | 3.68 |  | schematic | sign-off 8b8ba96 | met |
+| in_gate_match | -2 to 2 mV | 0.000 | 0.000 | 0.000 |  | extracted | sign-off 8b8ba96 | met |
+| preamp_gain | 6 to 8 | 7.18 | 6.67 | 7.07 |  | extracted | sign-off 8b8ba96 | met |
+| bias_ramp_1us | at most 10 us | 1.71 | 1.88 | 1.45 |  | extracted | sign-off 8b8ba96 | met |
+| wakeup_10p | at most 100 us | 67.0 | 72.0 | 68.0 |  | extracted and schematic | sign-off 8b8ba96 | met |
+| wakeup_lo_phase | at most 100 us | 58.0 to 65.0 | 61.0 | 57.0 to 58.0 |  | extracted and schematic | sign-off 8b8ba96 | met |
+| conductance_ratio | 0.85 to 1.15 | 0.992 | 1.144 | 0.867 |  | extracted and schematic | sign-off 8b8ba96 | met |
+| conductance_wake | at most 100 us | 58.0 | 68.0 | 55.0 |  | extracted and schematic | sign-off 8b8ba96 | met |
+| ref_with_sample | 1.47 to 1.53 | 1.497 | 1.500 | 1.475 |  | extracted and schematic | sign-off 8b8ba96 | met |
+| ref_release | -0.5 to 0.5 % | -0.003 | -0.002 | 0.033 |  | extracted and schematic | sign-off 8b8ba96 | met |
+| recovery_chop_held | -2 to 2 % | -0.059 | -0.029 | -0.627 |  | extracted and schematic | sign-off 8b8ba96 | met |
+| recovery_chop_held_high | -2 to 2 % | -0.064 |  |  |  | extracted and schematic | sign-off 8b8ba96 | met |
+| real_part_chop_shift | -2 to 2 % | -0.290 to -0.126 | -1.290 to -1.021 | -0.637 to -0.512 |  | extracted and schematic | sign-off 8b8ba96 | met |
+| chop_suppression | at least 20 dB | 47.16 to 64.78 |  |  |  | schematic | sign-off 8b8ba96 | met |
+| chop_gate_pumping | -2 to 2 mV | 0.086 | 0.157 | -0.137 |  | schematic | sign-off 8b8ba96 | met |
+| chop_gain_peak | 0.95 to 1.05 | 0.995 | 0.991 | 0.995 |  | schematic | sign-off 8b8ba96 | met |
+| upconv_margin_chop | at least 0 mV | 75.1 | 59.0 | 25.5 |  | schematic | sign-off 8b8ba96 | met |
+| loop_bandwidth | 12 to 30 kHz | 20.71 | 20.58 | 15.44 |  | extracted and schematic | sign-off 8b8ba96 | met |
+| setting_change_vi | -1 to 1 % | -0.849 | 0.146 | -0.732 |  | extracted and schematic | sign-off 8b8ba96 | met |
+| setting_change_vr | -1 to 1 % | 0.895 | 0.086 | -0.488 |  | extracted and schematic | sign-off 8b8ba96 | met |
+| fast_start_delay | 45 to 90 us | 63.8 | 79.9 | 49.6 |  | extracted | sign-off 8b8ba96 | met |
+| dcloop_pm | at least 60 deg | 66.8 | 70.5 | 64.8 |  | extracted and schematic | sign-off 8b8ba96 | met |
+| dcloop_in_gate | -2 to 2 mV | 0.011 | 0.010 | 0.020 |  | extracted and schematic | sign-off 8b8ba96 | met |
+| dc_current_range_pos | -5 to 5 mV | 0.03 | 0.04 | 0.04 |  | extracted and schematic | sign-off 8b8ba96 | met |
+| dc_current_range_neg | -5 to 5 mV | 0.00 | -0.01 | 0.01 |  | extracted and schematic | sign-off 8b8ba96 | met |
+| dc_current_in_gate | -5 to 5 mV | 0.00 to 0.43 | 0.52 to 2.29 | -0.11 to 0.13 |  | extracted and schematic | sign-off 8b8ba96 | met |
+| recovery_dc_current | -2 to 2 % | -0.066 to -0.064 | -0.080 to -0.064 | -0.680 |  | extracted and schematic | sign-off 8b8ba96 | met |
+| wakeup_dc_current | at most 100 us | 57.0 | 63.0 | 56.0 to 57.0 |  | extracted and schematic | sign-off 8b8ba96 | met |
 <!-- tables.py end -->
 
 The drawn blocks sign off on their own with `signoff run signoff/preamp.toml`
 and `signoff run signoff/bias.toml` (zero DRC errors in KLayout and Magic, LVS
 match, and their rows on the extraction): preamp_pole 132.3, 121.9 and 133.6 MHz
-(preamp run at 7921a7a) and bias_startup 1.01,
-1.15 and 0.90 us (bias run at 051dccf) at tt, ss and ff.
+(preamp run at 7921a7a) and bias_startup 1.04, 1.20 and 0.92 us (bias
+run of the clean-clone `.ci/run` at 8b8ba96) at tt, ss and ff.
 
 Open rows stand in `signoff/pending` with their reasons, and the umbel run
 ends in `SIGNOFF OPEN`. The crossings of process, supply, temperature and
-passives are in `doc/crossed.rst` (at ddc2c0e, chop running), 30
-mismatch samples at tt and ss in `doc/mismatch.rst` (runs at 9959056 and,
-for chopgain, on the deck of 6451d3e, chop running; datasheet section 7),
+passives are in `doc/crossed.rst` (at ddc2c0e, chop running, before the
+bandwidth settings and the DC loop) and, for the wake-up at 10 pF in 00 with
+the fast start, in `doc/crossed_wakeup.rst` (`make crossed-wakeup` at
+5645fde), 30 mismatch samples at tt and ss in `doc/mismatch.rst` (runs at
+9959056 and, for chopgain, on the deck of 6451d3e, chop running, not rerun
+since; datasheet section 7),
 and the model's records in `doc/model.rst` (at 485932d, chop running).
 The datasheet is `doc/datasheet.rst`. The plots below are from
 `make plots` (recovery and wake-up at tt, preamp and bias extracted, chop
@@ -205,7 +220,7 @@ make test
 `make signoff` runs the umbel sign-off, and `.ci/run` runs every
 configuration as CI does. `make bench BENCH=wakeup CORNER=ss_000C_1v62` runs
 one bench at one corner, `make layout` draws the preamp and bias into
-`build/gds`, and `make crossed`, `make mismatch` and `make model-records`
+`build/gds`, and `make crossed`, `make crossed-wakeup`, `make mismatch` and `make model-records`
 run the long sweeps and records that stay out of CI (`doc/crossed.rst`,
 `doc/mismatch.rst`, `doc/model.rst`). `make model-plots` draws the model's
 plots from the last `make model-records`.
@@ -229,14 +244,16 @@ table.
 | refsample | 230 us |
 | bandwidth | 230 us, the reference switched off at 150 us, after the change to 00 |
 | dcwake | 70 us, without LO or excitation (bias, preamp and DC loop alone) |
-| chop, chopgain | one run of 70 us each, chop held to 48 us and then running (up-converters and chopclk alone) |
+| chop, chopgain | one run of 70 and 98 us, chop held to 48 and 62 us and then running (up-converters and chopclk alone, ready at 27 us from a source) |
 | model | its block decks (AC, noise and short transients) in three parallel chains, and one recovery run |
 
-`.ci/run` on a clean clone at revision 6451d3e, with an empty HOME, took
-22.1 minutes on 8 cores, of which `signoff run signoff/umbel.toml` took
-1033 s for the rows and 164 s for the three planted faults. The same on
-6dec809 took 27.9 minutes (1380 s and 165 s), with every bench slower by a
-third or more and no other job on the machine (doc/failures.rst 9.9).
+`.ci/run` on a clean clone at revision 8b8ba96, with an empty HOME, took
+42.3 minutes on 8 cores, of which `signoff run signoff/umbel.toml` took
+2074 s for the rows and 286 s for the four planted faults, against the 30
+minutes aimed at. Before the bandwidth settings and the DC loop, at
+6451d3e, it took 22.1 minutes. The whole-loop decks now run about 27%
+slower per simulated microsecond and the new rows add 51 runs
+(doc/failures.rst 10.5); the excess stands in `signoff/pending`.
 
 ## 5. Files
 
