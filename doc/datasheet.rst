@@ -976,7 +976,7 @@ at the typical corner from the same run.
    * - bias
      - constant-gm core of pfet_01v8_lvt, start-up, pd, ready, bwrun, vcm_in
        and vcm_out
-     - 0.13 mA, start 1.0 us, ready after 42 us, bwrun 64 us after ready,
+     - 0.13 mA, start 1.1 us, ready after 42 us, bwrun 64 us after ready,
        vcm_in 701 mV (extracted)
    * - preamp
      - PMOS lvt pair with cascodes and res_high_po loads, 1.3 GOhm returns,
