@@ -653,3 +653,11 @@ whole-loop benches.
    pd at ss) and 36 short runs. The recovery readings now stand 35 us apart
    and the wake-up and conductance decks keep one chop period of final
    value, which takes about a tenth off those benches.
+
+10.6 Overshoot at 1 pF after the DC loop
+   loop_stability at tt and 1 pF reads 3.71% at 8b8ba96, against 0.40% at
+   6451d3e (limit 5%): V_I rises to 171.1 mV about 15 us after ready and
+   settles to 165.7 mV. At 5 and 10 pF it reads 0.56% and 0.03%. The fast
+   setting is the same as before, and the run's other changes at 1 pF are
+   the DC loop's release at ready and the later ready. The cause was not
+   isolated.
