@@ -142,8 +142,8 @@ the fast start, in `doc/crossed_wakeup.rst` (`make crossed-wakeup` at
 since; datasheet section 7),
 and the model's records in `doc/model.rst` (at 485932d, chop running).
 The datasheet is `doc/datasheet.rst`. The plots below are from
-`make plots` (recovery and wake-up at tt, preamp and bias extracted, chop
-running) at 6451d3e, from
+`make plots` (recovery in 01 and wake-up in 00 through the fast start at
+tt, preamp and bias extracted, chop running) at b27a0d8, from
 `make model-plots` (model) at 485932d, and from `make layout-plots` (drawn
 layout).
 
