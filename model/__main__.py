@@ -17,7 +17,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import blocks as block_runs
-from .blocks import SETTINGS
+from .blocks import SETTINGS, integrator_key
 from . import records, transistors
 from .loop import Loop
 from .noise import current_density, resolution
@@ -47,10 +47,9 @@ def setting_loops(blocks):
     """The loop in each bandwidth setting; blocks["integrator"] is the 00 run."""
     loops = {}
     for setting in SETTINGS:
-        name = "integrator" if setting == "00" else f"integrator_{setting}"
-        if name not in blocks:
+        if integrator_key(setting) not in blocks:
             raise BlockError(f"no integrator run in bandwidth setting {setting}")
-        loops[setting] = Loop(blocks | {"integrator": blocks[name]})
+        loops[setting] = Loop(blocks | {"integrator": blocks[integrator_key(setting)]})
     return loops
 
 
@@ -87,9 +86,8 @@ def figures(blocks, transistor):
     found["chb_edge_deg"] = loop.chb_edge_deg
     # resolution in the specification's setting, and its total in the others
     for setting, each in loops.items():
-        name = "integrator" if setting == "00" else f"integrator_{setting}"
-        lines = resolution(each, blocks["downconv_noise"], blocks["upconv_noise"], blocks[name], blocks["preamp"],
-                           blocks["dcloop_noise"])
+        lines = resolution(each, blocks["downconv_noise"], blocks["upconv_noise"], blocks[integrator_key(setting)],
+                           blocks["preamp"], blocks["dcloop_noise"])
         if setting == "00":
             for line, value in lines.items():
                 found["resolution_af" if line == "total" else f"noise_{line}_af"] = value * 1e18

@@ -36,6 +36,11 @@ RDC_SECTIONS = tuple(f"xr{index}" for index in range(1, 21))
 SETTINGS = ("00", "01", "10")
 
 
+def integrator_key(setting):
+    """Key of a setting's integrator run; the specification's 00 is plain "integrator"."""
+    return "integrator" if setting == "00" else f"integrator_{setting}"
+
+
 def whole_periods(start, frequency, least=2e-6):
     """A window from start of whole LO periods, at least 2 us long."""
     return start, start + max(1, round(least * frequency)) / frequency
@@ -291,7 +296,7 @@ def measure(folder, pool):
     def small_chain():
         found = {"preamp": preamp(folder), "refcap": refcap(folder), "dcloop_noise": dcloop_noise(folder)}
         for setting in SETTINGS:
-            found["integrator" if setting == "00" else f"integrator_{setting}"] = integrator(folder, setting=setting)
+            found[integrator_key(setting)] = integrator(folder, setting=setting)
         return found
 
     down, up, small = pool.submit(down_chain), pool.submit(up_chain), pool.submit(small_chain)
