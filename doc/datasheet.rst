@@ -301,7 +301,9 @@ of each chop edge, and its mean over a chop period moves when its slope
 changes. At the change from the fast start the outputs therefore move by up
 to about 1% of the reading, by an amount that depends on where in the chop
 period the change falls, and the loop takes that back with the selected
-setting's time constant. With the chop held they move by 0.01%. The rows
+setting's time constant. With the chop held they moved by 0.01% at tt in a
+separate ``signoff sim signoff/umbel.toml bandwidth --at chop_on=0`` run
+(preamp and bias extracted, the DC loop's first reset null). The rows
 ``setting_change_vi`` and ``setting_change_vr`` hold the move within the 1%
 band of the wake-up rows.
 

@@ -374,8 +374,8 @@ before the circuit was drawn.
      - major
      - The loop acquires the current in reset, nulling the drop across the
        tie of ``in`` at a high gain, and changes to its run input at
-       ``ready`` without disturbing its integrator. ``ready`` comes 39 us
-       after ``pd`` falls at tt, once vcm_in and the second gate have
+       ``ready`` without disturbing its integrator. ``ready`` comes 42 us
+       after ``pd`` falls at tt (extracted), once vcm_in and the second gate have
        settled.
      - bench ``dcwake``: row ``dc_current_in_gate`` (+-10 nA and +-100 nA
        at 1, 5 and 10 pF); rows ``recovery_dc_current`` and

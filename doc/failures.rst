@@ -661,3 +661,13 @@ whole-loop benches.
    setting is the same as before, and the run's other changes at 1 pF are
    the DC loop's release at ready and the later ready. The cause was not
    isolated.
+
+10.7 Benches that gave no figure or the wrong window
+   With its sense inputs crossed the DC loop rails, its loop gain never
+   reaches 1 and the margin measure stopped the DC loop bench with an
+   ngspice error, so the planted fault ended as an error. The bench now
+   prints no margin for a loop that never crosses over and keeps its other
+   figures, and the fault is aimed at ``dcloop_in_gate``, which read
+   1101.9 mV at tt with the fault. The first bandwidth deck stepped the
+   reference at 130 us, before ``bwrun`` rose at ss (127 us with the later
+   ready); the measure refused the run, and the step now comes at 150 us.
