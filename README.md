@@ -253,7 +253,10 @@ table.
 minutes aimed at. Before the bandwidth settings and the DC loop, at
 6451d3e, it took 22.1 minutes. The whole-loop decks now run about 27%
 slower per simulated microsecond and the new rows add 51 runs
-(doc/failures.rst 10.5); the excess stands in `signoff/pending`.
+(doc/failures.rst 10.5); the excess stands in `signoff/pending`. A
+second clean-clone run at 50e9ff3, which only gathers the model's naming
+of the integrator runs into one helper, took 41.0 minutes and gave every
+figure of 8b8ba96 unchanged.
 
 ## 5. Files
 
