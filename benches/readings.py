@@ -169,14 +169,18 @@ def settling(stamps, means, release, final, band=0.01):
     """
     if final == 0:
         raise BadInput("the final value is zero, so a relative band means nothing")
-    outside = np.abs(means - final) > band * abs(final)
+    settled = last_outside(stamps, np.abs(means - final) > band * abs(final), release)
+    sign = 1.0 if final > 0 else -1.0
+    beyond = np.max(sign * (means - final)) / abs(final)
+    return settled, max(0.0, 100.0 * beyond)
+
+
+def last_outside(stamps, outside, release):
+    """Time from release to the end of the last period flagged outside the band."""
     if outside[-1]:
         raise BadInput("the series is still outside the band at the end of the run")
     last = np.nonzero(outside)[0]
-    settled = stamps[last[-1]] if len(last) else release
-    sign = 1.0 if final > 0 else -1.0
-    beyond = np.max(sign * (means - final)) / abs(final)
-    return settled - release, max(0.0, 100.0 * beyond)
+    return (stamps[last[-1]] if len(last) else release) - release
 
 
 def time_constant(stamps, means, final, upper=0.2, lower=0.02):
@@ -290,22 +294,39 @@ def _settled(time, values, frequency, count, release, final_from, end):
     return (final, *settling(stamps, means, release, final))
 
 
+def setting_change(table, params, release, final_from):
+    """Time at which bwrun rises after the release, which must come t_settle or
+    more before the final window."""
+    settle, vdd = need(params, "t_settle", "vdd")
+    change = rising_edge(column(table, "time"), column(table, "bwrun"), release, vdd / 2)
+    if change + settle > final_from:
+        raise BadInput(f"the setting changes at {change:g} s, less than {settle:g} s before the final window at {final_from:g} s")
+    return change
+
+
 def wakeup(table, params):
-    """Release of pd to V_I, averaged over a chop period, within 1% of final, its overshoot, and the same for V_R."""
+    """Release of pd to the reading R = V_R + j V_I, averaged over a chop
+    period, within 1% of final; V_I's own settling time, overshoot and time
+    constant; and the setting change after the release."""
     frequency, count = chop_periods(params)
     (final_from,) = need(params, "t_final")
     release = _release(params, frequency)
     time = column(table, "time")
     end = params.get("t_mute", time[-1])
+    change = setting_change(table, params, release, final_from)
     vi = column(table, "vi_p") - column(table, "vi_n")
     vr = column(table, "vr_p") - column(table, "vr_n")
     chop = frequency / count
     final_i = period_mean(time, vi, chop, final_from, end)
-    stamps, means = _series(time, vi, frequency, count, release, end)
-    wake_i, overshoot_i = settling(stamps, means, release, final_i)
-    tau = time_constant(stamps, means, final_i)
-    figures = {"wake_us": 1e6 * wake_i, "overshoot_pct": overshoot_i, "vi_final_mv": 1e3 * final_i,
-               "vr_final_mv": 1e3 * period_mean(time, vr, chop, final_from, end),
+    final_r = period_mean(time, vr, chop, final_from, end)
+    stamps, means_i = _series(time, vi, frequency, count, release, end)
+    _, means_r = _series(time, vr, frequency, count, release, end)
+    wake_i, overshoot_i = settling(stamps, means_i, release, final_i)
+    final = complex(final_r, final_i)
+    wake = last_outside(stamps, np.abs(means_r + 1j * means_i - final) > 0.01 * abs(final), release)
+    tau = time_constant(stamps, means_i, final_i)
+    figures = {"wake_us": 1e6 * wake, "wake_i_us": 1e6 * wake_i, "overshoot_pct": overshoot_i,
+               "vi_final_mv": 1e3 * final_i, "vr_final_mv": 1e3 * final_r, "change_us": 1e6 * (change - release),
                "tau_us": 1e6 * tau, "fstar_khz": 1e-3 / (2 * math.pi * tau)}
     return figures
 

@@ -5,14 +5,15 @@
 *-------------------------------------------------------------------------------
 * timeline
 *-------------------------------------------------------------------------------
-* pd is released lo_phase degrees after an lo_i peak. The final value is the
-* mean from t_final to the end of the run, one chop period that starts 30 us
-* after the slowest wake-up, 70 us at 10 pF and ss.
-* The loop runs in the specification's bandwidth setting (00), which it
-* enters from the fast start at the bias block's delay after ready.
+* pd is released at t_release, delayed by lo_phase degrees of the LO. The
+* loop runs in the specification's bandwidth setting (00), which it enters
+* from the fast start when bwrun rises, 105 us after the release at tt. The
+* final value is the mean over one chop period from t_final, which must start
+* at least t_settle after bwrun.
 .param vdd=1.8 cin=5p freq=1meg nchop=10 lo_phase=0 bw1=0 bw0=0 idc=0
-.param t_release=2u t_final=100u
+.param t_release=2u t_final=165u t_settle=20u
 .param vlo=0.9 alo=0.15 vxdc=0.9 axc=0.2
+.csparam t_end={t_final+nchop/freq}
 
 *-------------------------------------------------------------------------------
 * sources
@@ -46,16 +47,17 @@ xcx2  vdut in sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 *-------------------------------------------------------------------------------
 * analysis
 *-------------------------------------------------------------------------------
-.save v(vi_p) v(vi_n) v(vr_p) v(vr_n)
+.save v(vi_p) v(vi_n) v(vr_p) v(vr_n) v(xdut.bwrun)
 * KLU runs this transient about 12% faster; it breaks .noise, which no
 * whole-loop deck uses.
 .options klu
 .control
 set num_threads=1
-tran 20n 110u 0 20n
+tran 20n $&t_end 0 20n
 set wr_singlescale
 set wr_vecnames
 linearize
-wrdata wakeup.dat vi_p vi_n vr_p vr_n
+let bwrun = v(xdut.bwrun)
+wrdata wakeup.dat vi_p vi_n vr_p vr_n bwrun
 .endc
 .end

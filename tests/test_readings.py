@@ -34,6 +34,14 @@ def steps(time, levels):
     return values
 
 
+def with_change(table, change):
+    """The table with bwrun rising to 1.8 V at change."""
+    return dict(table, bwrun=np.where(table["time"] >= change, 1.8, 0.0))
+
+
+WAKE = {"freq": FREQ, "nchop": 1, "t_release": 2e-6, "t_final": 60e-6, "t_settle": 20e-6, "vdd": 1.8}
+
+
 # ------------------------------------------------------------------------------
 # numbers and decks
 # ------------------------------------------------------------------------------
@@ -213,10 +221,11 @@ def test_release_follows_the_lo_phase():
     time = timeline(80e-6)
     release = 2e-6 + 90 / 360 / FREQ
     values = 0.4 * (1 - np.exp(-np.clip(time - release, 0, None) / 5e-6))
-    table = {"time": time, "vi_p": values / 2, "vi_n": -values / 2, "vr_p": 0 * time, "vr_n": 0 * time}
-    found = readings.wakeup(table, {"freq": FREQ, "nchop": 1, "t_release": 2e-6, "t_final": 60e-6, "lo_phase": 90})
+    table = with_change({"time": time, "vi_p": values / 2, "vi_n": -values / 2, "vr_p": 0 * time, "vr_n": 0 * time}, 30e-6)
+    found = readings.wakeup(table, WAKE | {"lo_phase": 90})
     assert found["wake_us"] == pytest.approx(5 * math.log(100), abs=1.0)
     assert found["vi_final_mv"] == pytest.approx(400, rel=1e-3)
+    assert found["change_us"] == pytest.approx(30 - 2.25, abs=0.01)
 
 
 def test_conductance_ratio_and_both_wake_times():
@@ -227,8 +236,8 @@ def test_conductance_ratio_and_both_wake_times():
     on = time < 80e-6
     vi = 0.01 + 0.1 * rise_i * on
     vr = -0.02 + 0.1005 * rise_r * on
-    table = {"time": time, "vi_p": vi / 2, "vi_n": -vi / 2, "vr_p": vr / 2, "vr_n": -vr / 2}
-    params = {"freq": FREQ, "nchop": 1, "t_release": release, "t_final": 60e-6, "t_mute": 80e-6, "t_zero": 105e-6, "t_avg": 10e-6}
+    table = with_change({"time": time, "vi_p": vi / 2, "vi_n": -vi / 2, "vr_p": vr / 2, "vr_n": -vr / 2}, 30e-6)
+    params = WAKE | {"t_release": release, "t_mute": 80e-6, "t_zero": 105e-6, "t_avg": 10e-6}
     found = readings.conductance(table, params)
     assert found["g_ratio"] == pytest.approx(1.005, rel=1e-3)
     assert found["vi_mv"] == pytest.approx(100, rel=1e-3)
@@ -251,9 +260,9 @@ def test_run_deck_parameters_take_effect(tmp_path):
     time = timeline(80e-6)
     release = 2e-6 + 0.25e-6
     values = 0.4 * (1 - np.exp(-np.clip(time - release, 0, None) / 5e-6))
-    write_table(tmp_path / "wakeup.dat", {"time": time, "vi_p": values / 2, "vi_n": -values / 2,
-                                          "vr_p": 0 * time, "vr_n": 0 * time})
-    (tmp_path / "run.sp").write_text("* run\n.param t_final=60u\n.param lo_phase=90 nchop=1\n")
+    write_table(tmp_path / "wakeup.dat", with_change({"time": time, "vi_p": values / 2, "vi_n": -values / 2,
+                                                      "vr_p": 0 * time, "vr_n": 0 * time}, 30e-6))
+    (tmp_path / "run.sp").write_text("* run\n.param t_final=60u t_settle=20u\n.param lo_phase=90 nchop=1\n")
     found = readings.figures("wakeup", tmp_path)
     assert found["vi_final_mv"] == pytest.approx(400, rel=1e-3)
     assert found["wake_us"] == pytest.approx(5 * math.log(100), abs=1.0)
@@ -312,8 +321,8 @@ def test_wakeup_averages_over_chop_periods():
     time = timeline(200e-6)
     release = 2e-6
     values = 0.4 * (1 - np.exp(-np.clip(time - release, 0, None) / 5e-6)) + chop_ripple(time, 10, 0.03)
-    table = {"time": time, "vi_p": values / 2, "vi_n": -values / 2, "vr_p": 0 * time, "vr_n": 0 * time}
-    params = {"freq": FREQ, "t_release": release, "t_final": 100e-6}
+    table = with_change({"time": time, "vi_p": values / 2, "vi_n": -values / 2, "vr_p": 0 * time, "vr_n": 0 * time}, 60e-6)
+    params = WAKE | {"t_release": release, "t_final": 100e-6}
     found = readings.wakeup(table, params | {"nchop": 10})
     assert found["vi_final_mv"] == pytest.approx(400, rel=1e-4)
     assert found["wake_us"] == pytest.approx(5 * math.log(100 * 5 * (math.exp(2) - 1) / 10), abs=1.1)
@@ -394,3 +403,65 @@ def test_bandwidth_needs_the_change_before_the_step():
     del table["bwrun"]
     with pytest.raises(readings.BadInput, match="bwrun"):
         readings.bandwidth(table, BANDWIDTH)
+
+
+# ------------------------------------------------------------------------------
+# wake-up through the setting change
+# ------------------------------------------------------------------------------
+
+def kicked_table(kick_i, kick_r, change=40e-6, stop=110e-6):
+    """V_I settled at 0.2 V with 5 us from a release at 2 us, and at the
+    setting change a step of kick_i on V_I and kick_r on V_R (fractions of
+    V_I) that decays with 8 us, under a chop ripple of 10 LO periods."""
+    time = timeline(stop)
+    rise = 0.2 * (1 - np.exp(-np.clip(time - 2e-6, 0, None) / 5e-6))
+    decay = np.where(time >= change, np.exp(-np.clip(time - change, 0, None) / 8e-6), 0.0)
+    vi = rise + 0.2 * kick_i * decay + chop_ripple(time, 10, 0.004)
+    vr = 0.002 + 0.2 * kick_r * decay
+    return with_change({"time": time, "vi_p": vi / 2, "vi_n": -vi / 2, "vr_p": vr / 2, "vr_n": -vr / 2}, change)
+
+
+KICKED = WAKE | {"nchop": 10, "t_final": 100e-6}
+
+
+def kick_wake(kick):
+    """Release to the end of the last chop-period mean more than 1% off, for a
+    kick decaying with 8 us from the change at 40 us: the window mean from t
+    to t + 10 us is kick 0.8 e^-(t - 40 us)/8 us (1 - e^-1.25)."""
+    return 40e-6 - 2e-6 + 10e-6 + 8e-6 * math.log(100 * kick * 0.8 * (1 - math.exp(-1.25)))
+
+
+@pytest.mark.parametrize("kick", [0.04, -0.04])
+def test_wakeup_counts_the_kick_at_the_setting_change(kick):
+    found = readings.wakeup(kicked_table(kick, 0.0), KICKED)
+    assert found["wake_us"] == pytest.approx(1e6 * kick_wake(abs(kick)), abs=1.1)
+    assert found["wake_i_us"] == pytest.approx(found["wake_us"], abs=1e-9)
+    assert found["change_us"] == pytest.approx(38, abs=0.01)
+
+
+@pytest.mark.parametrize("kick_i, kick_r", [(0.04, 0.0), (0.0, 0.04), (0.02, 0.04), (0.04, 0.02)])
+def test_wakeup_takes_the_reading_as_a_vector(kick_i, kick_r):
+    found = readings.wakeup(kicked_table(kick_i, kick_r), KICKED)
+    assert found["wake_us"] == pytest.approx(1e6 * kick_wake(math.hypot(kick_i, kick_r)), abs=1.1)
+    if kick_i == 0:
+        assert found["wake_i_us"] < 30
+
+
+def test_wakeup_without_a_kick_ends_before_the_change():
+    found = readings.wakeup(kicked_table(0.0, 0.0), KICKED)
+    assert found["wake_us"] < 30
+    assert found["vi_final_mv"] == pytest.approx(200, rel=1e-3)
+
+
+def test_wakeup_needs_the_setting_change_before_the_final_value():
+    with pytest.raises(readings.BadInput, match="less than"):
+        readings.wakeup(kicked_table(0.01, 0.0, change=85e-6), KICKED)
+    table = kicked_table(0.01, 0.0)
+    table["bwrun"] = 0 * table["time"]
+    with pytest.raises(readings.BadInput, match="never rises"):
+        readings.wakeup(table, KICKED)
+    del table["bwrun"]
+    with pytest.raises(readings.BadInput, match="bwrun"):
+        readings.wakeup(table, KICKED)
+    with pytest.raises(readings.BadInput, match="t_settle"):
+        readings.wakeup(kicked_table(0.01, 0.0), {key: value for key, value in KICKED.items() if key != "t_settle"})
