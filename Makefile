@@ -70,11 +70,13 @@ crossed: setup layout
 	    > build/crossed/$$0-$$1.log 2>&1 || echo "failed: $$0 $$1"'
 	$(PYTHON) sweeps/collect.py crossed build/crossed doc/crossed.rst
 
-# the wake-up at 10 pF alone over the same crossings, through the fast start
+# the wake-up at 10 pF alone over the same crossings, through the fast start;
+# with the passives high the ramp ends up to 190 us into the run, so the final
+# value is taken later than in the sign-off rows
 crossed-wakeup: setup layout
 	rm -rf build/crossed_wakeup && mkdir -p build/crossed_wakeup
 	for corner in $(CROSSED_CORNERS); do echo $$corner; done | \
-	  xargs -P $(JOBS) -n 1 sh -c 'signoff sim sweeps/crossed.toml wakeup --corner $$0 --samples 0 --schematic --at cin=10p \
+	  xargs -P $(JOBS) -n 1 sh -c 'signoff sim sweeps/crossed.toml wakeup --corner $$0 --samples 0 --schematic --at cin=10p --at t_final=215u \
 	    --out build/crossed_wakeup/$$0/wakeup > build/crossed_wakeup/$$0-wakeup.log 2>&1 || echo "failed: $$0 wakeup"'
 	$(PYTHON) sweeps/collect.py crossed build/crossed_wakeup doc/crossed_wakeup.rst wakeup
 

@@ -6,12 +6,12 @@
 * timeline
 *-------------------------------------------------------------------------------
 * The macro wakes up in the fast setting with the reference on and no sample,
-* and enters the selected one (00 here) at the bias block's delay after
-* ready, which must come before t_edge. The reference is switched off at
-* t_edge, and f* is taken from the settling of V_I. The final value is the
-* mean of the last two chop periods.
+* and enters the selected one (00 here) over the ramp from bwstart to bwrun,
+* which ends 150 us after pd at ss and must end two chop periods before
+* t_edge. The reference is switched off at t_edge, and f* is taken from the
+* settling of V_I. The final value is the mean of the last two chop periods.
 .param vdd=1.8 cin=5p freq=1meg nchop=10 bw1=0 bw0=0
-.param t_release=2u t_edge=150u t_end=230u
+.param t_release=2u t_edge=180u t_end=260u
 .param vlo=0.9 alo=0.15 vxdc=0.9 axc=0.2
 .csparam t_end={t_end}
 
@@ -43,7 +43,7 @@ cin   in   0  {cin}
 *-------------------------------------------------------------------------------
 * analysis
 *-------------------------------------------------------------------------------
-.save v(vi_p) v(vi_n) v(vr_p) v(vr_n) v(xdut.bwrun)
+.save v(vi_p) v(vi_n) v(vr_p) v(vr_n) v(xdut.bwstep1) v(xdut.bwstep4)
 .options klu
 .control
 set num_threads=1
@@ -51,7 +51,8 @@ tran 20n $&t_end 0 20n
 set wr_singlescale
 set wr_vecnames
 linearize
-let bwrun = v(xdut.bwrun)
-wrdata bandwidth.dat vi_p vi_n vr_p vr_n bwrun
+let bwstart = v(xdut.bwstep1)
+let bwrun = v(xdut.bwstep4)
+wrdata bandwidth.dat vi_p vi_n vr_p vr_n bwstart bwrun
 .endc
 .end

@@ -11,7 +11,7 @@
 * rises. The settled reading is taken from t_final to t_mute, one chop
 * period that starts at least t_settle after bwrun.
 .param vdd=1.8 cin=5p freq=1meg nchop=10 lo_phase=0 bw1=0 bw0=0
-.param t_release=2u t_final=165u t_settle=20u t_mute=175u t_zero=215u t_avg=10u rseries=800k
+.param t_release=2u t_final=185u t_settle=20u t_mute=195u t_zero=235u t_avg=10u rseries=800k
 .param vlo=0.9 alo=0.15 vxdc=0.9 axc=0.2
 
 *-------------------------------------------------------------------------------
@@ -48,17 +48,17 @@ xcx2  vmid in sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 *-------------------------------------------------------------------------------
 * analysis
 *-------------------------------------------------------------------------------
-.save v(vi_p) v(vi_n) v(vr_p) v(vr_n) v(xdut.bwrun)
+.save v(vi_p) v(vi_n) v(vr_p) v(vr_n) v(xdut.bwstep4)
 * KLU runs this transient about 12% faster; it breaks .noise, which no
 * whole-loop deck uses.
 .options klu
 .control
 set num_threads=1
-tran 20n 225u 0 20n
+tran 20n 245u 0 20n
 set wr_singlescale
 set wr_vecnames
 linearize
-let bwrun = v(xdut.bwrun)
+let bwrun = v(xdut.bwstep4)
 wrdata conductance.dat vi_p vi_n vr_p vr_n bwrun
 .endc
 .end

@@ -39,7 +39,7 @@ rrdyb  rdyb_s readyb 50
 *-------------------------------------------------------------------------------
 * Integrator in reset and release
 *-------------------------------------------------------------------------------
-xdut   vddr 0 inp inn outp outn nbias pbias vcm_out ready readyb bw1 bw0 0 integrator
+xdut   vddr 0 inp inn outp outn nbias pbias vcm_out ready readyb bw1 bw0 vddr vddr vddr vddr integrator
 
 * up-converter pair gate (w = 240) and wire
 clp    outp   0      250f
@@ -55,8 +55,8 @@ cln    outn   0      250f
 * through this point. The gain is taken with a third probe at the amplifier
 * inputs, where the gates draw no current.
 xamp   vddl 0 gpa gna lopa lona cms nbias pbias vcm_out vddl 0 integrator_amp
-xnet   vddl 0 linp linn gp gn lop lon cms vddl 0 lfast lmid lslow integrator_network
-xsel   vddl 0 bw1 bw0 0 lfast lmid lslow integrator_setting
+xnet   vddl 0 linp linn gp gn lop lon cms vddl 0 lfast ltap1 ltap2 ltap3 lmid lslow integrator_network
+xsel   vddl 0 bw1 bw0 vddl vddl vddl vddl lfast ltap1 ltap2 ltap3 lmid lslow integrator_setting
 
 clop   lop    0      250f
 clon   lon    0      250f

@@ -379,15 +379,19 @@ def rising_edge(time, values, after, level):
 
 def bandwidth(table, params):
     """f* from the settling of V_I after the reference is switched off in the
-    selected setting, and the shift of V_I and V_R where the setting changes
-    with the reference on, in percent of the reference reading."""
+    selected setting, and the shift of V_I and V_R across the ramp from the
+    fast setting (bwstart to bwrun) with the reference on, in percent of the
+    reference reading."""
     frequency, count = chop_periods(params)
     release, edge, vdd = need(params, "t_release", "t_edge", "vdd")
     time = column(table, "time")
     vi = column(table, "vi_p") - column(table, "vi_n")
     vr = column(table, "vr_p") - column(table, "vr_n")
     period = count / frequency
+    start = rising_edge(time, column(table, "bwstart"), release, vdd / 2)
     change = rising_edge(time, column(table, "bwrun"), release, vdd / 2)
+    if change < start:
+        raise BadInput(f"the ramp ends at {change:g} s, before it starts at {start:g} s")
     if change + 2 * period > edge:
         raise BadInput(f"the setting changes at {change:g} s, less than two chop periods before the step at {edge:g} s")
 
@@ -401,11 +405,12 @@ def bandwidth(table, params):
 
     def shift(values):
         return period_mean(time, values, 1 / period, change, change + period) - \
-            period_mean(time, values, 1 / period, change - period, change)
+            period_mean(time, values, 1 / period, start - period, start)
 
     # the reference reading is V_I with the reference on less V_I with it off
     return {"fstar_khz": 1e-3 / (2 * math.pi * tau), "tau_us": 1e6 * tau, "change_us": 1e6 * (change - release),
-            "reference_mv": -1e3 * step, "shift_i_pct": -100 * shift(vi) / step, "shift_r_pct": -100 * shift(vr) / step}
+            "ramp_us": 1e6 * (change - start), "reference_mv": -1e3 * step,
+            "shift_i_pct": -100 * shift(vi) / step, "shift_r_pct": -100 * shift(vr) / step}
 
 
 BENCHES = {"bandwidth": bandwidth, "recovery": recovery, "overrange": overrange, "wakeup": wakeup, "conductance": conductance, "refsample": refsample}

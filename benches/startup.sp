@@ -38,7 +38,7 @@ xrlp   vdd    ready  vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9  as=2.
 xrbln  0      readyb 0      0    sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9  as=2.9  pd=20.58 ps=20.58
 xrblp  vdd    readyb vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9  as=2.9  pd=20.58 ps=20.58
 
-* integrator switch gates on bwrun and bwrunb
+* chopclk's ramp gates on bwrun, and wire on both
 cbw    bwrun  0      100f
 cbwb   bwrunb 0      100f
 

@@ -19,7 +19,7 @@ vrdy  ready  0 pwl(0 0 27u 0 27.001u {vdd})
 vrdyb readyb 0 pwl(0 {vdd} 27u {vdd} 27.001u 0)
 
 * device under test, with 20 fF of wiring on each chop phase
-xclk  vdd 0 chop pd cha chax chb chbx chopclk
+xclk  vdd 0 chop pd bwrun cha chax chb chbx bwstep1 bwstep2 bwstep3 bwstep4 chopclk
 xupi  vdd 0 inp inn lo_i_p lo_i_n fbp fbn nbias pbias srcgate ready readyb cha chax chb chbx upconv
 xupq  vdd 0 vcm_out vcm_out lo_q_p lo_q_n fbp fbn nbias pbias srcgate ready readyb cha chax chb chbx upconv
 xfb   vdd 0 fbp fbn in nbias pd srcgate feedback

@@ -67,7 +67,7 @@ xm23 o1p     ready   o1n     vdd     sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35 
 *-------------------------------------------------------------------------------
 * The amplifier and this network are separate subcircuits so that a testbench
 * can break both loops at the amplifier outputs.
-.subckt integrator_network vdd vss inp inn gp gn outp outn cms ready readyb fast mid slow
+.subckt integrator_network vdd vss inp inn gp gn outp outn cms ready readyb fast tap1 tap2 tap3 mid slow
 
 * junctions from the finger count
 .func drain_area(w,nf)   {floor((nf+1)/2)*w/nf*0.29}
@@ -87,11 +87,17 @@ xr8  tn2     tn3     vss             sky130_fd_pr__res_high_po   w=0.35  l=99.5
 xr9  tn3     tn4     vss             sky130_fd_pr__res_high_po   w=0.35  l=99.5
 xr10 tn4     tn5     vss             sky130_fd_pr__res_high_po   w=0.35  l=99.5
 
-* 1.2 MOhm more for the middle setting
-xr13 tp5     tp6     vss             sky130_fd_pr__res_high_po   w=0.35  l=592                                                 $ 0.59 MOhm each, f* 3.4 times lower in all
-xr14 tp6     tp7     vss             sky130_fd_pr__res_high_po   w=0.35  l=592
-xr15 tn5     tn6     vss             sky130_fd_pr__res_high_po   w=0.35  l=592
-xr16 tn6     tn7     vss             sky130_fd_pr__res_high_po   w=0.35  l=592
+* 1.2 MOhm more for the middle setting, f* 3.4 times lower
+* Its taps put 0.61, 0.77 and 1.06 MOhm in the path at the ramp's three inner
+* steps, so that each of the four steps takes a quarter of the conductance.
+xr13 tp5     tp6     vss             sky130_fd_pr__res_high_po   w=0.35  l=105
+xr14 tp6     tpa     vss             sky130_fd_pr__res_high_po   w=0.35  l=167
+xr37 tpa     tpb     vss             sky130_fd_pr__res_high_po   w=0.35  l=285
+xr38 tpb     tp7     vss             sky130_fd_pr__res_high_po   w=0.35  l=627
+xr15 tn5     tn6     vss             sky130_fd_pr__res_high_po   w=0.35  l=105
+xr16 tn6     tna     vss             sky130_fd_pr__res_high_po   w=0.35  l=167
+xr39 tna     tnb     vss             sky130_fd_pr__res_high_po   w=0.35  l=285
+xr40 tnb     tn7     vss             sky130_fd_pr__res_high_po   w=0.35  l=627
 
 * 5 MOhm more for the slow setting
 xr17 tp7     tp8     vss             sky130_fd_pr__res_high_po   w=0.35  l=502                                                 $ 0.5 MOhm each, 6.7 MOhm in all
@@ -119,13 +125,19 @@ xr36 tn16    tn17    vss             sky130_fd_pr__res_high_po   w=0.35  l=502
 * Each string ends on the amplifier input through its own switch, so the
 * switches sit at the virtual ground and carry no swing, and the strings
 * beyond the selected tap hang from it without a current. Exactly one of
-* fast, mid and slow is high.
+* fast, tap1 to tap3, mid and slow is high.
 xm9  tp5     fast    gp      vss     sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15           ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}          $ 3 kOhm at ss, 0.6% of the fast string
 xm10 tn5     fast    gn      vss     sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15           ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
 xm11 tp7     mid     gp      vss     sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15           ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
 xm12 tn7     mid     gn      vss     sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15           ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
 xm13 tp17    slow    gp      vss     sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15           ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
 xm14 tn17    slow    gn      vss     sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15           ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
+xm24 tp6     tap1    gp      vss     sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15           ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
+xm25 tn6     tap1    gn      vss     sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15           ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
+xm26 tpa     tap2    gp      vss     sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15           ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
+xm27 tna     tap2    gn      vss     sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15           ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
+xm28 tpb     tap3    gp      vss     sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15           ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
+xm29 tnb     tap3    gn      vss     sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15           ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
 
 * C_int, 10 units of 0.5 pF
 xc1  gp      outp                    sky130_fd_pr__cap_mim_m3_1  w=15.7  l=15.7      m=10
@@ -158,43 +170,68 @@ xm8  outp    ready   outn    vdd     sky130_fd_pr__pfet_01v8_lvt w=16    l=0.35 
 *-------------------------------------------------------------------------------
 * Setting decoder
 *-------------------------------------------------------------------------------
-* bwrunb holds the fast setting from power-down until the bias block's delay
-* after ready has passed. 11 selects the slow string, as 10 does.
-.subckt integrator_setting vdd vss bw1 bw0 bwrunb fast mid slow
+* Every pfet is at l = 0.35 for its leakage in power-down.
+.subckt integrator_inv vdd vss a y
+xp  y  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.35  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xn  y  a  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+.ends integrator_inv
 
-* junctions from the finger count
-.func drain_area(w,nf)   {floor((nf+1)/2)*w/nf*0.29}
-.func source_area(w,nf)  {floor((nf+2)/2)*w/nf*0.29}
-.func drain_perim(w,nf)  {2*floor((nf+1)/2)*(w/nf+0.29)}
-.func source_perim(w,nf) {2*floor((nf+2)/2)*(w/nf+0.29)}
+.subckt integrator_nand vdd vss a b y
+xpa y    a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.35  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xpb y    b  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.35  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xna y    a  mid  vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+xnb mid  b  vss  vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+.ends integrator_nand
 
-* mid = bwrun and not bw1 and not bw0
-xm1  mid_a   bwrunb  vdd     vdd     sky130_fd_pr__pfet_01v8     w=1.5   l=0.15           ad={drain_area(1.5,1)} as={source_area(1.5,1)} pd={drain_perim(1.5,1)} ps={source_perim(1.5,1)}
-xm2  mid_b   bw1     mid_a   vdd     sky130_fd_pr__pfet_01v8     w=1.5   l=0.15           ad={drain_area(1.5,1)} as={source_area(1.5,1)} pd={drain_perim(1.5,1)} ps={source_perim(1.5,1)}
-xm3  mid     bw0     mid_b   vdd     sky130_fd_pr__pfet_01v8     w=1.5   l=0.15           ad={drain_area(1.5,1)} as={source_area(1.5,1)} pd={drain_perim(1.5,1)} ps={source_perim(1.5,1)}
-xm4  mid     bwrunb  vss     vss     sky130_fd_pr__nfet_01v8     w=0.42  l=0.15           ad={drain_area(0.42,1)} as={source_area(0.42,1)} pd={drain_perim(0.42,1)} ps={source_perim(0.42,1)}
-xm5  mid     bw1     vss     vss     sky130_fd_pr__nfet_01v8     w=0.42  l=0.15           ad={drain_area(0.42,1)} as={source_area(0.42,1)} pd={drain_perim(0.42,1)} ps={source_perim(0.42,1)}
-xm6  mid     bw0     vss     vss     sky130_fd_pr__nfet_01v8     w=0.42  l=0.15           ad={drain_area(0.42,1)} as={source_area(0.42,1)} pd={drain_perim(0.42,1)} ps={source_perim(0.42,1)}
+.subckt integrator_nor vdd vss a b y
+xpa mid  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.35  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xpb y    b  mid  vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.35  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xna y    a  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+xnb y    b  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+.ends integrator_nor
 
-* slow = bwrun and bw1
-xm7  bw1b    bw1     vdd     vdd     sky130_fd_pr__pfet_01v8     w=1     l=0.15           ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
-xm8  bw1b    bw1     vss     vss     sky130_fd_pr__nfet_01v8     w=0.42  l=0.15           ad={drain_area(0.42,1)} as={source_area(0.42,1)} pd={drain_perim(0.42,1)} ps={source_perim(0.42,1)}
-xm9  slow_a  bwrunb  vdd     vdd     sky130_fd_pr__pfet_01v8     w=1     l=0.15           ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
-xm10 slow    bw1b    slow_a  vdd     sky130_fd_pr__pfet_01v8     w=1     l=0.15           ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
-xm11 slow    bwrunb  vss     vss     sky130_fd_pr__nfet_01v8     w=0.42  l=0.15           ad={drain_area(0.42,1)} as={source_area(0.42,1)} pd={drain_perim(0.42,1)} ps={source_perim(0.42,1)}
-xm12 slow    bw1b    vss     vss     sky130_fd_pr__nfet_01v8     w=0.42  l=0.15           ad={drain_area(0.42,1)} as={source_area(0.42,1)} pd={drain_perim(0.42,1)} ps={source_perim(0.42,1)}
+.subckt integrator_nor3 vdd vss a b c y
+xpa m1   a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=3     l=0.35  ad=0.87  as=0.87  pd=6.58  ps=6.58
+xpb m2   b  m1   vdd  sky130_fd_pr__pfet_01v8  w=3     l=0.35  ad=0.87  as=0.87  pd=6.58  ps=6.58
+xpc y    c  m2   vdd  sky130_fd_pr__pfet_01v8  w=3     l=0.35  ad=0.87  as=0.87  pd=6.58  ps=6.58
+xna y    a  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+xnb y    b  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+xnc y    c  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+.ends integrator_nor3
 
-* fast = neither
-xm13 fast_a  mid     vdd     vdd     sky130_fd_pr__pfet_01v8     w=1     l=0.15           ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
-xm14 fast    slow    fast_a  vdd     sky130_fd_pr__pfet_01v8     w=1     l=0.15           ad={drain_area(1,1)} as={source_area(1,1)} pd={drain_perim(1,1)} ps={source_perim(1,1)}
-xm15 fast    mid     vss     vss     sky130_fd_pr__nfet_01v8     w=0.42  l=0.15           ad={drain_area(0.42,1)} as={source_area(0.42,1)} pd={drain_perim(0.42,1)} ps={source_perim(0.42,1)}
-xm16 fast    slow    vss     vss     sky130_fd_pr__nfet_01v8     w=0.42  l=0.15           ad={drain_area(0.42,1)} as={source_area(0.42,1)} pd={drain_perim(0.42,1)} ps={source_perim(0.42,1)}
+* The steps hold the fast setting from power-down until the ramp that
+* chopclk times to the chop edges, and then select the taps in turn and the
+* setting of bw1 and bw0. Each tap is switched off one gate before the next
+* one is switched on. 11 selects the slow string, as 10 does.
+.subckt integrator_setting vdd vss bw1 bw0 step1 step2 step3 step4 fast tap1 tap2 tap3 mid slow
+
+* pins and steps inverted
+xi1  vdd vss bw1   bw1b                      integrator_inv
+xi2  vdd vss bw0   bw0b                      integrator_inv
+xi3  vdd vss step1 step1b                    integrator_inv
+xi4  vdd vss step2 step2b                    integrator_inv
+xi5  vdd vss step3 step3b                    integrator_inv
+xi6  vdd vss step4 step4b                    integrator_inv
+
+* fast = 01, or before the first step
+xf1  vdd vss bw1b bw0 ramp                   integrator_nand
+xf2  vdd vss ramp fixed                      integrator_inv
+xf3  vdd vss ramp step1 fast                 integrator_nand
+
+* taps, one for each step of the ramp
+xt1  vdd vss fixed step1b step2 tap1         integrator_nor3
+xt2  vdd vss fixed step2b step3 tap2         integrator_nor3
+xt3  vdd vss fixed step3b step4 tap3         integrator_nor3
+
+* selected setting after the last step
+xm   vdd vss bw1 bw0 step4b mid              integrator_nor3
+xs   vdd vss bw1b step4b slow                integrator_nor
 .ends integrator_setting
 
 *-------------------------------------------------------------------------------
 * Integrator
 *-------------------------------------------------------------------------------
-.subckt integrator vdd vss inp inn outp outn nbias pbias vcm_out ready readyb bw1 bw0 bwrunb
+.subckt integrator vdd vss inp inn outp outn nbias pbias vcm_out ready readyb bw1 bw0 step1 step2 step3 step4
 
 * junctions from the finger count
 .func drain_area(w,nf)   {floor((nf+1)/2)*w/nf*0.29}
@@ -202,6 +239,6 @@ xm16 fast    slow    vss     vss     sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 
 .func drain_perim(w,nf)  {2*floor((nf+1)/2)*(w/nf+0.29)}
 .func source_perim(w,nf) {2*floor((nf+2)/2)*(w/nf+0.29)}
 xamp vdd vss gp gn outp outn cms nbias pbias vcm_out ready readyb integrator_amp
-xnet vdd vss inp inn gp gn outp outn cms ready readyb fast mid slow integrator_network
-xsel vdd vss bw1 bw0 bwrunb fast mid slow integrator_setting
+xnet vdd vss inp inn gp gn outp outn cms ready readyb fast tap1 tap2 tap3 mid slow integrator_network
+xsel vdd vss bw1 bw0 step1 step2 step3 step4 fast tap1 tap2 tap3 mid slow integrator_setting
 .ends integrator

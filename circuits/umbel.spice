@@ -14,7 +14,7 @@
 .subckt umbel vdd vss in vx lo_i_p lo_i_n lo_q_p lo_q_n ref_en pd chop bw1 bw0 vi_p vi_n vr_p vr_n
 
 * bias
-xbias  vdd vss pd ready readyb nbias pbias vcm_in vcm_out bwrun bwrunb             bias
+xbias  vdd vss pd ready readyb nbias pbias vcm_in vcm_out bwtimer bwtimerb         bias
 
 * front end
 xpre   vdd vss in pre_p pre_n nbias pbias vcm_in ready readyb                      preamp
@@ -27,11 +27,11 @@ xdnq   vdd vss pre_p pre_n lo_q_p lo_q_n dnq_p dnq_n nbias pbias ready readyb   
 
 * integrators
 * Inputs crossed, so that the outputs integrate up for a positive error.
-xinti  vdd vss dni_n dni_p vi_p vi_n nbias pbias vcm_out ready readyb bw1 bw0 bwrunb  integrator
-xintq  vdd vss dnq_n dnq_p vr_p vr_n nbias pbias vcm_out ready readyb bw1 bw0 bwrunb  integrator
+xinti  vdd vss dni_n dni_p vi_p vi_n nbias pbias vcm_out ready readyb bw1 bw0 bwstep1 bwstep2 bwstep3 bwstep4  integrator
+xintq  vdd vss dnq_n dnq_p vr_p vr_n nbias pbias vcm_out ready readyb bw1 bw0 bwstep1 bwstep2 bwstep3 bwstep4  integrator
 
 * up-converters and feedback
-xclk   vdd vss chop pd cha chax chb chbx                                          chopclk
+xclk   vdd vss chop pd bwtimer cha chax chb chbx bwstep1 bwstep2 bwstep3 bwstep4  chopclk
 xupi   vdd vss vi_p vi_n lo_i_p lo_i_n fbp fbn nbias pbias srcgate ready readyb cha chax chb chbx  upconv
 xupq   vdd vss vr_p vr_n lo_q_p lo_q_n fbp fbn nbias pbias srcgate ready readyb cha chax chb chbx  upconv
 xfb    vdd vss fbp fbn in nbias pd srcgate                                         feedback
@@ -53,6 +53,10 @@ cw_cha    cha    vss  20f
 cw_chax   chax   vss  20f
 cw_chb    chb    vss  20f
 cw_chbx   chbx   vss  20f
+cw_bwstep1 bwstep1 vss  20f
+cw_bwstep2 bwstep2 vss  20f
+cw_bwstep3 bwstep3 vss  20f
+cw_bwstep4 bwstep4 vss  20f
 cw_nbias  nbias  vss  200f
 cw_pbias  pbias  vss  200f
 .ends umbel

@@ -357,10 +357,10 @@ before the circuit was drawn.
      - In the 20 kHz setting f* falls 3.4 to 3.8 times, so wakeup_10p would
        take 112 to 123 us at ff and up to 190 us at the worst crossing.
      - major
-     - Every wake-up starts in the fast setting 01. The bias block raises
-       ``bwrun`` a fixed delay after ``ready`` (64 us at tt, a V_GS over
-       R charging MIM to a V_GS), and only then does the selected setting
-       take over.
+     - Every wake-up starts in the fast setting 01. A timer in the bias
+       block runs out a fixed delay after ``ready`` (64 us at tt, a V_GS
+       over R charging MIM to a V_GS), and only then does the selected
+       setting take over.
      - rows ``wakeup``, ``loop_stability``, ``wakeup_10p``,
        ``wakeup_lo_phase`` and ``conductance_wake`` in 00 at every corner;
        row ``fast_start_delay`` (bench ``startup``); rows
@@ -394,6 +394,13 @@ before the circuit was drawn.
      - model bench: ``dcloop_noise_0p5mhz_fa``, ``dcloop_noise_1mhz_fa``,
        ``dcloop_noise_10mhz_fa`` and ``noise_dcloop_af`` in the row
        ``resolution``
+   * - DR29
+     - A single R_int change freezes the fast setting's chop ripple. The
+       outputs moved 2% (2.8% under mismatch) 105 us after pd at tt, and
+       wake-up took 122 us.
+     - major
+     - Four equal-conductance steps on successive chop edges.
+     - rows ``wakeup_chop_phase`` and ``ramp_steps``
 
 Checked without a failing case: aliasing of a 50% duty chop at f_mod/N,
 the chopped residual of the up-converter line (about 0.7 aF at 100 kHz),

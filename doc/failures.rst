@@ -671,3 +671,34 @@ whole-loop benches.
    1101.9 mV at tt with the fault. The first bandwidth deck stepped the
    reference at 130 us, before ``bwrun`` rose at ss (127 us with the later
    ready); the measure refused the run, and the step now comes at 150 us.
+
+10.8 Wake-up through the change from the fast start
+   With its final value taken after the change to 00 and the reading judged
+   as the vector V_R + j V_I, the wake-up at 5 pF read 117 to 122 us at tt
+   (``wakeup`` bench at dcf96f0), against 57 us with the final value from 100
+   to 110 us, which straddled ``bwrun``. In the fast setting the loop follows
+   a ripple at the chop frequency: each chop edge leaves a step of about 3%
+   of the reading on V_I whose sign follows the edge, and under mismatch the
+   chopped V-to-I offset adds a square wave of up to 5%. A single change of
+   R_int freezes that ripple, and the chop-period mean moved by up to 2% at
+   tt, set by where in the chop period the change fell (probes with the
+   change driven from a source, schematic integrators, 16 phases). The 00
+   loop takes that back only after the change, 105 us after the release at
+   tt.
+
+   Attempt 1, the change on a chop edge, a few gates after the pin and
+   ahead of the deficit: 0.31% at tt, 0.30 to 0.44% at ff and 0.10% at ss,
+   but 0.4 to 2.8% in five mismatch samples at tt, where the chopped
+   offset's square wave differs most between the settings at the edge.
+   Attempt 2 (taken): four steps of equal conductance on four successive
+   chop edges from the first rising edge after the timer, through taps of
+   the R_int string. Steps on edges of opposite polarity cancel most of the
+   ripple's effect. The same probes read 0.19 to 0.25% at tt and 0.12 to
+   0.63% in samples 1, 4 and 5 (the worst three of attempt 1), and the
+   ``wakeup`` bench reads 57 us at tt and 62 to 63 us at ss at all four
+   releases of ``wakeup_chop_phase``. Five mismatch samples (seeds 1 to 5)
+   of the same four decks at tt, run by hand with mismatch switched on,
+   read 56 to 78 us, each settled before the ramp and kept in the band
+   through it. The ramp ends 15 to 25 us after the bias block's timer, so
+   the wake-up, conductance and bandwidth decks take their final values and
+   the reference step later, and the wake-up deck runs for 195 us.

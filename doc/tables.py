@@ -37,7 +37,7 @@ HEADINGS = ["Row", "Limit", "tt 27 C 1.80 V", "ss 0 C 1.62 V", "ff 85 C 1.98 V",
 # what each bench simulates: the drawn preamp and bias enter as extracted
 NETLISTS = {"model": "model", "preamp": "extracted", "startup": "extracted", "ramp1us": "extracted",
             "downconv": "schematic", "integrator": "schematic", "upconv": "schematic", "level": "schematic",
-            "chop": "schematic", "chopgain": "schematic"}
+            "chop": "schematic", "chopgain": "schematic", "ramp": "schematic"}
 WHOLE_LOOP = "extracted and schematic"
 
 

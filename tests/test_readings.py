@@ -359,16 +359,18 @@ def test_missing_or_broken_chop_count_fails(count):
 BANDWIDTH = {"freq": FREQ, "nchop": 10, "t_release": 2e-6, "t_edge": 60e-6, "vdd": 1.8}
 
 
-def bandwidth_table(tau, reading=0.08, change=30e-6, shift=0.0, stop=160e-6):
-    """V_I with a chop ripple, a shift where bwrun rises, and the reading
-    falling away exponentially from t_edge."""
+def bandwidth_table(tau, reading=0.08, change=30e-6, shift=0.0, stop=160e-6, ramp=15e-6):
+    """V_I with a chop ripple, a shift that grows linearly over the ramp from
+    bwstart to bwrun, and the reading falling away exponentially from
+    t_edge."""
     time = np.arange(0, stop + 10e-9, 10e-9)
     edge = BANDWIDTH["t_edge"]
     chop = 0.002 * np.sign(np.sin(2 * math.pi * FREQ / 10 * time + 0.1))
     settle = np.where(time >= edge, reading * np.exp(-(time - edge) / tau), reading)
-    vi = 0.01 + chop + settle + np.where(time >= change, shift, 0.0)
+    start = change - ramp
+    vi = 0.01 + chop + settle + shift * np.clip((time - start) / ramp, 0, 1)
     return {"time": time, "vi_p": vi / 2, "vi_n": -vi / 2, "vr_p": 0 * time, "vr_n": 0 * time,
-            "bwrun": np.where(time >= change, 1.8, 0.0)}
+            "bwstart": np.where(time >= start, 1.8, 0.0), "bwrun": np.where(time >= change, 1.8, 0.0)}
 
 
 @pytest.mark.parametrize("fstar", [12e3, 20e3, 30e3])
@@ -377,6 +379,7 @@ def test_bandwidth_known_answer(fstar):
     assert found["fstar_khz"] == pytest.approx(fstar / 1e3, rel=0.03)
     assert found["reference_mv"] == pytest.approx(80, rel=0.01)
     assert found["change_us"] == pytest.approx(28, abs=0.02)
+    assert found["ramp_us"] == pytest.approx(15, abs=0.02)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -402,6 +405,16 @@ def test_bandwidth_needs_the_change_before_the_step():
         readings.bandwidth(table, BANDWIDTH)
     del table["bwrun"]
     with pytest.raises(readings.BadInput, match="bwrun"):
+        readings.bandwidth(table, BANDWIDTH)
+
+
+def test_bandwidth_ramp_in_order():
+    table = bandwidth_table(8e-6)
+    table["bwstart"], table["bwrun"] = table["bwrun"], table["bwstart"]
+    with pytest.raises(readings.BadInput, match="before it starts"):
+        readings.bandwidth(table, BANDWIDTH)
+    del table["bwstart"]
+    with pytest.raises(readings.BadInput, match="bwstart"):
         readings.bandwidth(table, BANDWIDTH)
 
 

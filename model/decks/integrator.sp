@@ -36,7 +36,7 @@ bin    in_s   0      v=0.45-0.5*v(sig)-0.5*v(srv)
 rip    ip_s   inp    8k noisy=0
 rin    in_s   inn    8k noisy=0
 
-xdut   vdd 0 inp inn outp outn nbias pbias vcm_out ready readyb bw1 bw0 0 integrator
+xdut   vdd 0 inp inn outp outn nbias pbias vcm_out ready readyb bw1 bw0 vdd vdd vdd vdd integrator
 clp    outp   0      250f
 cln    outn   0      250f
 

@@ -49,7 +49,7 @@ rlqn  lqn_s lo_q_n 50
 *-------------------------------------------------------------------------------
 * both up-converters on chopclk's phases, C_F into the input node
 *-------------------------------------------------------------------------------
-xclk  vdd 0 chop pd cha chax chb chbx chopclk
+xclk  vdd 0 chop pd bwrun cha chax chb chbx bwstep1 bwstep2 bwstep3 bwstep4 chopclk
 xupi  vdd 0 inp inn lo_i_p lo_i_n fbp fbn nbias pbias srcgate ready readyb cha chax chb chbx upconv
 xupq  vdd 0 vcm_out vcm_out lo_q_p lo_q_n fbp fbn nbias pbias srcgate ready readyb cha chax chb chbx upconv
 xfb   vdd 0 fbp fbn in nbias pd srcgate feedback
