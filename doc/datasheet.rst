@@ -44,12 +44,14 @@ The signal path is drawn below.
                         level loop: fbp/fbn midpoint ─► srcgate of both upconvs
    in ◄── R_dc 5 MOhm ◄── dcloop ◄── pre_p - pre_n at DC (in - vcm_in while ready is low)
    chop ─► chopclk ─► CHa (V-to-I inputs) and CHb (LO to attenuator) of both upconvs
-   bw1, bw0 ─► R_int string of both integrators, fast string until bwrun
-   bias: constant-gm reference, start-up, pd, ready, bwrun, levels for every block
+   chop ─► chopclk ─► four-step ramp from the fast string to the selected one, after the timer
+   bw1, bw0 ─► R_int string of both integrators, fast string until the ramp
+   bias: constant-gm reference, start-up, pd, ready, fast-start timer, levels for every block
 
-The macro holds no logic beyond the transistor-level gates of ``pd``,
-``ref_en``, ``ready``, ``bwrun``, the bandwidth decoders and ``chopclk``. It therefore has no synthesised netlist, no
-OpenROAD flow and no logic fault.
+The macro holds no logic beyond the transistor-level gates and latches of
+``pd``, ``ref_en``, ``ready``, the fast-start timer, the bandwidth decoders
+and ``chopclk``. It therefore has no synthesised netlist, no OpenROAD flow
+and no logic fault.
 
 2. Pins
 =======
@@ -192,22 +194,30 @@ vcm_in and the preamp's second gate to settle, because the tie of ``in``
 must carry no current when it opens. The loop then settles from zero
 output in the fast bandwidth setting.
 
-A second timer in the bias block raises ``bwrun`` (and lowers ``bwrunb``) a
-fixed delay after ``ready``, and holds it low in power-down. Until then both
-integrators run in the fast setting 01, and from then on in the setting of
-``bw1`` and ``bw0`` (section 4.5). The delay is 64, 80 and 50 us at tt, ss and ff
-(row ``fast_start_delay``). Over the process, supply and temperature
-crossings with typical passives it stays within 3% of tt on the schematic,
-because both the charging current and the trip point follow a V_GS, and
-the res_high_po and MIM corners, whose product sets it, move it by -24%
-to +27%.
+A second timer in the bias block runs out a fixed delay after ``ready`` and
+is held in power-down. The delay is 64, 80 and 50 us at tt, ss and ff (row
+``fast_start_delay``). Over the process, supply and temperature crossings
+with typical passives it stays within 3% of tt on the schematic, because
+both the charging current and the trip point follow a V_GS, and the
+res_high_po and MIM corners, whose product sets it, move it by -24% to
++27%.
+
+Until the timer runs out both integrators run in the fast setting 01.
+``chopclk`` then moves them to the setting of ``bw1`` and ``bw0`` in four
+steps, on the first rising edge of ``chop`` after the timer and the three
+edges that follow (section 4.5), so that the fast start ends 15 to 25 us
+after the timer with the chop at 100 kHz. With ``chop`` held at either
+level there are no edges, and the four steps come together about 18 us
+after the timer.
 
 The wake-up rows run in the specification's setting 00 and pass through
-the fast start, and their figures are given in section 5.1. The fast
-setting's f* after wake-up, from a fit to V_I's settling in the wake-up
-bench, reads 84.9, 63.9 and 55.6 kHz at 5 pF at tt, ss and ff (sign-off run at 8b8ba96). V_I is
-averaged over a sliding chop period, which adds about 5 us to each wake-up
-time against an LO-period average.
+the fast start, and their figures are given in section 5.1. They judge the
+reading V_R + j V_I against its final value, which is taken after the end
+of the fast start. The fast setting's f* after wake-up, from a fit to V_I's
+settling in the wake-up bench, reads 84.9, 63.9 and 55.6 kHz at 5 pF at tt,
+ss and ff (sign-off run at 8b8ba96). V_I is averaged over a sliding chop
+period, which adds about 5 us to each wake-up time against an LO-period
+average.
 
 4.4 Chopper
 -----------
@@ -286,7 +296,7 @@ with tt in parentheses.
      - 137 to 188 (188)
      - 47 to 65 (65)
      - 26 to 36 (36)
-     - fast tracking of short transits, and every wake-up until ``bwrun``
+     - fast tracking of short transits, and every wake-up until the end of the fast start
    * - 10, 11
      - 6.7 MOhm
      - 10.3 to 14.1 (14.1)
@@ -295,22 +305,27 @@ with tt in parentheses.
      - narrow, for spectroscopy; 11 selects the same string, because a narrower one would double the strings' area
 
 Changing the setting leaves the charge on C_int, so the outputs keep their
-value and only their rate changes. With the chop running the integrator
-outputs carry a sawtooth at twice the chop frequency, from the gain deficit
-of each chop edge, and its mean over a chop period moves when its slope
-changes. At the change from the fast start the outputs therefore move by up
-to about 1% of the reading, by an amount that depends on where in the chop
-period the change falls, and the loop takes that back with the selected
-setting's time constant. With the chop held they moved by 0.01% at tt in a
-separate ``signoff sim signoff/umbel.toml bandwidth --at chop_on=0`` run
-(preamp and bias extracted, the DC loop's first reset null). The rows
-``setting_change_vi`` and ``setting_change_vr`` hold the move within the 1%
-band of the wake-up rows.
+value and only their rate changes. With the chop running, however, the
+outputs in the fast setting follow a ripple at the chop frequency. Each
+chop edge leaves a step of a few percent of the reading whose sign follows
+the edge, and the up-converters' chopped offsets add a square wave under
+mismatch. A single change of R_int freezes that ripple, and the chop-period
+mean of the outputs then moves by up to 2% of the reading at tt, and by
+more under mismatch, set by where in the chop period the change falls.
 
-Every wake-up starts in the fast setting 01. The bias block raises ``bwrun``
-a fixed delay after ``ready`` (section 4.3), and only then does the
-selected setting take over, so the wake-up at 10 pF keeps the fast
-setting's time constant. The wake-up and stability rows run in 00. The
+The change from the fast start is therefore made in four steps of equal
+conductance on four successive chop edges, through taps of the R_int string
+at 0.61, 0.77 and 1.06 MOhm. Steps on edges of opposite polarity cancel
+most of the ripple's effect. Each step is switched a few gate delays after
+the edge of ``chop``, ahead of the deficit that the swap leaves, and in 10
+and 11 the last step goes to the slow string. The rows
+``setting_change_vi`` and ``setting_change_vr`` hold the move across the
+four steps within the 1% band of the wake-up rows, and the row
+``wakeup_chop_phase`` releases ``pd`` at four points of the chop period.
+
+Every wake-up starts in the fast setting 01, and the selected setting takes
+over only at the end of the ramp (section 4.3), so the wake-up at 10 pF
+keeps the fast setting's time constant. The wake-up and stability rows run in 00. The
 rows of static accuracy run in 01, because the integrator's DC gain does
 not depend on the setting, and each deck says which setting it uses. The
 row ``loop_bandwidth`` takes f* in 00 at 5 pF from the settling of V_I after
@@ -976,9 +991,9 @@ at the typical corner from the same run.
      - Function
      - Figures at tt
    * - bias
-     - constant-gm core of pfet_01v8_lvt, start-up, pd, ready, bwrun, vcm_in
-       and vcm_out
-     - 0.13 mA, start 1.1 us, ready after 42 us, bwrun 64 us after ready,
+     - constant-gm core of pfet_01v8_lvt, start-up, pd, ready, fast-start
+       timer, vcm_in and vcm_out
+     - 0.13 mA, start 1.1 us, ready after 42 us, timer 64 us after ready,
        vcm_in 701 mV (extracted)
    * - preamp
      - PMOS lvt pair with cascodes and res_high_po loads, 1.3 GOhm returns,
@@ -989,7 +1004,8 @@ at the typical corner from the same run.
      - G_down 3.70, h3 -12.8%, h5 0.33%, 0.23 mA
    * - integrator
      - two-stage Miller op-amp with CMFB, C_int 5 pF, R_int 0.5, 1.7 or
-       6.7 MOhm by ``bw1``, ``bw0`` and ``bwrun``, switched at the amplifier
+       6.7 MOhm by ``bw1``, ``bw0`` and the steps of ``chopclk``, with taps
+       at 0.61, 0.77 and 1.06 MOhm for the ramp, switched at the amplifier
        inputs
      - A0 77 dB, phase margin 81 degrees in each setting, CM margin 66
        degrees, 0.20 mA
@@ -1013,8 +1029,9 @@ at the typical corner from the same run.
        nulling the tie of ``in`` in reset; R_dc 5 MOhm in twenty sections
      - 11.6 uA, phase margin 85.7, 76.3 and 66.8 degrees at 1, 5 and 10 pF, R_dc noise 75 fA/rtHz at 1 MHz at ff 85 C
    * - chopclk
-     - static CMOS: pd gate, break-before-make phases of CHa and CHb, and
-       CHb's delay from res_high_po and MIM
+     - static CMOS: pd gate, break-before-make phases of CHa and CHb, CHb's
+       delay from res_high_po and MIM, four step latches of the setting ramp
+       set on alternate chop edges, and a missing-edge timer for a held pin
      - CHb 13 ns after CHa (``signoff sim`` of the chop bench at tt, circuits
        of db30420), static in pd
 
@@ -1376,10 +1393,6 @@ or are limits of this revision that its rows do not show.
   attempt that chopped the down-converters and quietened the integrator
   reached 2.92 aF at tt and 3.46 aF at ss and was not taken
   (doc/failures.rst 9.8).
-* The change from the fast start moves the outputs by up to about 1% of the
-  reading with the chop running (section 4.5), because it falls at an
-  arbitrary point of the chop period. Timing it to the middle of a chop
-  half-period would remove it.
 * The DC loop's acquisition depends on the offset of its reset
   transconductor: each mV left in the null moves ``in`` by about 13 mV at
   1 pF 20 us after ``ready``. The five mismatch samples of the recovery

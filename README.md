@@ -29,8 +29,9 @@ servo returns up to 100 nA of electrode leakage to the sense electrode.
                       level loop: fbp/fbn midpoint ─► srcgate of both upconvs
  in ◄── R_dc 5 MOhm ◄── dcloop ◄── pre_p - pre_n at DC (in - vcm_in while ready is low)
  chop ─► chopclk ─► CHa (V-to-I inputs) and CHb (LO to attenuator) of both upconvs
- bw1, bw0 ─► R_int string of both integrators, fast string until bwrun
- bias: constant-gm reference, start-up, pd, ready, bwrun, levels for every block
+ chop ─► chopclk ─► four-step ramp from the fast string to the selected one, after the timer
+ bw1, bw0 ─► R_int string of both integrators, fast string until the ramp
+ bias: constant-gm reference, start-up, pd, ready, fast-start timer, levels for every block
 ```
 
 ## 2. Results
@@ -239,11 +240,12 @@ table.
 |---|---|
 | recovery | 150 us, readings 35 us apart |
 | overrange | 180 us |
-| wakeup | 110 us, final value from 100 us |
-| conductance | 160 us |
+| wakeup | 195 us, final value from 185 us |
+| conductance | 245 us |
 | refsample | 230 us |
-| bandwidth | 230 us, the reference switched off at 150 us, after the change to 00 |
+| bandwidth | 260 us, the reference switched off at 180 us, after the ramp to 00 |
 | dcwake | 70 us, without LO or excitation (bias, preamp and DC loop alone) |
+| ramp | 50 us, chopclk alone with the timer from a source |
 | chop, chopgain | one run of 70 and 98 us, chop held to 48 and 62 us and then running (up-converters and chopclk alone, ready at 27 us from a source) |
 | model | its block decks (AC, noise and short transients) in three parallel chains, and one recovery run |
 
