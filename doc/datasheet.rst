@@ -86,7 +86,8 @@ following table.
      - 1 connects the 100 fF reference between vx and in
    * - pd
      - digital
-     - 1 powers the macro down
+     - 1 powers the macro down; held at 1 until the supply has settled
+       (section 4.3)
    * - chop
      - digital
      - chopper clock of the up-converters, f_mod/N with N an integer, 50%
@@ -98,15 +99,20 @@ following table.
        fast, 10 and 11 narrow (section 4.5)
    * - vi_p, vi_n
      - analog
-     - imaginary part, differential DC around 0.9 V, positive for a capacitance
+     - imaginary part, differential DC around 0.9 V, positive for a
+       capacitance; no external load (see below)
    * - vr_p, vr_n
      - analog
-     - real part, differential DC around 0.9 V, positive for a conductance
+     - real part, differential DC around 0.9 V, positive for a conductance;
+       no external load (see below)
 
 The excitation electrode of the sample is driven by the system from a source
 of its own, in phase with vx and of the same amplitude. For the reference
 reading the system mutes that drive alone and keeps vx on, because the
 reference capacitor hangs on vx.
+
+The outputs drive the up-converters alone. A few pF of external load fails
+``integrator_pm``, so an ADC must sample them through a buffer.
 
 3. Operating conditions
 =======================
@@ -175,9 +181,11 @@ from which PMOS sources take most of the DC. The sources share one gate,
 ``srcgate``, driven by a level amplifier in the feedback block that holds
 the midpoint of ``fbp`` and ``fbn`` at 0.63 vdd. The NMOS cascodes below
 and the PMOS sources above then keep their saturation margin with 0.3 V of
-swing at every corner. The loop crosses unity at 7.8 to 10.7 MHz with a
-phase margin of at least 67 degrees and a gain margin of at least 11 dB,
-and the ``fbp`` pole stays at 126 MHz or above.
+swing at every corner. The level bench's single voltage injection at the
+amplifier's input overstates the phase margin, because the sense string
+drives that gate from 50 kOhm. With double injection the loop is stable at
+every corner, and ``level_pm`` fails its 60 degrees at ff. The ``fbp`` pole
+stays at 126 MHz or above.
 
 4.3 Power-down and wake-up
 --------------------------
@@ -215,9 +223,16 @@ the fast start, and their figures are given in section 5.1. They judge the
 reading V_R + j V_I against its final value, which is taken after the end
 of the fast start. The fast setting's f* after wake-up, from a fit to V_I's
 settling in the wake-up bench, reads 84.9, 63.9 and 55.6 kHz at 5 pF at tt,
-ss and ff (sign-off run at 8b8ba96). V_I is averaged over a sliding chop
-period, which adds about 5 us to each wake-up time against an LO-period
-average.
+ss and ff (sign-off run at 8b8ba96). The outputs are averaged over a
+sliding chop period, as every reading is (section 4.1). Averaged over an LO
+period alone they carry the fast setting's ripple at the chop frequency
+(section 4.5), and at tt they fail the 1% band at 100 us.
+
+Hold ``pd`` high until the supply has settled within its range, then
+release it. With ``pd`` low through a slow supply ramp the macro was seen
+to stay off its operating point, because the ready timer starts with the
+bias core at a low supply and the ties release the AC-coupled nodes at
+levels set by that supply.
 
 4.4 Chopper
 -----------
@@ -611,6 +626,9 @@ schematics, from both (the whole loop), or from the loop model.
 
 .. tables.py end
 
+The figures of ``integrator_pm`` hold with no external load on the outputs
+(section 2).
+
 5.2 Rows of the design review
 -----------------------------
 
@@ -976,6 +994,10 @@ run.
      - met
 
 .. tables.py end
+
+The level bench's single voltage injection overstates ``level_pm`` and
+``level_gm`` (section 4.2), and with double injection ``level_pm`` fails at
+ff.
 
 5.3 Blocks
 ----------

@@ -702,3 +702,17 @@ whole-loop benches.
    through it. The ramp ends 15 to 25 us after the bias block's timer, so
    the wake-up, conductance and bandwidth decks take their final values and
    the reference step later, and the wake-up deck runs for 195 us.
+
+10.9 Datasheet statements without their conditions
+   The datasheet gave the level loop a phase margin of at least 67 degrees
+   from the level bench, which breaks the loop with one voltage source at
+   the level amplifier's gate. Near 10 MHz that gate's impedance is not far
+   above the 50 kOhm of the sense string that drives it, so the single
+   injection overstates the margin. With double injection the loop is
+   stable at every corner and ``level_pm`` fails at ff. It also said that
+   the chop-period average adds about 5 us against an LO-period average,
+   where the LO-period average carries the fast setting's chop ripple and
+   fails the 1% band at tt. It left out that ``pd`` must be held high
+   through a slow supply ramp, and that the outputs take no external load
+   within ``integrator_pm``. The datasheet and README now state all four;
+   the level bench still uses the single injection.

@@ -82,6 +82,8 @@ estimates from `.noise`.
 | resolution_3af | at most 3 aF | 6.368 | 7.087 | 6.841 |  | model | sign-off 8b8ba96 | stretch, missed |
 <!-- tables.py end -->
 
+The figures of integrator_pm hold with no external load on the outputs.
+
 The project's own rows hold the findings of the design review.
 
 <!-- tables.py own -->
@@ -127,6 +129,10 @@ The project's own rows hold the findings of the design review.
 | wakeup_dc_current | at most 100 us | 57.0 | 63.0 | 56.0 to 57.0 |  | extracted and schematic | sign-off 8b8ba96 | met |
 <!-- tables.py end -->
 
+The level bench's single voltage injection at the level amplifier's input
+overstates level_pm and level_gm, because the sense string drives that gate
+from 50 kOhm, and with double injection level_pm fails at ff.
+
 The drawn blocks sign off on their own with `signoff run signoff/preamp.toml`
 and `signoff run signoff/bias.toml` (zero DRC errors in KLayout and Magic, LVS
 match, and their rows on the extraction): preamp_pole 132.3, 121.9 and 133.6 MHz
@@ -168,26 +174,27 @@ table.
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.62 V to 1.98 V, 0 V and substrate |
-| in | analog | sense electrode, virtual ground at 0.70 V |
-| vx | analog | excitation of the on-chip reference, 0.2 V peak sine |
 | in | analog | sense electrode, virtual ground at 0.70 V, DC current up to 100 nA of either sign |
 | vx | analog | excitation of the on-chip reference, 0.2 V peak sine |
 | lo_i_p, lo_i_n | analog | LO in phase with vx, 300 mV differential peak, AC-coupled inside |
 | lo_q_p, lo_q_n | analog | LO lagging vx by 90 degrees, otherwise as lo_i |
 | ref_en | digital | 1 connects the 100 fF reference between vx and in |
-| pd | digital | 1 powers the macro down |
-| chop | digital | chopper clock of the up-converters, f_mod/N with N an integer, 50% duty, near 100 kHz, edges 20 ns before a zero crossing of lo_i (tolerance 20 ns); held at either level, the up-converters run unchopped |
-| ref_en | digital | 1 connects the 100 fF reference between vx and in |
-| pd | digital | 1 powers the macro down |
-| chop | digital | chopper clock of the up-converters, f_mod/N near 100 kHz, 50% duty |
+| pd | digital | 1 powers the macro down; held at 1 until the supply has settled |
+| chop | digital | chopper clock of the up-converters, f_mod/N with N an integer, 50% duty, near 100 kHz, edges 20 ns +- 20 ns before a zero crossing of lo_i; held at either level, the up-converters run unchopped |
 | bw1, bw0 | digital, static | loop bandwidth: 00 the specification's 20 kHz at 5 pF, 01 fast, 10 and 11 narrow |
-| vi_p, vi_n | analog | imaginary part (capacitance), differential DC around 0.9 V |
-| vr_p, vr_n | analog | real part (conductance), differential DC around 0.9 V |
+| vi_p, vi_n | analog | imaginary part (capacitance), differential DC around 0.9 V, no external load |
+| vr_p, vr_n | analog | real part (conductance), differential DC around 0.9 V, no external load |
 
 The excitation electrode of the sample is driven by the system from a source of
 its own, in phase with vx and of the same amplitude. It is not a pin of the
 macro. For the reference reading the system mutes that drive alone while vx
 stays on, because the reference capacitor hangs on vx.
+
+Hold pd high until the supply has settled within its range, then release
+it. With pd low through a slow supply ramp the macro was seen to stay off its
+operating point. The outputs drive the up-converters alone. A few pF of
+external load fails integrator_pm, so an ADC must sample them through a
+buffer.
 
 ## 4. Use
 
