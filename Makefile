@@ -65,14 +65,14 @@ CROSSED_BENCHES := startup preamp downconv integrator upconv level recovery wake
 crossed: setup layout
 	rm -rf build/crossed && mkdir -p build/crossed
 	for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do echo $$corner $$bench; done; done | \
-	  xargs -P $(JOBS) -n 2 sh -c 'at=""; [ $$1 = wakeup ] && at="--at cin=10p"; \
+	  xargs -P $(JOBS) -n 2 sh -c 'at=""; [ $$1 = wakeup ] && at="--at cin=10p --at t_final=215u"; \
 	    signoff sim sweeps/crossed.toml $$1 --corner $$0 --samples 0 --schematic $$at --out build/crossed/$$0/$$1 \
 	    > build/crossed/$$0-$$1.log 2>&1 || echo "failed: $$0 $$1"'
 	$(PYTHON) sweeps/collect.py crossed build/crossed doc/crossed.rst
 
-# the wake-up at 10 pF alone over the same crossings, through the fast start;
-# with the passives high the ramp ends up to 190 us into the run, so the final
-# value is taken later than in the sign-off rows
+# the wake-up at 10 pF alone over the same crossings, through the fast start.
+# With the passives high the ramp ends up to 190 us into the run, so here and
+# in make crossed the final value is taken later than in the sign-off rows.
 crossed-wakeup: setup layout
 	rm -rf build/crossed_wakeup && mkdir -p build/crossed_wakeup
 	for corner in $(CROSSED_CORNERS); do echo $$corner; done | \
