@@ -396,16 +396,20 @@ def test_bandwidth_of_a_negative_reading():
     assert found["shift_i_pct"] == pytest.approx(-1.0, abs=0.01)
 
 
+def refuses_without_bwrun(measure, table, params):
+    """The measure fails where bwrun never rises and where the file has no bwrun."""
+    table = dict(table, bwrun=0 * table["time"])
+    with pytest.raises(readings.BadInput, match="never rises"):
+        measure(table, params)
+    del table["bwrun"]
+    with pytest.raises(readings.BadInput, match="bwrun"):
+        measure(table, params)
+
+
 def test_bandwidth_needs_the_change_before_the_step():
     with pytest.raises(readings.BadInput, match="two chop periods"):
         readings.bandwidth(bandwidth_table(8e-6, change=50e-6), BANDWIDTH)
-    table = bandwidth_table(8e-6)
-    table["bwrun"] = 0 * table["time"]
-    with pytest.raises(readings.BadInput, match="never rises"):
-        readings.bandwidth(table, BANDWIDTH)
-    del table["bwrun"]
-    with pytest.raises(readings.BadInput, match="bwrun"):
-        readings.bandwidth(table, BANDWIDTH)
+    refuses_without_bwrun(readings.bandwidth, bandwidth_table(8e-6), BANDWIDTH)
 
 
 def test_bandwidth_ramp_in_order():
@@ -469,12 +473,6 @@ def test_wakeup_without_a_kick_ends_before_the_change():
 def test_wakeup_needs_the_setting_change_before_the_final_value():
     with pytest.raises(readings.BadInput, match="less than"):
         readings.wakeup(kicked_table(0.01, 0.0, change=85e-6), KICKED)
-    table = kicked_table(0.01, 0.0)
-    table["bwrun"] = 0 * table["time"]
-    with pytest.raises(readings.BadInput, match="never rises"):
-        readings.wakeup(table, KICKED)
-    del table["bwrun"]
-    with pytest.raises(readings.BadInput, match="bwrun"):
-        readings.wakeup(table, KICKED)
+    refuses_without_bwrun(readings.wakeup, kicked_table(0.01, 0.0), KICKED)
     with pytest.raises(readings.BadInput, match="t_settle"):
         readings.wakeup(kicked_table(0.01, 0.0), {key: value for key, value in KICKED.items() if key != "t_settle"})
