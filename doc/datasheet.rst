@@ -230,9 +230,7 @@ period alone they carry the fast setting's ripple at the chop frequency
 
 Hold ``pd`` high until the supply has settled within its range, then
 release it. With ``pd`` low through a slow supply ramp the macro was seen
-to stay off its operating point, because the ready timer starts with the
-bias core at a low supply and the ties release the AC-coupled nodes at
-levels set by that supply.
+to stay off its operating point.
 
 4.4 Chopper
 -----------
@@ -340,11 +338,11 @@ four steps within the 1% band of the wake-up rows, and the row
 
 Every wake-up starts in the fast setting 01, and the selected setting takes
 over only at the end of the ramp (section 4.3), so the wake-up at 10 pF
-keeps the fast setting's time constant. The wake-up and stability rows run in 00. The
-rows of static accuracy run in 01, because the integrator's DC gain does
-not depend on the setting, and each deck says which setting it uses. The
-row ``loop_bandwidth`` takes f* in 00 at 5 pF from the settling of V_I after
-the reference is switched off (bench ``bandwidth``).
+keeps the fast setting's time constant. The wake-up and stability rows run
+in 00. The rows of static accuracy run in 01, because the integrator's DC
+gain does not depend on the setting, and each deck says which setting it
+uses. The row ``loop_bandwidth`` takes f* in 00 at 5 pF from the settling
+of V_I after the reference is switched off (bench ``bandwidth``).
 
 Resolution depends on the setting through R_int's own noise, which grows
 with its value. The model gives 6.37, 7.09 and 6.84 aF at tt, ss and ff in 00, 6.08, 6.76 and 6.54 aF in 01, and 7.25, 8.09 and 7.77 aF in 10 (sign-off run at 8b8ba96).
