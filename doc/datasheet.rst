@@ -1318,41 +1318,37 @@ draws the following plots from those runs (model).
 ``make crossed`` runs the block benches, recovery and wake-up at 10 pF at
 tt, ss, ff, sf and fs, each at 1.62 and 1.98 V and at 0 and 85 C, and at ss
 with the passives low and ff with them high, on the schematic netlists. Its
-table is ``doc/crossed.rst``, from revision ddc2c0e with the chop running,
-and no figure of it misses its limit: recovery of 200 fF is -0.68% to
-+0.11%, the real part -1.08% to +0.73%, the wake-up at 10 pF at most 78 us,
-the up-converter margin at least 24.1 mV, the level loop's phase margin at
-least 67.4 degrees, the integrator's at least 77.6 degrees and A_pre 6.52
-to 7.79. Those runs predate the bandwidth settings, the fast start, the
-later ready and the DC loop, and were not repeated.
+table is ``doc/crossed.rst``, from revision 2edaa3d with the chop running,
+and the wake-up in the specification's setting 00 through the fast start.
+At fs 85 C 1.62 V recovery of 200 fF reads -5.61%, the real part 10.1% and
+the wake-up at 10 pF 146 us, all outside their limits. There both outputs
+drift after ``ready`` and the loop settles at about half its expected
+speed, and the circuits before the four-step ramp read the same. Its cause
+was not isolated (doc/failures.rst 10.10). At every other crossing no
+figure misses its limit: recovery is -0.68% to +0.12%, the real part
+-1.21% to -0.12%, the wake-up at 10 pF 44 to 99 us, the up-converter
+margin at least 23.9 mV, the level loop's phase margin from its single
+injection (section 4.2) at least 67.4 degrees, the integrator's at least
+77.7 degrees and A_pre 6.52 to 7.79. The 99 us is at ff 85 C 1.98 V with
+the passives high, where ``ready`` comes late because its delay follows
+the resistor and MIM corners.
 
-``make crossed-wakeup`` runs the wake-up at 10 pF alone over the same
-crossings, in the specification's setting 00 with the fast start, the
-later ready and the DC loop, into ``doc/crossed_wakeup.rst`` (revision
-5645fde, whose circuits differ from this revision's only in the DC loop's
-reset transconductor pair). Every crossing wakes within 100 us: 44 us at ss
-with the passives low and 98 us at ff 85 C 1.98 V with them high, where
-ready itself comes 66 us after ``pd`` because the ready delay follows the
-resistor and MIM corners.
+``make crossed-wakeup`` runs the same wake-up at 10 pF alone over the same
+crossings into ``doc/crossed_wakeup.rst`` (revision 2edaa3d), and reads the
+same figures.
 
 ``make mismatch`` runs recovery and the block benches over 30 fixed-seed
-samples at tt and ss on the schematic netlists, with the chop running in
-recovery, into ``doc/mismatch.rst``. Its runs were made on the circuits of
-9959056, before the bandwidth settings and the DC loop, and were not
-repeated on this revision, whose own five recovery samples are in section
-5.1; the chopgain runs were made on
-the deck of 6451d3e, which takes the gain from the change of fbp between
-+200 and -200 fF, and 6451d3e otherwise only moves the up-converter
-benches' common netlist into ``benches/upconv_dut.inc`` (the held
-up-converter run at tt reads the same figures to ten digits). Recovery of
-200 fF spreads by a sigma of 0.17% and stays within -0.49% to +0.33%,
-inside the 1% design target, and the real part within -1.18% to +0.58%.
-The chop suppresses fbp's component at the LO by 31.3 to 87.3 dB with zero
-input, the gate pumping stays within 0.04 to 0.17 mV, and the chopped gain
-with the edges on an lo_i peak is 0.994 to 0.995 of the held gain. The
-down-converter offset has a sigma of 2.3 to 2.6 mV, the integrator reset a sigma
-of 1.5 mV at tt and 2.0 mV at ss, the fbp/fbn midpoint a sigma of 6 mV,
-and the up-converter margin is at least 46.5 mV. No sample misses a limit.
+samples at tt and ss on the schematic netlists, with the chop running, into
+``doc/mismatch.rst`` (revision 2edaa3d), and no sample misses a limit.
+Recovery of 200 fF spreads by a sigma of 0.26% at tt and 0.42% at ss and
+stays within -0.98% to +0.73%, and the real part within -1.95% to +0.49%,
+whose least value, at ss, lies 0.05% inside its limit. The chop suppresses
+fbp's component at the LO by 46.3 to 83.2 dB with zero input, the gate
+pumping stays within 0.03 to 0.16 mV, and the chopped gain with the edges on
+an lo_i peak is 0.994 to 0.995 of the held gain. The down-converter offset
+has a sigma of 2.0 to 2.3 mV, the integrator reset a sigma of 1.9 mV at tt
+and 2.4 mV at ss, the fbp/fbn midpoint a sigma of 10 mV, and the
+up-converter margin is at least 48.9 mV.
 
 8. Layout
 =========
@@ -1420,8 +1416,11 @@ or are limits of this revision that its rows do not show.
   (doc/failures.rst 10.3), inside their limits, and ``make mismatch`` was
   not rerun.
 * At ff 85 C 1.98 V with resistors and MIM high the wake-up at 10 pF takes
-  98 us against 100 us (section 7), because the ready delay follows the
+  99 us against 100 us (section 7), because the ready delay follows the
   resistor and MIM corners.
+* At the crossing fs 85 C 1.62 V recovery reads -5.61%, the real part
+  10.1% and the wake-up at 10 pF 146 us (section 7). The cause was not
+  isolated.
 * The quad gates of the up-converter keep up to 19 mV of offset from the
   moment the reset ties let go at ff (DR23, mended in part); it decays over
   milliseconds.

@@ -716,3 +716,16 @@ whole-loop benches.
    through a slow supply ramp, and that the outputs take no external load
    within ``integrator_pm``. The datasheet and README now state all four;
    the level bench still uses the single injection.
+
+10.10 Loop at fs 85 C 1.62 V
+   ``make crossed`` at 2edaa3d, its first run since the bandwidth settings
+   and the DC loop, reads recovery -5.61%, real part 10.1% and the wake-up at
+   10 pF 146 us at fs 85 C 1.62 V, where ddc2c0e read -0.18%, -0.62% and
+   57 us. After ``ready`` both outputs drift to about -24 mV with the
+   excitation off and are still moving at the zero reading, and the loop
+   then settles with a time constant of 10.7 us at 10 pF in the fast
+   setting, where about 5 us is expected. The recovery deck on the circuits
+   of 5a33fe5, before the four-step ramp, reads -5.19% at that crossing
+   (``signoff sim sweeps/crossed.toml recovery --corner fs_085C_1v62
+   --schematic``). The cause was not isolated. Every other crossing meets
+   its limits.

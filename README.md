@@ -141,13 +141,14 @@ run of the clean-clone `.ci/run` at 8b8ba96) at tt, ss and ff.
 
 Open rows stand in `signoff/pending` with their reasons, and the umbel run
 ends in `SIGNOFF OPEN`. The crossings of process, supply, temperature and
-passives are in `doc/crossed.rst` (at ddc2c0e, chop running, before the
-bandwidth settings and the DC loop) and, for the wake-up at 10 pF in 00 with
-the fast start, in `doc/crossed_wakeup.rst` (`make crossed-wakeup` at
-5645fde), 30 mismatch samples at tt and ss in `doc/mismatch.rst` (runs at
-9959056 and, for chopgain, on the deck of 6451d3e, chop running, not rerun
-since; datasheet section 7),
-and the model's records in `doc/model.rst` (at 485932d, chop running).
+passives are in `doc/crossed.rst` and, for the wake-up at 10 pF alone,
+`doc/crossed_wakeup.rst`, and 30 mismatch samples at tt and ss are in
+`doc/mismatch.rst`, all from `make crossed`, `make crossed-wakeup` and
+`make mismatch` at 2edaa3d with the chop running (datasheet section 7).
+At fs 85 C 1.62 V recovery, the real part and the wake-up at 10 pF miss
+their limits, and the cause was not isolated; every other crossing and
+every mismatch sample meets its limits. The model's records are in
+`doc/model.rst` (at 485932d, chop running).
 The datasheet is `doc/datasheet.rst`. The plots below are from
 `make plots` (recovery in 01 and wake-up in 00 through the fast start at
 tt, preamp and bias extracted, chop running) at b27a0d8, from
