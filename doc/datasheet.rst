@@ -26,7 +26,7 @@ multi-finger device by ``layout/merge.py`` and every capacitance kept. The
 other blocks are schematics carrying junction areas and wire-load estimates.
 Block-bench figures of the preamp and bias are extracted as well. Unless
 another command is named, figures come from ``signoff run
-signoff/umbel.toml`` at revision 8b8ba96, with the chop running.
+signoff/umbel.toml`` at revision 045eebc, with the chop running.
 
 The signal path is drawn below.
 
@@ -215,15 +215,16 @@ Until the timer runs out both integrators run in the fast setting 01.
 steps, on the first rising edge of ``chop`` after the timer and the three
 edges that follow (section 4.5), so that the fast start ends 15 to 25 us
 after the timer with the chop at 100 kHz. With ``chop`` held at either
-level there are no edges, and the four steps come together about 18 us
-after the timer.
+level there are no edges, and the four steps come together 17.7, 22.6 and
+14.0 us after the timer at tt, ss and ff (row ``ramp_held``, sign-off run
+at 045eebc).
 
 The wake-up rows run in the specification's setting 00 and pass through
 the fast start, and their figures are given in section 5.1. They judge the
 reading V_R + j V_I against its final value, which is taken after the end
 of the fast start. The fast setting's f* after wake-up, from a fit to V_I's
-settling in the wake-up bench, reads 84.9, 63.9 and 55.6 kHz at 5 pF at tt,
-ss and ff (sign-off run at 8b8ba96). The outputs are averaged over a
+settling in the wake-up bench, reads 86.3, 62.9 and 51.7 kHz at 5 pF at tt,
+ss and ff (sign-off run at 045eebc). The outputs are averaged over a
 sliding chop period, as every reading is (section 4.1). Averaged over an LO
 period alone they carry the fast setting's ripple at the chop frequency
 (section 4.5), and at tt they fail the 1% band at 100 us.
@@ -286,7 +287,7 @@ select the string, and its own switch connects its end to the amplifier
 input, where it carries no swing. The strings beyond the selected tap hang
 from the virtual ground without a current, and one switch is always on. The
 settings are given in the following table as f* at 1, 5 and 10 pF from the
-loop model (sign-off run at 8b8ba96), each as the lowest and highest over tt, ss and ff
+loop model (sign-off run at 045eebc), each as the lowest and highest over tt, ss and ff
 with tt in parentheses.
 
 .. list-table::
@@ -345,7 +346,7 @@ uses. The row ``loop_bandwidth`` takes f* in 00 at 5 pF from the settling
 of V_I after the reference is switched off (bench ``bandwidth``).
 
 Resolution depends on the setting through R_int's own noise, which grows
-with its value. The model gives 6.37, 7.09 and 6.84 aF at tt, ss and ff in 00, 6.08, 6.76 and 6.54 aF in 01, and 7.25, 8.09 and 7.77 aF in 10 (sign-off run at 8b8ba96).
+with its value. The model gives 6.37, 7.09 and 6.84 aF at tt, ss and ff in 00, 6.08, 6.76 and 6.54 aF in 01, and 7.25, 8.09 and 7.77 aF in 10 (sign-off run at 045eebc).
 
 4.6 DC input current
 --------------------
@@ -381,7 +382,7 @@ table.
    * - DC current into in, either sign
      - up to 100 nA
    * - in against the second gate in run, at 100 nA
-     - -0.01 to +0.04 mV (bench ``dcloop``, sign-off run at 8b8ba96)
+     - -0.01 to +0.04 mV (bench ``dcloop``, sign-off run at 045eebc)
    * - phase margin of the loop, 1 to 10 pF
      - 64.8 degrees or more (66.8, 70.5 and 64.8 at tt, ss and ff)
 
@@ -400,12 +401,13 @@ pad's protection at 85 C counts against the same 100 nA.
 
 The following table gives every row of the specification with the figures
 at the three locked corners, from ``signoff run signoff/umbel.toml`` at
-revision 8b8ba96 (the run of ``.ci/run`` on a clean clone) with the preamp
+revision 045eebc (the run of ``.ci/run`` on a clean clone) with the preamp
 and bias extracted and the chop running. The tables of this section and of
 the README are written by ``doc/tables.py`` from that run's folders. The
 ``_mismatch`` rows give the range over the run's five fixed-seed samples at
-tt. The column 'Mismatch at tt' is empty, because ``make mismatch`` was not
-rerun on this revision (section 7). 'Netlist'
+tt. The column 'Mismatch at tt' gives the range over the 30 samples of
+``make mismatch`` at 2edaa3d, whose circuits are those of 045eebc, for the
+rows whose bench it runs without a row condition (section 7). 'Netlist'
 says whether a figure comes from the extracted preamp and bias, from
 schematics, from both (the whole loop), or from the loop model.
 
@@ -425,120 +427,120 @@ schematics, from both (the whole loop), or from the loop model.
      - Status
    * - recovery_1mhz
      - -2 to 2 %
-     - -0.066
-     - -0.055
-     - -0.682
-     -  
+     - -0.063
+     - -0.063
+     - -0.680
+     - -0.838 to 0.396 (30)
      - extracted and schematic
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - recovery_1mhz_mismatch
      - -2 to 2 %
-     - -0.732 to 0.434
+     - -0.625 to 0.454
      -  
      -  
      -  
      - extracted and schematic
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - real_part_1mhz
      - -2 to 2 %
-     - -0.201
-     - -1.165
-     - -0.597
-     -  
+     - -0.205
+     - -1.164
+     - -0.589
+     - -1.363 to 0.197 (30)
      - extracted and schematic
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - real_part_1mhz_mismatch
      - -2 to 2 %
-     - -0.899 to 0.047
+     - -0.936 to -0.102
      -  
      -  
      -  
      - extracted and schematic
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - function_tt
      - -2 to 2 %
-     - -0.066
+     - -0.063
      -  
      -  
-     -  
+     - -0.838 to 0.396 (30)
      - extracted and schematic
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - function
      - 190 to 210 mV
-     - 198.9
-     - 198.6
-     - 199.3
-     -  
+     - 199.0
+     - 198.5
+     - 199.2
+     - 191.9 to 209.4 (30)
      - extracted and schematic
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - supply_power
      - at most 14 mW
      - 6.50
      -  
      -  
-     -  
+     - 6.27 to 6.94 (30)
      - extracted and schematic
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - full_scale_swing
      - 237.5 to 262.5 mV
      - 248.7
-     - 245.7
-     - 251.8
+     - 245.9
+     - 251.9
      -  
      - extracted and schematic
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - no_foldback
      - at least 1
-     - 1.991
+     - 1.990
      - 2.015
-     - 2.426
+     - 2.435
      -  
      - extracted and schematic
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - wakeup
      - at most 100 us
      - 57.0
      - 63.0
-     - 56.0
+     - 58.0
      -  
      - extracted and schematic
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - loop_stability
      - at most 5 %
-     - 0.03 to 3.71
-     - 0.00
-     - 0.00 to 0.25
+     - 0.12 to 4.33
+     - 0.00 to 0.01
+     - 0.00 to 0.06
      -  
      - extracted and schematic
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - integrator_pm
      - at least 60 deg
      - 80.7
      - 82.3
      - 77.7
-     -  
+     - 80.2 to 81.2 (30)
      - schematic
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - integrator_cm_pm
      - at least 45 deg
      - 66.3
      - 69.2
      - 62.2
-     -  
+     - 65.5 to 67.0 (30)
      - schematic
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - bias_startup
      - at most 10 us
@@ -547,7 +549,7 @@ schematics, from both (the whole loop), or from the loop model.
      - 0.91
      -  
      - extracted
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - bias_startup_ramp
      - at most 10 us
@@ -556,7 +558,7 @@ schematics, from both (the whole loop), or from the loop model.
      - 6.63
      -  
      - extracted
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - powerdown_current
      - at most 5 uA
@@ -565,7 +567,7 @@ schematics, from both (the whole loop), or from the loop model.
      - 1.02
      -  
      - extracted and schematic
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - recovery_10mhz
      - -5 to 5 %
@@ -574,7 +576,7 @@ schematics, from both (the whole loop), or from the loop model.
      - -0.59
      -  
      - model
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - phase_margin
      - at least 45 deg
@@ -583,7 +585,7 @@ schematics, from both (the whole loop), or from the loop model.
      - 78.5
      -  
      - model
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - resolution
      - at most 10 aF
@@ -592,16 +594,16 @@ schematics, from both (the whole loop), or from the loop model.
      - 6.84
      -  
      - model
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - model_agreement
      - -1 to 1 %
-     - 0.098
-     - 0.211
-     - 0.061
+     - 0.096
+     - 0.218
+     - 0.060
      -  
      - model
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - recovery_20mhz
      - -5 to 5 %
@@ -610,7 +612,7 @@ schematics, from both (the whole loop), or from the loop model.
      - -0.61
      -  
      - model
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - stretch, met
    * - resolution_3af
      - at most 3 aF
@@ -619,7 +621,7 @@ schematics, from both (the whole loop), or from the loop model.
      - 6.841
      -  
      - model
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - stretch, missed
 
 .. tables.py end
@@ -653,9 +655,9 @@ run.
      - 79.6
      - 59.8
      - 30.4
-     -  
+     - 52.8 to 84.0 (30)
      - schematic
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - upconv_margin_hot
      - at least 0 mV
@@ -664,25 +666,25 @@ run.
      - 14.0
      -  
      - schematic
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - recovery_high_supply
      - -2 to 2 %
-     - -0.075
+     - -0.077
      - 0.068
-     - -0.682
+     - -0.680
      -  
      - extracted and schematic
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - recovery_hot_low_supply
      - -2 to 2 %
-     - -0.369
-     - -0.299
-     - -0.730
+     - -0.366
+     - -0.301
+     - -0.731
      -  
      - extracted and schematic
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - level_pm
      - at least 60 deg
@@ -691,7 +693,7 @@ run.
      - 68.1
      -  
      - schematic
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - level_gm
      - at least 6 dB
@@ -700,7 +702,7 @@ run.
      - 11.13
      -  
      - schematic
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - fbp_pole
      - at least 120 MHz
@@ -709,7 +711,7 @@ run.
      - 242.7
      -  
      - schematic
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - lo_path_lead
      - -0.1 to 0.1 deg
@@ -718,34 +720,34 @@ run.
      - 0.0011
      -  
      - schematic
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - upconv_h3
      - at most 3 %
      - 3.149
      - 4.232
      - 1.704
-     -  
+     - 3.021 to 3.235 (30)
      - schematic
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - pending
    * - downconv_h3
      - -33 to 33 %
      - -12.8
      - -15.3
      - -8.4
-     -  
+     - -13.0 to -12.3 (30)
      - schematic
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - downconv_gain
      - 2.96 to 4.44
      - 3.70
      - 3.55
      - 3.68
-     -  
+     - 3.60 to 3.80 (30)
      - schematic
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - in_gate_match
      - -2 to 2 mV
@@ -754,7 +756,7 @@ run.
      - 0.000
      -  
      - extracted
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - preamp_gain
      - 6 to 8
@@ -763,7 +765,7 @@ run.
      - 7.07
      -  
      - extracted
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - bias_ramp_1us
      - at most 10 us
@@ -772,43 +774,52 @@ run.
      - 1.45
      -  
      - extracted
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - wakeup_10p
      - at most 100 us
      - 67.0
      - 72.0
-     - 68.0
+     - 70.0
      -  
      - extracted and schematic
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - wakeup_lo_phase
      - at most 100 us
-     - 58.0 to 65.0
+     - 62.0 to 64.0
      - 61.0
      - 57.0 to 58.0
      -  
      - extracted and schematic
-     - sign-off 8b8ba96
+     - sign-off 045eebc
+     - met
+   * - wakeup_chop_phase
+     - at most 100 us
+     - 57.0
+     - 62.0 to 63.0
+     - 57.0
+     -  
+     - extracted and schematic
+     - sign-off 045eebc
      - met
    * - conductance_ratio
      - 0.85 to 1.15
-     - 0.992
-     - 1.144
-     - 0.867
+     - 0.988
+     - 1.142
+     - 0.864
      -  
      - extracted and schematic
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - conductance_wake
      - at most 100 us
      - 58.0
-     - 68.0
-     - 55.0
+     - 70.0
+     - 56.0
      -  
      - extracted and schematic
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - ref_with_sample
      - 1.47 to 1.53
@@ -817,106 +828,106 @@ run.
      - 1.475
      -  
      - extracted and schematic
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - ref_release
      - -0.5 to 0.5 %
      - -0.003
-     - -0.002
-     - 0.033
+     - -0.005
+     - 0.035
      -  
      - extracted and schematic
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - recovery_chop_held
      - -2 to 2 %
-     - -0.059
+     - -0.058
      - -0.029
-     - -0.627
+     - -0.625
      -  
      - extracted and schematic
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - recovery_chop_held_high
      - -2 to 2 %
-     - -0.064
+     - -0.063
      -  
      -  
      -  
      - extracted and schematic
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - real_part_chop_shift
      - -2 to 2 %
-     - -0.290 to -0.126
-     - -1.290 to -1.021
-     - -0.637 to -0.512
+     - -0.279 to -0.132
+     - -1.297 to -1.015
+     - -0.636 to -0.530
      -  
      - extracted and schematic
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - chop_suppression
      - at least 20 dB
-     - 47.16 to 64.78
+     - 55.00 to 77.19
      -  
      -  
      -  
      - schematic
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - chop_gate_pumping
      - -2 to 2 mV
-     - 0.086
-     - 0.157
-     - -0.137
-     -  
+     - 0.150
+     - 0.105
+     - -0.145
+     - 0.034 to 0.159 (30)
      - schematic
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - chop_gain_peak
      - 0.95 to 1.05
-     - 0.995
+     - 0.994
      - 0.991
      - 0.995
-     -  
+     - 0.994 to 0.995 (30)
      - schematic
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - upconv_margin_chop
      - at least 0 mV
-     - 75.1
-     - 59.0
-     - 25.5
+     - 76.4
+     - 59.1
+     - 25.8
      -  
      - schematic
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - loop_bandwidth
      - 12 to 30 kHz
      - 20.71
-     - 20.58
-     - 15.44
+     - 20.59
+     - 15.42
      -  
      - extracted and schematic
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - setting_change_vi
      - -1 to 1 %
-     - -0.849
-     - 0.146
-     - -0.732
+     - -0.044
+     - -0.009
+     - 0.124
      -  
      - extracted and schematic
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - setting_change_vr
      - -1 to 1 %
-     - 0.895
-     - 0.086
-     - -0.488
+     - -0.122
+     - 0.014
+     - -0.103
      -  
      - extracted and schematic
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - fast_start_delay
      - 45 to 90 us
@@ -925,7 +936,43 @@ run.
      - 49.6
      -  
      - extracted
-     - sign-off 8b8ba96
+     - sign-off 045eebc
+     - met
+   * - ramp_steps
+     - 14.9 to 15.1 us
+     - 15.00
+     - 15.00
+     - 15.00
+     -  
+     - schematic
+     - sign-off 045eebc
+     - met
+   * - ramp_step_gap
+     - at most 20 ns
+     - 0.09
+     - 0.26
+     - 0.02
+     -  
+     - schematic
+     - sign-off 045eebc
+     - met
+   * - ramp_step_lag
+     - at most 20 ns
+     - 1.75
+     - 2.62
+     - 1.30
+     -  
+     - schematic
+     - sign-off 045eebc
+     - met
+   * - ramp_held
+     - at most 25 us
+     - 17.66
+     - 22.64
+     - 14.00
+     -  
+     - schematic
+     - sign-off 045eebc
      - met
    * - dcloop_pm
      - at least 60 deg
@@ -934,7 +981,7 @@ run.
      - 64.8
      -  
      - extracted and schematic
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - dcloop_in_gate
      - -2 to 2 mV
@@ -943,7 +990,7 @@ run.
      - 0.020
      -  
      - extracted and schematic
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - dc_current_range_pos
      - -5 to 5 mV
@@ -952,7 +999,7 @@ run.
      - 0.04
      -  
      - extracted and schematic
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - dc_current_range_neg
      - -5 to 5 mV
@@ -961,7 +1008,7 @@ run.
      - 0.01
      -  
      - extracted and schematic
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - dc_current_in_gate
      - -5 to 5 mV
@@ -970,25 +1017,25 @@ run.
      - -0.11 to 0.13
      -  
      - extracted and schematic
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - recovery_dc_current
      - -2 to 2 %
-     - -0.066 to -0.064
-     - -0.080 to -0.064
+     - -0.066 to -0.061
+     - -0.087 to -0.062
      - -0.680
      -  
      - extracted and schematic
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
    * - wakeup_dc_current
      - at most 100 us
      - 57.0
-     - 63.0
-     - 56.0 to 57.0
+     - 63.0 to 64.0
+     - 58.0
      -  
      - extracted and schematic
-     - sign-off 8b8ba96
+     - sign-off 045eebc
      - met
 
 .. tables.py end
@@ -1053,7 +1100,8 @@ at the typical corner from the same run.
        delay from res_high_po and MIM, four step latches of the setting ramp
        set on alternate chop edges, and a missing-edge timer for a held pin
      - CHb 13 ns after CHa (``signoff sim`` of the chop bench at tt, circuits
-       of db30420), static in pd
+       of db30420), ramp steps 1.75 ns after the pin's edge and 15.0 us from
+       first to last (sign-off run at 045eebc), static in pd
 
 6. Loop model
 =============
@@ -1139,7 +1187,7 @@ V-to-I, are estimates.
 --------------------------
 
 The following table gives the model's figures with the chop running, from
-the model bench of ``signoff run signoff/umbel.toml`` at 8b8ba96, with the
+the model bench of ``signoff run signoff/umbel.toml`` at 045eebc, with the
 preamp and the bias block extracted. The
 rows recovery_10mhz, phase_margin, model_agreement and resolution are met
 at every corner, and the stretch row resolution_3af is not.
@@ -1157,8 +1205,8 @@ at every corner, and the stretch row resolution_3af is not.
      - 0.603
    * - chop gain g at 1 MHz
      - 0.9998
-     - 0.9994
-     - 0.9999
+     - 0.9995
+     - 1.0000
    * - psi at 1 MHz and 10 MHz (deg)
      - 1.1, -12.6
      - 0.3, -15.3
@@ -1188,13 +1236,13 @@ at every corner, and the stretch row resolution_3af is not.
      - +0.155, +0.164, +0.167
      - -0.621, -0.595, -0.615
    * - transistor loop at 1 MHz (%)
-     - -0.066
-     - -0.055
-     - -0.682
+     - -0.063
+     - -0.063
+     - -0.680
    * - agreement (%)
-     - +0.098
-     - +0.211
-     - +0.061
+     - +0.096
+     - +0.218
+     - +0.060
    * - R_dc noise at 0.5, 1 and 10 MHz (fA/rtHz)
      - 62, 71, 131
      - 59, 71, 128
@@ -1210,16 +1258,16 @@ down-converter's input path and the V-to-I's pole lag most; the slower
 settings cross over lower and keep more margin. The calibrated error
 changes little with frequency, because the loop gain at the excitation is
 set by the integrators, and the model's error at 1 MHz follows the
-transistors' within 0.21%. Most of the error at ff is the up-converter's
+transistors' within 0.22%. Most of the error at ff is the up-converter's
 gain per volt rising between the reference and the test level
 (doc/failures.rst 5.6), which the model carries through the measured
-transfer curve. The chop's edges take 0.07% or less off K.
+transfer curve. The chop's edges change K by 0.05% or less.
 
 The row ``loop_bandwidth`` reads f* in 00 at 5 pF from a small step in the
 settled loop as 20.7, 20.6 and 15.4 kHz at tt, ss and ff, against the
 model's 19.4, 19.0 and 14.2 kHz. The wake-up bench's ``fstar_khz`` is
 1/(2 pi tau) of V_I's settling after ``pd`` is released, in the fast start,
-and reads 84.9, 63.9 and 55.6 kHz at 5 pF against the model's 65.1, 63.6
+and reads 86.3, 62.9 and 51.7 kHz at 5 pF against the model's 65.1, 63.6
 and 47.5 kHz in 01, from the same run. Its fit spans the first
 microseconds after ``ready``, from zero output, where the DC loop also
 settles what its acquisition left. The agreement stays open in
@@ -1400,10 +1448,10 @@ or are limits of this revision that its rows do not show.
 * The up-converter's third harmonic is 3.15% at tt and 4.23% at ss
   against the project's 3% row, since the quads were widened for linearity at
   ff. With the down-converter's h3 the product that the design review bounds
-  at 1% is 0.40% and 0.65% (sign-off run at 8b8ba96).
+  at 1% is 0.40% and 0.65% (sign-off run at 045eebc).
 * The wake-up bench's f* of the fast start and the model's differ by up to
-  30% at tt (section 6.2).
-* The clean-clone ``.ci/run`` took 42.3 minutes at 8b8ba96, against the 30
+  33% at tt (section 6.2).
+* The clean-clone ``.ci/run`` took 55.8 minutes at 045eebc, against the 30
   aimed at (doc/failures.rst 10.5).
 * The 3 aF stretch row of resolution needs the baseband chopped as well. An
   attempt that chopped the down-converters and quietened the integrator
@@ -1426,7 +1474,7 @@ or are limits of this revision that its rows do not show.
   milliseconds.
 * At ff the up-converter's gain per volt rises with the level, where its
   quads run in moderate inversion (doc/failures.rst 5.6). recovery_1mhz reads
-  -0.68% there (sign-off run at 8b8ba96), inside its limit. The same rise
+  -0.68% there (sign-off run at 045eebc), inside its limit. The same rise
   compresses the reading of an ideal capacitance at ff by 1.2% at 200 fF and
   4.0% at 300 fF, and the integrators run out of swing at 450 fF
   (``doc/model.rst`` at 485932d). At tt and ss the error stays within 0.28%

@@ -652,7 +652,11 @@ whole-loop benches.
    wake-up, 3 bandwidth (230 us each, because ``bwrun`` comes 127 us after
    pd at ss) and 36 short runs. The recovery readings now stand 35 us apart
    and the wake-up and conductance decks keep one chop period of final
-   value, which takes about a tenth off those benches.
+   value, which takes about a tenth off those benches. With the four-step
+   ramp (10.8) the wake-up runs last 195 us, the conductance runs 245 us
+   and the bandwidth runs 260 us, and ``wakeup_chop_phase`` adds twelve
+   wake-up runs: the clean-clone ``.ci/run`` at 045eebc took 55.8 minutes,
+   of which the umbel rows took 2895 s and its faults 340 s.
 
 10.6 Overshoot at 1 pF after the DC loop
    loop_stability at tt and 1 pF reads 3.71% at 8b8ba96, against 0.40% at
@@ -660,7 +664,10 @@ whole-loop benches.
    settles to 165.7 mV. At 5 and 10 pF it reads 0.56% and 0.03%. The fast
    setting is the same as before, and the run's other changes at 1 pF are
    the DC loop's release at ready and the later ready. The cause was not
-   isolated.
+   isolated. With the four-step ramp it reads 4.33% at tt (sign-off run at
+   045eebc): V_I's peak 56 us after the release rose by 0.9 mV, although
+   the ramp acts only after 120 us. Probes at tt 1 pF put 0.54 mV of it on
+   chopclk's new devices and 0.36 mV on the integrator's taps and decoder.
 
 10.7 Benches that gave no figure or the wrong window
    With its sense inputs crossed the DC loop rails, its loop gain never
