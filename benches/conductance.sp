@@ -7,9 +7,9 @@
 *-------------------------------------------------------------------------------
 * The electrode drive runs from the start and is muted at t_mute for the zero
 * reading at the end, 40 us later. The loop runs in the specification's
-* bandwidth setting (00), which it enters from the fast start when bwrun
-* rises. The settled reading is taken from t_final to t_mute, one chop
-* period that starts at least t_settle after bwrun.
+* bandwidth setting (00), which it enters from the fast start over a ramp
+* whose last step is bwrun. The settled reading is taken from t_final to
+* t_mute, one chop period that starts at least t_settle after bwrun.
 .param vdd=1.8 cin=5p freq=1meg nchop=10 lo_phase=0 bw1=0 bw0=0
 .param t_release=2u t_final=185u t_settle=20u t_mute=195u t_zero=235u t_avg=10u rseries=800k
 .param vlo=0.9 alo=0.15 vxdc=0.9 axc=0.2

@@ -7,9 +7,10 @@
 *-------------------------------------------------------------------------------
 * pd is released at t_release, delayed by lo_phase degrees of the LO. The
 * loop runs in the specification's bandwidth setting (00), which it enters
-* from the fast start when bwrun rises, 105 us after the release at tt. The
-* final value is the mean over one chop period from t_final, which must start
-* at least t_settle after bwrun.
+* from the fast start over a ramp whose last step (bwrun) comes 120 to 130 us
+* after the release at tt and up to 150 us at ss. The final value is the
+* mean over one chop period from t_final, which must start at least t_settle
+* after bwrun.
 .param vdd=1.8 cin=5p freq=1meg nchop=10 lo_phase=0 bw1=0 bw0=0 idc=0
 .param t_release=2u t_final=185u t_settle=20u
 .param vlo=0.9 alo=0.15 vxdc=0.9 axc=0.2
