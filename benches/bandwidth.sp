@@ -7,7 +7,7 @@
 *-------------------------------------------------------------------------------
 * The macro wakes up in the fast setting with the reference on and no sample,
 * and enters the selected one (00 here) over the ramp from bwstart to bwrun,
-* which ends 150 us after pd at ss and must end two chop periods before
+* which ends 144 us after pd at ss and must end two chop periods before
 * t_edge. The reference is switched off at t_edge, and f* is taken from the
 * settling of V_I. The final value is the mean of the last two chop periods.
 .param vdd=1.8 cin=5p freq=1meg nchop=10 bw1=0 bw0=0
